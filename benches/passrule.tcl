@@ -1,0 +1,161 @@
+namespace eval passrule {}
+
+# Accept plain decimals only. Tcl would otherwise read 010 as octal and take
+# nan, inf and hex as numbers.
+proc passrule::decimal {text} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return ""
+    }
+    return [scan $text %g]
+}
+
+proc passrule::judge {path vdd period settle count expected {column 2}} {
+    # ARGUMENTS
+    foreach name {vdd period count} {
+        set value [decimal [set $name]]
+        if {$value eq "" || $value <= 0} {
+            return -code error "$name must be a positive number, got \"[set $name]\""
+        }
+        set $name $value
+    }
+    set value [decimal $settle]
+    if {$value eq "" || $value < 0} {
+        return -code error "settle must be zero or a positive number, got \"$settle\""
+    }
+    set settle $value
+    if {![regexp {^[1-9]\d*$} $expected]} {
+        return -code error "expected must be a positive whole number, got \"$expected\""
+    }
+    if {![regexp {^[1-9]\d*$} $column]} {
+        return -code error "column must be 1 or more, got \"$column\""
+    }
+
+    # READ
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error "waveform $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # PARSE
+    set times {}
+    set values {}
+    set width 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+
+        foreach field $fields {
+            if {[decimal $field] eq ""} {
+                set shown [string range [string trim $line] 0 59]
+                return -code error "$path line $number is not a row of numbers: $shown"
+            }
+        }
+
+        if {!$width} {
+            set width [llength $fields]
+            if {$width <= $column} {
+                return -code error "$path line $number has $width columns, too few for Q in column $column"
+            }
+        } elseif {[llength $fields] != $width} {
+            return -code error "$path line $number has [llength $fields] columns, earlier rows have $width"
+        }
+
+        set time [decimal [lindex $fields 0]]
+        if {[llength $times] && $time <= [lindex $times end]} {
+            return -code error "$path line $number: time [lindex $fields 0] does not increase"
+        }
+        lappend times $time
+        lappend values [decimal [lindex $fields $column]]
+    }
+    if {![llength $times]} {
+        return -code error "$path holds no data rows"
+    }
+
+    # WINDOW
+    # Allow 1 ppm at either end, because wrdata prints time with about seven
+    # significant digits and settle*period rarely lands on the printed value.
+    set start [expr {$settle * $period}]
+    set stop [expr {($settle + $count) * $period}]
+    if {[lindex $times 0] > $start * (1 + 1e-6)} {
+        return -code error [format "%s begins at %.3f ns, after the window start at %.3f ns" \
+            $path [expr {[lindex $times 0] * 1e9}] [expr {$start * 1e9}]]
+    }
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        return -code error [format "%s ends at %.3f ns, before the window end at %.3f ns" \
+            $path [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+
+    # CROSSINGS
+    # A sample exactly at VDD/2 takes no side, so the crossing is counted once,
+    # between the last sample off the middle and the next one on the other side.
+    set middle [expr {$vdd / 2.0}]
+    set crossings {}
+    set side 0
+    set previous -1
+    for {set i 0} {$i < [llength $values]} {incr i} {
+        set value [lindex $values $i]
+        if {$value == $middle} {
+            continue
+        }
+        set now [expr {$value > $middle ? 1 : -1}]
+
+        if {$side && $now != $side} {
+            set time0 [lindex $times $previous]
+            set value0 [lindex $values $previous]
+            set time [expr {$time0 + ($middle - $value0) * ([lindex $times $i] - $time0) / ($value - $value0)}]
+            if {$time >= $start && $time <= $stop} {
+                lappend crossings [list $now $i]
+            }
+        }
+
+        set side $now
+        set previous $i
+    }
+
+    # LEVELS
+    set worst_high ""
+    set worst_low ""
+    foreach this [lrange $crossings 0 end-1] next [lrange $crossings 1 end] {
+        lassign $this direction first
+        set last [expr {[lindex $next 1] - 1}]
+
+        # highest sample after a rising crossing, lowest after a falling one
+        set peak $first
+        for {set i $first} {$i <= $last} {incr i} {
+            if {$direction * ([lindex $values $i] - [lindex $values $peak]) > 0} {
+                set peak $i
+            }
+        }
+        set level [expr {[lindex $values $peak] / $vdd}]
+        set at [lindex $times $peak]
+
+        if {$direction > 0 && ($worst_high eq "" || $level < $worst_high)} {
+            set worst_high $level
+            set high_at $at
+        }
+        if {$direction < 0 && ($worst_low eq "" || $level > $worst_low)} {
+            set worst_low $level
+            set low_at $at
+        }
+    }
+
+    # VERDICT
+    set edges [llength $crossings]
+    set reason ""
+    if {$edges != $expected} {
+        set reason "$edges edges, expected $expected"
+    } elseif {$worst_high ne "" && !($worst_high > 0.9)} {
+        set reason [format "high level %.3f of VDD at %.2f ns" $worst_high [expr {$high_at * 1e9}]]
+    } elseif {$worst_low ne "" && !($worst_low < 0.1)} {
+        set reason [format "low level %.3f of VDD at %.2f ns" $worst_low [expr {$low_at * 1e9}]]
+    }
+
+    return [dict create pass [expr {$reason eq ""}] edges $edges \
+        worst_high $worst_high worst_low $worst_low reason $reason]
+}
