@@ -2,6 +2,9 @@ source [file join [file dirname [info script]] layout.tcl]
 
 set cell $env(CELL)
 set output [file normalize $env(OUT)]
+
+# A failed build leaves no view, so an old one goes first.
+file delete -force $output
 layout::open_cell $cell
 
 set temporary $output.partial

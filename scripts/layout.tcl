@@ -45,35 +45,48 @@ proc layout::read_text {path} {
         fail "layout $path is cut short, it does not end with << end >>"
     }
 
-    set labels {}
+    # Magic drops the shapes of a layer name it does not know and goes on.
+    set ports {}
+    set label ""
     set number 0
     foreach line $lines {
         incr number
         switch -regexp -- $line {
             {^rect -?\d+ -?\d+ -?\d+ -?\d+$} -
-            {^<< [a-z0-9_]+ >>$} -
             {^(magic|tech ihp-sg13g2|magscale \d+ \d+|timestamp \d+)$} -
-            {^port \d+ [nsew]+ \S+ \S+$} -
             {^string [A-Za-z_]+ .*$} {}
+            {^<< [a-z0-9_]+ >>$} {
+                set name [lindex $line 1]
+                if {$name ni {checkpaint labels properties end} && [tech layers $name] eq ""} {
+                    fail "layout $path line $number names an unknown layer $name"
+                }
+            }
+            {^port \d+ [nsew]+ \S+ \S+$} {
+                if {$label ne ""} {
+                    lappend ports $label
+                }
+            }
             {^flabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \d+ \S+ \d+ \d+ \d+ \d+ \S+$} {
-                lappend labels [lindex $line end]
+                set label [lindex $line end]
+                continue
             }
             default {
                 fail "layout $path line $number is not understood: [string range $line 0 59]"
             }
         }
+        set label ""
     }
-    return [lsort -unique $labels]
+    return [lsort -unique $ports]
 }
 
 # LOAD AND CHECK
 proc layout::open_cell {cell} {
     set mag [file join mag $cell.mag]
-    set labels [read_text $mag]
+    set labelled [read_text $mag]
     set ports [schematic_ports [file join cdl $cell.cdl] $cell]
     foreach port $ports {
-        if {$port ni $labels} {
-            fail "layout $mag has no label for port $port"
+        if {$port ni $labelled} {
+            fail "layout $mag has no port label for $port"
         }
     }
 
