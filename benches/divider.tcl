@@ -1,0 +1,195 @@
+namespace eval divider {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # power-up state, as in signoff/dividers.toml
+    variable start {QB vdd Y vdd X 0}
+
+    # window in input cycles
+    variable settle 4
+    variable count 16
+}
+
+source [file join $divider::root benches passrule.tcl]
+
+# SCHEMATIC
+# The kit's transistors are subcircuits, so every M line becomes an X line.
+proc divider::subcircuit {path cell {widths {}}} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+
+    set lines {}
+    set inside 0
+    set used {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
+                set inside 1
+                lappend lines $line
+            }
+            continue
+        }
+
+        if {[string match m* $keyword]} {
+            set device [lindex $fields 0]
+            dict for {name width} $widths {
+                if {[string equal -nocase $name $device]} {
+                    if {![regsub -nocase {\mw=\S+} $line "w=$width" line]} {
+                        return -code error "$device in $path has no width to override"
+                    }
+                    lappend used $name
+                }
+            }
+            set line X$line
+        }
+        lappend lines $line
+
+        if {$keyword eq ".ends"} {
+            break
+        }
+    }
+
+    if {!$inside} {
+        return -code error "$path holds no subcircuit $cell"
+    }
+    if {$keyword ne ".ends"} {
+        return -code error "subcircuit $cell in $path has no .ends"
+    }
+    foreach name [dict keys $widths] {
+        if {$name ni $used} {
+            return -code error "subcircuit $cell in $path has no device $name"
+        }
+    }
+    return [join $lines \n]
+}
+
+# DECK
+proc divider::deck {includes cell vdd frequency edge load {temp ""}} {
+    variable start
+    variable settle
+    variable count
+
+    set period [expr {1.0 / $frequency}]
+    set ramp [expr {$edge / 0.6}]
+    if {$ramp > $period / 2 * (1 + 1e-9)} {
+        return -code error [format "a %g s ramp does not fit in half of a %g s period" $ramp $period]
+    }
+
+    # 50 % point of the first rising edge at half a period
+    set delay [expr {($period - $ramp) / 2}]
+
+    # ngspice reads a pulse width of zero as the whole run, so a triangular
+    # clock keeps a flat top of 1 fs.
+    set width [expr {max(1e-15, $period / 2 - $ramp)}]
+    set stop [expr {($settle + $count) * $period}]
+    set step [expr {$period / 100}]
+
+    set lines [list "* $cell divider, [format %g $frequency] Hz"]
+    lappend lines {*}$includes ""
+    lappend lines "xdut clk q vdd 0 $cell"
+    lappend lines "vvdd vdd 0 $vdd"
+    lappend lines [format "vclk clk 0 pulse(0 %s %.6g %.6g %.6g %.6g %.6g)" \
+        $vdd $delay $ramp $ramp $width $period]
+    lappend lines "cload q 0 $load"
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+
+    set conditions {}
+    foreach {net level} $start {
+        if {$level eq "vdd"} {
+            set level $vdd
+        }
+        lappend conditions "v(xdut.$net)=$level"
+    }
+    lappend lines ".ic [join $conditions]"
+    lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step]
+
+    lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat v(clk) v(q)" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# RUNS
+proc divider::prepare {folder deck} {
+    global env
+
+    file delete -force $folder
+    file mkdir $folder
+
+    set channel [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] r]
+    set init [read $channel]
+    close $channel
+
+    # OMP_NUM_THREADS does not reach ngspice, only this setting does.
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel $init
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+}
+
+# Run ngspice in each prepared folder, at most one run a core.
+proc divider::run {folders} {
+    if {![llength $folders]} {
+        return
+    }
+    set script {
+        cd "$1" || exit 1
+        PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1
+        echo $? > status
+    }
+    set paths {}
+    foreach folder $folders {
+        lappend paths [file normalize $folder]
+    }
+    exec xargs -0 -n 1 -P [exec nproc] sh -c $script sh << [join $paths \0]
+}
+
+proc divider::check {folder} {
+    set log [file join $folder run.log]
+    set status ""
+    if {[file isfile [file join $folder status]]} {
+        set channel [open [file join $folder status] r]
+        set status [string trim [read $channel]]
+        close $channel
+    }
+
+    if {$status ne "0"} {
+        set problem "ngspice failed in $folder, see $log"
+    } elseif {![file isfile [file join $folder wave.dat]]} {
+        set problem "ngspice wrote no wave.dat in $folder, see $log"
+    } else {
+        return
+    }
+
+    set tail {}
+    if {[file isfile $log]} {
+        set channel [open $log r]
+        foreach line [split [read $channel] \n] {
+            if {[string trim $line] ne ""} {
+                lappend tail $line
+            }
+        }
+        close $channel
+    }
+    return -code error "$problem\n[join [lrange $tail end-9 end] \n]"
+}
+
+proc divider::simulate {folder deck} {
+    prepare $folder $deck
+    run [list $folder]
+    check $folder
+}
+
+# VERDICT
+proc divider::judge {folder vdd frequency} {
+    variable settle
+    variable count
+    passrule::judge [file join $folder wave.dat] $vdd [expr {1.0 / $frequency}] $settle $count $count
+}

@@ -1,0 +1,104 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches divider.tcl]
+
+# HELPERS
+set cdl [file join $root cdl sn_tspcdiv2_x1.cdl]
+set scratch [file join $root build tests divider]
+file mkdir $scratch
+
+proc x1 {process vdd frequency edge temp} {
+    set includes [list ".lib cornerMOSlv.lib mos_$process" \
+        [divider::subcircuit $::cdl sn_tspcdiv2_x1]]
+    divider::deck $includes sn_tspcdiv2_x1 $vdd $frequency $edge 10e-15 $temp
+}
+
+proc line {text start} {
+    foreach line [split $text \n] {
+        if {[string match $start* $line]} {
+            return $line
+        }
+    }
+}
+
+# SCHEMATIC
+test divider-1.1 {M lines become X lines} -body {
+    set text [divider::subcircuit $cdl sn_tspcdiv2_x1]
+    list [regexp -line {^M} $text] [line $text XMP1] [line $text .ENDS]
+} -result {0 {XMP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1} .ENDS}
+
+test divider-1.2 {width override} -body {
+    set text [divider::subcircuit $cdl sn_tspcdiv2_x1 {MP1 0.8u MN4 0.5u}]
+    list [line $text XMP1] [line $text XMP2] [line $text XMN4]
+} -result {{XMP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1} {XMP2 X QB PX VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1} {XMN4 QB CLK NQ VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1}}
+
+test divider-1.3 {override of a missing device} -body {
+    divider::subcircuit $cdl sn_tspcdiv2_x1 {MP9 0.8u}
+} -returnCodes error -match glob -result {subcircuit sn_tspcdiv2_x1 in * has no device MP9}
+
+test divider-1.4 {CDL without the subcircuit} -body {
+    set path [file join $scratch other.cdl]
+    set channel [open $path w]
+    puts $channel ".SUBCKT other A Y VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ENDS"
+    close $channel
+    divider::subcircuit $path sn_tspcdiv2_x1
+} -returnCodes error -match glob -result {*other.cdl holds no subcircuit sn_tspcdiv2_x1}
+
+# DECK
+test divider-2.1 {40 ps edge at 1 GHz} -body {
+    set deck [x1 tt 1.2 1e9 40e-12 25]
+    list [line $deck vclk] [line $deck .tran] [line $deck .ic] [line $deck .temp]
+} -result {{vclk clk 0 pulse(0 1.2 4.66667e-10 6.66667e-11 6.66667e-11 4.33333e-10 1e-09)} {.tran 1e-11 2e-08 0 1e-11} {.ic v(xdut.QB)=1.2 v(xdut.Y)=1.2 v(xdut.X)=0} {.temp 25}}
+
+test divider-2.2 {no .temp when the header sets it} -body {
+    line [x1 ss 1.08 1e9 40e-12 ""] .temp
+} -result {}
+
+test divider-2.3 {ramp longer than half a period} -body {
+    x1 tt 1.2 10e9 40e-12 25
+} -returnCodes error -result {a 6.66667e-11 s ramp does not fit in half of a 1e-10 s period}
+
+test divider-2.4 {150 ps edge at 2 GHz, a triangle} -body {
+    line [x1 ss 1.08 2e9 150e-12 ""] vclk
+} -result {vclk clk 0 pulse(0 1.08 1.25e-10 2.5e-10 2.5e-10 1e-15 5e-10)}
+
+# RUNS
+test divider-3.1 {ngspice fails on a missing model} -body {
+    set deck [string map {mos_tt mos_none} [x1 tt 1.2 1e9 40e-12 25]]
+    divider::simulate [file join $scratch missing_model] $deck
+} -returnCodes error -match glob -result {ngspice failed in *missing_model, see *missing_model/run.log*mos_none*}
+
+test divider-3.2 {no waveform written} -body {
+    set deck [string map {"wrdata wave.dat v(clk) v(q)" ""} [x1 tt 1.2 1e9 40e-12 25]]
+    divider::simulate [file join $scratch no_wave] $deck
+} -returnCodes error -match glob -result {ngspice wrote no wave.dat in *no_wave, see *no_wave/run.log*}
+
+test divider-3.3 {x1 at tt and 1 GHz passes} -body {
+    set folder [file join $scratch tt_1ghz]
+    divider::simulate $folder [x1 tt 1.2 1e9 40e-12 25]
+    set result [divider::judge $folder 1.2 1e9]
+    list [dict get $result pass] [dict get $result edges]
+} -result {1 16}
+
+test divider-3.4 {x1 at ss and 20 GHz fails} -body {
+    set folder [file join $scratch ss_20ghz]
+    divider::simulate $folder [x1 ss 1.08 20e9 10e-12 125]
+    dict get [divider::judge $folder 1.08 20e9] pass
+} -result 0
+
+# SIGNOFF BENCH
+test divider-4.1 {slow_clock with a missing netlist} -body {
+    set folder [file join $scratch slow_clock]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".lib cornerMOSlv.lib mos_tt\n.temp 25"
+    close $channel
+    exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file join $folder missing.spice] \
+        SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches slow_clock.tcl]
+} -returnCodes error -match glob -result {ngspice failed in *missing.spice*}
+
+cleanupTests
