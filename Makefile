@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS = sn_tspcdiv2_x1
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+
+export PDK = ihp-sg13g2
+export PDK_ROOT
+
+.PHONY: all views check test signoff sizing clean
+.DELETE_ON_ERROR:
+
+all: $(GDS) $(EXTRACTED) $(LEF)
+
+# GDS
+build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl
+	CELL=$* OUT=$@ $(MAGIC) scripts/gds.tcl > build/gds.$*.log 2>&1 || { cat build/gds.$*.log; exit 1; }
+
+$(GDS): | build
+
+# EXTRACTION
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/dividers.toml
+	signoff extract signoff/dividers.toml $*
+
+# LEF
+build/lef/%.lef: mag/%.mag cdl/%.cdl scripts/lef.tcl scripts/layout.tcl | build
+	CELL=$* OUT=$@ $(MAGIC) scripts/lef.tcl > build/lef.$*.log 2>&1 || { cat build/lef.$*.log; exit 1; }
+
+build:
+	mkdir -p build
+
+# COMMITTED VIEWS
+views: $(LEF)
+	cp $(LEF) lef/
+
+# CHECKS
+check: test signoff
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+sizing:
+	tclsh benches/sizing.tcl
+
+clean:
+	rm -rf build
