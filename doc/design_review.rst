@@ -1,0 +1,112 @@
+Design review
+=============
+
+This table keeps the findings of the plan's design review and of its second reading, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - cover
+   * - R1
+     - M5/M6 drains drawn on out and outb starve the keep-alive follower, and doubling Rterm improves return loss, so the Rterm fault cannot fail.
+     - high
+     - Drains on a and b, with ports A and B on sn_vmdrv for sn_rterm50.
+     - drivers lvs and the eq. (3) study, steps 8 to 10
+   * - R2
+     - The off follower's 1/gm in series gives Ztx of 200 to 235 ohm and 8 to 10 dB return loss.
+     - high
+     - First sizing Rterm about 20 ohm, I_leak 1 mA, I_load 3 mA, sized from the follower impedance.
+     - return-loss rows and the Rterm fault, steps 7 to 10
+   * - R3
+     - The return-loss bench without Rload judges Ztx at a bias the terminated driver never has.
+     - medium
+     - Rload stays for the DC point through a large series inductor.
+     - return-loss bench and its de-embedded comparison, step 10
+   * - R4
+     - sn_cmldrv_ref behind an emitter follower leaves its tail at 0.03 to 0.05 V at cold, and a higher VCC breaks BVceo.
+     - high
+     - The rival pair is driven from sn_cmlpre directly.
+     - drivers levels at cold and the headroom table, steps 9 and 10
+   * - R5
+     - The demonstrator ran the prescaler at 4 GHz at ss and cold, beyond its rows.
+     - high
+     - Demonstrator at 2.0 GHz at every corner, 4 GHz at tt as a stretch row. Divider fmax rows at -40 and 125 C.
+     - fmax rows exist in the locked limits with both temperatures; their divider bench comes in step 2; demo rows in step 11
+   * - R6
+     - An fmax pass counted only 50 % crossings, so a low level at 19 % of VDD passed.
+     - medium
+     - Exact edge count, every high above 90 % and every low below 10 % of VDD.
+     - *exists*: benches/passrule.tcl and tests/passrule.test (11 % misses fail in both senses), used by the sizing sweep; the divider bench in step 2
+   * - R7
+     - The CI budget did not close on 2 cores.
+     - high
+     - About 110 core-minutes, retention as hold time with CLK stopped, short windows.
+     - *exists*: .ci/run prints wall and CPU time per stage; the retention check against a clocked run comes in step 2
+   * - R8
+     - The prescaler's upset strikes missed states and overran the window.
+     - low
+     - Every state of both modes in both clock phases, 7 ns window.
+     - the upset study's strike list, step 5
+   * - R9
+     - VCC 1.90 V left the I_load sink 0.145 V at cold.
+     - medium
+     - VCC 2.10 V with a 5 % range, switches 80 um or wider.
+     - drivers levels at cold, steps 8 and 9
+   * - R10
+     - Thin-oxide cascodes in sn_ctoc see VCC on the drain with VDD still down.
+     - low
+     - sg13_hv_nmos cascodes, either supply may come first.
+     - power-up bench of sn_ctoc, step 10
+   * - R11
+     - The pin-access rule quoted a Metal2 pitch of 0.42 um where the technology LEF gives 0.48 um.
+     - low
+     - Pins are placed for the platform's 0.42 um Metal2 track grid. The x1's CLK and Q pins are horizontal Metal1 bars 1.26 and 1.33 um long, so at any placement of the cell at least two Metal2 tracks land a Via1 on each.
+     - *exists* for the pin shapes (lef/sn_tspcdiv2_x1.lef); the routed check of the block, step 3
+
+Second reading
+--------------
+
+These cases came from a second reading of the plan. Cases S1 to S4 were each run in the shortest simulation that could show it; S5 is a matter of the cell table. The decks are in benches/review/ (cases 2 to 4) and the slow-clock bench of the x1 is benches/slow_clock.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - cover
+   * - S1
+     - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. At schematic level the x1 passed the full rule with 150 ps edges at tt and ss, at -40 and 125 C, from 20 MHz to 1.5 GHz. At ff, 1.32 V and 125 C it failed at 200 MHz and below with 100 and 150 ps edges (32 edges for 16). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises to about 0.3 V, and leakage then carries it far enough to discharge Y before the falling edge. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
+     - high
+     - Not fixed yet. ff enters the dividers configuration in step 6, and the fix must hold both the slow-edge race and the hold time of X at ff and 125 C.
+     - *exists* at tt and ss: spec row x1_slow_clock on the extracted x1; ff and the characteriser's rejection of a grid point whose Q sequence is wrong are listed as open
+   * - S2
+     - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct. The same dip appears on QB1 at the 01 to 00 edge.
+     - low
+     - Taken into the prescaler's design: flip-flop 2 takes D2 = QB1 and Q comes from QB2 through a buffer, so the held level is low. In the same run this held Q within 1.1 mV of VSS.
+     - sn_presc23_x1, step 4, with a pass rule that holds Q below 10 % of VDD throughout each low interval, at 10 fF and 1 fF
+   * - S3
+     - sn_ctoc's thick-oxide cascodes with their gates on VDD leave no headroom. An sg13_hv_nmos (10/0.45 um) at ss and -40 C has a threshold of 0.775 V. With its gate at 1.08 V its source sits at 0.114 V for 100 uA and cannot carry 300 uA at all.
+     - high
+     - Taken into sn_ctoc's design: cascode gates at about 1.7 V from a divider on VCC, which gave 0.48 to 0.63 V at the source in the same run. sn_ctoc enters the headroom table at the cold corner.
+     - sn_ctoc and the headroom table, step 10
+   * - S4
+     - With VCC up and IREF absent, the followers carry only leakage and a and b rise above the thin-oxide limit. At 125 C and VCC 2.20 V node a reached 1.74 to 1.77 V with only an off NMOS as its load, and 1.78 V at 0.1 uA.
+     - high
+     - Taken into sn_bias's and sn_vmdrv's design: resistor bleeds of some tens of microamperes to VSS at a, b and the pre-driver tail, independent of IREF.
+     - a terminal-voltage bench at VCC 2.20 V with IREF at 0, steps 8 and 9
+   * - S5
+     - No block supplies sn_ctoc's tail current: every output of sn_bias is already used, so ITAIL has nothing to connect to in the demonstrator. Read from the cell table, not simulated.
+     - high
+     - Taken into sn_bias's design: a separate ICTOC sink output, with its current stated, connected to ITAIL.
+     - a Release 2 bench with sn_bias driving the whole chain, step 10
