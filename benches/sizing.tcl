@@ -36,10 +36,14 @@ foreach stage_x {0.6 0.7 0.8} {
 }
 
 # chosen point, the schematic as drawn
+# Its ss runs at 3.6 GHz are already in the grid, so they are not run again.
+set chosen [sizes [divider::subcircuit $cdl $cell {}]]
 foreach frequency {3.6e9 4.0e9 4.4e9} {
     set ghz [format %.1f [expr {$frequency / 1e9}]]
-    foreach temp {125 -40} {
-        lappend runs [list chosen_ss_${ghz}_$temp ss 1.08 $temp $frequency {}]
+    if {$frequency != 3.6e9} {
+        foreach temp {125 -40} {
+            lappend runs [list chosen_ss_${ghz}_$temp ss 1.08 $temp $frequency {}]
+        }
     }
     lappend runs [list chosen_tt_$ghz tt 1.2 25 $frequency {}]
 }
@@ -83,9 +87,9 @@ foreach run $runs folder $folders {
         lappend row [expr {[dict get $result pass] ? "yes" : "no"}]
     }
 
-    if {[string match chosen_* $name]} {
+    if {[string match chosen_* $name] || $swept($name) eq $chosen} {
         lappend row chosen
-        if {[string match chosen_ss_3.6_* $name] && [lindex $row end-1] ne "yes"} {
+        if {$process eq "ss" && $frequency == 3.6e9 && [lindex $row end-1] ne "yes"} {
             incr chosen_fails
         }
     } else {

@@ -74,7 +74,7 @@ First review
 Second reading
 --------------
 
-These cases came from a second reading of the plan. Cases S1 to S4 were each run in the shortest simulation that could show it; S5 is a matter of the cell table. The decks are in benches/review/ (cases 2 to 4) and the slow-clock bench of the x1 is benches/slow_clock.tcl.
+These cases came from a second reading of the plan. Cases S1 to S4 were each run in the shortest simulation that could show it; S5 is a matter of the cell table. The decks are in benches/review/, with fast_corner.tcl for the ff runs of case 1, and the slow-clock bench of the x1 is benches/slow_clock.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
      - fix, or reason for none
      - cover
    * - S1
-     - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. At schematic level the x1 passed the full rule with 150 ps edges at tt and ss, at -40 and 125 C, from 20 MHz to 1.5 GHz. At ff, 1.32 V and 125 C it failed at 200 MHz and below with 100 and 150 ps edges (32 edges for 16). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises to about 0.3 V, and leakage then carries it far enough to discharge Y before the falling edge. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
+     - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. The extracted x1 passes the full rule with 150 ps edges at tt and ss, at -40 and 125 C, at 20 MHz, 200 MHz, 1 GHz and 2 GHz (row x1_slow_clock). At ff, 1.32 V and 125 C the schematic x1 fails at 200 MHz and below with 100 and 150 ps edges, with 32 to 36 edges for 16 (benches/review/fast_corner.tcl). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises to about 0.3 V, and leakage then carries it far enough to discharge Y before the falling edge. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
      - high
      - Not fixed yet. ff enters the dividers configuration in step 6, and the fix must hold both the slow-edge race and the hold time of X at ff and 125 C.
      - *exists* at tt and ss: spec row x1_slow_clock on the extracted x1; ff and the characteriser's rejection of a grid point whose Q sequence is wrong are listed as open
