@@ -86,12 +86,12 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
      - fix, or reason for none
      - cover
    * - S1
-     - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. The extracted x1 passes the full rule with 150 ps edges at tt and ss, at -40 and 125 C, at 20 MHz, 200 MHz, 1 GHz and 2 GHz (row x1_slow_clock). At ff, 1.32 V and 125 C the schematic x1 fails at 200 MHz and below with 100 and 150 ps edges, with 32 to 36 edges for 16 (benches/review/fast_corner.tcl). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises to about 0.3 V, and leakage then carries it far enough to discharge Y before the falling edge. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
+     - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. The extracted x1 passes the full rule with 150 ps edges at tt and ss, at -40 and 125 C, at 20 MHz, 200 MHz, 1 GHz and 2 GHz (row x1_slow_clock). At ff, 1.32 V and 125 C the schematic x1 fails at 200 MHz and below with 100 and 150 ps edges, with 32 to 36 edges for 16 (benches/review/fast_corner.tcl). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises, and leakage then carries it far enough to discharge Y before the falling edge. This reading comes from the node waveforms of one 200 MHz run, which is not kept. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
      - high
      - Not fixed yet. ff enters the dividers configuration in step 6, and the fix must hold both the slow-edge race and the hold time of X at ff and 125 C.
      - *exists* at tt and ss: spec row x1_slow_clock on the extracted x1; ff and the characteriser's rejection of a grid point whose Q sequence is wrong are listed as open
    * - S2
-     - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct. The same dip appears on QB1 at the 01 to 00 edge.
+     - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct.
      - low
      - Taken into the prescaler's design: flip-flop 2 takes D2 = QB1 and Q comes from QB2 through a buffer, so the held level is low. In the same run this held Q within 1.1 mV of VSS.
      - sn_presc23_x1, step 4, with a pass rule that holds Q below 10 % of VDD throughout each low interval, at 10 fF and 1 fF
