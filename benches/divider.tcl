@@ -91,7 +91,7 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""}} {
     lappend lines {*}$includes ""
     lappend lines "xdut clk q vdd 0 $cell"
     lappend lines "vvdd vdd 0 $vdd"
-    lappend lines [format "vclk clk 0 pulse(0 %s %.6g %.6g %.6g %.6g %.6g)" \
+    lappend lines [format "vclk clk 0 pulse(0 %s %.12g %.12g %.12g %.12g %.12g)" \
         $vdd $delay $ramp $ramp $width $period]
     lappend lines "cload q 0 $load"
     if {$temp ne ""} {
@@ -106,7 +106,7 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""}} {
         lappend conditions "v(xdut.$net)=$level"
     }
     lappend lines ".ic [join $conditions]"
-    lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step]
+    lappend lines [format ".tran %.12g %.12g 0 %.12g" $step $stop $step]
 
     lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat v(clk) v(q)" .endc .end
     return "[join $lines \n]\n"
@@ -134,10 +134,27 @@ proc divider::prepare {folder deck} {
     close $channel
 }
 
-# Run ngspice in each prepared folder, at most one run a core.
-proc divider::run {folders} {
+# OMP_NUM_THREADS=1, which signoff sets, makes nproc print 1.
+proc divider::cores {} {
+    exec env -u OMP_NUM_THREADS nproc
+}
+
+# Signoff starts a bench once for each corner and temperature, all at
+# once, so each of them takes its share of the cores and never less than one.
+proc divider::workers {instances} {
+    expr {max(1, [cores] / $instances)}
+}
+
+# Run ngspice in each prepared folder, at most workers runs at once.
+proc divider::run {folders {workers ""}} {
     if {![llength $folders]} {
         return
+    }
+    if {$workers eq ""} {
+        set workers [cores]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        return -code error "workers must be a whole number of at least 1, got \"$workers\""
     }
     set script {
         cd "$1" || exit 1
@@ -148,7 +165,7 @@ proc divider::run {folders} {
     foreach folder $folders {
         lappend paths [file normalize $folder]
     }
-    exec xargs -0 -n 1 -P [exec nproc] sh -c $script sh << [join $paths \0]
+    exec xargs -0 -n 1 -P $workers sh -c $script sh << [join $paths \0]
 }
 
 proc divider::check {folder} {

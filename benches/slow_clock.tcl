@@ -23,7 +23,8 @@ foreach frequency $frequencies {
     divider::prepare $folder [divider::deck $includes $cell $vdd $frequency $edge $load]
     lappend folders $folder
 }
-divider::run $folders
+# 3 corners at 2 temperatures
+divider::run $folders [divider::workers 6]
 
 # VERDICTS
 # Signoff reads every "name = number" line, so the verdicts are printed without one.

@@ -50,7 +50,7 @@ test divider-1.4 {CDL without the subcircuit} -body {
 test divider-2.1 {40 ps edge at 1 GHz} -body {
     set deck [x1 tt 1.2 1e9 40e-12 25]
     list [line $deck vclk] [line $deck .tran] [line $deck .ic] [line $deck .temp]
-} -result {{vclk clk 0 pulse(0 1.2 4.66667e-10 6.66667e-11 6.66667e-11 4.33333e-10 1e-09)} {.tran 1e-11 2e-08 0 1e-11} {.ic v(xdut.QB)=1.2 v(xdut.Y)=1.2 v(xdut.X)=0} {.temp 25}}
+} -result {{vclk clk 0 pulse(0 1.2 4.66666666667e-10 6.66666666667e-11 6.66666666667e-11 4.33333333333e-10 1e-09)} {.tran 1e-11 2e-08 0 1e-11} {.ic v(xdut.QB)=1.2 v(xdut.Y)=1.2 v(xdut.X)=0} {.temp 25}}
 
 test divider-2.2 {no .temp when the header sets it} -body {
     line [x1 ss 1.08 1e9 40e-12 ""] .temp
@@ -87,6 +87,25 @@ test divider-3.4 {x1 at ss and 20 GHz fails} -body {
     divider::simulate $folder [x1 ss 1.08 20e9 10e-12 125]
     dict get [divider::judge $folder 1.08 20e9] pass
 } -result 0
+
+test divider-3.5 {window at 5.3 GHz ends on time} -body {
+    # A stop time written with six digits ends 1.3 ppm short here.
+    set folder [file join $scratch tt_5p3ghz]
+    divider::simulate $folder [x1 tt 1.2 5.3e9 40e-12 25]
+    dict exists [divider::judge $folder 1.2 5.3e9] pass
+} -result 1
+
+test divider-3.6 {stop time in twelve digits} -body {
+    lindex [line [x1 tt 1.2 6.7e9 40e-12 25] .tran] 2
+} -result 2.98507462687e-09
+
+test divider-3.7 {workers below one} -body {
+    divider::run [list [file join $scratch tt_1ghz]] 0
+} -returnCodes error -result {workers must be a whole number of at least 1, got "0"}
+
+test divider-3.8 {workers share the cores} -body {
+    list [expr {[divider::workers 1] == [divider::cores]}] [divider::workers 100000]
+} -result {1 1}
 
 # SIGNOFF BENCH
 test divider-4.1 {slow_clock with a missing netlist} -body {
