@@ -10,6 +10,8 @@ namespace eval divider {
 }
 
 source [file join $divider::root benches passrule.tcl]
+source [file join $divider::root benches energy.tcl]
+source [file join $divider::root benches search.tcl]
 
 # SCHEMATIC
 # The kit's transistors are subcircuits, so every M line becomes an X line.
@@ -67,10 +69,27 @@ proc divider::subcircuit {path cell {widths {}}} {
 }
 
 # DECK
-proc divider::deck {includes cell vdd frequency edge load {temp ""}} {
-    variable start
+# Options: -start with net and level pairs for .ic, empty to leave the state
+# to the operating point, and -supply with a file for the current drawn from VDD.
+proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     variable settle
     variable count
+
+    set options [dict create -start $divider::start -supply ""]
+    if {[llength $args] % 2} {
+        return -code error "options must come in pairs, got \"$args\""
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            return -code error "unknown option \"$option\", expected -start or -supply"
+        }
+        dict set options $option $value
+    }
+    set start [dict get $options -start]
+    set supply [dict get $options -supply]
+    if {[llength $start] % 2} {
+        return -code error "-start must hold net and level pairs, got \"$start\""
+    }
 
     set period [expr {1.0 / $frequency}]
     set ramp [expr {$edge / 0.6}]
@@ -105,10 +124,17 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""}} {
         }
         lappend conditions "v(xdut.$net)=$level"
     }
-    lappend lines ".ic [join $conditions]"
+    if {[llength $conditions]} {
+        lappend lines ".ic [join $conditions]"
+    }
     lappend lines [format ".tran %.12g %.12g 0 %.12g" $step $stop $step]
 
-    lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat v(clk) v(q)" .endc .end
+    lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat v(clk) v(q)"
+    if {$supply ne ""} {
+        # ngspice counts a source's current negative while it delivers.
+        lappend lines "wrdata $supply -i(vvdd)"
+    }
+    lappend lines .endc .end
     return "[join $lines \n]\n"
 }
 
@@ -209,4 +235,31 @@ proc divider::judge {folder vdd frequency} {
     variable settle
     variable count
     passrule::judge [file join $folder wave.dat] $vdd [expr {1.0 / $frequency}] $settle $count $count
+}
+
+# Energy per input cycle from VDD over the judged window, from a run whose
+# deck was written with -supply file
+proc divider::energy {folder file vdd frequency} {
+    variable settle
+    variable count
+    energy::per_cycle [file join $folder $file] $vdd [expr {1.0 / $frequency}] $settle $count
+}
+
+# FMAX
+# Highest frequency at which test passes, by log bisection over low to high.
+# The deck refuses a clock whose ramp does not fit in half a period, so a
+# cell that still divides at the high end has only a lower bound.
+proc divider::fmax {name low high steps test} {
+    if {[catch {search::bisect $low $high $steps $test} result options]} {
+        if {[dict get $options -errorcode] eq {SEARCH LOW}} {
+            return -code error [format "%s fails the pass rule at %g GHz, the low end of the bracket" \
+                $name [expr {$low / 1e9}]]
+        }
+        return -options $options $result
+    }
+    if {[dict get $result bound] eq "lower"} {
+        puts [format "%s still divides at %g GHz, the high end of the bracket, so its fmax is a lower bound" \
+            $name [expr {$high / 1e9}]]
+    }
+    dict get $result value
 }

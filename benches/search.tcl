@@ -27,7 +27,7 @@ proc search::bisect {low high steps test} {
 
     # BRACKET
     if {![verdict $test $low]} {
-        return -code error "the low end $low of the bracket fails"
+        return -code error -errorcode {SEARCH LOW} "the low end $low of the bracket fails"
     }
     if {[verdict $test $high]} {
         return [dict create value $high bound lower low $high high $high]

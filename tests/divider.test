@@ -64,6 +64,32 @@ test divider-2.4 {150 ps edge at 2 GHz, a triangle} -body {
     line [x1 ss 1.08 2e9 150e-12 ""] vclk
 } -result {vclk clk 0 pulse(0 1.08 1.25e-10 2.5e-10 2.5e-10 1e-15 5e-10)}
 
+test divider-2.5 {empty start leaves the state to the operating point} -body {
+    set deck [divider::deck {} kit_divider 1.2 1e9 40e-12 10e-15 "" -start {}]
+    list [line $deck .ic] [line $deck xdut]
+} -result {{} {xdut clk q vdd 0 kit_divider}}
+
+test divider-2.6 {start of other nets} -body {
+    line [divider::deck {} other 1.08 1e9 40e-12 10e-15 "" -start {S vdd T 0.5}] .ic
+} -result {.ic v(xdut.S)=1.08 v(xdut.T)=0.5}
+
+test divider-2.7 {supply current written on request} -body {
+    set deck [divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -supply supply.dat]
+    list [line $deck wrdata] [line $deck "wrdata supply"] [line $deck .ic]
+} -result {{wrdata wave.dat v(clk) v(q)} {wrdata supply.dat -i(vvdd)} {.ic v(xdut.QB)=1.2 v(xdut.Y)=1.2 v(xdut.X)=0}}
+
+test divider-2.8 {unknown option} -body {
+    divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -state {}
+} -returnCodes error -result {unknown option "-state", expected -start or -supply}
+
+test divider-2.9 {start with a net and no level} -body {
+    divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -start {QB vdd Y}
+} -returnCodes error -result {-start must hold net and level pairs, got "QB vdd Y"}
+
+test divider-2.10 {option without a value} -body {
+    divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -start
+} -returnCodes error -result {options must come in pairs, got "-start"}
+
 # RUNS
 test divider-3.1 {ngspice fails on a missing model} -body {
     set deck [string map {mos_tt mos_none} [x1 tt 1.2 1e9 40e-12 25]]

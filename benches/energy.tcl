@@ -1,0 +1,111 @@
+source [file join [file dirname [file normalize [info script]]] passrule.tcl]
+
+namespace eval energy {}
+
+# Energy per cycle drawn from a supply at vdd, from a wrdata file of time and
+# the current that the supply delivers, by the trapezoidal rule over exactly
+# settle to settle + count periods
+proc energy::per_cycle {path vdd period settle count {column 1}} {
+    # ARGUMENTS
+    foreach name {vdd period} {
+        set value [passrule::decimal [set $name]]
+        if {$value eq "" || $value <= 0} {
+            return -code error "$name must be a positive number, got \"[set $name]\""
+        }
+        set $name $value
+    }
+    set value [passrule::decimal $settle]
+    if {$value eq "" || $value < 0} {
+        return -code error "settle must be zero or a positive number, got \"$settle\""
+    }
+    set settle $value
+    if {![regexp {^[1-9]\d*$} $count]} {
+        return -code error "count must be a positive whole number, got \"$count\""
+    }
+    if {![regexp {^[1-9]\d*$} $column]} {
+        return -code error "column must be 1 or more, got \"$column\""
+    }
+
+    # READ
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error "supply waveform $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # PARSE
+    set times {}
+    set currents {}
+    set width 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+
+        foreach field $fields {
+            if {[passrule::decimal $field] eq ""} {
+                set shown [string range [string trim $line] 0 59]
+                return -code error "$path line $number is not a row of numbers: $shown"
+            }
+        }
+
+        if {!$width} {
+            set width [llength $fields]
+            if {$width <= $column} {
+                return -code error "$path line $number has $width columns, too few for the current in column $column"
+            }
+        } elseif {[llength $fields] != $width} {
+            return -code error "$path line $number has [llength $fields] columns, earlier rows have $width"
+        }
+
+        set time [passrule::decimal [lindex $fields 0]]
+        if {[llength $times] && $time <= [lindex $times end]} {
+            return -code error "$path line $number: time [lindex $fields 0] does not increase"
+        }
+        lappend times $time
+        lappend currents [passrule::decimal [lindex $fields $column]]
+    }
+    if {[llength $times] < 2} {
+        return -code error "$path holds fewer than two data rows"
+    }
+
+    # WINDOW
+    # Allow 1 ppm at either end, as the pass rule does, because wrdata prints
+    # time with nine digits.
+    set start [expr {$settle * $period}]
+    set stop [expr {($settle + $count) * $period}]
+    if {[lindex $times 0] > $start * (1 + 1e-6)} {
+        return -code error [format "%s begins at %.3f ns, after the window start at %.3f ns" \
+            $path [expr {[lindex $times 0] * 1e9}] [expr {$start * 1e9}]]
+    }
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        return -code error [format "%s ends at %.3f ns, before the window end at %.3f ns" \
+            $path [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    set start [expr {max($start, [lindex $times 0])}]
+    set stop [expr {min($stop, [lindex $times end])}]
+
+    # INTEGRAL
+    # Segments cut by the window ends are interpolated linearly, which is what
+    # the trapezoidal rule assumes inside them.
+    set charge 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set time0 [lindex $times $i-1]
+        set time1 [lindex $times $i]
+        if {$time1 <= $start || $time0 >= $stop} {
+            continue
+        }
+        set current0 [lindex $currents $i-1]
+        set slope [expr {([lindex $currents $i] - $current0) / ($time1 - $time0)}]
+        set left [expr {max($time0, $start)}]
+        set right [expr {min($time1, $stop)}]
+        set at_left [expr {$current0 + $slope * ($left - $time0)}]
+        set at_right [expr {$current0 + $slope * ($right - $time0)}]
+        set charge [expr {$charge + ($right - $left) * ($at_left + $at_right) / 2}]
+    }
+    expr {$charge * $vdd / $count}
+}
