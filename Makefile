@@ -6,6 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED = build/extracted/sg13g2_dfrbp_1.spice
 
 export PDK = ihp-sg13g2
 export PDK_ROOT
@@ -13,7 +14,7 @@ export PDK_ROOT
 .PHONY: all views check test signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF)
+all: $(GDS) $(EXTRACTED) $(KIT_EXTRACTED) $(LEF)
 
 # GDS
 build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl
@@ -24,6 +25,10 @@ $(GDS): | build
 # EXTRACTION
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/dividers.toml
 	signoff extract signoff/dividers.toml $*
+
+# kit divider, from the kit's own layout
+$(KIT_EXTRACTED): signoff/dividers.toml
+	signoff extract signoff/dividers.toml sg13g2_dfrbp_1
 
 # LEF
 build/lef/%.lef: mag/%.mag cdl/%.cdl scripts/lef.tcl scripts/layout.tcl | build
