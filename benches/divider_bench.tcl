@@ -25,8 +25,9 @@ set netlist [file normalize $env(SIGNOFF_NETLIST)]
 if {![file isfile $netlist]} {
     fail "netlist $netlist is missing"
 }
-# 3 corners at 2 temperatures
-set workers [divider::workers 6]
+# Signoff starts up to 8 of these at once: 3 corners at 2 temperatures for
+# the fmax rows, and tt and ss at their own temperature for the energy rows.
+set workers [divider::workers 8]
 
 # CELLS
 # The kit flip-flop has no inner nets of ours to set, so its state is left to
