@@ -1,0 +1,432 @@
+source [file join [file dirname [file normalize [info script]]] divider.tcl]
+source [file join [file dirname [file normalize [info script]]] search.tcl]
+
+namespace eval hold {
+    # clocked parts
+    variable period 1e-9
+    variable edge 40e-12
+    variable load 10e-15
+
+    # Largest steps. The clock's PWL carries a point every tick while it runs,
+    # and ngspice stops at each, so the step there is at most a tick; a stop
+    # has no points and its step grows to coarse.
+    variable tick 10e-12
+    variable coarse 1e-9
+
+    # stop search, in seconds of stopped clock
+    variable shortest 1e-9
+    variable window 1e-6
+    variable resolution 1.01
+
+    variable phases {high low}
+    variable states {0 1}
+
+    # coroutines made so far, for unique names
+    variable searches 0
+}
+
+# SCHEDULE
+# Clock edges by their 50 % points, for CLK stopped in a phase with Q at a
+# state. From the power-up state (Q = 0) every rising edge toggles Q, so the
+# stop comes after divider::settle rising edges, one more for Q = 1. The
+# stop is the length of the stopped phase, and the restart is the edge that
+# ends it; the pass rule then reads divider::count cycles from there.
+proc hold::schedule {phase state stop} {
+    variable period
+
+    if {$phase ni {high low}} {
+        return -code error "phase must be high or low, got \"$phase\""
+    }
+    if {$state ni {0 1}} {
+        return -code error "state must be 0 or 1, got \"$state\""
+    }
+    if {![string is double -strict $stop] || !($stop >= $period / 2) || $stop == Inf} {
+        return -code error [format "a stop must last at least half a period (%g s), got \"%s\"" \
+            [expr {$period / 2}] $stop]
+    }
+
+    set rises [expr {$divider::settle + $state}]
+    set edges {}
+    for {set k 0} {$k < $rises} {incr k} {
+        lappend edges [expr {($k + 0.5) * $period}] 1
+        if {$phase eq "low" || $k < $rises - 1} {
+            lappend edges [expr {($k + 1) * $period}] 0
+        }
+    }
+    set start [lindex $edges end-1]
+    set restart [expr {$start + $stop}]
+
+    # after the restart
+    set offset [expr {$phase eq "low" ? 0.0 : 0.5}]
+    if {$phase eq "high"} {
+        lappend edges $restart 0
+    }
+    for {set k 0} {$k < $divider::count} {incr k} {
+        lappend edges [expr {$restart + ($k + $offset) * $period}] 1
+        set fall [expr {$restart + ($k + $offset + 0.5) * $period}]
+        if {$k < $divider::count - 1 || $phase eq "low"} {
+            lappend edges $fall 0
+        }
+    }
+
+    return [dict create phase $phase state $state stop $stop edges $edges \
+        start $start restart $restart finish [expr {$restart + $divider::count * $period}]]
+}
+
+# DECK
+proc hold::deck {includes cell vdd schedule {probes {}}} {
+    variable edge
+    variable load
+    variable tick
+    variable coarse
+
+    set ramp [expr {$edge / 0.6}]
+    set start [dict get $schedule start]
+
+    set points [list 0 0]
+    set level 0
+    set flat 0.0
+    foreach {time next} [dict get $schedule edges] {
+        set begin [expr {$time - $ramp / 2}]
+        lappend points {*}[steady $flat $begin [expr {$level * $vdd}] [expr {$flat != $start}]]
+        lappend points [format %.12g [expr {$time + $ramp / 2}]] [format %.12g [expr {$next * $vdd}]]
+        set level $next
+
+        # the stopped phase starts after the ramp that follows its edge
+        set flat [expr {$time == $start ? $start : $time + $ramp / 2}]
+    }
+    lappend points {*}[steady $flat [dict get $schedule finish] [expr {$level * $vdd}] 1]
+
+    set title [format "* %s retention, CLK stopped %s for %.12g s with Q at %d" \
+        $cell [dict get $schedule phase] [dict get $schedule stop] [dict get $schedule state]]
+    set lines [list $title {*}$includes ""]
+    lappend lines "xdut clk q vdd 0 $cell"
+    lappend lines "vvdd vdd 0 $vdd"
+    lappend lines "vclk clk 0 pwl("
+    for {set k 0} {$k < [llength $points]} {incr k 16} {
+        lappend lines "+ [join [lrange $points $k [expr {$k + 15}]]]"
+    }
+    lset lines end "[lindex $lines end])"
+    lappend lines "cload q 0 $load"
+
+    set conditions {}
+    foreach {net value} $divider::start {
+        if {$value eq "vdd"} {
+            set value $vdd
+        }
+        lappend conditions "v(xdut.$net)=$value"
+    }
+    lappend lines ".ic [join $conditions]"
+    lappend lines [format ".tran %.12g %.12g 0 %.12g" $tick [dict get $schedule finish] $coarse]
+
+    set saved {v(clk) v(q)}
+    foreach net $probes {
+        lappend saved "v(xdut.$net)"
+    }
+    lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat [join $saved]" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# PWL points of a flat clock up to a time, one every tick if it runs
+proc hold::steady {from to value runs} {
+    variable tick
+    set points {}
+    if {$runs} {
+        for {set k 1} {$from + $k * $tick < $to - $tick / 2} {incr k} {
+            lappend points [format %.12g [expr {$from + $k * $tick}]] [format %.12g $value]
+        }
+    }
+    lappend points [format %.12g $to] [format %.12g $value]
+}
+
+# WAVEFORM
+# Rows of a wrdata file as lists of numbers, with at least columns columns
+proc hold::table {path columns} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error "waveform $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set width 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        set row {}
+        foreach field $fields {
+            set value [passrule::decimal $field]
+            if {$value eq ""} {
+                set shown [string range [string trim $line] 0 59]
+                return -code error "$path line $number is not a row of numbers: $shown"
+            }
+            lappend row $value
+        }
+
+        if {!$width} {
+            set width [llength $row]
+            if {$width < $columns} {
+                return -code error "$path line $number has $width columns, fewer than $columns"
+            }
+        } elseif {[llength $row] != $width} {
+            return -code error "$path line $number has [llength $row] columns, earlier rows have $width"
+        }
+        if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
+            return -code error "$path line $number: time [lindex $fields 0] does not increase"
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        return -code error "$path holds no data rows"
+    }
+    return $rows
+}
+
+# Value of a column at a time, between the samples around it
+proc hold::sample {rows column time} {
+    if {$time < [lindex $rows 0 0]} {
+        return -code error [format "the waveform begins at %.3f ns, after %.3f ns" \
+            [expr {[lindex $rows 0 0] * 1e9}] [expr {$time * 1e9}]]
+    }
+    set previous [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 0] >= $time} {
+            set time0 [lindex $previous 0]
+            set time1 [lindex $row 0]
+            if {$time1 == $time0} {
+                return [lindex $row $column]
+            }
+            set value0 [lindex $previous $column]
+            return [expr {$value0 + ([lindex $row $column] - $value0) * ($time - $time0) / ($time1 - $time0)}]
+        }
+        set previous $row
+    }
+    if {$time <= [lindex $rows end 0] * (1 + 1e-6)} {
+        return [lindex $rows end $column]
+    }
+    return -code error [format "the waveform ends at %.3f ns, before %.3f ns" \
+        [expr {[lindex $rows end 0] * 1e9}] [expr {$time * 1e9}]]
+}
+
+# SEQUENCE
+# Q must stay on the side of VDD/2 of the stored state from the given time to
+# the restart. A stop that flips Q fails here even where the edges after the
+# restart count right.
+proc hold::continues {path vdd from to stored {column 2}} {
+    set rows [table $path [expr {$column + 1}]]
+    set middle [expr {$vdd / 2.0}]
+    set sign [expr {$stored ? 1 : -1}]
+
+    set checks [list [list $from [sample $rows $column $from]]]
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time > $from && $time < $to} {
+            lappend checks [list $time [lindex $row $column]]
+        }
+    }
+    lappend checks [list $to [sample $rows $column $to]]
+
+    foreach check $checks {
+        lassign $check time value
+        if {!($sign * ($value - $middle) > 0)} {
+            return [dict create pass 0 reason [format \
+                "Q left the stored %d at %.3f ns, before the restart at %.3f ns" \
+                $stored [expr {$time * 1e9}] [expr {$to * 1e9}]]]
+        }
+    }
+    return [dict create pass 1 reason ""]
+}
+
+# DRIFT
+# Time at which each column first leaves a band of a share of VDD about its
+# level at the reference time, or an empty string where it stays inside
+# until the end time
+proc hold::drift {path vdd reference until columns {band 0.1}} {
+    set rows [table $path [expr {[tcl::mathfunc::max {*}$columns] + 1}]]
+
+    # the waveform must reach the end time
+    sample $rows 0 $until
+    set limit [expr {$band * $vdd}]
+
+    set times {}
+    foreach column $columns {
+        set level [sample $rows $column $reference]
+        set previous [list $reference $level]
+        set time ""
+        foreach row $rows {
+            set now [lindex $row 0]
+            if {$now <= $reference} {
+                continue
+            }
+            set value [lindex $row $column]
+            set offset [expr {$value - $level}]
+            if {abs($offset) > $limit} {
+                lassign $previous time0 value0
+                set target [expr {$offset > 0 ? $level + $limit : $level - $limit}]
+                set time [expr {$time0 + ($target - $value0) * ($now - $time0) / ($value - $value0)}]
+                break
+            }
+            if {$now >= $until} {
+                break
+            }
+            set previous [list $now $value]
+        }
+        if {$time ne "" && $time > $until} {
+            set time ""
+        }
+        lappend times $time
+    }
+    return $times
+}
+
+# VERDICT
+# Pass rule over the cycles after the restart, and the stored state kept
+# from half a period after the stop began, once Q has answered its edge.
+proc hold::judge {folder vdd schedule} {
+    variable period
+    divider::check $folder
+
+    set path [file join $folder wave.dat]
+    set restart [dict get $schedule restart]
+    set result [passrule::judge $path $vdd $period [expr {$restart / $period}] \
+        $divider::count $divider::count]
+    if {![dict get $result pass]} {
+        return [dict create pass 0 reason "after the restart, [dict get $result reason]"]
+    }
+    set from [expr {min([dict get $schedule start] + $period / 2, $restart)}]
+    return [continues $path $vdd $from $restart [dict get $schedule state]]
+}
+
+# SEARCH
+# Log bisections of the stop, one for each case, run side by side. Each is a
+# coroutine around search::bisect that yields the stop it wants judged, so
+# every round judges all waiting stops at once. The judge is a command prefix
+# called with a list of case and stop pairs, returning a verdict dictionary
+# (pass, reason) for each.
+proc hold::search {cases low high steps judge} {
+    set waiting {}
+    set found {}
+    set reasons {}
+    try {
+        foreach case $cases {
+            set name [namespace current]::bisect[incr ::hold::searches]
+            set answer [coroutine $name ::hold::bisector $low $high $steps]
+            dict set waiting $case [list $name [lindex $answer 1]]
+        }
+
+        while {[dict size $waiting]} {
+            set asked {}
+            dict for {case entry} $waiting {
+                lappend asked [list $case [lindex $entry 1]]
+            }
+            set verdicts [{*}$judge $asked]
+            if {[llength $verdicts] != [llength $asked]} {
+                return -code error "the judge gave [llength $verdicts] verdicts for [llength $asked] stops"
+            }
+
+            foreach pair $asked verdict $verdicts {
+                lassign $pair case stop
+                if {![dict get $verdict pass]} {
+                    dict set reasons $case $stop [dict get $verdict reason]
+                }
+                set name [lindex [dict get $waiting $case] 0]
+                if {[catch {$name [dict get $verdict pass]} answer]} {
+                    return -code error [format "%s: %s (%s)" $case $answer [dict get $verdict reason]]
+                }
+                if {[lindex $answer 0] eq "done"} {
+                    dict set found $case [lindex $answer 1]
+                    dict unset waiting $case
+                } else {
+                    dict set waiting $case [list $name [lindex $answer 1]]
+                }
+            }
+        }
+    } finally {
+        # searches left waiting after an error
+        dict for {case entry} $waiting {
+            if {[llength [info commands [lindex $entry 0]]]} {
+                rename [lindex $entry 0] {}
+            }
+        }
+    }
+
+    # reason for the failing end of each bracket
+    set results {}
+    foreach case $cases {
+        set result [dict get $found $case]
+        set reason ""
+        if {[dict exists $reasons $case [dict get $result high]]} {
+            set reason [dict get $reasons $case [dict get $result high]]
+        }
+        dict set results $case [dict merge $result [dict create reason $reason]]
+    }
+    return $results
+}
+
+proc hold::bisector {low high steps} {
+    list done [search::bisect $low $high $steps ::hold::ask]
+}
+
+proc hold::ask {stop} {
+    yield [list ask $stop]
+}
+
+# Least hold over the cases. It is a lower bound only if every case that
+# reaches the least survived its whole window.
+proc hold::least {results} {
+    set least ""
+    dict for {case result} $results {
+        set value [dict get $result value]
+        set bound [dict get $result bound]
+        if {$bound ni {exact lower}} {
+            return -code error "$case has bound \"$bound\", not exact or lower"
+        }
+        if {$least eq "" || $value < [dict get $least value] ||
+                ($value == [dict get $least value] && $bound eq "exact")} {
+            set least [dict create value $value bound $bound case $case]
+        }
+    }
+    if {$least eq ""} {
+        return -code error "no case to take the least of"
+    }
+    return $least
+}
+
+# REPORT
+# Signoff judges every "name = number" line, so only the figure has one.
+proc hold::lines {results figure} {
+    set lines {}
+    dict for {case result} $results {
+        if {[dict get $result bound] eq "lower"} {
+            lappend lines [format "%s: held for the whole %.4g ns window" \
+                $case [expr {[dict get $result value] * 1e9}]]
+        } else {
+            set line [format "%s: holds %.4g ns, fails at %.4g ns" $case \
+                [expr {[dict get $result low] * 1e9}] [expr {[dict get $result high] * 1e9}]]
+            if {[dict exists $result reason] && [dict get $result reason] ne ""} {
+                append line " ([dict get $result reason])"
+            }
+            lappend lines $line
+        }
+    }
+    set least [least $results]
+    lappend lines [format "%s = %.4g" $figure [expr {[dict get $least value] * 1e9}]]
+    if {[dict get $least bound] eq "lower"} {
+        set exact [dict filter $results script {case result} {expr {[dict get $result bound] eq "exact"}}]
+        if {[dict size $exact]} {
+            lappend lines "$figure is a lower bound: [dict get $least case] held for the whole window"
+        } else {
+            lappend lines "$figure is a lower bound: every case held for the whole window"
+        }
+    }
+    return $lines
+}
+
+proc hold::name {phase state} {
+    return "CLK stopped $phase with Q at $state"
+}
