@@ -1,0 +1,93 @@
+# sn_tspcdiv2_x1 retention
+
+## Dynamic nodes
+
+sn_tspcdiv2_x1 is a TSPC flip-flop, so with CLK stopped some of its inner nets are held only by their own capacitance. Which ones float depends on the phase that CLK stopped in and on the stored state.
+
+| CLK | Q | floating nets | driven nets |
+|---|---|---|---|
+| high | 0 | px, y with ny (through MN3), nq | x (MN1), qb (MP4) |
+| high | 1 | x with px (through MP2), y with ny (through MN3) | qb and nq (MN4, MN5) |
+| low | 0 | qb, ny | x (MN1), px and y (MP1, MP3), nq (MN5) |
+| low | 1 | qb | x and px (MP1, MP2), y (MP3), ny (MN2), nq (MN5) |
+
+With CLK high and Q at 0, nq hangs on qb through MN4, which passes a high level only to about a threshold below VDD, so we count it as floating.
+
+## Hold
+
+The figure retention.x1_hold_ns is the longest stop of CLK after which a restarted clock still divides from the stored state, taken as the least over both phases and both states. The bench is benches/retention.tcl, and its procedures are in benches/hold.tcl. It runs on the extracted netlist at tt, ss and ff, each at 125 C.
+
+Each run clocks the cell at 1 GHz with 40 ps edges (20 to 80 %) and 10 fF on Q, from the power-up state of signoff/dividers.toml (QB and Y at VDD, X at 0, so Q is 0). After 4 rising edges (Q at 0) or 5 (Q at 1), CLK stays in the chosen phase for the stop time, which is measured between the 50 % points of the edge that begins the phase and the edge that ends it. The clock then runs 16 more cycles. A run passes if both of these hold:
+
+- the pass rule of benches/passrule.tcl over the 16 cycles from the restart: exactly 16 Q edges, every high above 90 % and every low below 10 % of VDD
+- Q stays on the stored side of VDD/2 from half a period after the stop began up to the restart
+
+The second condition is needed because a stop that flips the state still gives 16 good edges after the restart, only starting from the wrong level. Test retention-6.1 in tests/retention.test shows such a waveform passing the pass rule and failing the bench.
+
+The stop is found by bisection in log of the stop time between 1 ns and 1 us with 10 steps, which leaves each bracket within 1 %. The four cases are searched side by side, and the runs of each step go to ngspice together, two at a time, because signoff starts the bench at three corners at once. A case that survives the whole 1 us window is printed as the window, and x1_hold_ns is then a lower bound. A case that fails at 1 ns stops the bench with an error.
+
+ngspice's largest step defaults to the print step, which makes a microsecond of stopped clock slow at a clocked step. The deck therefore sets a largest step of 1 ns and puts a point on the CLK PWL every 10 ps while the clock runs. ngspice lands on every PWL point, so the clocked parts step at 10 ps or less, and the stop, which has no points, steps up to 1 ns. Test retention-7.1 runs a 20 ns stop both this way and with a 10 ps largest step throughout, and finds the same verdict, edge count and levels (within 1 % of VDD), and every Q crossing within 5 ps.
+
+Results from `signoff run signoff/dividers.toml --only spec`:
+
+| corner | CLK high, Q 0 | CLK high, Q 1 | CLK low, Q 0 | CLK low, Q 1 | x1_hold_ns |
+|---|---|---|---|---|---|
+| tt, 1.20 V, 125 C | over 1000 ns | over 1000 ns | over 1000 ns | over 1000 ns | 1000, a lower bound |
+| ss, 1.08 V, 125 C | over 1000 ns | over 1000 ns | over 1000 ns | over 1000 ns | 1000, a lower bound |
+| ff, 1.32 V, 125 C | 723.4 ns | over 1000 ns | over 1000 ns | 388.9 ns | 388.9 |
+
+The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 728.3 ns with 15 edges after the restart, and the stop with CLK low and Q at 1 fails at 391.5 ns with a low level of 0.164 of VDD after the restart.
+
+Cost, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time:
+
+| corner | ngspice runs | wall | CPU |
+|---|---|---|---|
+| tt | 8 | 14 s | 23 s |
+| ss | 8 | 13 s | 21 s |
+| ff | 28 | 39 s | 64 s |
+
+That is 2.3 to 2.9 s of CPU per run, with the models loaded each time.
+
+## Check against a clocked run
+
+benches/review/hold_check.tcl (`tclsh benches/review/hold_check.tcl` from the project root after `make`) writes the ff header at 125 C with the lines that signoff writes, runs the bench on build/extracted/sn_tspcdiv2_x1.spice, and then finds the slowest clock at which the clocked cell still divides. That search uses the ordinary divider deck and pass rule of benches/divider.tcl with 40 ps edges, by bisection in log of the half period (which is log frequency) between 25 ns and 1 us in 9 steps, within 1 %. The script prints both figures and their ratio and exits non-zero if they differ by more than a factor of 1.5.
+
+| figure | value |
+|---|---|
+| x1_hold_ns from the bench | 388.9 ns (CLK low, Q at 1) |
+| slowest clock that divides | 2.052 MHz |
+| its half period | 243.6 ns (245.4 ns fails) |
+| ratio | 1.60 |
+| allowed | 1.5 |
+
+The check fails. The clocked cell fails in the same way as the bench's weakest case: with CLK low and Q at 1, QB floats low and leaks up past the output inverter's threshold, so below 2.05 MHz Q falls within such low phases and rises again on the next edge (22 to 34 edges where 16 are expected). In the clocked run that low phase follows a high phase of the same length with Q at 1, in which Y floats down and QB rises against MN4 and MN5 (0.79 V and 0.15 V after 1 us in the drift run below). QB then starts the low phase already raised. In the bench, the low stop follows a normal high phase of 0.5 ns and QB starts from 0.08 V. A single stop therefore overstates the hold of a slowly clocked cell by a factor of 1.6 at ff and 125 C. The clocked figure is still 9.7 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open under unbuilt:retention_bench.
+
+The script took 48 s of wall time and 70 s of CPU (under /usr/bin/time), more than a core-minute, so it is a committed run and not part of CI.
+
+## Node drift
+
+benches/review/drift.tcl (`tclsh benches/review/drift.tcl` after `make`) stops CLK for the whole 1 us window in each phase and state at ff and 125 C, and reports how long each floating node stays within 10 % of VDD of its level at the stop. The level is taken half a period after the edge that stopped CLK, once the cell has answered it, and times are counted from that edge. The window ends one ramp before the restart.
+
+| CLK | Q | x | y | qb | px | ny | nq |
+|---|---|---|---|---|---|---|---|
+| high | 0 | driven | 42.1 ns | driven | 553 ns | 42 ns | 12.6 ns |
+| high | 1 | 30.6 ns | 35.8 ns | driven | 65.3 ns | 51 ns | driven |
+| low | 0 | driven | driven | over 1000 ns | driven | 20.8 ns | driven |
+| low | 1 | driven | driven | 52.9 ns | driven | driven | driven |
+
+Levels in V at the stop and at the end of the window, from the same run:
+
+| CLK | Q | x | y | qb | px | ny | nq |
+|---|---|---|---|---|---|---|---|
+| high | 0 | 0.00 to 0.03 | -0.12 to 0.79 | 1.32 to 0.15 | 1.32 to 0.34 | -0.12 to 0.79 | 1.02 to 0.11 |
+| high | 1 | -0.03 to 0.03 | 1.27 to 0.79 | 0.00 to 0.15 | 0.29 to 0.34 | 1.03 to 0.79 | 0.00 to 0.11 |
+| low | 0 | 0.00 to 0.00 | 1.32 to 1.32 | 1.41 to 1.28 | 1.32 to 1.32 | -0.09 to 0.06 | 0.00 to 0.00 |
+| low | 1 | 1.32 to 0.00 | 1.32 to 1.32 | 0.08 to 1.15 | 1.32 to 1.32 | 0.00 to 0.06 | 0.00 to 0.00 |
+
+These drifts are reported and never taken as the hold, as finding F2 of "Design review of the architecture, first round" (section "Review of steps 2 to 4") asks. With CLK low and Q at 0, ny, the stack node between MN3 and MN2, leaves its band after 20.8 ns while it recovers from its undershoot, and with CLK high and Q at 1, px has already shared its charge with x through MP2 (1.32 V down to 0.29 V within half a period). The bench holds both of these cases for the whole window. With CLK high, both states end the window in the same place (Y at 0.79 V, QB at 0.15 V), because the case with Q at 0 has flipped by then. The upset study can take the nodes that float in each case, and their times, from the first table.
+
+## Limits
+
+- The bisection assumes that each case survives every stop below one boundary. It does not look for a stop that fails between two that pass.
+- The hold is judged with a 1 GHz clock on both sides of the stop, so it does not see the effect of one long phase on the next. The check against a clocked run above shows what that costs at ff.
+- The figures hold for the extracted netlist of `signoff extract` only. The architecture judges retention on extracted netlists because the schematic has no junction areas on the dynamic nodes.
