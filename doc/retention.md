@@ -60,7 +60,7 @@ benches/review/hold_check.tcl (`tclsh benches/review/hold_check.tcl` from the pr
 | ratio | 1.60 |
 | allowed | 1.5 |
 
-The check fails. The clocked cell fails in the same way as the bench's weakest case: with CLK low and Q at 1, QB floats low and leaks up past the output inverter's threshold, so below 2.05 MHz Q falls within such low phases and rises again on the next edge (22 to 34 edges where 16 are expected). In the clocked run that low phase follows a high phase of the same length with Q at 1, in which Y floats down and QB rises against MN4 and MN5 (0.79 V and 0.15 V after 1 us in the drift run below). QB then starts the low phase already raised. In the bench, the low stop follows a normal high phase of 0.5 ns and QB starts from 0.08 V. A single stop therefore overstates the hold of a slowly clocked cell by a factor of 1.6 at ff and 125 C. The clocked figure is still 9.7 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open under unbuilt:retention_bench.
+The check fails. The clocked cell fails in the same way as the bench's weakest case: with CLK low and Q at 1, QB floats low and leaks up past the output inverter's threshold, so below 2.05 MHz Q falls within such low phases and rises again on the next edge (22 to 34 edges where 16 are expected). In the clocked run that low phase follows a high phase of the same length with Q at 1, in which Y floats down and QB rises against MN4 and MN5 (0.79 V and 0.15 V after 1 us in the drift run below). QB then starts the low phase already raised. In the bench, the low stop follows a normal high phase of 0.5 ns and QB starts from 0.08 V. A single stop therefore overstates the hold of a slowly clocked cell by a factor of 1.6 at ff and 125 C. The clocked figure is still 9.7 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open as tests:hold_cross_check.
 
 The script took 48 s of wall time and 70 s of CPU (under /usr/bin/time), more than a core-minute, so it is a committed run and not part of CI.
 
