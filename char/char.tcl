@@ -1,0 +1,308 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches divider.tcl]
+source [file join $root benches search.tcl]
+foreach name {wave corners decks arcs pulse leakage liberty} {
+    source [file join $root char $name.tcl]
+}
+
+namespace eval char {
+    variable library sn13_dividers
+    variable limits [file join $::root signoff dividers.limits.toml]
+    variable lef [file join $::root build lef]
+    variable work [file join $::root build char]
+    variable runs 0
+}
+
+# INPUTS
+proc char::area {path cell} {
+    if {![file isfile $path]} {
+        return -code error "LEF $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]
+        || ![string is double -strict $width] || ![string is double -strict $height]} {
+        return -code error "LEF $path gives no SIZE for $cell"
+    }
+    expr {$width * $height}
+}
+
+# CPU seconds of this process and of the children it has waited for
+proc char::cpu {} {
+    set channel [open /proc/self/stat r]
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    set ticks [exec getconf CLK_TCK]
+    set own [expr {[lindex $fields 12] + [lindex $fields 13]}]
+    set children [expr {[lindex $fields 14] + [lindex $fields 15]}]
+    list [expr {double($own) / $ticks}] [expr {double($children) / $ticks}]
+}
+
+# RUNS
+proc char::run {folders workers} {
+    variable runs
+    incr runs [llength $folders]
+    divider::run $folders $workers
+}
+
+# Coroutines that yield {run folder} and end with {done result}, run in
+# lockstep so that each round's runs share the workers
+proc char::drive {jobs workers} {
+    set waiting {}
+    set results {}
+    set index 0
+    foreach {key command} $jobs {
+        set name ::char::job[incr index]
+        set reply [coroutine $name {*}$command]
+        lassign $reply kind value
+        if {$kind eq "run"} {
+            dict set waiting $name [list $key $value]
+        } else {
+            dict set results $key $value
+        }
+    }
+    while {[dict size $waiting]} {
+        run [lmap entry [dict values $waiting] {lindex $entry 1}] $workers
+        set current $waiting
+        set waiting {}
+        dict for {name entry} $current {
+            set key [lindex $entry 0]
+            if {[catch {$name} reply]} {
+                return -code error "$key: $reply"
+            }
+            lassign $reply kind value
+            if {$kind eq "run"} {
+                dict set waiting $name [list $key $value]
+            } else {
+                dict set results $key $value
+            }
+        }
+    }
+    return $results
+}
+
+proc char::stage {name started folders} {
+    puts [format "%-28s %4d runs, %6.1f s" $name $folders [expr {([clock milliseconds] - $started) / 1000.0}]]
+    flush stdout
+}
+
+# CHARACTERISATION
+proc char::main {argv} {
+    global env
+    variable library
+    variable limits
+    variable lef
+    variable work
+    variable runs
+
+    # ARGUMENTS
+    set workers [divider::cores]
+    while {[string match -* [lindex $argv 0]]} {
+        set argv [lassign $argv option value]
+        switch -- $option {
+            -workers {set workers $value}
+            -limits {set limits $value}
+            -lef {set lef $value}
+            -work {set work $value}
+            default {return -code error "unknown option $option"}
+        }
+    }
+    if {[llength $argv] < 2} {
+        return -code error "usage: tclsh char/char.tcl ?-workers N? ?-limits FILE? ?-lef DIR? ?-work DIR? OUTDIR NETLIST..."
+    }
+    set argv [lassign $argv out]
+    if {![info exists env(PDK_ROOT)]} {
+        set env(PDK_ROOT) /opt/pdk
+    }
+    set corners [corners::read $limits]
+    set started [clock milliseconds]
+
+    set cells {}
+    foreach netlist $argv {
+        set cell [file rootname [file tail $netlist]]
+        lappend cells [dict create name $cell netlist [file normalize $netlist] \
+            area [area [file join $lef $cell.lef] $cell] nets [decks::nets $netlist $cell]]
+    }
+
+    # STAGE 1, ARCS AND LEAKAGE STATES
+    set folders {}
+    set jobs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set models [corners::models $corner $env(PDK_ROOT)]
+        foreach cell $cells {
+            set cellname [dict get $cell name]
+            set netlist [dict get $cell netlist]
+            set base [file join $work $name $cellname]
+            set i 0
+            foreach slew $arcs::slews {
+                set j 0
+                foreach load $arcs::loads {
+                    set folder [file join $base arc_${i}_$j]
+                    divider::prepare $folder [arcs::deck $models $netlist $cellname $vdd $divider::start $slew $load]
+                    lappend folders $folder
+                    lappend jobs [list arc $name $cellname $i $j $folder]
+                    incr j
+                }
+                incr i
+            }
+            set folder [file join $base leakage_states]
+            divider::prepare $folder [leakage::transient $models $netlist $cellname $vdd $divider::start [dict get $cell nets]]
+            lappend folders $folder
+            lappend jobs [list states $name $cellname {} {} $folder]
+        }
+    }
+    set before [clock milliseconds]
+    run $folders $workers
+    stage "arcs and leakage states" $before [llength $folders]
+
+    set points {}
+    set states {}
+    foreach job $jobs {
+        lassign $job kind name cellname i j folder
+        set corner [corners::find $corners $name]
+        set vdd [dict get $corner vdd]
+        divider::check $folder
+        if {$kind eq "states"} {
+            foreach cell $cells {
+                if {[dict get $cell name] eq $cellname} {
+                    dict set states $name $cellname [leakage::states $folder $vdd [dict get $cell nets]]
+                }
+            }
+            continue
+        }
+        set slew [lindex $arcs::slews $i]
+        set load [lindex $arcs::loads $j]
+        set where "$cellname at $name, [liberty::point $slew $load] (run in $folder)"
+        dict set points $name $cellname "$i $j" [arcs::accept $where [arcs::measure $folder $vdd $slew $load]]
+    }
+
+    # STAGE 2, LEAKAGE AND PULSE WIDTHS
+    set jobs {}
+    set folders {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set models [corners::models $corner $env(PDK_ROOT)]
+        foreach cell $cells {
+            set cellname [dict get $cell name]
+            set netlist [dict get $cell netlist]
+            set base [file join $work $name $cellname]
+            set folder [file join $base leakage]
+            divider::prepare $folder [leakage::deck $models $netlist $cellname $vdd [dict get $states $name $cellname]]
+            lappend jobs [list leakage $name $cellname] [list char::once $folder]
+            foreach side {high low} {
+                set k 0
+                foreach slew $pulse::slews {
+                    lappend jobs [list pulse $name $cellname $side $k] \
+                        [list pulse::search [file join $base pulse_${side}_$k] $models $netlist $cellname $vdd \
+                            $divider::start $side $slew]
+                    incr k
+                }
+            }
+        }
+    }
+    set before [clock milliseconds]
+    set count $runs
+    set results [drive $jobs $workers]
+    stage "leakage and pulse widths" $before [expr {$runs - $count}]
+
+    # LIBERTY
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set described {}
+        foreach cell $cells {
+            set cellname [dict get $cell name]
+            set leakage [leakage::measure [file join [dict get $results [list leakage $name $cellname]] run.log] $vdd]
+            foreach state $leakage {
+                if {![dict get $state kept]} {
+                    puts "note: $cellname at $name loses state [dict get $state when] at the DC operating point"
+                }
+            }
+            set widths {}
+            foreach side {high low} {
+                set values {}
+                set k 0
+                foreach slew $pulse::slews {
+                    set found [dict get $results [list pulse $name $cellname $side $k]]
+                    if {[dict get $found bound] ne "exact"} {
+                        puts [format "note: %s at %s passes a %s pulse of %.4g ps at slew %g ps, the narrowest tried" \
+                            $cellname $name $side [expr {[dict get $found width] * 1e12}] [expr {$slew * 1e12}]]
+                    }
+                    lappend values [dict get $found width]
+                    incr k
+                }
+                dict set widths $side $values
+            }
+
+            set cellpoints [dict get $points $name $cellname]
+
+            # The first rising edge leaves the power-up state, while before
+            # every later one QB floats above VDD (1.18 V against 1.08 V at ss),
+            # and the later edges are slower. The tables hold the third edge.
+            set spread 0.0
+            set at "every point"
+            dict for {key measured} $cellpoints {
+                set ratio [expr {1.0 - [dict get $measured first_rise] / [dict get $measured cell_rise]}]
+                if {abs($ratio) > abs($spread)} {
+                    set spread $ratio
+                    set at [liberty::point [lindex $arcs::slews [lindex $key 0]] [lindex $arcs::loads [lindex $key 1]]]
+                }
+            }
+            puts [format "note: %s at %s: the first rising edge from power-up is up to %.1f %% faster than the third (%s)" \
+                $cellname $name [expr {100 * $spread}] $at]
+            set rise {}
+            set fall {}
+            set falls {}
+            dict for {key measured} $cellpoints {
+                lappend rise [dict get $measured charge_rise_power] [dict get $measured charge_fall_power]
+                lappend fall [dict get $measured charge_fall_edge_low] [dict get $measured charge_fall_edge_high]
+            }
+            for {set i 0} {$i < [llength $arcs::slews]} {incr i} {
+                set sum 0.0
+                for {set j 0} {$j < [llength $arcs::loads]} {incr j} {
+                    set sum [expr {$sum + [dict get $cellpoints "$i $j" clock_fall_power]}]
+                }
+                lappend falls [expr {$sum / [llength $arcs::loads]}]
+            }
+            lappend described [dict create name $cellname area [dict get $cell area] points $cellpoints \
+                pulse $widths capacitance [dict create rise $rise fall $fall] leakage $leakage \
+                clock_fall_power $falls]
+        }
+        set path [file join $out ${library}_$name.lib]
+        liberty::write $path [dict create name ${library}_$name corner $name vdd $vdd \
+            temp [dict get $corner temp] slews $arcs::slews loads $arcs::loads \
+            pulse_slews $pulse::slews cells $described]
+        puts "wrote $path"
+    }
+
+    lassign [cpu] own children
+    puts [format "characterised %d cells at %d corners in %d runs: %.1f s wall, %.1f s CPU (%.1f s in the runs)" \
+        [llength $cells] [llength $corners] $runs [expr {([clock milliseconds] - $started) / 1000.0}] \
+        [expr {$own + $children}] $children]
+}
+
+# A single run as a coroutine job
+proc char::once {folder} {
+    yield [list run $folder]
+    set status ""
+    if {[file isfile [file join $folder status]]} {
+        set channel [open [file join $folder status] r]
+        set status [string trim [read $channel]]
+        close $channel
+    }
+    if {$status ne "0"} {
+        return -code error "ngspice failed in $folder, see [file join $folder run.log]"
+    }
+    return [list done $folder]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

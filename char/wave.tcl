@@ -1,0 +1,188 @@
+namespace eval wave {}
+
+# Plain decimals only, as the pass rule reads them
+proc wave::number {text} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return ""
+    }
+    return [scan $text %g]
+}
+
+# READ
+# A wrdata file written with wr_singlescale: time, then one column per vector.
+# The result is a dict of columns by name, time first.
+proc wave::read {path names} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error "waveform $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set width [expr {[llength $names] + 1}]
+    set columns [lrepeat $width {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            return -code error "$path line $number has [llength $fields] columns, expected $width"
+        }
+        set row {}
+        foreach field $fields {
+            set value [number $field]
+            if {$value eq ""} {
+                set shown [string range [string trim $line] 0 59]
+                return -code error "$path line $number is not a row of numbers: $shown"
+            }
+            lappend row $value
+        }
+        if {[llength [lindex $columns 0]] && [lindex $row 0] <= [lindex $columns 0 end]} {
+            return -code error "$path line $number: time [lindex $fields 0] does not increase"
+        }
+        for {set i 0} {$i < $width} {incr i} {
+            lset columns $i end+1 [lindex $row $i]
+        }
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        return -code error "$path holds fewer than two data rows"
+    }
+
+    set result [dict create time [lindex $columns 0]]
+    foreach name $names column [lrange $columns 1 end] {
+        dict set result $name $column
+    }
+    return $result
+}
+
+# CROSSINGS
+# First time after from at which values cross level in direction rise or
+# fall, by linear interpolation between samples; empty when there is none.
+proc wave::cross {times values level direction {from -Inf}} {
+    set sign [dict get {rise 1 fall -1} $direction]
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set time [lindex $times $i]
+        if {$time < $from} {
+            continue
+        }
+        set before [expr {$sign * ([lindex $values [expr {$i - 1}]] - $level)}]
+        set after [expr {$sign * ([lindex $values $i] - $level)}]
+        if {$before < 0 && $after >= 0} {
+            set time0 [lindex $times [expr {$i - 1}]]
+            set crossing [expr {$time0 + ($time - $time0) * (-$before) / ($after - $before)}]
+            if {$crossing >= $from} {
+                return $crossing
+            }
+        }
+    }
+    return ""
+}
+
+proc wave::must_cross {times values level direction from what} {
+    set time [cross $times $values $level $direction $from]
+    if {$time eq ""} {
+        return -code error [format "%s never crosses %.4g V (%s) after %.4f ns" \
+            $what $level $direction [expr {$from * 1e9}]]
+    }
+    return $time
+}
+
+# TIMING
+# Delay from the input's 50 % crossing to the output's, both in the given
+# directions, and the output's 20 to 80 % transition time. The search starts at
+# from, which lies before the input edge.
+proc wave::edge {data input output vdd in_direction out_direction from} {
+    set times [dict get $data time]
+    set in [must_cross $times [dict get $data $input] [expr {0.5 * $vdd}] $in_direction $from $input]
+    set out [must_cross $times [dict get $data $output] [expr {0.5 * $vdd}] $out_direction $in $output]
+
+    # The 20 and 80 % crossings bracket the 50 % one in this transition.
+    if {$out_direction eq "rise"} {
+        set first 0.2
+        set second 0.8
+    } else {
+        set first 0.8
+        set second 0.2
+    }
+    set start [last_cross $times [dict get $data $output] [expr {$first * $vdd}] $out_direction $out]
+    if {$start eq ""} {
+        return -code error [format "%s has no %d %% crossing before its %s at %.4f ns" \
+            $output [expr {round($first * 100)}] $out_direction [expr {$out * 1e9}]]
+    }
+    set end [must_cross $times [dict get $data $output] [expr {$second * $vdd}] $out_direction $out $output]
+    return [dict create delay [expr {$out - $in}] transition [expr {$end - $start}] input $in output $out]
+}
+
+# Last crossing in direction at or before until
+proc wave::last_cross {times values level direction until} {
+    set sign [dict get {rise 1 fall -1} $direction]
+    set found ""
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set time0 [lindex $times [expr {$i - 1}]]
+        if {$time0 > $until} {
+            break
+        }
+        set before [expr {$sign * ([lindex $values [expr {$i - 1}]] - $level)}]
+        set after [expr {$sign * ([lindex $values $i] - $level)}]
+        if {$before < 0 && $after >= 0} {
+            set time [lindex $times $i]
+            set crossing [expr {$time0 + ($time - $time0) * (-$before) / ($after - $before)}]
+            if {$crossing <= $until} {
+                set found $crossing
+            }
+        }
+    }
+    return $found
+}
+
+# INTEGRALS
+# Trapezoidal integral of values over from to to, interpolating at both ends
+proc wave::integral {times values from to} {
+    if {!($from < $to)} {
+        return -code error "integral from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        return -code error [format "integral from %.4f to %.4f ns lies outside the waveform, %.4f to %.4f ns" \
+            [expr {$from * 1e9}] [expr {$to * 1e9}] [expr {[lindex $times 0] * 1e9}] [expr {[lindex $times end] * 1e9}]]
+    }
+    set sum 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set time0 [lindex $times [expr {$i - 1}]]
+        set time1 [lindex $times $i]
+        if {$time1 <= $from || $time0 >= $to} {
+            continue
+        }
+        set value0 [lindex $values [expr {$i - 1}]]
+        set value1 [lindex $values $i]
+        set left [expr {max($time0, $from)}]
+        set right [expr {min($time1, $to)}]
+        set slope [expr {($value1 - $value0) / ($time1 - $time0)}]
+        set at_left [expr {$value0 + $slope * ($left - $time0)}]
+        set at_right [expr {$value0 + $slope * ($right - $time0)}]
+        set sum [expr {$sum + 0.5 * ($at_left + $at_right) * ($right - $left)}]
+    }
+    return $sum
+}
+
+# Value at time, by linear interpolation
+proc wave::at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        return -code error [format "time %.4f ns lies outside the waveform" [expr {$time * 1e9}]]
+    }
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set time1 [lindex $times $i]
+        if {$time1 >= $time} {
+            set time0 [lindex $times [expr {$i - 1}]]
+            set value0 [lindex $values [expr {$i - 1}]]
+            return [expr {$value0 + ([lindex $values $i] - $value0) * ($time - $time0) / ($time1 - $time0)}]
+        }
+    }
+    return [lindex $values end]
+}
