@@ -1,0 +1,2 @@
+.subckt cell A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u

@@ -1,0 +1,4 @@
+kind = "cells"
+
+[[spec]]
+name = "fmax"
