@@ -1,11 +1,15 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = sn_tspcdiv2_x1
+CORNERS = tt ss ff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIBS = $(CORNERS:%=build/lib/sn13_dividers_%.lib)
+WORKERS ?=
+CHAR = $(wildcard char/*.tcl) benches/divider.tcl benches/passrule.tcl benches/search.tcl signoff/dividers.limits.toml
 
 export PDK = ihp-sg13g2
 export PDK_ROOT
@@ -13,7 +17,7 @@ export PDK_ROOT
 .PHONY: all views check test signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF)
+all: $(GDS) $(EXTRACTED) $(LEF) $(LIBS)
 
 # GDS
 build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl
@@ -29,12 +33,19 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/dividers.toml
 build/lef/%.lef: mag/%.mag cdl/%.cdl scripts/lef.tcl scripts/layout.tcl | build
 	CELL=$* OUT=$@ $(MAGIC) scripts/lef.tcl > build/lef.$*.log 2>&1 || { cat build/lef.$*.log; exit 1; }
 
+# CHARACTERISATION
+# One run writes every corner, so that all corners share the workers.
+$(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR)
+	tclsh char/char.tcl $(if $(WORKERS),-workers $(WORKERS)) build/lib $(EXTRACTED)
+
 build:
 	mkdir -p build
 
 # COMMITTED VIEWS
-views: $(LEF)
+views: $(LEF) $(LIBS)
 	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIBS) lib/
 
 # CHECKS
 check: test signoff
