@@ -6,14 +6,18 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIBERTY = build/lib/sn13_dividers_tt.lib
+VERILOG = $(CELLS:%=build/verilog/%.v)
 
 export PDK = ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all views check test signoff sizing clean
+.PHONY: all layout views check test signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(LEF)
+all: layout $(VERILOG)
+
+layout: $(GDS) $(EXTRACTED) $(LEF)
 
 # GDS
 build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl
@@ -29,12 +33,17 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/dividers.toml
 build/lef/%.lef: mag/%.mag cdl/%.cdl scripts/lef.tcl scripts/layout.tcl | build
 	CELL=$* OUT=$@ $(MAGIC) scripts/lef.tcl > build/lef.$*.log 2>&1 || { cat build/lef.$*.log; exit 1; }
 
+# VERILOG
+build/verilog/%.v: $(LIBERTY) scripts/verilog.tcl
+	tclsh scripts/verilog.tcl $< $* $@
+
 build:
 	mkdir -p build
 
 # COMMITTED VIEWS
-views: $(LEF)
+views: $(LEF) $(VERILOG)
 	cp $(LEF) lef/
+	cp $(VERILOG) verilog/
 
 # CHECKS
 check: test signoff

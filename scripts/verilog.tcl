@@ -1,0 +1,487 @@
+namespace eval liberty {}
+namespace eval verilog {
+    # Delays are read at the specification's CLK edge and Q load.
+    variable slew_ns 0.04
+    variable load_pf 0.01
+}
+
+proc verilog::fail {message} {
+    return -code error -errorcode {VERILOG FAIL} $message
+}
+
+# TOKENS
+# Each token is a kind (word, string, or the punctuation itself) and a line.
+proc liberty::tokens {text} {
+    set text [string map [list \\\r\n " " \\\n " "] $text]
+    set tokens {}
+    set line 1
+    set index 0
+    set length [string length $text]
+    while {$index < $length} {
+        set char [string index $text $index]
+        if {$char eq "\n"} {
+            incr line
+            incr index
+        } elseif {[string is space $char]} {
+            incr index
+        } elseif {[string range $text $index [expr {$index + 1}]] eq "/*"} {
+            set end [string first */ $text [expr {$index + 2}]]
+            if {$end < 0} {
+                verilog::fail "line $line: comment is never closed"
+            }
+            incr line [regexp -all \n [string range $text $index $end]]
+            set index [expr {$end + 2}]
+        } elseif {$char eq "\""} {
+            set end [string first \" $text [expr {$index + 1}]]
+            if {$end < 0} {
+                verilog::fail "line $line: string is never closed"
+            }
+            set value [string range $text [expr {$index + 1}] [expr {$end - 1}]]
+            lappend tokens [list string $value $line]
+            incr line [regexp -all \n $value]
+            set index [expr {$end + 1}]
+        } elseif {$char in {( ) \{ \} : ; ,}} {
+            lappend tokens [list $char $char $line]
+            incr index
+        } elseif {[regexp -start $index {\A[^\s()\{\}:;,"]+} $text word]} {
+            lappend tokens [list word $word $line]
+            incr index [string length $word]
+        } else {
+            verilog::fail "line $line: unexpected character $char"
+        }
+    }
+    return $tokens
+}
+
+# PARSER
+# A node is a dict of type (group, simple or complex), name, args, value,
+# children and line.
+proc liberty::parse {text} {
+    variable tokens [tokens $text]
+    variable position 0
+    set nodes [statements 0]
+    if {[llength $nodes] != 1 || [dict get [lindex $nodes 0] name] ne "library"
+            || [dict get [lindex $nodes 0] type] ne "group"} {
+        verilog::fail "the file is not a single library group"
+    }
+    return [lindex $nodes 0]
+}
+
+proc liberty::peek {} {
+    variable tokens
+    variable position
+    return [lindex $tokens $position]
+}
+
+proc liberty::next {what} {
+    variable tokens
+    variable position
+    if {$position >= [llength $tokens]} {
+        set last [lindex $tokens end 2]
+        verilog::fail "line $last: the file ends where $what was expected"
+    }
+    set token [lindex $tokens $position]
+    incr position
+    return $token
+}
+
+proc liberty::expect {kind what} {
+    lassign [next $what] got value line
+    if {$got ne $kind} {
+        verilog::fail "line $line: expected $what, found $value"
+    }
+    return $value
+}
+
+proc liberty::statements {nested} {
+    set nodes {}
+    while 1 {
+        set token [peek]
+        if {$token eq ""} {
+            if {$nested} {
+                verilog::fail "the file ends inside a group, a closing brace is missing"
+            }
+            return $nodes
+        }
+        lassign $token kind value line
+        if {$kind eq "\}"} {
+            if {!$nested} {
+                verilog::fail "line $line: closing brace with no group open"
+            }
+            next "a closing brace"
+            return $nodes
+        }
+        if {$kind ne "word"} {
+            verilog::fail "line $line: expected a name, found $value"
+        }
+        next "a name"
+        lappend nodes [statement $value $line]
+    }
+}
+
+proc liberty::statement {name line} {
+    lassign [next "a colon or an opening parenthesis after $name"] kind value at
+    if {$kind eq ":"} {
+        lassign [next "the value of $name"] kind value at
+        if {$kind ni {word string}} {
+            verilog::fail "line $at: $name has no value"
+        }
+        optional ";"
+        return [dict create type simple name $name args {} value $value children {} line $line]
+    }
+    if {$kind ne "("} {
+        verilog::fail "line $at: expected a colon or an opening parenthesis after $name, found $value"
+    }
+
+    set args {}
+    if {[lindex [peek] 0] eq ")"} {
+        next ")"
+    } else {
+        while 1 {
+            lassign [next "an argument of $name"] kind value at
+            if {$kind ni {word string}} {
+                verilog::fail "line $at: expected an argument of $name, found $value"
+            }
+            lappend args $value
+            lassign [next "a comma or a closing parenthesis"] kind value at
+            if {$kind eq ")"} {
+                break
+            }
+            if {$kind ne ","} {
+                verilog::fail "line $at: expected a comma or a closing parenthesis in $name, found $value"
+            }
+        }
+    }
+
+    if {[lindex [peek] 0] eq "\{"} {
+        next "an opening brace"
+        set children [statements 1]
+        return [dict create type group name $name args $args value {} children $children line $line]
+    }
+    optional ";"
+    return [dict create type complex name $name args $args value {} children {} line $line]
+}
+
+proc liberty::optional {kind} {
+    if {[lindex [peek] 0] eq $kind} {
+        next $kind
+    }
+}
+
+# QUERIES
+proc liberty::children {node type name} {
+    set found {}
+    foreach child [dict get $node children] {
+        if {[dict get $child type] eq $type && [dict get $child name] eq $name} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc liberty::attribute {node name} {
+    set found [children $node simple $name]
+    if {[llength $found] == 0} {
+        return ""
+    }
+    return [dict get [lindex $found end] value]
+}
+
+proc liberty::group {node name argument} {
+    foreach child [children $node group $name] {
+        if {[dict get $child args] eq [list $argument]} {
+            return $child
+        }
+    }
+    return ""
+}
+
+# UNITS
+# Factors from the library's units to ns and pF
+proc liberty::units {library} {
+    set text [attribute $library time_unit]
+    if {$text eq ""} {
+        verilog::fail "the library has no time_unit"
+    }
+    if {![regexp {^(1|10|100)(ps|ns|us)$} $text - count unit]} {
+        verilog::fail "time_unit \"$text\" is not 1, 10 or 100 of ps, ns or us"
+    }
+    set time [expr {$count * [dict get {ps 0.001 ns 1.0 us 1000.0} $unit]}]
+
+    set found [children $library complex capacitive_load_unit]
+    if {[llength $found] == 0} {
+        verilog::fail "the library has no capacitive_load_unit"
+    }
+    lassign [dict get [lindex $found end] args] count unit
+    set unit [string tolower $unit]
+    if {![string is double -strict $count] || !($count > 0) || $unit ni {ff pf}} {
+        verilog::fail "capacitive_load_unit ([join [dict get [lindex $found end] args] ,]) is not a count of ff or pf"
+    }
+    set capacitance [expr {$count * [dict get {ff 0.001 pf 1.0} $unit]}]
+    return [list $time $capacitance]
+}
+
+# TABLES
+proc liberty::numbers {text what} {
+    set numbers {}
+    foreach field [split $text ,] {
+        set field [string trim $field]
+        if {![string is double -strict $field] || [string tolower $field] in {inf -inf nan}} {
+            verilog::fail "$what has an entry \"$field\" that is not a number"
+        }
+        lappend numbers [expr {double($field)}]
+    }
+    return $numbers
+}
+
+proc liberty::index {table template name what} {
+    set found [children $table complex $name]
+    if {[llength $found] == 0 && $template ne ""} {
+        set found [children $template complex $name]
+    }
+    if {[llength $found] == 0} {
+        verilog::fail "$what has no $name"
+    }
+    set args [dict get [lindex $found end] args]
+    if {[llength $args] != 1} {
+        verilog::fail "$what has a $name that is not one quoted list"
+    }
+    set numbers [numbers [lindex $args 0] "$name of $what"]
+    if {[llength $numbers] < 2} {
+        verilog::fail "$name of $what has fewer than two points"
+    }
+    foreach low [lrange $numbers 0 end-1] high [lrange $numbers 1 end] {
+        if {!($high > $low)} {
+            verilog::fail "$name of $what does not rise: $low then $high"
+        }
+    }
+    return $numbers
+}
+
+# Slew and load axes with a row per slew, whichever order the template gives
+proc liberty::table {library timing name} {
+    set what "$name of the CLK to Q arc"
+    set found [children $timing group $name]
+    if {[llength $found] == 0} {
+        verilog::fail "the CLK to Q arc has no $name table"
+    }
+    if {[llength $found] > 1} {
+        verilog::fail "the CLK to Q arc has [llength $found] $name tables"
+    }
+    set table [lindex $found 0]
+    set template_name [lindex [dict get $table args] 0]
+    if {$template_name eq "" || $template_name eq "scalar"} {
+        verilog::fail "$what has no template, so its axes are unknown"
+    }
+    set template [group $library lu_table_template $template_name]
+    if {$template eq ""} {
+        verilog::fail "$what names a template $template_name that the library lacks"
+    }
+
+    set first [attribute $template variable_1]
+    set second [attribute $template variable_2]
+    set axes [list $first $second]
+    if {[lsort $axes] ne {input_net_transition total_output_net_capacitance}} {
+        verilog::fail "template $template_name has variables $first and $second, not input_net_transition and total_output_net_capacitance"
+    }
+    set index_1 [index $table $template index_1 $what]
+    set index_2 [index $table $template index_2 $what]
+
+    set found [children $table complex values]
+    if {[llength $found] != 1} {
+        verilog::fail "$what has [llength $found] values lists"
+    }
+    set rows {}
+    foreach row [dict get [lindex $found 0] args] {
+        set numbers [numbers $row "values of $what"]
+        if {[llength $numbers] != [llength $index_2]} {
+            verilog::fail "values of $what has a row of [llength $numbers] entries for [llength $index_2] in index_2"
+        }
+        lappend rows $numbers
+    }
+    if {[llength $rows] != [llength $index_1]} {
+        verilog::fail "values of $what has [llength $rows] rows for [llength $index_1] in index_1"
+    }
+
+    if {$first eq "input_net_transition"} {
+        return [list $index_1 $index_2 $rows]
+    }
+    set columns {}
+    for {set column 0} {$column < [llength $index_2]} {incr column} {
+        set values {}
+        foreach row $rows {
+            lappend values [lindex $row $column]
+        }
+        lappend columns $values
+    }
+    return [list $index_2 $index_1 $columns]
+}
+
+# INTERPOLATION
+# Segment of an axis that holds value, and the share of the way along it.
+# Scale turns the library's unit into the one that the error message gives.
+proc liberty::segment {axis value scale what unit} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    set slack [expr {1e-9 * ($high - $low)}]
+    if {$value < $low - $slack || $value > $high + $slack} {
+        verilog::fail [format "%s of %g %s lies outside its index, %g to %g %s" \
+            $what [expr {$value * $scale}] $unit [expr {$low * $scale}] [expr {$high * $scale}] $unit]
+    }
+    set last [expr {[llength $axis] - 2}]
+    for {set at 0} {$at < $last} {incr at} {
+        if {$value <= [lindex $axis $at+1]} {
+            break
+        }
+    }
+    set left [lindex $axis $at]
+    set right [lindex $axis $at+1]
+    set share [expr {min(1.0, max(0.0, ($value - $left) / ($right - $left)))}]
+    return [list $at $share]
+}
+
+# Bilinear in slew and load
+proc liberty::interpolate {table slew load units name} {
+    lassign $table slews loads rows
+    lassign $units time capacitance
+    lassign [segment $slews $slew $time "CLK slew in $name" ns] row across
+    lassign [segment $loads $load $capacitance "Q load in $name" pF] column up
+    set v00 [lindex $rows $row $column]
+    set v01 [lindex $rows $row $column+1]
+    set v10 [lindex $rows $row+1 $column]
+    set v11 [lindex $rows $row+1 $column+1]
+    expr {(1 - $across) * (1 - $up) * $v00 + (1 - $across) * $up * $v01
+        + $across * (1 - $up) * $v10 + $across * $up * $v11}
+}
+
+# CELL
+proc verilog::read_cell {path cell} {
+    if {![file readable $path]} {
+        fail "Liberty $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {liberty::parse $text} library]} {
+        fail "Liberty $path: $library"
+    }
+
+    if {[catch {
+        set units [liberty::units $library]
+        lassign $units time_ns capacitance_pf
+        set node [liberty::group $library cell $cell]
+        if {$node eq ""} {
+            fail "there is no cell $cell"
+        }
+        check_toggle $node
+
+        set arcs {}
+        set pin [liberty::group $node pin Q]
+        if {$pin ne ""} {
+            foreach timing [liberty::children $pin group timing] {
+                if {[liberty::attribute $timing related_pin] eq "CLK"
+                        && [liberty::attribute $timing timing_type] eq "rising_edge"} {
+                    lappend arcs $timing
+                }
+            }
+        }
+        if {[llength $arcs] == 0} {
+            fail "cell $cell has no rising_edge arc from CLK to Q"
+        }
+        if {[llength $arcs] > 1} {
+            fail "cell $cell has [llength $arcs] rising_edge arcs from CLK to Q"
+        }
+
+        variable slew_ns
+        variable load_pf
+        set slew [expr {$slew_ns / $time_ns}]
+        set load [expr {$load_pf / $capacitance_pf}]
+        set delays {}
+        foreach name {cell_rise cell_fall} {
+            set table [liberty::table $library [lindex $arcs 0] $name]
+            set delay [expr {[liberty::interpolate $table $slew $load $units $name] * $time_ns}]
+            if {!($delay > 0)} {
+                fail [format "%s gives %g ns, which is no delay" $name $delay]
+            }
+            lappend delays $delay
+        }
+    } message]} {
+        fail "Liberty $path: $message"
+    }
+    return $delays
+}
+
+# The model below is a divide-by-2, so the Liberty must describe one.
+proc verilog::check_toggle {node} {
+    set found [liberty::children $node group ff]
+    if {[llength $found] != 1} {
+        fail "cell [dict get $node args] has [llength $found] ff groups, not one"
+    }
+    set ff [lindex $found 0]
+    lassign [dict get $ff args] state inverse
+    set clock [liberty::attribute $ff clocked_on]
+    set next [string map {" " ""} [liberty::attribute $ff next_state]]
+    if {$clock ne "CLK" || $next ni [list $inverse !$state $state']} {
+        fail "ff ([join [dict get $ff args] {, }]) of cell [dict get $node args] is clocked_on \"$clock\" with next_state \"$next\", not a toggle on CLK"
+    }
+    set pin [liberty::group $node pin Q]
+    set function [expr {$pin eq "" ? "" : [string map {" " ""} [liberty::attribute $pin function]]}]
+    if {$function ne $state} {
+        fail "pin Q of cell [dict get $node args] has function \"$function\", not $state"
+    }
+}
+
+# MODEL
+proc verilog::model {cell liberty rise fall} {
+    variable slew_ns
+    variable load_pf
+    set point [format "CLK slew %.3f ns, Q load %.3f pF" $slew_ns $load_pf]
+    set delays [format "(%.3f, %.3f)" $rise $fall]
+    return [string map [list @CELL@ $cell @LIBERTY@ $liberty @POINT@ $point @DELAYS@ $delays] {// Divide-by-2 whose output toggles on every rising clock edge, written by scripts/verilog.tcl from @LIBERTY@.
+`timescale 1ns/1ps
+
+module @CELL@ (CLK, Q);
+  input CLK;
+  output Q;
+  reg Q;
+
+  // power-up state of the signoff configuration
+  initial Q = 1'b0;
+
+  always @(posedge CLK)
+    Q <= ~Q;
+
+  // cell_rise and cell_fall at @POINT@
+  specify
+    (posedge CLK => (Q +: 1'b0)) = @DELAYS@;
+  endspecify
+endmodule
+}]
+}
+
+# MAIN
+proc verilog::main {arguments} {
+    if {[llength $arguments] != 3} {
+        fail "usage: tclsh scripts/verilog.tcl LIBERTY CELL OUT"
+    }
+    lassign $arguments liberty cell output
+
+    # A failed run leaves no model, so an old one goes first.
+    file delete -force $output
+    lassign [read_cell $liberty $cell] rise fall
+    set text [model $cell [file tail $liberty] $rise $fall]
+
+    file mkdir [file dirname $output]
+    set partial $output.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $output
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {verilog::main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
