@@ -1,7 +1,11 @@
 import os
 import sys
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError as error:
+    sys.exit(f"error: {sys.executable} has no KLayout module ({error}), "
+             "run this script with the Python that PYTHON_EXE names")
 
 # LAYERS OF A ROW CELL
 ALLOWED = {

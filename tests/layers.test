@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 namespace eval layers {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell sn_tspcdiv2_x1
-    variable python /opt/eda/bin/python3
+    variable python ""
     if {[info exists ::env(PYTHON_EXE)]} {
         set python $::env(PYTHON_EXE)
     }
@@ -16,8 +16,33 @@ namespace eval layers {
     variable folder [exec mktemp -d /tmp/layers.XXXXXX]
     variable built {}
 }
-testConstraint klayout [expr {![catch {exec $layers::python -c "import klayout.db"}]}]
 testConstraint magic [expr {[auto_execok magic] ne "" && [file readable $layers::rcfile]}]
+
+# Python of PYTHON_EXE, an error if it is unset or has no KLayout
+proc layers::python {} {
+    variable python
+    variable klayout
+    if {$python eq ""} {
+        error "PYTHON_EXE is not set, it must name a Python that imports klayout.db"
+    }
+    if {![info exists klayout]} {
+        set klayout [expr {![catch {exec $python -c "import klayout.db"} message]}]
+        if {!$klayout} {
+            error "PYTHON_EXE $python does not import klayout.db: $message"
+        }
+    }
+    if {!$klayout} {
+        error "PYTHON_EXE $python does not import klayout.db"
+    }
+    return $python
+}
+
+proc layers::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 proc layers::write_text {path text} {
     set channel [open $path w]
@@ -71,10 +96,9 @@ proc layers::build {name {edits {}}} {
 proc layers::with_box {layer} {
     variable root
     variable cell
-    variable python
     variable folder
     set target [file join $folder [string map {/ _} $layer].gds]
-    exec $python [file join $root tests cases layers make_gds.py] \
+    exec [python] [file join $root tests cases layers make_gds.py] \
         box [build x1] $target $cell $layer
     return $target
 }
@@ -83,7 +107,6 @@ proc layers::with_box {layer} {
 proc layers::check {path {name ""}} {
     variable root
     variable cell
-    variable python
     variable folder
     if {$name eq ""} {
         set name $cell
@@ -92,7 +115,7 @@ proc layers::check {path {name ""}} {
     set errors [file join $folder stderr.txt]
     set code 0
     if {[catch {
-        exec $python [file join $root scripts gds_layers.py] $path $name 2> $errors
+        exec [python] [file join $root scripts gds_layers.py] $path $name 2> $errors
     } output options]} {
         lassign [dict get $options -errorcode] kind process status
         if {$kind ne "CHILDSTATUS"} {
@@ -112,30 +135,30 @@ proc layers::check {path {name ""}} {
 }
 
 # BUILT CELL
-test layers-1.1 {built x1 passes} -constraints {klayout magic} -body {
+test layers-1.1 {built x1 passes} -constraints magic -body {
     lassign [layers::check [layers::build x1]] code first pairs
     list $code $first [expr {[llength $pairs] > 0}]
 } -result {0 {} 1}
 
 # FORBIDDEN LAYERS
-test layers-2.1 {nBuLay fails} -constraints {klayout magic} -body {
+test layers-2.1 {nBuLay fails} -constraints magic -body {
     lrange [layers::check [layers::with_box 32/0]] 0 1
 } -match glob -result {1 {error: sn_tspcdiv2_x1 has shapes on 32/0 nBuLay, *ntap*}}
 
-test layers-2.2 {SUBCUT fails} -constraints {klayout magic} -body {
+test layers-2.2 {SUBCUT fails} -constraints magic -body {
     lrange [layers::check [layers::with_box 40/0]] 0 1
 } -match glob -result {1 {error: sn_tspcdiv2_x1 has shapes on 40/0 SUBCUT, *ptap*}}
 
-test layers-2.3 {Metal3 fails} -constraints {klayout magic} -body {
+test layers-2.3 {Metal3 fails} -constraints magic -body {
     lrange [layers::check [layers::with_box 30/0]] 0 1
 } -result {1 {error: sn_tspcdiv2_x1 has shapes on 30/0, which is outside the layers of a row cell}}
 
-test layers-2.4 {faulty layer still listed} -constraints {klayout magic} -body {
+test layers-2.4 {faulty layer still listed} -constraints magic -body {
     expr {"32/0" in [lindex [layers::check [layers::with_box 32/0]] 2]}
 } -result 1
 
 # TIES PAINTED AS TAPS
-test layers-3.1 {well tie painted as ntap fails naming nBuLay} -constraints {klayout magic} -body {
+test layers-3.1 {well tie painted as ntap fails naming nBuLay} -constraints magic -body {
     set path [layers::build ntap {
         {^<< nsubdiff >>$} {<< ntapdiff >>}
         {^<< nsubdiffcont >>$} {<< ntapdiffcont >>}
@@ -143,7 +166,7 @@ test layers-3.1 {well tie painted as ntap fails naming nBuLay} -constraints {kla
     lrange [layers::check $path] 0 1
 } -match glob -result {1 {error: sn_tspcdiv2_x1 has shapes on 32/0 nBuLay, *}}
 
-test layers-3.2 {substrate tie painted as ptap fails naming SUBCUT} -constraints {klayout magic} -body {
+test layers-3.2 {substrate tie painted as ptap fails naming SUBCUT} -constraints magic -body {
     set path [layers::build ptap {
         {^<< psubdiff >>$} {<< ptapdiff >>}
         {^<< psubdiffcont >>$} {<< ptapdiffcont >>}
@@ -152,23 +175,23 @@ test layers-3.2 {substrate tie painted as ptap fails naming SUBCUT} -constraints
 } -match glob -result {1 {error: sn_tspcdiv2_x1 has shapes on 40/0 SUBCUT, *}}
 
 # BAD FILES
-test layers-4.1 {missing file} -constraints klayout -body {
+test layers-4.1 {missing file} -body {
     layers::check [file join $layers::folder missing.gds]
 } -match glob -result {1 {error: /tmp/layers.*/missing.gds is missing} {}}
 
-test layers-4.2 {text file renamed .gds} -constraints klayout -body {
+test layers-4.2 {text file renamed .gds} -body {
     set path [file join $layers::folder notes.gds]
     layers::write_text $path "cell sn_tspcdiv2_x1\nlayers 1/0 5/0\n"
     layers::check $path
 } -match glob -result {1 {error: /tmp/layers.*/notes.gds is not a GDS file} {}}
 
-test layers-4.3 {CIF text renamed .gds} -constraints klayout -body {
+test layers-4.3 {CIF text renamed .gds} -body {
     set path [file join $layers::folder cif.gds]
     layers::write_text $path "DS 1 1 1;\n9 sn_tspcdiv2_x1;\nL 32;\nB 100 100 50 50;\nDF;\nE\n"
     layers::check $path
 } -match glob -result {1 {error: /tmp/layers.*/cif.gds is not a GDS file} {}}
 
-test layers-4.4 {GDS cut short} -constraints {klayout magic} -body {
+test layers-4.4 {GDS cut short} -constraints magic -body {
     set channel [open [layers::build x1] rb]
     set bytes [read $channel]
     close $channel
@@ -179,16 +202,25 @@ test layers-4.4 {GDS cut short} -constraints {klayout magic} -body {
     layers::check $path
 } -match glob -result {1 {error: /tmp/layers.*/short.gds does not read as GDS: *} {}}
 
-test layers-4.5 {wrong cell name} -constraints {klayout magic} -body {
+test layers-4.5 {wrong cell name} -constraints magic -body {
     lrange [layers::check [layers::build x1] sn_tspcdiv2_x2] 0 1
 } -match glob -result {1 {error: * has no cell sn_tspcdiv2_x2 (cells: sn_tspcdiv2_x1)}}
 
-test layers-4.6 {empty cell} -constraints klayout -body {
+test layers-4.6 {empty cell} -body {
     set path [file join $layers::folder empty.gds]
-    exec $layers::python [file join $layers::root tests cases layers make_gds.py] \
+    exec [layers::python] [file join $layers::root tests cases layers make_gds.py] \
         empty $path sn_tspcdiv2_x1
     layers::check $path
 } -match glob -result {1 {error: cell sn_tspcdiv2_x1 in /tmp/layers.*/empty.gds is empty} {}}
+
+test layers-4.7 {Python without KLayout} -body {
+    set errors [file join $layers::folder stderr.txt]
+    set code [catch {
+        exec [layers::python] -S [file join $layers::root scripts gds_layers.py] \
+            [file join $layers::folder missing.gds] sn_tspcdiv2_x1 2> $errors
+    }]
+    list $code [string trim [layers::read_text $errors]]
+} -match glob -result {1 {error: * has no KLayout module (*), run this script with the Python that PYTHON_EXE names}}
 
 file delete -force $layers::folder
 cleanupTests
