@@ -420,6 +420,14 @@ test verilog-5.13 {negative delays around the point} -body {
     }]] 0 2
 } -match glob -result {1 {error: Liberty *: cell_rise gives -0.0661* ns, which is no delay} {}}
 
+test verilog-5.14 {scalar table with no axes} -body {
+    lrange [model::write [model::liberty {{cell_fall \(delay_6x6\)} {cell_fall (scalar)}}]] 0 2
+} -match glob -result {1 {error: Liberty *: cell_fall of the CLK to Q arc has no template, so its axes are unknown} {}}
+
+test verilog-5.15 {index of one point} -body {
+    lrange [model::write [model::liberty {{^(\s*index_2 \()"0.001, 0.005, 0.012, 0.025, 0.04, 0.06"} {\1"0.01"}}]] 0 2
+} -match glob -result {1 {error: Liberty *: index_2 of cell_rise of the CLK to Q arc has fewer than two points} {}}
+
 # POINT OUTSIDE THE TABLES
 test verilog-6.1 {slew index starting just past the point} -body {
     lrange [model::write [model::liberty {{^(\s*index_1 \()"0.01, 0.02, 0.035,} {\1"0.0401, 0.045, 0.05,}}]] 0 2
