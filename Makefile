@@ -11,14 +11,18 @@ KIT_EXTRACTED = build/extracted/sg13g2_dfrbp_1.spice
 LIBS = $(CORNERS:%=build/lib/sn13_dividers_%.lib)
 WORKERS ?=
 CHAR = $(wildcard char/*.tcl) benches/divider.tcl benches/passrule.tcl benches/search.tcl signoff/dividers.limits.toml
+LIBERTY = build/lib/sn13_dividers_tt.lib
+VERILOG = $(CELLS:%=build/verilog/%.v)
 
 export PDK = ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all views check test signoff sizing clean
+.PHONY: all layout views check test signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(EXTRACTED) $(KIT_EXTRACTED) $(LEF) $(LIBS)
+all: layout $(KIT_EXTRACTED) $(LIBS) $(VERILOG)
+
+layout: $(GDS) $(EXTRACTED) $(LEF)
 
 # GDS
 build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl
@@ -43,14 +47,19 @@ build/lef/%.lef: mag/%.mag cdl/%.cdl scripts/lef.tcl scripts/layout.tcl | build
 $(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR)
 	tclsh char/char.tcl $(if $(WORKERS),-workers $(WORKERS)) build/lib $(EXTRACTED)
 
+# VERILOG
+build/verilog/%.v: $(LIBERTY) scripts/verilog.tcl
+	tclsh scripts/verilog.tcl $< $* $@
+
 build:
 	mkdir -p build
 
 # COMMITTED VIEWS
-views: $(LEF) $(LIBS)
+views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LEF) lef/
 	mkdir -p lib
 	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 # CHECKS
 check: test signoff
