@@ -1,4 +1,6 @@
-// Divide-by-2 whose output toggles on every rising clock edge.
+// Divide-by-2 whose output toggles on every rising clock edge, written by scripts/verilog.tcl from sn13_dividers_tt.lib.
+`timescale 1ns/1ps
+
 module sn_tspcdiv2_x1 (CLK, Q);
   input CLK;
   output Q;
@@ -9,4 +11,9 @@ module sn_tspcdiv2_x1 (CLK, Q);
 
   always @(posedge CLK)
     Q <= ~Q;
+
+  // cell_rise and cell_fall at CLK slew 0.040 ns, Q load 0.010 pF
+  specify
+    (posedge CLK => (Q +: 1'b0)) = (0.143, 0.138);
+  endspecify
 endmodule
