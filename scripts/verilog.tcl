@@ -1,4 +1,4 @@
-namespace eval liberty {}
+namespace eval liberty_reader {}
 namespace eval verilog {
     # Delays are read at the specification's CLK edge and Q load.
     variable slew_ns 0.04
@@ -11,7 +11,7 @@ proc verilog::fail {message} {
 
 # TOKENS
 # Each token is a kind (word, string, or the punctuation itself) and a line.
-proc liberty::tokens {text} {
+proc liberty_reader::tokens {text} {
     set text [string map [list \\\r\n " " \\\n " "] $text]
     set tokens {}
     set line 1
@@ -56,7 +56,7 @@ proc liberty::tokens {text} {
 # PARSER
 # A node is a dict of type (group, simple or complex), name, args, value,
 # children and line.
-proc liberty::parse {text} {
+proc liberty_reader::parse {text} {
     variable tokens [tokens $text]
     variable position 0
     set nodes [statements 0]
@@ -67,13 +67,13 @@ proc liberty::parse {text} {
     return [lindex $nodes 0]
 }
 
-proc liberty::peek {} {
+proc liberty_reader::peek {} {
     variable tokens
     variable position
     return [lindex $tokens $position]
 }
 
-proc liberty::next {what} {
+proc liberty_reader::next {what} {
     variable tokens
     variable position
     if {$position >= [llength $tokens]} {
@@ -85,7 +85,7 @@ proc liberty::next {what} {
     return $token
 }
 
-proc liberty::expect {kind what} {
+proc liberty_reader::expect {kind what} {
     lassign [next $what] got value line
     if {$got ne $kind} {
         verilog::fail "line $line: expected $what, found $value"
@@ -93,7 +93,7 @@ proc liberty::expect {kind what} {
     return $value
 }
 
-proc liberty::statements {nested} {
+proc liberty_reader::statements {nested} {
     set nodes {}
     while 1 {
         set token [peek]
@@ -119,7 +119,7 @@ proc liberty::statements {nested} {
     }
 }
 
-proc liberty::statement {name line} {
+proc liberty_reader::statement {name line} {
     lassign [next "a colon or an opening parenthesis after $name"] kind value at
     if {$kind eq ":"} {
         lassign [next "the value of $name"] kind value at
@@ -162,14 +162,14 @@ proc liberty::statement {name line} {
     return [dict create type complex name $name args $args value {} children {} line $line]
 }
 
-proc liberty::optional {kind} {
+proc liberty_reader::optional {kind} {
     if {[lindex [peek] 0] eq $kind} {
         next $kind
     }
 }
 
 # QUERIES
-proc liberty::children {node type name} {
+proc liberty_reader::children {node type name} {
     set found {}
     foreach child [dict get $node children] {
         if {[dict get $child type] eq $type && [dict get $child name] eq $name} {
@@ -179,7 +179,7 @@ proc liberty::children {node type name} {
     return $found
 }
 
-proc liberty::attribute {node name} {
+proc liberty_reader::attribute {node name} {
     set found [children $node simple $name]
     if {[llength $found] == 0} {
         return ""
@@ -187,7 +187,7 @@ proc liberty::attribute {node name} {
     return [dict get [lindex $found end] value]
 }
 
-proc liberty::group {node name argument} {
+proc liberty_reader::group {node name argument} {
     foreach child [children $node group $name] {
         if {[dict get $child args] eq [list $argument]} {
             return $child
@@ -198,7 +198,7 @@ proc liberty::group {node name argument} {
 
 # UNITS
 # Factors from the library's units to ns and pF
-proc liberty::units {library} {
+proc liberty_reader::units {library} {
     set text [attribute $library time_unit]
     if {$text eq ""} {
         verilog::fail "the library has no time_unit"
@@ -222,7 +222,7 @@ proc liberty::units {library} {
 }
 
 # TABLES
-proc liberty::numbers {text what} {
+proc liberty_reader::numbers {text what} {
     set numbers {}
     foreach field [split $text ,] {
         set field [string trim $field]
@@ -234,7 +234,7 @@ proc liberty::numbers {text what} {
     return $numbers
 }
 
-proc liberty::index {table template name what} {
+proc liberty_reader::index {table template name what} {
     set found [children $table complex $name]
     if {[llength $found] == 0 && $template ne ""} {
         set found [children $template complex $name]
@@ -259,7 +259,7 @@ proc liberty::index {table template name what} {
 }
 
 # Slew and load axes with a row per slew, whichever order the template gives
-proc liberty::table {library timing name} {
+proc liberty_reader::table {library timing name} {
     set what "$name of the CLK to Q arc"
     set found [children $timing group $name]
     if {[llength $found] == 0} {
@@ -320,7 +320,7 @@ proc liberty::table {library timing name} {
 # INTERPOLATION
 # Segment of an axis that holds value, and the share of the way along it.
 # Scale turns the library's unit into the one that the error message gives.
-proc liberty::segment {axis value scale what unit} {
+proc liberty_reader::segment {axis value scale what unit} {
     set low [lindex $axis 0]
     set high [lindex $axis end]
     set slack [expr {1e-9 * ($high - $low)}]
@@ -341,7 +341,7 @@ proc liberty::segment {axis value scale what unit} {
 }
 
 # Bilinear in slew and load
-proc liberty::interpolate {table slew load units name} {
+proc liberty_reader::interpolate {table slew load units name} {
     lassign $table slews loads rows
     lassign $units time capacitance
     lassign [segment $slews $slew $time "CLK slew in $name" ns] row across
@@ -362,25 +362,25 @@ proc verilog::read_cell {path cell} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {[catch {liberty::parse $text} library]} {
+    if {[catch {liberty_reader::parse $text} library]} {
         fail "Liberty $path: $library"
     }
 
     if {[catch {
-        set units [liberty::units $library]
+        set units [liberty_reader::units $library]
         lassign $units time_ns capacitance_pf
-        set node [liberty::group $library cell $cell]
+        set node [liberty_reader::group $library cell $cell]
         if {$node eq ""} {
             fail "there is no cell $cell"
         }
         check_toggle $node
 
         set arcs {}
-        set pin [liberty::group $node pin Q]
+        set pin [liberty_reader::group $node pin Q]
         if {$pin ne ""} {
-            foreach timing [liberty::children $pin group timing] {
-                if {[liberty::attribute $timing related_pin] eq "CLK"
-                        && [liberty::attribute $timing timing_type] eq "rising_edge"} {
+            foreach timing [liberty_reader::children $pin group timing] {
+                if {[liberty_reader::attribute $timing related_pin] eq "CLK"
+                        && [liberty_reader::attribute $timing timing_type] eq "rising_edge"} {
                     lappend arcs $timing
                 }
             }
@@ -398,8 +398,8 @@ proc verilog::read_cell {path cell} {
         set load [expr {$load_pf / $capacitance_pf}]
         set delays {}
         foreach name {cell_rise cell_fall} {
-            set table [liberty::table $library [lindex $arcs 0] $name]
-            set delay [expr {[liberty::interpolate $table $slew $load $units $name] * $time_ns}]
+            set table [liberty_reader::table $library [lindex $arcs 0] $name]
+            set delay [expr {[liberty_reader::interpolate $table $slew $load $units $name] * $time_ns}]
             if {!($delay > 0)} {
                 fail [format "%s gives %g ns, which is no delay" $name $delay]
             }
@@ -413,19 +413,19 @@ proc verilog::read_cell {path cell} {
 
 # The model below is a divide-by-2, so the Liberty must describe one.
 proc verilog::check_toggle {node} {
-    set found [liberty::children $node group ff]
+    set found [liberty_reader::children $node group ff]
     if {[llength $found] != 1} {
         fail "cell [dict get $node args] has [llength $found] ff groups, not one"
     }
     set ff [lindex $found 0]
     lassign [dict get $ff args] state inverse
-    set clock [liberty::attribute $ff clocked_on]
-    set next [string map {" " ""} [liberty::attribute $ff next_state]]
+    set clock [liberty_reader::attribute $ff clocked_on]
+    set next [string map {" " ""} [liberty_reader::attribute $ff next_state]]
     if {$clock ne "CLK" || $next ni [list $inverse !$state $state']} {
         fail "ff ([join [dict get $ff args] {, }]) of cell [dict get $node args] is clocked_on \"$clock\" with next_state \"$next\", not a toggle on CLK"
     }
-    set pin [liberty::group $node pin Q]
-    set function [expr {$pin eq "" ? "" : [string map {" " ""} [liberty::attribute $pin function]]}]
+    set pin [liberty_reader::group $node pin Q]
+    set function [expr {$pin eq "" ? "" : [string map {" " ""} [liberty_reader::attribute $pin function]]}]
     if {$function ne $state} {
         fail "pin Q of cell [dict get $node args] has function \"$function\", not $state"
     }
