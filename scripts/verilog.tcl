@@ -355,7 +355,7 @@ proc liberty_reader::interpolate {table slew load units name} {
 }
 
 # CELL
-proc verilog::read_cell {path cell} {
+proc verilog::read_cell {path cell {toggle 1}} {
     if {![file readable $path]} {
         fail "Liberty $path is missing"
     }
@@ -373,7 +373,9 @@ proc verilog::read_cell {path cell} {
         if {$node eq ""} {
             fail "there is no cell $cell"
         }
-        check_toggle $node
+        if {$toggle} {
+            check_toggle $node
+        }
 
         set arcs {}
         set pin [liberty_reader::group $node pin Q]

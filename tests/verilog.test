@@ -467,4 +467,28 @@ test verilog-7.2 {a good run replaces a stale model} -body {
 } -result [list 0 sn_tspcdiv2_x1.v $model::expected]
 
 file delete -force $model::folder
+# KIT DIVIDER
+test verilog-9.1 {kit flip-flop's CLK to Q rise at 40 ps and 10 fF} -body {
+    # From the kit's table by hand: slew share (0.04 - 0.0186) / 0.078 and
+    # load share 0.009 / 0.0224 between its first two points.
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set slew [expr {(0.04 - 0.0186) / (0.0966 - 0.0186)}]
+    set load [expr {(0.01 - 0.001) / (0.0234 - 0.001)}]
+    set low [expr {0.189861 + $load * (0.248624 - 0.189861)}]
+    set high [expr {0.227802 + $load * (0.286641 - 0.227802)}]
+    set hand [expr {$low + $slew * ($high - $low)}]
+    set table [exec tclsh [file join $model::root scripts clock_to_q.tcl]]
+    regexp -line {^\| tt \| [^|]+\| [^|]+\| ([0-9.]+) ps} $table -> rise
+    format "%.1f %.1f" $rise [expr {$hand * 1e3}]
+} -result {223.9 223.9}
+
+test verilog-9.2 {kit flip-flop is no divide-by-2} -body {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set child [interp create]
+    $child eval [list source [file join $model::root scripts verilog.tcl]]
+    set code [catch {$child eval [list verilog::read_cell $path sg13g2_dfrbp_1]} message]
+    interp delete $child
+    list $code [string match "*sg13g2_dfrbp_1*" $message]
+} -result {1 1}
+
 cleanupTests
