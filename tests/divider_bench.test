@@ -148,6 +148,8 @@ proc estimate {path vdd load} {
 test divider_bench-2.2 {x1 energy against the hand estimate} -body {
     set hand [estimate [file join $extracted sn_tspcdiv2_x1.spice] 1.2 10e-15]
     set ratio [expr {[figure x1_energy_fj] * 1e-15 / $hand}]
+    puts [format "x1 energy at tt: %s fJ simulated, %.2f fJ estimated by hand" \
+        [figure x1_energy_fj] [expr {$hand * 1e15}]]
     if {$ratio < 0.7 || $ratio > 1.4} {
         error [format "simulated %s fJ is %.2f times the estimate of %.2f fJ" \
             [figure x1_energy_fj] $ratio [expr {$hand * 1e15}]]

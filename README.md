@@ -10,13 +10,24 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 
 | cell | function | area | state |
 |---|---|---|---|
-| sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Verilog, drawn checks passing |
+| sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn and model checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
+The x1 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), both extracted, 40 ps CLK edges and 10 fF on Q. Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the two Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature.
+
+| figure | sn_tspcdiv2_x1 | sg13g2_dfrbp_1 divider |
+|---|---|---|
+| highest input frequency, tt, -40 and 125 C | 5.27 and 5.07 GHz | 3.23 and 3.25 GHz |
+| highest input frequency, ss, -40 and 125 C | 3.86 and 3.61 GHz | 1.81 and 1.95 GHz |
+| highest input frequency, ff, -40 and 125 C | 7.02 and 6.74 GHz | 5.14 and 4.84 GHz |
+| energy per input cycle at 1 GHz, tt and ss | 23.5 and 19.1 fJ | 63.7 and 51.4 fJ |
+| CLK to Q rise and fall, tt | 143 and 138 ps | 224 and 203 ps |
+| area | 25.40 um² | 52.62 um² |
+
 ## Tools
 
-- Magic 8.3, ngspice 45, KLayout with its Python module, Tcl 8.6 with tcltest, GNU make
+- Magic 8.3, ngspice 45, KLayout with its Python module (named by $PYTHON_EXE), Tcl 8.6 with tcltest, Icarus Verilog, Yosys, GNU make
 - the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk)
 - `signoff`, the project's sign-off command, which runs the kit's DRC, Magic and Netgen LVS, extraction, abutment, LEF, Liberty and specification checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
@@ -25,4 +36,4 @@ Everything else in the plan is listed, with its reason, in signoff/pending.
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make views` copies the rebuilt LEF into lef/ after a layout change. `make sizing` reruns the schematic-level sizing sweep of the x1 divider (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (178 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweep of the x1 divider (doc/sizing.md).
