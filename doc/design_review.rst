@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review and of its second reading, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
+This table keeps the findings of the plan's design review, of its second reading and of the review of steps 2 to 4, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
 
 First review
 ------------
@@ -39,17 +39,17 @@ First review
      - The demonstrator ran the prescaler at 4 GHz at ss and cold, beyond its rows.
      - high
      - Demonstrator at 2.0 GHz at every corner, 4 GHz at tt as a stretch row. Divider fmax rows at -40 and 125 C.
-     - fmax rows exist in the locked limits with both temperatures; their divider bench comes in step 2; demo rows in step 11
+     - *exists* for the dividers: the divider bench (benches/divider_bench.tcl) runs the x1_fmax row at -40 and 125 C at tt, ss and ff; demo rows in step 11
    * - R6
      - An fmax pass counted only 50 % crossings, so a low level at 19 % of VDD passed.
      - medium
      - Exact edge count, every high above 90 % and every low below 10 % of VDD.
-     - *exists*: benches/passrule.tcl and tests/passrule.test (11 % misses fail in both senses), used by the sizing sweep; the divider bench in step 2
+     - *exists*: benches/passrule.tcl and tests/passrule.test (11 % misses fail in both senses), used by the sizing sweep, the divider, retention and slow-clock benches and the characteriser
    * - R7
      - The CI budget did not close on 2 cores.
      - high
      - About 110 core-minutes, retention as hold time with CLK stopped, short windows.
-     - *exists*: .ci/run prints wall and CPU time per stage; the retention check against a clocked run comes in step 2
+     - *exists*: .ci/run prints wall and CPU time per stage, and the retention bench measures hold with CLK stopped. The check against a clocked run (benches/review/hold_check.tcl) is committed but fails by a factor of 1.60 where 1.5 is allowed, and is listed in signoff/pending as tests:hold_cross_check
    * - R8
      - The prescaler's upset strikes missed states and overran the window.
      - low
@@ -88,8 +88,8 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
    * - S1
      - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. The extracted x1 passes the full rule with 150 ps edges at tt and ss, at -40 and 125 C, at 20 MHz, 200 MHz, 1 GHz and 2 GHz (row x1_slow_clock). At ff, 1.32 V and 125 C the schematic x1 fails at 200 MHz and below with 100 and 150 ps edges, with 32 to 36 edges for 16 (benches/review/fast_corner.tcl). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises, and leakage then carries it far enough to discharge Y before the falling edge. This reading comes from the node waveforms of one 200 MHz run, which is not kept. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
      - high
-     - Not fixed yet. ff enters the dividers configuration in step 6, and the fix must hold both the slow-edge race and the hold time of X at ff and 125 C.
-     - *exists* at tt and ss: spec row x1_slow_clock on the extracted x1; ff and the characteriser's rejection of a grid point whose Q sequence is wrong are listed as open
+     - No circuit change was needed on the extracted cell. ff entered the dividers configuration in step 2, and the extracted x1 passes x1_slow_clock at ff at -40 and 125 C, because extraction adds the junction capacitance that holds X. The characteriser stops on a grid point whose Q sequence is wrong.
+     - *exists*: spec row x1_slow_clock on the extracted x1 at tt, ss and ff; the characteriser's rejection in tests/char.test (char-arcs-2.1, char-arcs-2.2 and char-liberty-2.2)
    * - S2
      - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct.
      - low
@@ -110,3 +110,43 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
      - high
      - Taken into sn_bias's design: a separate ICTOC sink output, with its current stated, connected to ITAIL.
      - a Release 2 bench with sn_bias driving the whole chain, step 10
+
+Review of steps 2 to 4
+----------------------
+
+These findings came from the review of steps 2 to 4 in "Design review of the architecture, first round" (section "Review of steps 2 to 4"). Step 2 covers F1, F2 and F5, and F3 and F4 wait for the prescaler in step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - cover
+   * - F1
+     - The divider deck wrote its stop time with six digits. At 5.3 and 6.7 GHz the waveform ended 1.3 ppm before the window, and the pass rule stopped with an error on a good cell.
+     - high
+     - Every time in a deck is written with 12 digits (benches/divider.tcl, benches/hold.tcl, char/). A search whose upper end still passes prints that end as a lower bound.
+     - *exists*: tests/divider.test (divider-3.5 runs the x1 at 5.3 GHz and judges the whole window, divider-3.6 checks the stop time at 6.7 GHz), tests/search.test (search-2.2), tests/divider_bench.test (divider_bench-1.3)
+   * - F2
+     - Hold taken as the time a floating node stays within 10 % of its level fails a good cell, because the stack node NY recovers from its undershoot and PX shares charge with X long before the cell fails.
+     - high
+     - Hold is the longest CLK stop, per phase and state, after which a restarted clock still divides from the stored state, found by bisection of the stop time (benches/retention.tcl). Node drift is only reported. At ff and 125 C NY leaves its 10 % band after 20.8 ns while the bench holds that case for the whole 1 us window (doc/retention.md).
+     - *exists*: row x1_hold at tt, ss and ff, tests/retention.test; the drift table of benches/review/drift.tcl. The clocked check of benches/review/hold_check.tcl fails (ratio 1.60, limit 1.5) and is listed as tests:hold_cross_check
+   * - F3
+     - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
+     - high
+     - 2 by 2 constraint grid (10 and 150 ps) with a fixed bisection to about 3 ps.
+     - the prescaler's characterisation, step 4, listed under unbuilt:sn_presc23_x1
+   * - F4
+     - Two ff groups whose next_state each name the other's variable make OpenSTA 3.1 warn, and the liberty check allows no warning.
+     - medium
+     - Flip-flop 1's next state is written with the output pin.
+     - the prescaler's Liberty, step 4. The x1's single ff group reads clean (liberty passes at tt, ss and ff)
+   * - F5
+     - With CLK stopped high at ss, the extracted x1 draws 4.5 nA for a microsecond and 4.9 uA after 20 us, so leakage from one instant and a re-simulation at another differ a thousandfold.
+     - medium
+     - Leakage is sampled at the DC operating point of each state, which is what signoff's arcs check samples. signoff compared only the state with CLK and Q low, so our own test holds CLK high for 20 us at ss and compares the end with the Liberty.
+     - *exists*: arcs at tt, ss and ff; tests/char.test (char-leakage-3.1)
