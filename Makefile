@@ -17,12 +17,14 @@ VERILOG = $(CELLS:%=build/verilog/%.v)
 export PDK = ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all layout views check test signoff sizing clean
+.PHONY: all layout characterise views check test signoff sizing clean
 .DELETE_ON_ERROR:
 
 all: layout $(KIT_EXTRACTED) $(LIBS) $(VERILOG)
 
 layout: $(GDS) $(EXTRACTED) $(LEF)
+
+characterise: $(LIBS) $(VERILOG)
 
 # GDS
 build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl

@@ -288,6 +288,24 @@ test verilog-3.2 {the simulation sees a changed delay} -body {
     expr {[lindex $changes 2] - [lindex $clocks 0]}
 } -result 67
 
+test verilog-3.3 {the committed model toggles Q at its own specify delays} -body {
+    set channel [open [file join $model::root verilog sn_tspcdiv2_x1.v] r]
+    set text [read $channel]
+    close $channel
+    lassign [model::simulate $text] clocks changes
+    lassign [model::delays $text] rise fall
+    set rise [expr {round($rise * 1000)}]
+    set fall [expr {round($fall * 1000)}]
+
+    set late {}
+    foreach clock $clocks {time value} [lrange $changes 2 end] {
+        if {$time - $clock != ($value ? $rise : $fall)} {
+            lappend late "Q=$value [expr {$time - $clock}] ps after the edge at $clock ps"
+        }
+    }
+    list [llength $clocks] [expr {$rise > 0 && $fall > 0}] $late
+} -result {6 1 {}}
+
 # BAD LIBERTY
 test verilog-4.1 {missing Liberty} -body {
     lrange [model::write [file join $model::folder missing.lib]] 0 2
