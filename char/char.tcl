@@ -1,7 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches divider.tcl]
 source [file join $root benches search.tcl]
-foreach name {wave corners decks arcs pulse leakage liberty} {
+source [file join $root benches wave.tcl]
+foreach name {corners decks arcs pulse leakage liberty} {
     source [file join $root char $name.tcl]
 }
 

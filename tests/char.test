@@ -219,7 +219,7 @@ test char-wave-2.2 {garbled number} -body {
 
 test char-wave-2.3 {short row} -body {
     wave::read [file join $cases wave_columns.txt] {clk q}
-} -returnCodes error -match glob -result {* line 2 has 2 columns, expected 3}
+} -returnCodes error -match glob -result {* line 2 has 2 columns, earlier rows have 3}
 
 test char-wave-2.4 {time going back} -body {
     wave::read [file join $cases wave_time.txt] {clk q}
@@ -227,7 +227,15 @@ test char-wave-2.4 {time going back} -body {
 
 test char-wave-2.5 {more columns asked for than written} -body {
     wave::read [file join $cases wave.txt] {clk q iclk}
-} -returnCodes error -match glob -result {* line 1 has 3 columns, expected 4}
+} -returnCodes error -match glob -result {* line 1 has 3 columns, fewer than 4}
+
+test char-wave-2.6 {more columns written than asked for} -body {
+    wave::read [file join $cases wave.txt] {clk}
+} -returnCodes error -match glob -result {*/wave.txt has 3 columns, expected 2}
+
+test char-wave-2.7 {a single row} -body {
+    wave::read [file join $cases wave_row.txt] {clk q}
+} -returnCodes error -match glob -result {*/wave_row.txt holds fewer than 2 data rows}
 
 # THRESHOLDS
 # A CLK ramp of 100 ps from 1 ns, and Q rising over 200 ps with its 50 % point

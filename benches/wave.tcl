@@ -1,6 +1,7 @@
 namespace eval wave {}
 
-# Plain decimals only, as the pass rule reads them
+# Accept plain decimals only. Tcl would otherwise read 010 as octal and take
+# nan, inf and hex as numbers.
 proc wave::number {text} {
     if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
         return ""
@@ -9,9 +10,11 @@ proc wave::number {text} {
 }
 
 # READ
-# A wrdata file written with wr_singlescale: time, then one column per vector.
-# The result is a dict of columns by name, time first.
-proc wave::read {path names} {
+# Rows of a wrdata file written with wr_singlescale (time, then one column per
+# vector) as lists of numbers. The first row must have at least columns
+# columns and every other row as many, time must increase, and the file must
+# hold fewest rows or more.
+proc wave::rows {path columns {fewest 1}} {
     if {![file isfile $path] || ![file readable $path]} {
         return -code error "waveform $path is missing or unreadable"
     }
@@ -19,41 +22,65 @@ proc wave::read {path names} {
     set text [::read $channel]
     close $channel
 
-    set width [expr {[llength $names] + 1}]
-    set columns [lrepeat $width {}]
-    set number 0
+    set rows {}
+    set width 0
+    set line_number 0
     foreach line [split $text \n] {
-        incr number
+        incr line_number
         set fields [regexp -all -inline {\S+} $line]
         if {![llength $fields]} {
             continue
-        }
-        if {[llength $fields] != $width} {
-            return -code error "$path line $number has [llength $fields] columns, expected $width"
         }
         set row {}
         foreach field $fields {
             set value [number $field]
             if {$value eq ""} {
                 set shown [string range [string trim $line] 0 59]
-                return -code error "$path line $number is not a row of numbers: $shown"
+                return -code error "$path line $line_number is not a row of numbers: $shown"
             }
             lappend row $value
         }
-        if {[llength [lindex $columns 0]] && [lindex $row 0] <= [lindex $columns 0 end]} {
-            return -code error "$path line $number: time [lindex $fields 0] does not increase"
+
+        if {!$width} {
+            set width [llength $row]
+            if {$width < $columns} {
+                return -code error "$path line $line_number has $width columns, fewer than $columns"
+            }
+        } elseif {[llength $row] != $width} {
+            return -code error "$path line $line_number has [llength $row] columns, earlier rows have $width"
         }
-        for {set i 0} {$i < $width} {incr i} {
-            lset columns $i end+1 [lindex $row $i]
+        if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
+            return -code error "$path line $line_number: time [lindex $fields 0] does not increase"
         }
+        lappend rows $row
     }
-    if {[llength [lindex $columns 0]] < 2} {
-        return -code error "$path holds fewer than two data rows"
+    if {![llength $rows]} {
+        return -code error "$path holds no data rows"
+    }
+    if {[llength $rows] < $fewest} {
+        return -code error "$path holds fewer than $fewest data rows"
+    }
+    return $rows
+}
+
+# One column of the rows
+proc wave::column {rows index} {
+    lmap row $rows {lindex $row $index}
+}
+
+# A dict of columns by name, time first, from a file with exactly one column
+# for each name
+proc wave::read {path names} {
+    set width [expr {[llength $names] + 1}]
+    set rows [rows $path $width 2]
+    if {[llength [lindex $rows 0]] != $width} {
+        return -code error "$path has [llength [lindex $rows 0]] columns, expected $width"
     }
 
-    set result [dict create time [lindex $columns 0]]
-    foreach name $names column [lrange $columns 1 end] {
-        dict set result $name $column
+    set result [dict create time [column $rows 0]]
+    set index 0
+    foreach name $names {
+        dict set result $name [column $rows [incr index]]
     }
     return $result
 }
