@@ -1,24 +1,17 @@
-namespace eval passrule {}
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-# Accept plain decimals only. Tcl would otherwise read 010 as octal and take
-# nan, inf and hex as numbers.
-proc passrule::decimal {text} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-        return ""
-    }
-    return [scan $text %g]
-}
+namespace eval passrule {}
 
 proc passrule::judge {path vdd period settle count expected {column 2}} {
     # ARGUMENTS
     foreach name {vdd period count} {
-        set value [decimal [set $name]]
+        set value [wave::number [set $name]]
         if {$value eq "" || $value <= 0} {
             return -code error "$name must be a positive number, got \"[set $name]\""
         }
         set $name $value
     }
-    set value [decimal $settle]
+    set value [wave::number $settle]
     if {$value eq "" || $value < 0} {
         return -code error "settle must be zero or a positive number, got \"$settle\""
     }
@@ -31,51 +24,9 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
     }
 
     # READ
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error "waveform $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # PARSE
-    set times {}
-    set values {}
-    set width 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-
-        foreach field $fields {
-            if {[decimal $field] eq ""} {
-                set shown [string range [string trim $line] 0 59]
-                return -code error "$path line $number is not a row of numbers: $shown"
-            }
-        }
-
-        if {!$width} {
-            set width [llength $fields]
-            if {$width <= $column} {
-                return -code error "$path line $number has $width columns, too few for Q in column $column"
-            }
-        } elseif {[llength $fields] != $width} {
-            return -code error "$path line $number has [llength $fields] columns, earlier rows have $width"
-        }
-
-        set time [decimal [lindex $fields 0]]
-        if {[llength $times] && $time <= [lindex $times end]} {
-            return -code error "$path line $number: time [lindex $fields 0] does not increase"
-        }
-        lappend times $time
-        lappend values [decimal [lindex $fields $column]]
-    }
-    if {![llength $times]} {
-        return -code error "$path holds no data rows"
-    }
+    set rows [wave::rows $path [expr {$column + 1}]]
+    set times [wave::column $rows 0]
+    set values [wave::column $rows $column]
 
     # WINDOW
     # Allow 1 ppm at either end, because wrdata prints time with about seven

@@ -218,7 +218,7 @@ test passrule-4.8 {short row} -body {
 
 test passrule-4.9 {too few columns for Q} -body {
     judge [wave [divider $edges]] 16 2 16 3
-} -returnCodes error -match glob -result {* line 1 has 3 columns, too few for Q in column 3}
+} -returnCodes error -match glob -result {* line 1 has 3 columns, fewer than 4}
 
 test passrule-4.10 {time not increasing} -body {
     judge [edit [divider $edges] 30 " 1.000000e-09  1.200000e+00  0.000000e+00"]
