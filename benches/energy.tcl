@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] passrule.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval energy {}
 
@@ -8,13 +8,13 @@ namespace eval energy {}
 proc energy::per_cycle {path vdd period settle count {column 1}} {
     # ARGUMENTS
     foreach name {vdd period} {
-        set value [passrule::decimal [set $name]]
+        set value [wave::number [set $name]]
         if {$value eq "" || $value <= 0} {
             return -code error "$name must be a positive number, got \"[set $name]\""
         }
         set $name $value
     }
-    set value [passrule::decimal $settle]
+    set value [wave::number $settle]
     if {$value eq "" || $value < 0} {
         return -code error "settle must be zero or a positive number, got \"$settle\""
     }
@@ -27,51 +27,9 @@ proc energy::per_cycle {path vdd period settle count {column 1}} {
     }
 
     # READ
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error "supply waveform $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # PARSE
-    set times {}
-    set currents {}
-    set width 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-
-        foreach field $fields {
-            if {[passrule::decimal $field] eq ""} {
-                set shown [string range [string trim $line] 0 59]
-                return -code error "$path line $number is not a row of numbers: $shown"
-            }
-        }
-
-        if {!$width} {
-            set width [llength $fields]
-            if {$width <= $column} {
-                return -code error "$path line $number has $width columns, too few for the current in column $column"
-            }
-        } elseif {[llength $fields] != $width} {
-            return -code error "$path line $number has [llength $fields] columns, earlier rows have $width"
-        }
-
-        set time [passrule::decimal [lindex $fields 0]]
-        if {[llength $times] && $time <= [lindex $times end]} {
-            return -code error "$path line $number: time [lindex $fields 0] does not increase"
-        }
-        lappend times $time
-        lappend currents [passrule::decimal [lindex $fields $column]]
-    }
-    if {[llength $times] < 2} {
-        return -code error "$path holds fewer than two data rows"
-    }
+    set rows [wave::rows $path [expr {$column + 1}] 2]
+    set times [wave::column $rows 0]
+    set currents [wave::column $rows $column]
 
     # WINDOW
     # Allow 1 ppm at either end, as the pass rule does, because wrdata prints

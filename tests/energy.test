@@ -28,7 +28,7 @@ test energy-1.2 {ramp cut inside samples at both window ends} -body {
 
 test energy-1.3 {missing file} -body {
     energy missing.dat
-} -returnCodes error -match glob -result {supply waveform *missing.dat is missing or unreadable}
+} -returnCodes error -match glob -result {waveform *missing.dat is missing or unreadable}
 
 test energy-1.4 {garbled line} -body {
     energy garbled.dat
