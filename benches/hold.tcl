@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 source [file join [file dirname [file normalize [info script]]] search.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval hold {
     # clocked parts
@@ -140,53 +141,6 @@ proc hold::steady {from to value runs} {
 }
 
 # WAVEFORM
-# Rows of a wrdata file as lists of numbers, with at least columns columns
-proc hold::table {path columns} {
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error "waveform $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set rows {}
-    set width 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        set row {}
-        foreach field $fields {
-            set value [passrule::decimal $field]
-            if {$value eq ""} {
-                set shown [string range [string trim $line] 0 59]
-                return -code error "$path line $number is not a row of numbers: $shown"
-            }
-            lappend row $value
-        }
-
-        if {!$width} {
-            set width [llength $row]
-            if {$width < $columns} {
-                return -code error "$path line $number has $width columns, fewer than $columns"
-            }
-        } elseif {[llength $row] != $width} {
-            return -code error "$path line $number has [llength $row] columns, earlier rows have $width"
-        }
-        if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
-            return -code error "$path line $number: time [lindex $fields 0] does not increase"
-        }
-        lappend rows $row
-    }
-    if {![llength $rows]} {
-        return -code error "$path holds no data rows"
-    }
-    return $rows
-}
-
 # Value of a column at a time, between the samples around it
 proc hold::sample {rows column time} {
     if {$time < [lindex $rows 0 0]} {
@@ -218,7 +172,7 @@ proc hold::sample {rows column time} {
 # the restart. A stop that flips Q fails here even where the edges after the
 # restart count right.
 proc hold::continues {path vdd from to stored {column 2}} {
-    set rows [table $path [expr {$column + 1}]]
+    set rows [wave::rows $path [expr {$column + 1}]]
     set middle [expr {$vdd / 2.0}]
     set sign [expr {$stored ? 1 : -1}]
 
@@ -247,7 +201,7 @@ proc hold::continues {path vdd from to stored {column 2}} {
 # level at the reference time, or an empty string where it stays inside
 # until the end time
 proc hold::drift {path vdd reference until columns {band 0.1}} {
-    set rows [table $path [expr {[tcl::mathfunc::max {*}$columns] + 1}]]
+    set rows [wave::rows $path [expr {[tcl::mathfunc::max {*}$columns] + 1}]]
 
     # the waveform must reach the end time
     sample $rows 0 $until

@@ -361,7 +361,7 @@ test retention-6.6 {ngspice failed} -body {
 proc levels {folder vdd schedule} {
     set rule [passrule::judge [file join $folder wave.dat] $vdd $hold::period \
         [expr {[dict get $schedule restart] / $hold::period}] 16 16]
-    set rows [hold::table [file join $folder wave.dat] 3]
+    set rows [wave::rows [file join $folder wave.dat] 3]
     set crossings {}
     set previous [lindex $rows 0]
     foreach row [lrange $rows 1 end] {

@@ -61,7 +61,7 @@ foreach run $runs {
     set until [expr {[dict get $schedule restart] - $hold::edge / 0.6}]
     set columns [lmap node $nodes {expr {[lsearch $nodes $node] + 3}}]
     set drifts [hold::drift $wave $vdd $reference $until $columns]
-    set rows [hold::table $wave [expr {[llength $nodes] + 3}]]
+    set rows [wave::rows $wave [expr {[llength $nodes] + 3}]]
 
     set time_row "| $phase | $state |"
     set level_row "| $phase | $state |"
