@@ -182,10 +182,11 @@ proc decks::prints {path names} {
         if {[dict exists $values $name]} {
             return -code error "$path prints $name twice"
         }
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        set number [wave::number $value]
+        if {$number eq ""} {
             return -code error "$path prints $name as \"$value\", not a number"
         }
-        dict set values $name [scan $value %g]
+        dict set values $name $number
     }
     foreach name $names {
         if {![dict exists $values $name]} {
