@@ -194,16 +194,21 @@ proc divider::run {folders {workers ""}} {
     exec xargs -0 -n 1 -P $workers sh -c $script sh << [join $paths \0]
 }
 
+# Exit status that a run wrote, empty where it wrote none
+proc divider::status {folder} {
+    set path [file join $folder status]
+    if {![file isfile $path]} {
+        return ""
+    }
+    set channel [open $path r]
+    set status [string trim [read $channel]]
+    close $channel
+    return $status
+}
+
 proc divider::check {folder} {
     set log [file join $folder run.log]
-    set status ""
-    if {[file isfile [file join $folder status]]} {
-        set channel [open [file join $folder status] r]
-        set status [string trim [read $channel]]
-        close $channel
-    }
-
-    if {$status ne "0"} {
+    if {[status $folder] ne "0"} {
         set problem "ngspice failed in $folder, see $log"
     } elseif {![file isfile [file join $folder wave.dat]]} {
         set problem "ngspice wrote no wave.dat in $folder, see $log"

@@ -289,13 +289,7 @@ proc char::main {argv} {
 # A single run as a coroutine job
 proc char::once {folder} {
     yield [list run $folder]
-    set status ""
-    if {[file isfile [file join $folder status]]} {
-        set channel [open [file join $folder status] r]
-        set status [string trim [read $channel]]
-        close $channel
-    }
-    if {$status ne "0"} {
+    if {[divider::status $folder] ne "0"} {
         return -code error "ngspice failed in $folder, see [file join $folder run.log]"
     }
     return [list done $folder]
