@@ -25,6 +25,14 @@ proc liberty::value {what number {positive 0}} {
     return $number
 }
 
+proc liberty::require {what dictionary keys} {
+    foreach key $keys {
+        if {![dict exists $dictionary $key]} {
+            return -code error "$what has no $key"
+        }
+    }
+}
+
 proc liberty::number {value} {
     format %.6g $value
 }
@@ -93,16 +101,8 @@ proc liberty::group {indent name template index_1 index_2 rows} {
 proc liberty::text {library} {
     variable time
     variable capacitance
-    variable energy
-    variable power
-    variable delay_tables
-    variable power_tables
 
-    foreach key {name corner vdd temp slews loads pulse_slews cells} {
-        if {![dict exists $library $key]} {
-            return -code error "library has no $key"
-        }
-    }
+    require library $library {name corner vdd temp slews loads pulse_slews cells}
     set name [dict get $library name]
     set corner [dict get $library corner]
     set slews [lmap slew [dict get $library slews] {value "slew" $slew 1}]
@@ -194,11 +194,7 @@ proc liberty::cell {cell corner slews loads pulse_slews} {
     variable delay_tables
     variable power_tables
 
-    foreach key {name area points pulse capacitance leakage clock_fall_power} {
-        if {![dict exists $cell $key]} {
-            return -code error "cell has no $key"
-        }
-    }
+    require cell $cell {name area points pulse capacitance leakage clock_fall_power}
     set name [dict get $cell name]
     set points [dict get $cell points]
     set size "[llength $slews]x[llength $loads]"
