@@ -18,14 +18,8 @@ set floating {
     {low 1} {qb}
 }
 
-if {![file isfile $netlist]} {
-    puts stderr "$netlist is missing; run make first"
-    exit 1
-}
-file delete -force $folder
-file mkdir $folder
-set header [file join $folder header.spice]
-fast_hot_header $header $vdd
+# HEADER
+set header [fast_hot_folder $folder $netlist $vdd]
 set includes [list ".include $header" ".include $netlist"]
 
 # Two decimals, with no minus sign on a level that rounds to zero

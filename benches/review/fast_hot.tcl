@@ -20,3 +20,16 @@ proc fast_hot_header {path vdd} {
         ".param vdd=$vdd"] \n]
     close $channel
 }
+
+# Fresh folder with its header, once the netlist is built
+proc fast_hot_folder {folder netlist vdd} {
+    if {![file isfile $netlist]} {
+        puts stderr "$netlist is missing; run make first"
+        exit 1
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    fast_hot_header $header $vdd
+    return $header
+}

@@ -15,16 +15,8 @@ set longest 1e-6
 set resolution 1.01
 set agreement 1.5
 
-if {![file isfile $netlist]} {
-    puts stderr "$netlist is missing; run make first"
-    exit 1
-}
-file delete -force $folder
-file mkdir $folder
-
 # HEADER
-set header [file join $folder header.spice]
-fast_hot_header $header $vdd
+set header [fast_hot_folder $folder $netlist $vdd]
 set includes [list ".include $header" ".include $netlist"]
 
 # BENCH
