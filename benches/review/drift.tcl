@@ -18,14 +18,8 @@ set floating {
     {low 1} {qb}
 }
 
-if {![file isfile $netlist]} {
-    puts stderr "$netlist is missing; run make first"
-    exit 1
-}
-file delete -force $folder
-file mkdir $folder
-set header [file join $folder header.spice]
-fast_hot_header $header $vdd
+# HEADER
+set header [fast_hot_folder $folder $netlist $vdd]
 set includes [list ".include $header" ".include $netlist"]
 
 # Two decimals, with no minus sign on a level that rounds to zero
@@ -61,7 +55,7 @@ foreach run $runs {
     set until [expr {[dict get $schedule restart] - $hold::edge / 0.6}]
     set columns [lmap node $nodes {expr {[lsearch $nodes $node] + 3}}]
     set drifts [hold::drift $wave $vdd $reference $until $columns]
-    set rows [hold::table $wave [expr {[llength $nodes] + 3}]]
+    set rows [wave::rows $wave [expr {[llength $nodes] + 3}]]
 
     set time_row "| $phase | $state |"
     set level_row "| $phase | $state |"
