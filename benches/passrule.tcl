@@ -29,7 +29,7 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
     set values [wave::column $rows $column]
 
     # WINDOW
-    # Allow 1 ppm at either end, because wrdata prints time with about seven
+    # Allow 1 ppm at either end, because wrdata prints time with nine
     # significant digits and settle*period rarely lands on the printed value.
     set start [expr {$settle * $period}]
     set stop [expr {($settle + $count) * $period}]
