@@ -464,6 +464,20 @@ test char-liberty-2.8 {no leakage state} -body {
     liberty::text [setcell [library] leakage {}]
 } -returnCodes error -result {sn_tspcdiv2_x1 at tt: no leakage state}
 
+test char-liberty-2.9 {a library without its corner} -body {
+    set library [library]
+    dict unset library corner
+    liberty::text $library
+} -returnCodes error -result {library has no corner}
+
+test char-liberty-2.10 {a cell without its area} -body {
+    set library [library]
+    set cell [lindex [dict get $library cells] 0]
+    dict unset cell area
+    dict set library cells [list $cell]
+    liberty::text $library
+} -returnCodes error -result {cell has no area}
+
 # LEAKAGE AGAINST A LONG STOP
 # The Liberty's leakage is the DC operating point, which signoff's arcs check
 # also takes. With CLK stopped high the cell draws nanoamperes for about a
