@@ -65,7 +65,7 @@ library (sn13_dividers_ff) {
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 5.21677e+06;
+      value : 5.21672e+06;
       when : "!CLK&Q";
     }
     leakage_power () {
@@ -90,48 +90,48 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0560844, 0.0708729, 0.0869155, 0.117503, 0.178002, 0.238449", \
-            "0.0604957, 0.0753468, 0.0914246, 0.122052, 0.182582, 0.243031", \
-            "0.0683542, 0.0832061, 0.0992983, 0.12999, 0.19057, 0.251038", \
-            "0.0793223, 0.0941172, 0.110202, 0.140939, 0.2016, 0.262098", \
-            "0.0917317, 0.107041, 0.123223, 0.153995, 0.214698, 0.275224", \
-            "0.100797, 0.116681, 0.13335, 0.164308, 0.225019, 0.285554" \
+            "0.0528145, 0.0679937, 0.0841929, 0.114974, 0.175691, 0.236238", \
+            "0.0571424, 0.0723806, 0.0886033, 0.119427, 0.180163, 0.240708", \
+            "0.0648509, 0.0800606, 0.096295, 0.127161, 0.187924, 0.248477", \
+            "0.0757904, 0.0908881, 0.107114, 0.137987, 0.198787, 0.25936", \
+            "0.0876729, 0.103396, 0.119689, 0.150571, 0.21139, 0.27198", \
+            "0.0961908, 0.112511, 0.129304, 0.160375, 0.221179, 0.28177" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0181592, 0.0341285, 0.0549765, 0.0980613, 0.185738, 0.273831", \
-            "0.0183679, 0.0341663, 0.0550721, 0.0980983, 0.185757, 0.27386", \
-            "0.018589, 0.0343824, 0.0551127, 0.0981223, 0.185793, 0.273887", \
-            "0.0186939, 0.0345621, 0.055126, 0.0981669, 0.185801, 0.273888", \
-            "0.0202616, 0.0354194, 0.0555514, 0.0982686, 0.185807, 0.273882", \
-            "0.0216759, 0.0368335, 0.0567279, 0.0988637, 0.185856, 0.273862" \
+            "0.0165335, 0.032481, 0.0533823, 0.0965292, 0.18427, 0.272367", \
+            "0.0166991, 0.032667, 0.0534467, 0.0965748, 0.184353, 0.272445", \
+            "0.0168867, 0.0327943, 0.0535243, 0.0966471, 0.184387, 0.272467", \
+            "0.0170772, 0.0328673, 0.0536228, 0.0966723, 0.18439, 0.272464", \
+            "0.018819, 0.0339953, 0.0540475, 0.096772, 0.184391, 0.272461", \
+            "0.0203603, 0.0354032, 0.0553347, 0.0974179, 0.184433, 0.272445" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0586578, 0.0713381, 0.0855221, 0.11214, 0.164878, 0.217536", \
-            "0.0619764, 0.0746181, 0.0887573, 0.11535, 0.168084, 0.220742", \
-            "0.0689102, 0.0815652, 0.0956537, 0.122211, 0.174922, 0.227578", \
-            "0.0780047, 0.0907123, 0.104799, 0.131299, 0.183985, 0.236622", \
-            "0.0870465, 0.0997095, 0.113811, 0.140312, 0.19296, 0.245588", \
-            "0.0944124, 0.107174, 0.121191, 0.147558, 0.200213, 0.252831" \
+            "0.0538825, 0.0668503, 0.0809852, 0.107659, 0.160443, 0.213129", \
+            "0.0572766, 0.0702078, 0.084298, 0.110947, 0.163726, 0.216401", \
+            "0.0640998, 0.0770291, 0.0910816, 0.117699, 0.170463, 0.223138", \
+            "0.0725122, 0.0854594, 0.0995198, 0.126089, 0.178847, 0.231503", \
+            "0.0808699, 0.0937097, 0.107761, 0.134355, 0.187114, 0.239771", \
+            "0.0877195, 0.100657, 0.114598, 0.140996, 0.193759, 0.246424" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0148952, 0.0293016, 0.0465597, 0.0820363, 0.154885, 0.2285", \
-            "0.0148929, 0.0292743, 0.0465391, 0.0820157, 0.154878, 0.228503", \
-            "0.0149967, 0.029273, 0.0464944, 0.0819959, 0.154873, 0.228488", \
-            "0.0148978, 0.0291735, 0.0465241, 0.0819746, 0.15488, 0.22848", \
-            "0.0149087, 0.0291605, 0.0464768, 0.0820353, 0.154901, 0.228502", \
-            "0.0151111, 0.0290887, 0.0463587, 0.0818565, 0.154951, 0.228559" \
+            "0.0131647, 0.0273896, 0.0447628, 0.0804884, 0.153578, 0.227192", \
+            "0.0131623, 0.0273719, 0.0447421, 0.0804752, 0.153642, 0.227236", \
+            "0.0131688, 0.02737, 0.0447133, 0.0804662, 0.153649, 0.227246", \
+            "0.0133877, 0.0273965, 0.0447884, 0.0804282, 0.153667, 0.227248", \
+            "0.0135123, 0.0271854, 0.0447125, 0.0804909, 0.153725, 0.227299", \
+            "0.0136427, 0.0272504, 0.0444121, 0.0802651, 0.153712, 0.227343" \
           );
         }
       }
@@ -141,24 +141,24 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00271377, 0.00295996, 0.00305218, 0.00308629, 0.00307784, 0.00306493", \
-            "0.00237417, 0.00266304, 0.00276076, 0.00280478, 0.00280275, 0.00279128", \
-            "0.00249158, 0.00247785, 0.00253813, 0.00258571, 0.00259456, 0.00258479", \
-            "0.00212615, 0.00228667, 0.00236153, 0.0024258, 0.00245669, 0.00245578", \
-            "0.00209654, 0.00215001, 0.00220257, 0.0022676, 0.00231317, 0.0023196", \
-            "0.00204333, 0.00208385, 0.00213365, 0.00219903, 0.00225317, 0.00226382" \
+            "0.00245412, 0.00256073, 0.00268269, 0.0027746, 0.00282351, 0.00283738", \
+            "0.00209583, 0.00230497, 0.00243793, 0.00253735, 0.00259236, 0.00260814", \
+            "0.00205002, 0.00209605, 0.00219274, 0.00228909, 0.00235181, 0.00237068", \
+            "0.00178276, 0.00194076, 0.00205196, 0.00216096, 0.00223897, 0.00226407", \
+            "0.00179215, 0.0018214, 0.00189949, 0.00199841, 0.00208356, 0.00211353", \
+            "0.00171039, 0.00177161, 0.00184392, 0.00193972, 0.00202942, 0.00206213" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0131487, 0.0133244, 0.0133326, 0.0133415, 0.013353, 0.0133587", \
-            "0.0126633, 0.0128653, 0.0128806, 0.0128928, 0.0129061, 0.0129122", \
-            "0.0121993, 0.0120906, 0.0120989, 0.0121271, 0.0121675, 0.0121921", \
-            "0.0123373, 0.0126184, 0.0126484, 0.0126504, 0.0126581, 0.0126665", \
-            "0.0125121, 0.0125523, 0.0125399, 0.0125157, 0.012505, 0.0125084", \
-            "0.0123012, 0.0123795, 0.0123886, 0.0123733, 0.0123593, 0.0123604" \
+            "0.0128036, 0.0126568, 0.0126926, 0.0127482, 0.0128041, 0.0128326", \
+            "0.0115786, 0.0114543, 0.0114893, 0.0115411, 0.0115921, 0.0116179", \
+            "0.0114399, 0.0118199, 0.0119075, 0.0119663, 0.0120051, 0.0120199", \
+            "0.0109968, 0.0109165, 0.0109573, 0.011002, 0.0110407, 0.0110603", \
+            "0.0113171, 0.011454, 0.0114929, 0.0115189, 0.0115417, 0.0115555", \
+            "0.011317, 0.0114594, 0.0115196, 0.0115566, 0.011581, 0.0115947" \
           );
         }
       }
@@ -167,24 +167,24 @@ library (sn13_dividers_ff) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00602061;
-      rise_capacitance : 0.00601806;
-      rise_capacitance_range (0.00570556, 0.00625845);
-      fall_capacitance : 0.00602317;
-      fall_capacitance_range (0.00536123, 0.00667387);
+      capacitance : 0.00552772;
+      rise_capacitance : 0.00552547;
+      rise_capacitance_range (0.00498059, 0.00600556);
+      fall_capacitance : 0.00552997;
+      fall_capacitance_range (0.00503382, 0.00602646);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0335662, 0.0974552" \
+            "0.0322052, 0.0935036" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0140731, 0.0124297" \
+            "0.012559, 0.005" \
           );
         }
       }
@@ -195,7 +195,7 @@ library (sn13_dividers_ff) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.0114455, 0.0123911, 0.0123005, 0.0121282, 0.0120587, 0.0118274" \
+            "0.0108539, 0.0116229, 0.0112293, 0.0110518, 0.0109527, 0.0107518" \
           );
         }
       }

@@ -90,48 +90,48 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.130775, 0.165752, 0.204673, 0.280106, 0.429995, 0.579826", \
-            "0.136343, 0.171467, 0.210488, 0.285992, 0.435905, 0.585729", \
-            "0.146523, 0.181809, 0.22095, 0.296578, 0.44655, 0.596379", \
-            "0.160483, 0.195845, 0.235069, 0.310811, 0.460885, 0.61074", \
-            "0.177788, 0.213115, 0.252356, 0.328193, 0.478396, 0.6283", \
-            "0.194551, 0.229833, 0.269079, 0.344985, 0.495292, 0.645247" \
+            "0.123087, 0.158911, 0.198263, 0.274246, 0.424657, 0.574724", \
+            "0.128698, 0.164659, 0.204098, 0.280129, 0.430554, 0.580621", \
+            "0.1388, 0.174918, 0.21444, 0.290537, 0.440992, 0.591063", \
+            "0.152471, 0.188656, 0.228202, 0.304358, 0.454866, 0.604953", \
+            "0.169477, 0.205597, 0.245123, 0.32132, 0.471904, 0.622024", \
+            "0.186213, 0.222253, 0.261769, 0.337988, 0.48864, 0.638794" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0415449, 0.0808839, 0.13218, 0.237644, 0.451009, 0.664764", \
-            "0.0418519, 0.0810868, 0.13232, 0.237727, 0.451077, 0.664838", \
-            "0.0421899, 0.0813797, 0.132555, 0.237854, 0.451151, 0.664911", \
-            "0.0425308, 0.0817103, 0.13277, 0.237992, 0.451222, 0.664972", \
-            "0.0427308, 0.0819547, 0.132933, 0.23808, 0.451273, 0.665017", \
-            "0.0429371, 0.0820816, 0.133, 0.238114, 0.451294, 0.665038" \
+            "0.0377208, 0.0770947, 0.128508, 0.23411, 0.447516, 0.661292", \
+            "0.0379517, 0.0773638, 0.128704, 0.23424, 0.447616, 0.661358", \
+            "0.0383527, 0.0776885, 0.128911, 0.234386, 0.447733, 0.661483", \
+            "0.038659, 0.0779274, 0.129115, 0.234497, 0.447817, 0.661571", \
+            "0.0387403, 0.0781447, 0.129267, 0.234568, 0.44786, 0.661617", \
+            "0.038927, 0.0782675, 0.129317, 0.2346, 0.447876, 0.661625" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.139564, 0.171455, 0.207247, 0.275243, 0.410547, 0.545678", \
-            "0.14284, 0.174666, 0.210393, 0.278373, 0.413681, 0.548815", \
-            "0.149966, 0.181696, 0.217327, 0.285274, 0.420585, 0.555725", \
-            "0.161484, 0.193159, 0.228697, 0.296593, 0.431891, 0.567033", \
-            "0.177272, 0.20899, 0.244457, 0.312286, 0.447539, 0.582669", \
-            "0.192025, 0.223836, 0.259271, 0.327032, 0.462231, 0.597343" \
+            "0.127545, 0.160106, 0.195813, 0.264055, 0.39953, 0.53471", \
+            "0.130917, 0.163411, 0.199058, 0.267275, 0.402742, 0.53792", \
+            "0.138185, 0.170581, 0.206144, 0.274321, 0.409776, 0.544952", \
+            "0.149838, 0.18218, 0.217663, 0.285784, 0.421222, 0.556394", \
+            "0.165376, 0.197714, 0.23314, 0.301213, 0.436618, 0.571779", \
+            "0.179292, 0.21166, 0.247059, 0.315096, 0.450469, 0.585622" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0357795, 0.071949, 0.115328, 0.203694, 0.385571, 0.568463", \
-            "0.0357844, 0.0719156, 0.115288, 0.203641, 0.385568, 0.568472", \
-            "0.0358148, 0.0718721, 0.115238, 0.203608, 0.385553, 0.568463", \
-            "0.0358083, 0.0717985, 0.11518, 0.20359, 0.385556, 0.568464", \
-            "0.0358064, 0.0717634, 0.115117, 0.203562, 0.385557, 0.568467", \
-            "0.0358898, 0.0717315, 0.115093, 0.203537, 0.385551, 0.568463" \
+            "0.0314628, 0.0672998, 0.110943, 0.20008, 0.38241, 0.56533", \
+            "0.0314658, 0.0672724, 0.110913, 0.200076, 0.38243, 0.56533", \
+            "0.0314653, 0.0672194, 0.110866, 0.200066, 0.382441, 0.565348", \
+            "0.031381, 0.0672125, 0.110821, 0.200048, 0.382439, 0.565349", \
+            "0.0314993, 0.0671801, 0.110806, 0.200028, 0.382437, 0.565349", \
+            "0.0315496, 0.0671568, 0.110783, 0.200029, 0.38244, 0.565353" \
           );
         }
       }
@@ -141,24 +141,24 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00239886, 0.00250405, 0.00254557, 0.0025529, 0.00236959, -0.00168774", \
-            "0.00211338, 0.00221292, 0.00225774, 0.00226966, 0.00207403, -0.00220033", \
-            "0.00206857, 0.00216723, 0.00221607, 0.00223577, 0.00201412, -0.00270743", \
-            "0.00195509, 0.00204592, 0.00209429, 0.00212153, 0.00185554, -0.00358863", \
-            "0.00184271, 0.00191987, 0.00196523, 0.001999, 0.001657, -0.00488066", \
-            "0.00177729, 0.0018451, 0.00188924, 0.00192777, 0.00148195, -0.00634287" \
+            "0.00204469, 0.00218115, 0.00225435, 0.00230465, 0.00217919, -0.00168442", \
+            "0.00175957, 0.0018933, 0.00196846, 0.00202154, 0.00188451, -0.00218815", \
+            "0.00174303, 0.00187354, 0.00194939, 0.0020057, 0.00184347, -0.00265802", \
+            "0.00164558, 0.00176687, 0.00183995, 0.00189922, 0.00169418, -0.0034974", \
+            "0.00154668, 0.00165382, 0.00172244, 0.00178435, 0.00150731, -0.00473047", \
+            "0.00149465, 0.00159312, 0.00165913, 0.00172325, 0.001349, -0.00612831" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00918376, 0.00923725, 0.00924912, 0.0092632, 0.00927852, 0.00927246", \
-            "0.00884499, 0.00889322, 0.00890356, 0.00891728, 0.00893313, 0.00892651", \
-            "0.00856836, 0.00859217, 0.00859409, 0.00860418, 0.00861996, 0.00861229", \
-            "0.00830101, 0.00832768, 0.00832901, 0.00833677, 0.00835225, 0.0083418", \
-            "0.00807387, 0.0081025, 0.0080986, 0.00809847, 0.00810859, 0.00809097", \
-            "0.00796473, 0.00799904, 0.00799465, 0.00798935, 0.00799448, 0.0079681" \
+            "0.00835065, 0.00843509, 0.0084795, 0.00851998, 0.00855031, 0.00855141", \
+            "0.00800452, 0.00809221, 0.00813652, 0.00817658, 0.00820689, 0.00820707", \
+            "0.00784828, 0.00795128, 0.00798718, 0.00801903, 0.00804508, 0.0080421", \
+            "0.0076065, 0.00767013, 0.00769841, 0.00772775, 0.00775426, 0.00774929", \
+            "0.00739775, 0.00748957, 0.00752596, 0.00755589, 0.00758132, 0.00757136", \
+            "0.00732499, 0.00741255, 0.00744167, 0.00746384, 0.00748418, 0.007466" \
           );
         }
       }
@@ -167,24 +167,24 @@ library (sn13_dividers_ss) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00572385;
-      rise_capacitance : 0.00572168;
-      rise_capacitance_range (0.00542678, 0.00597805);
-      fall_capacitance : 0.00572601;
-      fall_capacitance_range (0.00502266, 0.00635101);
+      capacitance : 0.00523378;
+      rise_capacitance : 0.00523203;
+      rise_capacitance_range (0.00471321, 0.00572315);
+      fall_capacitance : 0.00523553;
+      fall_capacitance_range (0.00470035, 0.00570062);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0692623, 0.183211" \
+            "0.0650926, 0.177611" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0312207, 0.150509" \
+            "0.02701, 0.098469" \
           );
         }
       }
@@ -195,7 +195,7 @@ library (sn13_dividers_ss) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00760332, 0.00801541, 0.00781914, 0.00785156, 0.00791858, 0.00784487" \
+            "0.00688753, 0.00730025, 0.00710001, 0.00712627, 0.00716294, 0.00710554" \
           );
         }
       }

@@ -57,7 +57,7 @@ library (sn13_dividers_tt) {
     area : 25.4016;
     cell_leakage_power : 6.34921e+06;
     leakage_power () {
-      value : 5145.68;
+      value : 5145.77;
       when : "!CLK&!Q";
     }
     leakage_power () {
@@ -65,7 +65,7 @@ library (sn13_dividers_tt) {
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 5145.88;
+      value : 5145.77;
       when : "!CLK&Q";
     }
     leakage_power () {
@@ -90,48 +90,48 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0815667, 0.103947, 0.128829, 0.176932, 0.272521, 0.368044", \
-            "0.0866095, 0.109063, 0.134019, 0.182212, 0.277818, 0.37334", \
-            "0.0957321, 0.11827, 0.143277, 0.191535, 0.287211, 0.382748", \
-            "0.108277, 0.130739, 0.155757, 0.204108, 0.299878, 0.395451", \
-            "0.124297, 0.14674, 0.171758, 0.220151, 0.316024, 0.411646", \
-            "0.139269, 0.161887, 0.186931, 0.23536, 0.331291, 0.426949" \
+            "0.0767654, 0.0996733, 0.124834, 0.173291, 0.269209, 0.364887", \
+            "0.0818012, 0.104793, 0.130004, 0.178502, 0.274432, 0.370114", \
+            "0.090772, 0.11383, 0.13906, 0.187602, 0.283569, 0.379254", \
+            "0.103121, 0.126089, 0.151305, 0.199889, 0.295907, 0.391622", \
+            "0.119092, 0.142008, 0.167191, 0.215787, 0.311866, 0.407611", \
+            "0.133675, 0.156806, 0.18199, 0.230591, 0.326696, 0.422463" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0265674, 0.0518583, 0.0849344, 0.152956, 0.290619, 0.428554", \
-            "0.0267577, 0.052035, 0.0850796, 0.152999, 0.290657, 0.428599", \
-            "0.0270105, 0.0522112, 0.0851547, 0.153097, 0.290705, 0.428634", \
-            "0.0271544, 0.052381, 0.0853201, 0.153116, 0.290723, 0.428662", \
-            "0.0273901, 0.0525158, 0.0853329, 0.153164, 0.290746, 0.428665", \
-            "0.0284387, 0.052907, 0.0855496, 0.153176, 0.290741, 0.42866" \
+            "0.0240971, 0.0494005, 0.0825228, 0.150634, 0.288305, 0.426252", \
+            "0.0241375, 0.0496041, 0.082668, 0.150693, 0.288388, 0.426314", \
+            "0.0245615, 0.0496834, 0.0827686, 0.150799, 0.288453, 0.426379", \
+            "0.0244366, 0.0499223, 0.0828883, 0.150826, 0.288478, 0.42641", \
+            "0.0249262, 0.0499125, 0.0829134, 0.150863, 0.288489, 0.426415", \
+            "0.0261864, 0.0505114, 0.0831125, 0.150888, 0.288484, 0.42641" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0871905, 0.106498, 0.12799, 0.16828, 0.248223, 0.328061", \
-            "0.0905413, 0.10979, 0.131225, 0.171496, 0.25144, 0.331282", \
-            "0.097875, 0.117078, 0.138434, 0.178669, 0.258605, 0.338449", \
-            "0.109092, 0.128334, 0.149626, 0.189807, 0.269715, 0.349554", \
-            "0.122156, 0.141477, 0.162734, 0.202855, 0.282712, 0.362536", \
-            "0.132575, 0.151994, 0.173268, 0.213364, 0.293184, 0.372994" \
+            "0.079894, 0.0996392, 0.121027, 0.16142, 0.241458, 0.321325", \
+            "0.0833367, 0.103023, 0.124357, 0.164727, 0.244758, 0.324623", \
+            "0.090754, 0.110382, 0.131656, 0.171987, 0.252002, 0.331866", \
+            "0.101739, 0.121359, 0.142588, 0.182878, 0.262871, 0.342729", \
+            "0.113782, 0.133462, 0.154664, 0.194922, 0.27489, 0.354742", \
+            "0.123458, 0.143075, 0.164326, 0.204592, 0.284553, 0.364402" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0220736, 0.0435504, 0.0691616, 0.121466, 0.229341, 0.33816", \
-            "0.0220814, 0.0435272, 0.0691304, 0.121443, 0.22934, 0.33816", \
-            "0.0221037, 0.0434708, 0.0690685, 0.12141, 0.229337, 0.338161", \
-            "0.0220709, 0.0433888, 0.0689983, 0.121362, 0.229328, 0.338156", \
-            "0.0221428, 0.0433788, 0.0689669, 0.121354, 0.229331, 0.338159", \
-            "0.0221054, 0.043525, 0.0690869, 0.121399, 0.229353, 0.338171" \
+            "0.0193704, 0.0406376, 0.0664358, 0.119195, 0.227492, 0.336315", \
+            "0.0193537, 0.0406152, 0.0664088, 0.119182, 0.22749, 0.336292", \
+            "0.0192879, 0.0406203, 0.0663929, 0.11918, 0.227506, 0.336325", \
+            "0.0194522, 0.0406507, 0.0663818, 0.119177, 0.227513, 0.336333", \
+            "0.0194254, 0.0406014, 0.0663557, 0.119159, 0.227504, 0.336328", \
+            "0.0193191, 0.0406249, 0.0664566, 0.119244, 0.227563, 0.336378" \
           );
         }
       }
@@ -141,24 +141,24 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00264846, 0.00277653, 0.0028336, 0.00285057, 0.00283426, 0.00261995", \
-            "0.00237245, 0.00247394, 0.00253341, 0.00255705, 0.00254414, 0.00231404", \
-            "0.00225585, 0.00238915, 0.00245427, 0.00249044, 0.00248604, 0.0022236", \
-            "0.00208719, 0.00220649, 0.00226965, 0.00231695, 0.00232699, 0.00201192", \
-            "0.00196793, 0.00203859, 0.00209574, 0.00215046, 0.00217508, 0.00177063", \
-            "0.00188386, 0.00195614, 0.00201158, 0.00207003, 0.00210256, 0.00157892" \
+            "0.00218754, 0.00239308, 0.0024948, 0.00256661, 0.00260266, 0.0024258", \
+            "0.00195509, 0.00213264, 0.00223257, 0.0023075, 0.00234592, 0.00215468", \
+            "0.00184866, 0.00203349, 0.00213381, 0.00221397, 0.00225661, 0.00203469", \
+            "0.00175426, 0.00187229, 0.00196023, 0.00204233, 0.00209285, 0.00182066", \
+            "0.00164182, 0.00175151, 0.00183401, 0.00192014, 0.00198037, 0.00162289", \
+            "0.0015741, 0.00167566, 0.00175376, 0.00184, 0.00190446, 0.00143442" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0113774, 0.0113921, 0.0113884, 0.0113983, 0.0114141, 0.0114225", \
-            "0.0109746, 0.0109901, 0.0109868, 0.0109982, 0.0110158, 0.0110251", \
-            "0.01036, 0.0104373, 0.0104637, 0.0104903, 0.0105188, 0.0105331", \
-            "0.00999576, 0.010019, 0.0100009, 0.00999338, 0.0100013, 0.0100086", \
-            "0.00992453, 0.0099769, 0.00998489, 0.00998591, 0.00999567, 0.0100046", \
-            "0.00982434, 0.00988076, 0.00987788, 0.00986424, 0.00986111, 0.00986519" \
+            "0.00986685, 0.0100308, 0.0101278, 0.0102066, 0.0102602, 0.0102806", \
+            "0.0094802, 0.00965655, 0.00975476, 0.0098334, 0.00988691, 0.00990698", \
+            "0.00977699, 0.00985322, 0.00985369, 0.00985966, 0.0098721, 0.00987936", \
+            "0.0090237, 0.00910664, 0.00916906, 0.00922774, 0.00927575, 0.00929728", \
+            "0.00921292, 0.00933888, 0.00937114, 0.00939349, 0.00941486, 0.00942632", \
+            "0.00902441, 0.00913976, 0.00917901, 0.00920363, 0.00922463, 0.0092362" \
           );
         }
       }
@@ -167,24 +167,24 @@ library (sn13_dividers_tt) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00587691;
-      rise_capacitance : 0.00587447;
-      rise_capacitance_range (0.00559059, 0.0061102);
-      fall_capacitance : 0.00587936;
-      fall_capacitance_range (0.00518455, 0.00650533);
+      capacitance : 0.00538434;
+      rise_capacitance : 0.00538227;
+      rise_capacitance_range (0.00487727, 0.00585791);
+      fall_capacitance : 0.0053864;
+      fall_capacitance_range (0.00486016, 0.00585542);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0453142, 0.137124" \
+            "0.0430292, 0.132932" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.020853, 0.0631028" \
+            "0.0184179, 0.0534739" \
           );
         }
       }
@@ -195,7 +195,7 @@ library (sn13_dividers_tt) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00955512, 0.01023, 0.00979044, 0.00966581, 0.00984734, 0.00973251" \
+            "0.00860757, 0.00925272, 0.00895191, 0.00902331, 0.00893878, 0.00881371" \
           );
         }
       }
