@@ -160,8 +160,8 @@ set build::damages {
     } {error: layout mag/sn_tspcdiv2_x1.mag is cut short, it does not end with << end >>}
 
     4 {misspelt layer name} {
-        build::alter $folder mag {^<< via1 >>$} {<< vai1 >>}
-    } {error: layout mag/sn_tspcdiv2_x1.mag *vai1*}
+        build::alter $folder mag {^<< polycont >>$} {<< plycont >>}
+    } {error: layout mag/sn_tspcdiv2_x1.mag *plycont*}
 
     5 {CLK label removed} {
         build::alter $folder mag {^flabel .* CLK\nport .*\n} {}
