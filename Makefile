@@ -25,8 +25,11 @@ all: layout $(KIT_EXTRACTED) $(LIBS) $(VERILOG)
 layout: $(GDS) $(EXTRACTED) $(LEF)
 
 # GDS
-build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl
+# A cell that breaks the rail keep-out loses its GDS, so nothing is built from it.
+build/gds/%.gds: mag/%.mag cdl/%.cdl scripts/gds.tcl scripts/layout.tcl scripts/gds_keepout.py scripts/gds_layers.py
 	CELL=$* OUT=$@ $(MAGIC) scripts/gds.tcl > build/gds.$*.log 2>&1 || { cat build/gds.$*.log; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set, it must name a Python that imports klayout.db"; exit 1; }
+	$(PYTHON_EXE) scripts/gds_keepout.py $@ $*
 
 $(GDS): | build
 
