@@ -38,6 +38,22 @@ The candidate with 0.60 um stage X PMOS and a 1.00 um MP4 had more margin at 3.6
 
 ## Layout
 
-The cell is 7 sites wide (3.36 by 7.56 um, 25.40 um²), one site more than the 6 sites the plan names. Stages X and Y sit in the lower row and stage QB with the output inverter in the upper row, with their strips against the right edge. Three nets cross the VDD rail on Metal2: CLK, Y and QB, and Q comes down to the lower row on a fourth. The extra site leaves a free column on the left of the lower row, where the CLK and Q pins are horizontal Metal1 bars 1.26 and 1.33 um long. A via on the platform's 0.42 um Metal2 grid lands on each bar at two tracks or more wherever the cell is placed, and no inner Metal2 runs below the bars, so both pins are reached from below. In 6 sites the free column is about 1.0 um wide, which leaves less than the 0.84 um of via positions that two tracks need at every placement. The area stays under the 26 um² target and is 0.483 of the kit's sg13g2_dfrbp_1.
+The cell is 7 sites wide (3.36 by 7.56 um, 25.40 um²), one site more than the 6 sites the plan names. Stages X and Y sit in the lower row and stage QB with the output inverter in the upper row. The cell has no Metal2 and nothing above it, and the three nets that both rows need cross the VDD rail in GatPoly.
+
+| net | crossing | x (um) | lower row | upper row |
+|---|---|---|---|---|
+| CLK | one vertical gate line | 1.89 to 2.02 | gate of MN3 and MP3, and of MP1 through a poly strap above the PMOS | gate of MN4 |
+| Y | gate line of MP4, carried down | 1.35 to 1.48 | poly contact on the Metal1 strap from MN3's to MP3's drain | gate of MP4, and of MN5 through a poly jog |
+| QB | one vertical gate line | 2.74 to 2.87 | gate of MN1 and MP2 | poly contact on the Metal1 from the drains of MP4 and MN4, which also reaches the gate of MP6 and MN6 |
+
+Poly over Activ would make a transistor, so the well-tie strip is cut where the lines pass, from x = 1.28 to 2.09 um and from 2.67 to 2.94 um. Its three remaining pieces hold five contacts to VDD. The upper PMOS start 0.50 um above the rail's centre line, against 0.48 um below it for the lower PMOS, because Magic grows pSD 0.30 um around each PMOS gate and closes gaps under 0.37 um, and MP4 and MP3 stand nearly above each other. At 0.48 um Magic wrote a pSD sliver 0.19 um wide in the cut, which failed pSD.a in signoff's drc.
+
+In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It keeps the 20 MHz point of the slow-clock row at ff and 125 C. There the 25 ns CLK-high phase lets Y leak down to about 0.73 V, so QB stands near VDD/2 when CLK falls, and the falling edge pulls QB down through this coupling. Without the strap Q fell through VDD/2 in the CLK-low phase and signoff failed the row. We ran the bench's 20 MHz deck at ff and 125 C again with the inner nodes written out, on each extracted netlist. The lowest level of Q while high was 1.07 V (0.81 of VDD) with the strap, and 0.94 V (0.71 of VDD) in the previous layout with Metal2 straps, where QB stood at 0.62 and 0.64 V. The pass rule does not see such a sag, because it judges the peak of each interval.
+
+The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the lower row (CLK) and 1.29 um long in the upper row (Q). A via on the platform's 0.42 um Metal2 grid lands on each bar at two tracks or more wherever the cell is placed, because the via positions span the bar less 0.29 um (the 0.19 um via and 0.05 um of Metal1 beyond each end), 0.95 and 1.00 um, more than the 0.84 um that two tracks need. The area stays under the 26 um² target and is 0.483 of the kit's sg13g2_dfrbp_1.
+
+### Rail keep-out
+
+A row cell has nothing above Metal2, and no Metal2 within 0.385 um of a rail's centre line, which keeps Metal2 out of y = 3.395 to 4.165 um and out of the outer 0.385 um (below 0.385 um and above 7.175 um). The platform's power grid drops a via stack from every TopMetal1 stripe to each Metal1 rail it crosses, with pads on Metal2 to Metal5 centred on the rail, and builds it before placement. The Metal2 pad is 0.29 um tall, and 0.385 um is half of it plus the 0.24 um that M2.e asks beside a line wider than 0.39 um. The flow does not check a cell's own Metal2 against these pads, so in the block trial of the design review (finding P1) cells that broke the rule routed without a violation and failed LVS with shorts to VDD. `make` runs scripts/gds_keepout.py on every GDS it writes, and a cell that breaks the rule loses its GDS, so nothing is built from it.
 
 The substrate ties are painted as Magic's psubdiff and the well tie as nsubdiff, so Magic writes no nBuLay or SUBCUT. scripts/gds_layers.py checks the layers of the built GDS. The pSD bands of the row template come from the cell's MASKHINTS_PSD property.
