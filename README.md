@@ -18,11 +18,11 @@ The x1 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), both extra
 
 | figure | sn_tspcdiv2_x1 | sg13g2_dfrbp_1 divider |
 |---|---|---|
-| highest input frequency, tt, -40 and 125 C | 5.27 and 5.07 GHz | 3.23 and 3.25 GHz |
-| highest input frequency, ss, -40 and 125 C | 3.86 and 3.61 GHz | 1.81 and 1.95 GHz |
-| highest input frequency, ff, -40 and 125 C | 7.02 and 6.74 GHz | 5.14 and 4.84 GHz |
-| energy per input cycle at 1 GHz, tt and ss | 23.5 and 19.1 fJ | 63.7 and 51.4 fJ |
-| CLK to Q rise and fall, tt | 143 and 138 ps | 224 and 203 ps |
+| highest input frequency, tt, -40 and 125 C | 5.49 and 5.31 GHz | 3.23 and 3.25 GHz |
+| highest input frequency, ss, -40 and 125 C | 3.81 and 3.76 GHz | 1.81 and 1.95 GHz |
+| highest input frequency, ff, -40 and 125 C | 7.35 and 7.07 GHz | 5.14 and 4.84 GHz |
+| energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 63.7 and 51.4 fJ |
+| CLK to Q rise and fall, tt | 139 and 132 ps | 224 and 203 ps |
 | area | 25.40 um² | 52.62 um² |
 
 ## Tools
@@ -36,4 +36,4 @@ The x1 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), both extra
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (178 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweep of the x1 divider (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (222 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweep of the x1 divider (doc/sizing.md).

@@ -10,14 +10,14 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 | corner | temp | x1 (GHz) | kit divider (GHz) | ratio |
 |---|---|---|---|---|
-| tt, 1.20 V | -40 C | 5.274 | 3.226 | 1.63 |
-| tt, 1.20 V | 125 C | 5.068 | 3.248 | 1.56 |
-| ss, 1.08 V | -40 C | 3.860 | 1.810 | 2.13 |
-| ss, 1.08 V | 125 C | 3.612 | 1.947 | 1.85 |
-| ff, 1.32 V | -40 C | 7.018 | 5.136 | 1.37 |
-| ff, 1.32 V | 125 C | 6.744 | 4.838 | 1.39 |
+| tt, 1.20 V | -40 C | 5.489 | 3.226 | 1.70 |
+| tt, 1.20 V | 125 C | 5.309 | 3.248 | 1.63 |
+| ss, 1.08 V | -40 C | 3.809 | 1.810 | 2.10 |
+| ss, 1.08 V | 125 C | 3.759 | 1.947 | 1.93 |
+| ff, 1.32 V | -40 C | 7.352 | 5.136 | 1.43 |
+| ff, 1.32 V | 125 C | 7.065 | 4.838 | 1.46 |
 
-The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.612 GHz at ss and 125 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, which come from different temperatures (ss at 125 C and ss at -40 C), and gives 1.995 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.56 to 1.63 and at ff 1.37 to 1.39.
+The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.759 GHz at ss and 125 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, which come from different temperatures (ss at 125 C and ss at -40 C), and gives 2.077 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.63 to 1.70 and at ff 1.43 to 1.46.
 
 The search is checked against plain fixed-frequency runs in tests/divider_bench.test (divider_bench-3.1 to 3.4). At tt and 25 C each cell passes 2 % below the frequency that the search found and fails 2 % above it.
 
@@ -29,12 +29,12 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 | corner | x1 (fJ) | kit divider (fJ) | ratio |
 |---|---|---|---|
-| tt, 1.20 V, 25 C | 23.52 | 63.68 | 0.369 |
-| ss, 1.08 V, 125 C | 19.07 | 51.35 | 0.371 |
+| tt, 1.20 V, 25 C | 22.10 | 63.68 | 0.347 |
+| ss, 1.08 V, 125 C | 17.91 | 51.35 | 0.349 |
 
-The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.369 against its bound of 0.4. At ff the bench prints 28.5 fJ (-40 C) and 28.8 fJ (125 C) for the x1, which no row judges.
+The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, which no row judges.
 
-The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 23.07 fJ estimated against 23.52 fJ simulated.
+The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 22.03 fJ estimated against 22.10 fJ simulated.
 
 ## CLK to Q delay
 
@@ -42,9 +42,9 @@ Delays at 40 ps CLK slew and 10 fF, interpolated in the cell_rise and cell_fall 
 
 | corner | x1 rise (ps) | x1 fall (ps) | kit rise (ps) | kit fall (ps) |
 |---|---|---|---|---|
-| tt | 143.3 | 138.4 | 223.9 | 203.3 |
-| ss | 221.0 | 217.3 | 342.4 | 315.9 |
-| ff | 99.3 | 95.7 | 150.6 | 140.6 |
+| tt | 139.1 | 131.7 | 223.9 | 203.3 |
+| ss | 214.4 | 206.1 | 342.4 | 315.9 |
+| ff | 96.3 | 91.1 | 150.6 | 140.6 |
 
 The kit's figures come from its own characterisation, not from our characteriser.
 
@@ -59,17 +59,17 @@ The x1 area is signoff's lvs figure sn_tspcdiv2_x1.area_um2 on the cell outline,
 
 ## Timing views
 
-char/ characterises the extracted x1 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 246 ngspice runs for the three corners). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and loads of 1 to 60 fF. Pulse widths are found by bisection with the Q sequence judged by the pass rule. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
+char/ characterises the extracted x1 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 237 ngspice runs for the three corners). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and loads of 1 to 60 fF. Pulse widths are found by bisection with the Q sequence judged by the pass rule. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
 Figures from the committed Liberty files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CLK capacitance | 5.88 fF | 5.72 fF | 6.02 fF |
-| shortest high pulse, 10 and 150 ps slew | 45.3 and 137.1 ps | 69.3 and 183.2 ps | 33.6 and 97.5 ps |
-| shortest low pulse, 10 and 150 ps slew | 20.9 and 63.1 ps | 31.2 and 150.5 ps | 14.1 and 12.4 ps |
+| CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
+| shortest high pulse, 10 and 150 ps slew | 43.0 and 132.9 ps | 65.1 and 177.6 ps | 32.2 and 93.5 ps |
+| shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
 
-A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %, so at ff the low pulse at 150 ps slew is shorter than at 10 ps.
+A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew the cell still divides with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
 
 Leakage is sampled at the DC operating point of each state, as signoff's arcs check samples it. With CLK low and Q high, and with CLK high and Q low, the operating point falls into another state, and the Liberty holds the value of the state it falls into. With CLK stopped high the cell draws a few nanowatts for the first microsecond and the DC value only after several microseconds, once Y has floated down. tests/char.test (char-leakage-3.1) holds CLK high for 20 us at ss and compares the end with the Liberty's CLK and Q state within 5 %, because signoff compared only the state with CLK and Q low.
 

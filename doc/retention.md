@@ -28,25 +28,25 @@ The stop is found by bisection in log of the stop time between 1 ns and 1 us wit
 
 ngspice's largest step defaults to the print step, which makes a microsecond of stopped clock slow at a clocked step. The deck therefore sets a largest step of 1 ns and puts a point on the CLK PWL every 10 ps while the clock runs. ngspice lands on every PWL point, so the clocked parts step at 10 ps or less, and the stop, which has no points, steps up to 1 ns. Test retention-7.1 runs a 20 ns stop both this way and with a 10 ps largest step throughout, and finds the same verdict, edge count and levels (within 1 % of VDD), and every Q crossing within 5 ps.
 
-Results from `signoff run signoff/dividers.toml --only spec`:
+Results from `signoff run signoff/dividers.toml`:
 
 | corner | CLK high, Q 0 | CLK high, Q 1 | CLK low, Q 0 | CLK low, Q 1 | x1_hold_ns |
 |---|---|---|---|---|---|
 | tt, 1.20 V, 125 C | over 1000 ns | over 1000 ns | over 1000 ns | over 1000 ns | 1000, a lower bound |
 | ss, 1.08 V, 125 C | over 1000 ns | over 1000 ns | over 1000 ns | over 1000 ns | 1000, a lower bound |
-| ff, 1.32 V, 125 C | 723.4 ns | over 1000 ns | over 1000 ns | 388.9 ns | 388.9 |
+| ff, 1.32 V, 125 C | 649.4 ns | over 1000 ns | over 1000 ns | 391.5 ns | 391.5 |
 
-The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 728.3 ns with 15 edges after the restart, and the stop with CLK low and Q at 1 fails at 391.5 ns with a low level of 0.164 of VDD after the restart.
+The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 653.8 ns with 17 edges after the restart, and the stop with CLK low and Q at 1 fails at 394.2 ns with 15 edges after the restart.
 
 Cost, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time:
 
 | corner | ngspice runs | wall | CPU |
 |---|---|---|---|
-| tt | 8 | 14 s | 23 s |
-| ss | 8 | 13 s | 21 s |
-| ff | 28 | 39 s | 64 s |
+| tt | 8 | 15 s | 24 s |
+| ss | 8 | 16 s | 25 s |
+| ff | 28 | 46 s | 75 s |
 
-That is 2.3 to 2.9 s of CPU per run, with the models loaded each time.
+That is 2.7 to 3.1 s of CPU per run, with the models loaded each time.
 
 ## Check against a clocked run
 
@@ -54,15 +54,15 @@ benches/review/hold_check.tcl (`tclsh benches/review/hold_check.tcl` from the pr
 
 | figure | value |
 |---|---|
-| x1_hold_ns from the bench | 388.9 ns (CLK low, Q at 1) |
-| slowest clock that divides | 2.052 MHz |
-| its half period | 243.6 ns (245.4 ns fails) |
+| x1_hold_ns from the bench | 391.5 ns (CLK low, Q at 1) |
+| slowest clock that divides | 2.038 MHz |
+| its half period | 245.4 ns (247.2 ns fails) |
 | ratio | 1.60 |
 | allowed | 1.5 |
 
-The check fails. The clocked cell fails in the same way as the bench's weakest case: with CLK low and Q at 1, QB floats low and leaks up past the output inverter's threshold, so below 2.05 MHz Q falls within such low phases and rises again on the next edge (22 to 34 edges where 16 are expected). In the clocked run that low phase follows a high phase of the same length with Q at 1, in which Y floats down and QB rises against MN4 and MN5 (0.79 V and 0.15 V after 1 us in the drift run below). QB then starts the low phase already raised. In the bench, the low stop follows a normal high phase of 0.5 ns and QB starts from 0.08 V. A single stop therefore overstates the hold of a slowly clocked cell by a factor of 1.6 at ff and 125 C. The clocked figure is still 9.7 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open as tests:hold_cross_check.
+The check fails. The clocked cell fails in the same way as the bench's weakest case: with CLK low and Q at 1, QB floats low and leaks up past the output inverter's threshold, so below 2.04 MHz Q falls within such low phases and rises again on the next edge (17 to 34 edges where 16 are expected). In the clocked run that low phase follows a high phase of the same length with Q at 1, in which Y floats down and QB rises against MN4 and MN5 (0.79 V and 0.15 V after 1 us in the drift run below). QB then starts the low phase already raised. In the bench, the low stop follows a normal high phase of 0.5 ns and QB starts from 0.05 V. A single stop therefore overstates the hold of a slowly clocked cell by a factor of 1.6 at ff and 125 C. The clocked figure is still 9.8 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open as tests:hold_cross_check.
 
-The script took 48 s of wall time and 70 s of CPU (under /usr/bin/time), more than a core-minute, so it is a committed run and not part of CI.
+The script took 59 s of wall time and 87 s of CPU (under /usr/bin/time), more than a core-minute, so it is a committed run and not part of CI.
 
 ## Node drift
 
@@ -70,21 +70,21 @@ benches/review/drift.tcl (`tclsh benches/review/drift.tcl` after `make`) stops C
 
 | CLK | Q | x | y | qb | px | ny | nq |
 |---|---|---|---|---|---|---|---|
-| high | 0 | driven | 42.1 ns | driven | 553 ns | 42 ns | 12.6 ns |
-| high | 1 | 30.6 ns | 35.8 ns | driven | 65.3 ns | 51 ns | driven |
-| low | 0 | driven | driven | over 1000 ns | driven | 20.8 ns | driven |
-| low | 1 | driven | driven | 52.9 ns | driven | driven | driven |
+| high | 0 | driven | 53.9 ns | driven | 376 ns | 54.4 ns | 191 ns |
+| high | 1 | 35.9 ns | 23.7 ns | driven | over 1000 ns | 36.1 ns | driven |
+| low | 0 | driven | driven | over 1000 ns | driven | 25.2 ns | driven |
+| low | 1 | driven | driven | 48.3 ns | driven | driven | driven |
 
 Levels in V at the stop and at the end of the window, from the same run:
 
 | CLK | Q | x | y | qb | px | ny | nq |
 |---|---|---|---|---|---|---|---|
-| high | 0 | 0.00 to 0.03 | -0.12 to 0.79 | 1.32 to 0.15 | 1.32 to 0.34 | -0.12 to 0.79 | 1.02 to 0.11 |
-| high | 1 | -0.03 to 0.03 | 1.27 to 0.79 | 0.00 to 0.15 | 0.29 to 0.34 | 1.03 to 0.79 | 0.00 to 0.11 |
-| low | 0 | 0.00 to 0.00 | 1.32 to 1.32 | 1.41 to 1.28 | 1.32 to 1.32 | -0.09 to 0.06 | 0.00 to 0.00 |
-| low | 1 | 1.32 to 0.00 | 1.32 to 1.32 | 0.08 to 1.15 | 1.32 to 1.32 | 0.00 to 0.06 | 0.00 to 0.00 |
+| high | 0 | 0.00 to 0.03 | -0.06 to 0.79 | 1.32 to 0.15 | 1.38 to 0.34 | -0.06 to 0.79 | 1.02 to 0.11 |
+| high | 1 | 0.01 to 0.03 | 1.21 to 0.79 | 0.00 to 0.15 | 0.30 to 0.34 | 1.02 to 0.79 | 0.00 to 0.11 |
+| low | 0 | 0.00 to 0.00 | 1.32 to 1.32 | 1.39 to 1.28 | 1.32 to 1.32 | -0.09 to 0.06 | 0.00 to 0.00 |
+| low | 1 | 1.32 to 0.00 | 1.32 to 1.32 | 0.05 to 1.17 | 1.32 to 1.32 | 0.00 to 0.06 | 0.00 to 0.00 |
 
-These drifts are reported and never taken as the hold, as finding F2 of "Design review of the architecture, first round" (section "Review of steps 2 to 4") asks. With CLK low and Q at 0, ny, the stack node between MN3 and MN2, leaves its band after 20.8 ns while it recovers from its undershoot, and with CLK high and Q at 1, px has already shared its charge with x through MP2 (1.32 V down to 0.29 V within half a period). The bench holds both of these cases for the whole window. With CLK high, both states end the window in the same place (Y at 0.79 V, QB at 0.15 V), because the case with Q at 0 has flipped by then. The upset study can take the nodes that float in each case, and their times, from the first table.
+These drifts are reported and never taken as the hold, as finding F2 of "Design review of the architecture, first round" (section "Review of steps 2 to 4") asks. With CLK low and Q at 0, ny, the stack node between MN3 and MN2, leaves its band after 25.2 ns while it recovers from its undershoot, and with CLK high and Q at 1, px has already shared its charge with x through MP2 (1.32 V down to 0.30 V within half a period). The bench holds both of these cases for the whole window. With CLK high, both states end the window in the same place (Y at 0.79 V, QB at 0.15 V), because the case with Q at 0 has flipped by then. The upset study can take the nodes that float in each case, and their times, from the first table.
 
 ## Limits
 
