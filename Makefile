@@ -17,10 +17,12 @@ VERILOG = $(CELLS:%=build/verilog/%.v)
 export PDK = ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all layout views check test signoff sizing clean
+.PHONY: all cells layout views block check test signoff sizing clean
 .DELETE_ON_ERROR:
 
-all: layout $(KIT_EXTRACTED) $(LIBS) $(VERILOG)
+all: cells block
+
+cells: layout $(KIT_EXTRACTED) $(LIBS) $(VERILOG)
 
 layout: $(GDS) $(EXTRACTED) $(LEF)
 
@@ -50,6 +52,25 @@ $(LIBS) &: $(EXTRACTED) $(LEF) $(CHAR)
 # VERILOG
 build/verilog/%.v: $(LIBERTY) scripts/verilog.tcl
 	tclsh scripts/verilog.tcl $< $* $@
+
+# BLOCK
+# OpenROAD-flow-scripts runs from build/block, so nothing is written into
+# $(FLOW_HOME). Every run starts from an empty folder.
+BLOCK_CORES ?= 2
+BLOCK_RESULTS = build/block/results/ihp-sg13g2/sn_divblock/base
+BLOCK_REPORT = $(BLOCK_RESULTS:build/block/results/%=build/block/reports/%)/6_finish.rpt
+BLOCK_LOG = $(BLOCK_RESULTS:build/block/results/%=build/block/logs/%)/6_report.log
+
+block: $(BLOCK_RESULTS)/6_final.gds scripts/slack.tcl
+	tclsh scripts/slack.tcl $(BLOCK_REPORT) $(BLOCK_LOG) $(BLOCK_RESULTS)/6_final.def
+
+$(BLOCK_RESULTS)/6_final.gds: SHELL = /bin/bash
+$(BLOCK_RESULTS)/6_final.gds: $(wildcard block/*) lef/sn13_site.lef $(LEF) $(GDS) $(LIBERTY)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block
+	cd build/block && { time -p $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1; } 2> time.txt || { tail -40 flow.log; exit 1; }
+	@echo "flow: $$(tr '\n' ' ' < build/block/time.txt)"
 
 build:
 	mkdir -p build

@@ -7,10 +7,14 @@ namespace eval ci {
 }
 
 # Exit code and last line of the tool checks of .ci/run, with PYTHON_EXE
-# set to python or removed where python is empty
-proc ci::tools {python} {
+# set to python or removed where python is empty, and each variable named
+# in unset removed
+proc ci::tools {python {unset {}}} {
     variable root
     set command [list env]
+    foreach name $unset {
+        lappend command -u $name
+    }
     if {$python eq ""} {
         lappend command -u PYTHON_EXE
     } else {
@@ -49,5 +53,10 @@ test ci-1.3 {PYTHON_EXE of this machine passes} -body {
     }
     ci::tools $::env(PYTHON_EXE)
 } -result {0 {every tool is in place}}
+
+# FLOW
+test ci-2.1 {FLOW_HOME unset fails} -body {
+    ci::tools $::env(PYTHON_EXE) FLOW_HOME
+} -result {1 {error: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}}
 
 cleanupTests
