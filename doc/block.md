@@ -34,13 +34,15 @@ The points that differ from a plain ORFS design are these:
 - The netlist's kit buffers are dont_touch from global placement (block/keep.tcl) to CTS (block/release.tcl). Without the first, timing-driven global placement removed all five buffers in a trial run. With the dont_touch left on, CTS stopped with ODB-0370 on div2_buffer.
 - Detailed placement did not stop with DPL-0400, so ENABLE_DPO keeps its default.
 
-Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts three sg13g2_buf_4 between each divider's Q and the next divider's CLK (the data register's CLK after divider8), and two before each divided clock's output buffer, 15 clock buffers in all. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def:
+Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), and before each divided clock's output buffer. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def:
 
-| divider | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
-|---|---|---|---|---|---|
-| divider2 | FS | div2_buffer | clock_buffer | clkbuf_0_clock_div4 | fill |
-| divider4 | N | input1 | clkbuf_0_clock_div4_regs | input2 | clkbuf_0_clock_div2 |
-| divider8 | N | clkbuf_regs_1_clock_div4 | input1 | clkbuf_0_clock_div8 | input2 |
+| divider | placed at (um) | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
+|---|---|---|---|---|---|---|
+| divider2 | 71.52, 22.68 | N | clkbuf_0_clock_div2 | clkbuf_0_clock_div2_regs | fill | clkbuf_regs_0_clock_div2 |
+| divider4 | 71.52, 30.24 | FS | div4_buffer | clkbuf_0_clock_div4 | fill | fill |
+| divider8 | 65.28, 30.24 | FS | clkbuf_0_clock_div8 | fill | clkbuf_0_clock_div8_regs | div8_buffer |
+
+divider2 and divider4 lie under the VDD stripe of TopMetal1 at x = 71.56 um, whose via stack lands on the VDD rail in the middle of each. This is the case of the design review's block trial (P1), and the routed check below passes it because the cell keeps Metal2 out of the rail keep-out.
 
 ## Timing
 
@@ -51,26 +53,18 @@ scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final
 | figure | value |
 |---|---|
 | worst setup slack | 2.17 ns (INVERT to DATA_OUT) |
-| worst hold slack | 0.32 ns (data_register through hold_gate and merge_gate) |
+| worst hold slack | 0.31 ns |
 | recovery and removal slack of RESET_N | 3.28 and 0.70 ns |
 | die | 141.12 by 148.68 um |
 | design area, utilisation | 468 um², 4 % |
-| cells | 33, of which 3 sn_tspcdiv2_x1, 1 sg13g2_dfrbp_1, 5 netlist buffers, 15 clock buffers, 4 input buffers, 1 inverter and 4 two-input gates, and 738 fill cells |
-| routing | 127 pins, none without an access point, 0 violations after the last detailed-routing iteration, empty 5_route_drc.rpt |
-| flow time, fresh clone | 64.98 s wall, 51.98 s user and 20.19 s system CPU, on 2 threads |
+| cells | 33, of which 3 sn_tspcdiv2_x1, 1 sg13g2_dfrbp_1, 5 netlist buffers, 15 clock buffers, 4 input buffers, 1 inverter and 4 two-input gates, and 743 fill cells |
+| routing | 135 pins accessed, 0 violations after the last detailed-routing iteration, empty 5_route_drc.rpt, no DRT-0073 warning |
+| flow time | 75.8 s wall, 55.6 s user and 23.5 s system CPU, on 2 threads |
 
-The slack, size, area and cell figures are from `make block` in this worktree and again in a fresh clone with an empty HOME, which gave the same figures. The time is the `flow:` line that `make block` printed in the fresh clone. The run in this worktree took 72.94 s wall, 55.37 s user and 20.45 s system CPU. The routing figures are from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log of the same run. Every access via on a divider's CLK or Q lies on a Metal2 track, and no DRT-0073 warning was printed.
+These figures are from one `make block` in the main tree with the x1 as redrawn for the rail keep-out. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 
 ## Routed check
 
-`signoff run signoff/dividers.toml --only routed -v` on this block:
+`signoff run signoff/dividers.toml --only routed -v` on the same block passes: the block uses sn_tspcdiv2_x1 as now drawn, LVS matches 187 devices, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
 
-| item | result |
-|---|---|
-| uses/sn_tspcdiv2_x1 | pass, as now drawn |
-| lvs | fail, VDD also reaches 3 NMOS gates, 2 NMOS sources or drains, 3 PMOS gates and 2 PMOS sources or drains |
-| drc/KLayout | fail, M2.b twice, at (72.55, 26.46) and (72.06, 26.27) um |
-
-Both failures are divider4, placed at (70.56, 22.68) um under the VDD stripe of TopMetal1 at x = 71.56 um. The stripe's via stack lands a Metal2 pad of 1.84 by 0.29 um on the VDD rail at y = 26.46 um. It covers the current x1's Metal2 straps at cell x = 0.18 and 0.89 um, which shorts two inner nets to VDD, and it lies closer than 0.21 um to the strap at cell x = 2.05 um and to the jog of the strap at 0.89 um. This is the hazard of the design review's block trial (P1). The flow itself reported no routing violation. Both items stay on signoff/pending until the redrawn x1, with no Metal2 across its middle rail, lands. It keeps its name, size, site and pins, so nothing in block/ changes and `make` rebuilds the block from it.
-
-With the same flow and every port moved to the left edge between 65 and 85 um, no divider lay under a VDD stripe and the routed check passed, with 187 devices matched. That placement put fewer kit cells beside the dividers, and it would not have tested the rail keep-out, which is why the ports sit below the VDD stripe.
+Before the redraw, the same flow placed divider4 under the same stripe, and the stripe's Metal2 pad covered the x1's Metal2 straps across its VDD rail. The routed check then failed LVS (VDD shorted to inner nets) and M2.b twice, while the flow reported no routing violation.
