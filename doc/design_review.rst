@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review, of its second reading and of the review of steps 2 to 4, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
+This table keeps the findings of the plan's design review, of its second reading, of the review of steps 2 to 4 and of the block trial before step 3, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
 
 First review
 ------------
@@ -68,8 +68,8 @@ First review
    * - R11
      - The pin-access rule quoted a Metal2 pitch of 0.42 um where the technology LEF gives 0.48 um.
      - low
-     - Pins are placed for the platform's 0.42 um Metal2 track grid. The x1's CLK and Q pins are horizontal Metal1 bars 1.26 and 1.33 um long, so at any placement of the cell at least two Metal2 tracks land a Via1 on each.
-     - *exists* for the pin shapes (lef/sn_tspcdiv2_x1.lef); the routed check of the block, step 3
+     - Pins are placed for the platform's 0.42 um Metal2 track grid. The x1's CLK and Q pins are horizontal Metal1 bars 1.24 and 1.29 um long, so at any placement of the cell at least two Metal2 tracks land a Via1 on each.
+     - *exists*: the routed check of sn_divblock (doc/block.md), in which the detailed router reached all 135 pins with no DRT-0073 warning and signoff's routed DRC and LVS pass
 
 Second reading
 --------------
@@ -150,3 +150,28 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
      - medium
      - Leakage is sampled at the DC operating point of each state, which is what signoff's arcs check samples. signoff compared only the state with CLK and Q low, so our own test holds CLK high for 20 us at ss and compares the end with the Liberty.
      - *exists*: arcs at tt, ss and ff; tests/char.test (char-leakage-3.1)
+
+Block trial before step 3
+-------------------------
+
+These findings came from a trial block placed and routed before step 3 ("Design review of the architecture, first round", section "Block trial before step 3").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - cover
+   * - P1
+     - The platform's power grid drops a via stack from each TopMetal1 stripe onto the Metal1 rails before placement. Three x1 under a VDD stripe had the stack's Metal2 pad across their Metal2 straps over the middle rail. The flow reported no routing violation, and signoff's routed check failed LVS with shorts to VDD and M2.b.
+     - high
+     - A rail keep-out in the row template, and the x1 redrawn with its rail crossings in GatPoly and no Metal2 (doc/sizing.md). Our first sn_divblock, built with the x1 before the redraw, placed divider4 under the VDD stripe at x = 71.56 um and failed the routed check in the same way.
+     - *exists*: scripts/gds_keepout.py on every GDS that `make` writes, with tests/keepout.test, and the routed check of sn_divblock, where two dividers lie under that stripe and DRC and LVS pass
+   * - P2
+     - The first keep-out of 0.355 um let Metal5 come 0.05 um from the TopVia1 landing pad, allowed TopMetal1 under a stripe, and let a 0.40 um wide Metal2 line sit 0.215 um from the pad, where M2.e asks 0.24 um.
+     - low
+     - Nothing above Metal2 in a row cell, and a flat Metal2 band of 0.385 um about every rail's centre line.
+     - *exists*: tests/keepout.test, in which a Metal2 shape 0.01 um inside the band fails and one 0.01 um outside passes, for the middle and both outer rails, a 0.40 um wide line likewise, and any shape on Metal3 or above fails

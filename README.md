@@ -10,7 +10,7 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 
 | cell | function | area | state |
 |---|---|---|---|
-| sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn and model checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
+| sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
@@ -25,9 +25,16 @@ The x1 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), both extra
 | CLK to Q rise and fall, tt | 139 and 132 ps | 224 and 203 ps |
 | area | 25.40 um² | 52.62 um² |
 
+## Routed block
+
+block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
+
+Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw nothing above Metal2, because the platform's power grid drops a via stack onto the rails under each TopMetal1 stripe before placement. scripts/gds_keepout.py checks this on every GDS that `make` writes (doc/sizing.md, "Rail keep-out").
+
 ## Tools
 
 - Magic 8.3, ngspice 45, KLayout with its Python module (named by $PYTHON_EXE), Tcl 8.6 with tcltest, Icarus Verilog, Yosys, GNU make
+- OpenROAD-flow-scripts with the ihp-sg13g2 platform, named by `$FLOW_HOME`
 - the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk)
 - `signoff`, the project's sign-off command, which runs the kit's DRC, Magic and Netgen LVS, extraction, abutment, LEF, Liberty and specification checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
