@@ -70,23 +70,30 @@ proc divider::subcircuit {path cell {widths {}}} {
 
 # DECK
 # Options: -start with net and level pairs for .ic, empty to leave the state
-# to the operating point, and -supply with a file for the current drawn from VDD.
+# to the operating point, -supply with a file for the current drawn from VDD,
+# -mc with the source of a prescaler's MC (a level or a pwl), and -count with
+# the judged cycles.
 proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     variable settle
     variable count
 
-    set options [dict create -start $divider::start -supply ""]
+    set options [dict create -start $divider::start -supply "" -mc "" -count $count]
     if {[llength $args] % 2} {
         return -code error "options must come in pairs, got \"$args\""
     }
     foreach {option value} $args {
         if {![dict exists $options $option]} {
-            return -code error "unknown option \"$option\", expected -start or -supply"
+            return -code error "unknown option \"$option\", expected -start, -supply, -mc or -count"
         }
         dict set options $option $value
     }
     set start [dict get $options -start]
     set supply [dict get $options -supply]
+    set mc [dict get $options -mc]
+    set count [dict get $options -count]
+    if {![regexp {^[1-9]\d*$} $count]} {
+        return -code error "-count must be a positive whole number, got \"$count\""
+    }
     if {[llength $start] % 2} {
         return -code error "-start must hold net and level pairs, got \"$start\""
     }
@@ -108,7 +115,11 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
 
     set lines [list "* $cell divider, [format %g $frequency] Hz"]
     lappend lines {*}$includes ""
-    lappend lines "xdut clk q vdd 0 $cell"
+    if {$mc eq ""} {
+        lappend lines "xdut clk q vdd 0 $cell"
+    } else {
+        lappend lines "xdut clk mc q vdd 0 $cell" "vmc mc 0 $mc"
+    }
     lappend lines "vvdd vdd 0 $vdd"
     lappend lines [format "vclk clk 0 pulse(0 %s %.12g %.12g %.12g %.12g %.12g)" \
         $vdd $delay $ramp $ramp $width $period]

@@ -80,7 +80,7 @@ test divider-2.7 {supply current written on request} -body {
 
 test divider-2.8 {unknown option} -body {
     divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -state {}
-} -returnCodes error -result {unknown option "-state", expected -start or -supply}
+} -returnCodes error -result {unknown option "-state", expected -start, -supply, -mc or -count}
 
 test divider-2.9 {start with a net and no level} -body {
     divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -start {QB vdd Y}
