@@ -7,8 +7,8 @@
 * their charge with them while CLK is high and QB1 falls.
 MP1 X1 CLK PX1 VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
 MP2 PX1 QB1 VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
-MP3 PM1 MCN VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
-MP4 PX1 QN PM1 VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
+MP3 PM1 QN VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
+MP4 PX1 MCN PM1 VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
 MN1 X1 QB1 NM1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MN2 NM1 QN VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MN3 NM1 MCN VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
