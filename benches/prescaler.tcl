@@ -34,3 +34,39 @@ proc prescaler::judge {folder mode vdd frequency} {
     passrule::judge [file join $folder wave.dat] $vdd [expr {1.0 / $frequency}] \
         $divider::settle [mode $mode count] [mode $mode edges]
 }
+
+# MODE CHANGES
+# MC for a sequence of output periods of 2 or 3 input cycles. From the
+# power-up state 00, Q first rises on rising edge 2 and falls on the next
+# one, which samples MC for the period that began with that rise. MC starts
+# to move at the middle of the falling edge before each rise of Q, so it is
+# set up for nearly one and a half periods before the edge that samples it
+# and held for nearly half a period after the edge before. Its ramps start
+# off the clock's corners, because coincident breakpoints made ngspice take
+# steps shorter than wrdata prints. The result holds the pwl source of MC and the input cycles
+# that the window needs, up to the fall of Q after its last rise.
+proc prescaler::pattern {modes vdd period edge} {
+    if {![llength $modes]} {
+        return -code error "a pattern needs at least one period"
+    }
+    foreach cycles $modes {
+        if {$cycles ni {2 3}} {
+            return -code error "a period must be 2 or 3 input cycles, got \"$cycles\""
+        }
+    }
+    set ramp [expr {$edge / 0.6}]
+    set level [expr {[lindex $modes 0] == 3 ? $vdd : 0}]
+    set points [list 0 $level]
+    set rise 2
+    foreach cycles $modes {
+        set next [expr {$cycles == 3 ? $vdd : 0}]
+        if {$next != $level} {
+            set time [expr {($rise - 1) * $period}]
+            lappend points $time $level [expr {$time + $ramp}] $next
+            set level $next
+        }
+        incr rise $cycles
+    }
+    set mc "pwl([join [lmap value $points {format %.12g $value}]])"
+    dict create mc $mc cycles [expr {$rise + 2}]
+}
