@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] divider.tcl]
+source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
 
 set edge 40e-12
 set load 10e-15
@@ -58,6 +58,13 @@ set cells [dict create \
     x1 [dict create cell sn_tspcdiv2_x1 includes $header start $divider::start] \
     kitdiv [dict create cell kit_divider includes $kit start {}]]
 
+# The prescaler is searched in each mode while the netlist holds it.
+if {[holds $netlist $prescaler::cell]} {
+    foreach mode {div2 div3} {
+        dict set cells presc_$mode [dict create cell $prescaler::cell includes $header mode $mode]
+    }
+}
+
 # RUNS
 proc folder {name frequency} {
     file join $::directory [format "%s_%.3fMHz" $name [expr {$frequency / 1e6}]]
@@ -65,13 +72,22 @@ proc folder {name frequency} {
 
 proc deck {name frequency args} {
     set cell [dict get $::cells $name]
+    if {[dict exists $cell mode]} {
+        return [prescaler::deck [dict get $cell includes] [dict get $cell mode] $::vdd $frequency \
+            $::edge $::load "" {*}$args]
+    }
     divider::deck [dict get $cell includes] [dict get $cell cell] $::vdd $frequency \
         $::edge $::load "" -start [dict get $cell start] {*}$args
 }
 
 proc verdict {name frequency folder} {
     divider::check $folder
-    set result [divider::judge $folder $::vdd $frequency]
+    set cell [dict get $::cells $name]
+    if {[dict exists $cell mode]} {
+        set result [prescaler::judge $folder [dict get $cell mode] $::vdd $frequency]
+    } else {
+        set result [divider::judge $folder $::vdd $frequency]
+    }
     set ghz [format %.4f [expr {$frequency / 1e9}]]
     if {[dict get $result pass]} {
         puts [format "%s at %s GHz passes with %d edges, worst high %.3f and worst low %.3f of VDD" \
@@ -98,15 +114,19 @@ if {[catch {
     }
 
     # ENERGY
+    # Only the dividers have an energy row.
+    set dividers [lmap name [dict keys $cells] {
+        expr {[dict exists $cells $name mode] ? [continue] : $name}
+    }]
     set folders {}
-    foreach name [dict keys $cells] {
+    foreach name $dividers {
         set folder [folder ${name}_energy $energy_frequency]
         divider::prepare $folder [deck $name $energy_frequency -supply supply.dat]
         lappend folders $folder
     }
     divider::run $folders $workers
 
-    foreach name [dict keys $cells] folder $folders {
+    foreach name $dividers folder $folders {
         if {![verdict $name $energy_frequency $folder]} {
             error "$name fails the pass rule at [expr {$energy_frequency / 1e9}] GHz, so its energy is not stated"
         }

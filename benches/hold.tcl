@@ -31,8 +31,10 @@ namespace eval hold {
 # state. From the power-up state (Q = 0) every rising edge toggles Q, so the
 # stop comes after divider::settle rising edges, one more for Q = 1. The
 # stop is the length of the stopped phase, and the restart is the edge that
-# ends it; the pass rule then reads divider::count cycles from there.
-proc hold::schedule {phase state stop} {
+# ends it; the pass rule then reads divider::count cycles from there. A
+# prescaler gives the rising edges that reach its state and the cycles that
+# its pass rule reads.
+proc hold::schedule {phase state stop {rises ""} {count ""}} {
     variable period
 
     if {$phase ni {high low}} {
@@ -46,7 +48,16 @@ proc hold::schedule {phase state stop} {
             [expr {$period / 2}] $stop]
     }
 
-    set rises [expr {$divider::settle + $state}]
+    if {$rises eq ""} {
+        set rises [expr {$divider::settle + $state}]
+    } elseif {![string is integer -strict $rises] || $rises < 1} {
+        return -code error "rises must be a whole number of at least 1, got \"$rises\""
+    }
+    if {$count eq ""} {
+        set count $divider::count
+    } elseif {![string is integer -strict $count] || $count < 1} {
+        return -code error "count must be a whole number of at least 1, got \"$count\""
+    }
     set edges {}
     for {set k 0} {$k < $rises} {incr k} {
         lappend edges [expr {($k + 0.5) * $period}] 1
@@ -62,20 +73,21 @@ proc hold::schedule {phase state stop} {
     if {$phase eq "high"} {
         lappend edges $restart 0
     }
-    for {set k 0} {$k < $divider::count} {incr k} {
+    for {set k 0} {$k < $count} {incr k} {
         lappend edges [expr {$restart + ($k + $offset) * $period}] 1
         set fall [expr {$restart + ($k + $offset + 0.5) * $period}]
-        if {$k < $divider::count - 1 || $phase eq "low"} {
+        if {$k < $count - 1 || $phase eq "low"} {
             lappend edges $fall 0
         }
     }
 
-    return [dict create phase $phase state $state stop $stop edges $edges \
-        start $start restart $restart finish [expr {$restart + $divider::count * $period}]]
+    return [dict create phase $phase state $state stop $stop edges $edges count $count \
+        start $start restart $restart finish [expr {$restart + $count * $period}]]
 }
 
 # DECK
-proc hold::deck {includes cell vdd schedule {probes {}}} {
+# A prescaler gives the level of MC and its own power-up state.
+proc hold::deck {includes cell vdd schedule {probes {}} {mc ""} {initial ""}} {
     variable edge
     variable load
     variable tick
@@ -101,7 +113,11 @@ proc hold::deck {includes cell vdd schedule {probes {}}} {
     set title [format "* %s retention, CLK stopped %s for %.12g s with Q at %d" \
         $cell [dict get $schedule phase] [dict get $schedule stop] [dict get $schedule state]]
     set lines [list $title {*}$includes ""]
-    lappend lines "xdut clk q vdd 0 $cell"
+    if {$mc eq ""} {
+        lappend lines "xdut clk q vdd 0 $cell"
+    } else {
+        lappend lines "xdut clk mc q vdd 0 $cell" "vmc mc 0 $mc"
+    }
     lappend lines "vvdd vdd 0 $vdd"
     lappend lines "vclk clk 0 pwl("
     for {set k 0} {$k < [llength $points]} {incr k 16} {
@@ -110,8 +126,11 @@ proc hold::deck {includes cell vdd schedule {probes {}}} {
     lset lines end "[lindex $lines end])"
     lappend lines "cload q 0 $load"
 
+    if {$initial eq ""} {
+        set initial $divider::start
+    }
     set conditions {}
-    foreach {net value} $divider::start {
+    foreach {net value} $initial {
         if {$value eq "vdd"} {
             set value $vdd
         }
@@ -240,15 +259,20 @@ proc hold::drift {path vdd reference until columns {band 0.1}} {
 
 # VERDICT
 # Pass rule over the cycles after the restart, and the stored state kept
-# from half a period after the stop began, once Q has answered its edge.
-proc hold::judge {folder vdd schedule} {
+# from half a period after the stop began, once Q has answered its edge. A
+# prescaler gives the Q edges that its cycles hold.
+proc hold::judge {folder vdd schedule {expected ""}} {
     variable period
     divider::check $folder
 
     set path [file join $folder wave.dat]
     set restart [dict get $schedule restart]
+    set count [dict get $schedule count]
+    if {$expected eq ""} {
+        set expected $count
+    }
     set result [passrule::judge $path $vdd $period [expr {$restart / $period}] \
-        $divider::count $divider::count]
+        $count $expected]
     if {![dict get $result pass]} {
         return [dict create pass 0 reason "after the restart, [dict get $result reason]"]
     }

@@ -1,41 +1,71 @@
 source [file join [file dirname [file normalize [info script]]] hold.tcl]
-
-set cell sn_tspcdiv2_x1
-set figure x1_hold_ns
+source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
 
 # The header sets models and temperature, so the deck gives no .temp.
 set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
 # 3 corners at 125 C
 set workers [divider::workers 3]
 
 # CASES
+# Each case is a figure and the settings of its runs. The x1 stops in each
+# phase with Q at each level.
 set cases {}
 foreach phase $hold::phases {
     foreach state $hold::states {
-        dict set cases [hold::name $phase $state] [list $phase $state ${phase}_q$state]
+        dict set cases [hold::name $phase $state] [dict create figure x1_hold_ns \
+            cell sn_tspcdiv2_x1 phase $phase state $state folder ${phase}_q$state \
+            rises "" count "" expected "" mc "" start ""]
+    }
+}
+
+# The prescaler stops in each phase in every state of both modes, while the
+# netlist holds it. From 00 the states run 10, 01, 00 by 3 and 10, 01 by 2,
+# so the rising edges below reach each state after the settling cycles. A
+# missing netlist is left to ngspice, which fails on it.
+set text ""
+if {[file isfile $netlist]} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+}
+if {[regexp -nocase -line "^\\s*\\.subckt\\s+$prescaler::cell\\s" $text]} {
+    foreach {mode state rises} {div2 10 5 div2 01 4 div3 10 4 div3 01 5 div3 00 6} {
+        set mc [expr {[prescaler::mode $mode mc] ? $vdd : 0}]
+        foreach phase $hold::phases {
+            dict set cases "$mode, CLK stopped $phase in state $state" [dict create \
+                figure presc_hold_ns cell $prescaler::cell phase $phase \
+                state [string index $state 1] folder presc_${mode}_${phase}_$state rises $rises \
+                count [prescaler::mode $mode count] expected [prescaler::mode $mode edges] \
+                mc $mc start $prescaler::start]
+        }
     }
 }
 
 # RUNS
 # The stops asked in a round are simulated together, each in its own folder.
 proc verdicts {asked} {
-    global env cases includes cell vdd workers runs
+    global env cases includes vdd workers runs
     set folders {}
     set schedules {}
     foreach pair $asked {
-        lassign $pair case stop
-        lassign [dict get $cases $case] phase state folder
-        dict incr runs $case
-        set folder [file join $env(SIGNOFF_DIR) $folder [format run%02d [dict get $runs $case]]]
-        set schedule [hold::schedule $phase $state $stop]
-        divider::prepare $folder [hold::deck $includes $cell $vdd $schedule]
+        lassign $pair name stop
+        set case [dict get $cases $name]
+        dict incr runs $name
+        set folder [file join $env(SIGNOFF_DIR) [dict get $case folder] [format run%02d [dict get $runs $name]]]
+        set schedule [hold::schedule [dict get $case phase] [dict get $case state] $stop \
+            [dict get $case rises] [dict get $case count]]
+        divider::prepare $folder [hold::deck $includes [dict get $case cell] $vdd $schedule {} \
+            [dict get $case mc] [dict get $case start]]
         lappend folders $folder
         lappend schedules $schedule
     }
     divider::run $folders $workers
-    lmap folder $folders schedule $schedules {hold::judge $folder $vdd $schedule}
+    lmap pair $asked folder $folders schedule $schedules {
+        hold::judge $folder $vdd $schedule [dict get $cases [lindex $pair 0] expected]
+    }
 }
 
 set runs {}
@@ -46,6 +76,11 @@ puts [format "stops from %.4g to %.4g ns, %d steps of log bisection to within %.
 set results [hold::search [dict keys $cases] $hold::shortest $hold::window $steps ::verdicts]
 
 # VERDICT
-foreach line [hold::lines $results $figure] {
-    puts $line
+foreach figure [lsort -unique [lmap case [dict values $cases] {dict get $case figure}]] {
+    set own [dict filter $results script {name result} {
+        expr {[dict get $cases $name figure] eq $figure}
+    }]
+    foreach line [hold::lines $own $figure] {
+        puts $line
+    }
 }

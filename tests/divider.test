@@ -90,6 +90,19 @@ test divider-2.10 {option without a value} -body {
     divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -start
 } -returnCodes error -result {options must come in pairs, got "-start"}
 
+test divider-2.11 {MC source for a prescaler} -body {
+    set deck [divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -mc 1.2]
+    list [line $deck xdut] [line $deck vmc]
+} -result {{xdut clk mc q vdd 0 other} {vmc mc 0 1.2}}
+
+test divider-2.12 {judged cycles set the stop time} -body {
+    line [divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -count 18] .tran
+} -result {.tran 1e-11 2.2e-08 0 1e-11}
+
+test divider-2.13 {no judged cycles} -body {
+    divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -count 0
+} -returnCodes error -result {-count must be a positive whole number, got "0"}
+
 # RUNS
 test divider-3.1 {ngspice fails on a missing model} -body {
     set deck [string map {mos_tt mos_none} [x1 tt 1.2 1e9 40e-12 25]]

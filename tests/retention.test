@@ -134,6 +134,16 @@ test retention-1.4 {garbled phase and state} -body {
     list [catch {hold::schedule middle 0 1e-8} one] $one [catch {hold::schedule low 2 1e-8} two] $two
 } -result {1 {phase must be high or low, got "middle"} 1 {state must be 0 or 1, got "2"}}
 
+test retention-1.5 {a prescaler's own rises and count} -body {
+    set schedule [hold::schedule low 1 100e-9 5 18]
+    list {*}[lmap name {start restart finish} {format %.6g [dict get $schedule $name]}] \
+        [dict get $schedule count] [expr {[llength [dict get $schedule edges]] / 2}]
+} -result {5e-09 1.05e-07 1.23e-07 18 46}
+
+test retention-1.6 {garbled rises and count} -body {
+    list [catch {hold::schedule low 0 1e-8 0} one] $one [catch {hold::schedule low 0 1e-8 4 many} two] $two
+} -result {1 {rises must be a whole number of at least 1, got "0"} 1 {count must be a whole number of at least 1, got "many"}}
+
 # DECK
 test retention-2.1 {points every tick while clocked, none in the stop} -body {
     # Gaps longer than a tick are the ramps, one to an edge, and the stop.
@@ -155,6 +165,11 @@ test retention-2.1 {points every tick while clocked, none in the stop} -body {
 test retention-2.2 {power-up state} -body {
     lindex [regexp -inline -line {^\.ic.*$} [hold::deck {} cell 1.08 [hold::schedule high 0 1e-8]]] 0
 } -result {.ic v(xdut.QB)=1.08 v(xdut.Y)=1.08 v(xdut.X)=0}
+
+test retention-2.3 {MC and a prescaler's power-up state} -body {
+    set deck [hold::deck {} presc 1.2 [hold::schedule high 0 1e-8 4 18] {} 1.2 {QB1 vdd QB2 0}]
+    lmap start {xdut vmc .ic} {lindex [regexp -inline -line "^[string map {. \\.} $start].*$" $deck] 0}
+} -result {{xdut clk mc q vdd 0 presc} {vmc mc 0 1.2} {.ic v(xdut.QB1)=1.2 v(xdut.QB2)=0}}
 
 # SEARCH
 test retention-3.1 {a stop failing at the low end stops the search} -body {
@@ -345,6 +360,13 @@ test retention-6.5 {wrong edge count after the restart} -body {
     divider_wave [file join $folder wave.dat] $schedule 1.2 [list 60.5e-9 60.7e-9]
     hold::judge $folder 1.2 $schedule
 } -result {pass 0 reason {after the restart, 18 edges, expected 16}}
+
+test retention-6.7 {a prescaler's edge count after the restart} -body {
+    set schedule [hold::schedule low 1 50e-9 5 18]
+    set folder [finished prescaler_count]
+    divider_wave [file join $folder wave.dat] $schedule 1.2
+    hold::judge $folder 1.2 $schedule 12
+} -result {pass 0 reason {after the restart, 18 edges, expected 12}}
 
 test retention-6.6 {ngspice failed} -body {
     set folder [finished crashed]
