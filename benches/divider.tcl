@@ -90,9 +90,9 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     set start [dict get $options -start]
     set supply [dict get $options -supply]
     set mc [dict get $options -mc]
-    set count [dict get $options -count]
-    if {![regexp {^[1-9]\d*$} $count]} {
-        return -code error "-count must be a positive whole number, got \"$count\""
+    set cycles [dict get $options -count]
+    if {![regexp {^[1-9]\d*$} $cycles]} {
+        return -code error "-count must be a positive whole number, got \"$cycles\""
     }
     if {[llength $start] % 2} {
         return -code error "-start must hold net and level pairs, got \"$start\""
@@ -110,7 +110,7 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     # ngspice reads a pulse width of zero as the whole run, so a triangular
     # clock keeps a flat top of 1 fs.
     set width [expr {max(1e-15, $period / 2 - $ramp)}]
-    set stop [expr {($settle + $count) * $period}]
+    set stop [expr {($settle + $cycles) * $period}]
     set step [expr {$period / 100}]
 
     set lines [list "* $cell divider, [format %g $frequency] Hz"]

@@ -103,6 +103,11 @@ test divider-2.13 {no judged cycles} -body {
     divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -count 0
 } -returnCodes error -result {-count must be a positive whole number, got "0"}
 
+test divider-2.14 {judged cycles of one deck leave the next at 16} -body {
+    divider::deck {} other 1.2 1e9 40e-12 10e-15 "" -count 18
+    line [divider::deck {} other 1.2 1e9 40e-12 10e-15 ""] .tran
+} -result {.tran 1e-11 2e-08 0 1e-11}
+
 # RUNS
 test divider-3.1 {ngspice fails on a missing model} -body {
     set deck [string map {mos_tt mos_none} [x1 tt 1.2 1e9 40e-12 25]]
