@@ -258,15 +258,17 @@ proc liberty_reader::index {table template name what} {
     return $numbers
 }
 
-# Slew and load axes with a row per slew, whichever order the template gives
-proc liberty_reader::table {library timing name} {
-    set what "$name of the CLK to Q arc"
+# Slew and load axes with a row per slew, whichever order the template gives.
+# A constraint arc names its own and its two variables, rows on the first.
+proc liberty_reader::table {library timing name {arc "the CLK to Q arc"}
+        {variables {input_net_transition total_output_net_capacitance}}} {
+    set what "$name of $arc"
     set found [children $timing group $name]
     if {[llength $found] == 0} {
-        verilog::fail "the CLK to Q arc has no $name table"
+        verilog::fail "$arc has no $name table"
     }
     if {[llength $found] > 1} {
-        verilog::fail "the CLK to Q arc has [llength $found] $name tables"
+        verilog::fail "$arc has [llength $found] $name tables"
     }
     set table [lindex $found 0]
     set template_name [lindex [dict get $table args] 0]
@@ -281,8 +283,8 @@ proc liberty_reader::table {library timing name} {
     set first [attribute $template variable_1]
     set second [attribute $template variable_2]
     set axes [list $first $second]
-    if {[lsort $axes] ne {input_net_transition total_output_net_capacitance}} {
-        verilog::fail "template $template_name has variables $first and $second, not input_net_transition and total_output_net_capacitance"
+    if {[lsort $axes] ne [lsort $variables]} {
+        verilog::fail "template $template_name has variables $first and $second, not [join $variables { and }]"
     }
     set index_1 [index $table $template index_1 $what]
     set index_2 [index $table $template index_2 $what]
@@ -303,7 +305,7 @@ proc liberty_reader::table {library timing name} {
         verilog::fail "values of $what has [llength $rows] rows for [llength $index_1] in index_1"
     }
 
-    if {$first eq "input_net_transition"} {
+    if {$first eq [lindex $variables 0]} {
         return [list $index_1 $index_2 $rows]
     }
     set columns {}
@@ -340,12 +342,14 @@ proc liberty_reader::segment {axis value scale what unit} {
     return [list $at $share]
 }
 
-# Bilinear in slew and load
-proc liberty_reader::interpolate {table slew load units name} {
+# Bilinear in slew and load, or in the second axis that a constraint names
+proc liberty_reader::interpolate {table slew load units name {second {"Q load" pF}}} {
     lassign $table slews loads rows
     lassign $units time capacitance
+    lassign $second label unit
+    set scale [expr {$unit eq "pF" ? $capacitance : $time}]
     lassign [segment $slews $slew $time "CLK slew in $name" ns] row across
-    lassign [segment $loads $load $capacitance "Q load in $name" pF] column up
+    lassign [segment $loads $load $scale "$label in $name" $unit] column up
     set v00 [lindex $rows $row $column]
     set v01 [lindex $rows $row $column+1]
     set v10 [lindex $rows $row+1 $column]
@@ -433,6 +437,144 @@ proc verilog::check_toggle {node} {
     }
 }
 
+# PRESCALER
+# Number of ff groups of the cell, which tells a divider from a prescaler
+proc verilog::states {path cell} {
+    if {![file readable $path]} {
+        fail "Liberty $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {liberty_reader::parse $text} library]} {
+        fail "Liberty $path: $library"
+    }
+    set node [liberty_reader::group $library cell $cell]
+    if {$node eq ""} {
+        fail "Liberty $path: there is no cell $cell"
+    }
+    list $library $node [llength [liberty_reader::children $node group ff]]
+}
+
+# CLK to Q delays, and setup and hold of MC against rising CLK, each the
+# larger of its rise and fall constraint at the specification's CLK and MC
+# edge
+proc verilog::read_prescaler {path cell} {
+    variable slew_ns
+    lassign [states $path $cell] library node
+    if {[catch {
+        check_prescaler $node
+        lassign [liberty_reader::units $library] time_ns
+        set slew [expr {$slew_ns / $time_ns}]
+        set pin [liberty_reader::group $node pin MC]
+        if {$pin eq ""} {
+            fail "cell $cell has no pin MC"
+        }
+        set constraints {}
+        foreach type {setup_rising hold_rising} {
+            set arcs {}
+            foreach timing [liberty_reader::children $pin group timing] {
+                if {[liberty_reader::attribute $timing related_pin] eq "CLK"
+                        && [liberty_reader::attribute $timing timing_type] eq $type} {
+                    lappend arcs $timing
+                }
+            }
+            if {[llength $arcs] != 1} {
+                fail "pin MC of cell $cell has [llength $arcs] $type arcs from CLK, not one"
+            }
+            set values {}
+            foreach name {rise_constraint fall_constraint} {
+                set table [liberty_reader::table $library [lindex $arcs 0] $name "the $type arc of MC" \
+                    {related_pin_transition constrained_pin_transition}]
+                lappend values [liberty_reader::interpolate $table $slew $slew \
+                    [liberty_reader::units $library] $name {"MC slew" ns}]
+            }
+            lappend constraints [expr {[tcl::mathfunc::max {*}$values] * $time_ns}]
+        }
+    } message]} {
+        fail "Liberty $path: $message"
+    }
+    lassign [read_cell $path $cell 0] rise fall
+    lassign $constraints setup hold
+    dict create rise $rise fall $fall setup $setup hold $hold
+}
+
+# Flip-flop 1 takes !(Q1 | (Q & MC)), with Q the output pin so that OpenSTA
+# reads it, and flip-flop 2 takes Q1 and drives Q.
+proc verilog::check_prescaler {node} {
+    set cell [dict get $node args]
+    set found [liberty_reader::children $node group ff]
+    if {[llength $found] != 2} {
+        fail "cell $cell has [llength $found] ff groups, not two"
+    }
+    set first ""
+    set second ""
+    foreach ff $found {
+        set state [lindex [dict get $ff args] 0]
+        set clock [liberty_reader::attribute $ff clocked_on]
+        if {$clock ne "CLK"} {
+            fail "ff ([join [dict get $ff args] {, }]) of cell $cell is clocked_on \"$clock\", not CLK"
+        }
+        set next [string map {" " ""} [liberty_reader::attribute $ff next_state]]
+        if {$next in [list "!($state|(Q&MC))" "!($state|(MC&Q))"]} {
+            set first $state
+        } else {
+            lappend second [list $state $next]
+        }
+    }
+    if {$first eq ""} {
+        fail "no ff of cell $cell has next_state !(IQ1 | (Q & MC)) in its own state"
+    }
+    lassign [lindex $second 0] state next
+    if {[llength $second] != 1 || $next ne $first} {
+        fail "ff ($state) of cell $cell has next_state \"$next\", not $first"
+    }
+    set pin [liberty_reader::group $node pin Q]
+    set function [expr {$pin eq "" ? "" : [string map {" " ""} [liberty_reader::attribute $pin function]]}]
+    if {$function ne $state} {
+        fail "pin Q of cell $cell has function \"$function\", not $state"
+    }
+}
+
+proc verilog::prescaler_model {cell liberty figures} {
+    variable slew_ns
+    variable load_pf
+    set point [format "CLK slew %.3f ns, Q load %.3f pF" $slew_ns $load_pf]
+    set delays [format "(%.3f, %.3f)" [dict get $figures rise] [dict get $figures fall]]
+    set constraints [format "%.3f, %.3f" [dict get $figures setup] [dict get $figures hold]]
+    set edge [format "CLK and MC slew %.3f ns" $slew_ns]
+    return [string map [list @CELL@ $cell @LIBERTY@ $liberty @POINT@ $point @DELAYS@ $delays \
+        @EDGE@ $edge @CONSTRAINTS@ $constraints] {// 2/3 prescaler that divides CLK by 3 while MC is high and by 2 while it is low, written by scripts/verilog.tcl from @LIBERTY@.
+`timescale 1ns/1ps
+
+module @CELL@ (CLK, MC, Q);
+  input CLK;
+  input MC;
+  output Q;
+  reg Q1;
+  reg Q;
+  reg notifier;
+
+  // power-up state 00 of the signoff configuration
+  initial begin
+    Q1 = 1'b0;
+    Q = 1'b0;
+  end
+
+  always @(posedge CLK) begin
+    Q1 <= ~(Q1 | (Q & MC));
+    Q <= Q1;
+  end
+
+  // cell_rise and cell_fall at @POINT@, setup and hold at @EDGE@
+  specify
+    (posedge CLK => (Q +: 1'b0)) = @DELAYS@;
+    $setuphold(posedge CLK, MC, @CONSTRAINTS@, notifier);
+  endspecify
+endmodule
+}]
+}
+
 # MODEL
 proc verilog::model {cell liberty rise fall} {
     variable slew_ns
@@ -470,8 +612,12 @@ proc verilog::main {arguments} {
 
     # A failed run leaves no model, so an old one goes first.
     file delete -force $output
-    lassign [read_cell $liberty $cell] rise fall
-    set text [model $cell [file tail $liberty] $rise $fall]
+    if {[lindex [states $liberty $cell] 2] == 2} {
+        set text [prescaler_model $cell [file tail $liberty] [read_prescaler $liberty $cell]]
+    } else {
+        lassign [read_cell $liberty $cell] rise fall
+        set text [model $cell [file tail $liberty] $rise $fall]
+    }
 
     file mkdir [file dirname $output]
     set partial $output.partial

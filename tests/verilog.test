@@ -484,6 +484,108 @@ test verilog-7.2 {a good run replaces a stale model} -body {
     list [lindex $result 0] [lindex $result 3] [model::delays [lindex $result 2]]
 } -result [list 0 sn_tspcdiv2_x1.v $model::expected]
 
+# PRESCALER
+proc model::presc {{edits {}}} {
+    variable cases
+    variable folder
+    variable count
+    set text [read_text [file join $cases sn13_presc_case.lib]]
+    foreach {pattern replacement} $edits {
+        if {![regsub -all -line -- $pattern $text $replacement text]} {
+            error "pattern $pattern not found in the prescaler case"
+        }
+    }
+    set path [file join $folder presc[incr count].lib]
+    write_text $path $text
+    return $path
+}
+
+# Exit code, error line and model text of one run on the prescaler
+proc model::write_presc {liberty} {
+    variable root
+    variable folder
+    set output [file join $folder out sn_presc23_x1.v]
+    file delete -force [file dirname $output]
+    set code [catch {exec tclsh [file join $root scripts verilog.tcl] $liberty sn_presc23_x1 $output} message]
+    set text ""
+    if {[file exists $output]} {
+        set text [read_text $output]
+    }
+    list $code [lindex [split $message \n] 0] $text
+}
+
+proc model::constraints {text} {
+    if {![regexp -line {^\s*\$setuphold\(posedge CLK, MC, ([^,]+), ([^,]+), notifier\);$} $text - setup hold]} {
+        error "no setup and hold of MC in the model"
+    }
+    list $setup $hold
+}
+
+# Setup of the case at CLK and MC slew 0.04 ns, between 0.01 and 0.15 on both axes
+set model::share [expr {(0.04 - 0.01) / (0.15 - 0.01)}]
+set model::setup_rise [model::bilinear 0.05 0.09 0.04 0.08 $model::share $model::share]
+set model::setup_fall [model::bilinear 0.06 0.13 0.03 0.07 $model::share $model::share]
+set model::hold_rise [model::bilinear -0.02 -0.04 0.01 -0.01 $model::share $model::share]
+set model::hold_fall [model::bilinear -0.03 -0.05 0.02 -0.02 $model::share $model::share]
+
+test verilog-10.1 {setup and hold interpolated by hand, the larger of rise and fall} -body {
+    lassign [model::write_presc [model::presc]] code first text
+    list $code [model::constraints $text] [model::delays $text]
+} -result [list 0 [list [format %.3f [expr {max($model::setup_rise, $model::setup_fall)}]] \
+    [format %.3f [expr {max($model::hold_rise, $model::hold_fall)}]]] $model::expected]
+
+test verilog-10.2 {the larger of rise and fall, the other way round} -body {
+    # The setup's fall table is larger in the case, its rise table here.
+    set path [model::presc {{"0.0500, 0.0900"} {"0.0800, 0.1500"}}]
+    lassign [model::write_presc $path] code first text
+    list [expr {$model::setup_fall > $model::setup_rise}] [model::constraints $text]
+} -result [list 1 [list [format %.3f [model::bilinear 0.08 0.15 0.04 0.08 $model::share $model::share]] \
+    [format %.3f $model::hold_rise]]]
+
+test verilog-10.3 {flip-flop 1 on the other state, which OpenSTA warns about} -body {
+    lrange [model::write_presc [model::presc {{next_state : "!\(IQ1 \| \(Q & MC\)\)";} {next_state : "!(IQ1 | (IQ2 \& MC))";}}]] 0 1
+} -result {1 {error: Liberty *presc*.lib: no ff of cell sn_presc23_x1 has next_state !(IQ1 | (Q & MC)) in its own state}} -match glob
+
+test verilog-10.4 {flip-flop 2 on the inverse of flip-flop 1} -body {
+    lrange [model::write_presc [model::presc {{next_state : "IQ1";} {next_state : "IQN1";}}]] 0 1
+} -result {1 {error: Liberty *presc*.lib: ff (IQ2) of cell sn_presc23_x1 has next_state "IQN1", not IQ1}} -match glob
+
+test verilog-10.5 {Q on flip-flop 1} -body {
+    lrange [model::write_presc [model::presc {{function : "IQ2";} {function : "IQ1";}}]] 0 1
+} -result {1 {error: Liberty *presc*.lib: pin Q of cell sn_presc23_x1 has function "IQ1", not IQ2}} -match glob
+
+test verilog-10.6 {no hold arc} -body {
+    lrange [model::write_presc [model::presc {{timing_type : hold_rising;} {timing_type : removal_rising;}}]] 0 1
+} -result {1 {error: Liberty *presc*.lib: pin MC of cell sn_presc23_x1 has 0 hold_rising arcs from CLK, not one}} -match glob
+
+test verilog-10.7 {constraint template on other variables} -body {
+    lrange [model::write_presc [model::presc {{variable_2 : constrained_pin_transition;} {variable_2 : total_output_net_capacitance;}}]] 0 1
+} -result {1 {error: Liberty *presc*.lib: template constraint_2x2 has variables related_pin_transition and total_output_net_capacitance, not related_pin_transition and constrained_pin_transition}} -match glob
+
+test verilog-10.8 {MC slew outside the constraint index} -body {
+    lrange [model::write_presc [model::presc {{index_2 \("0.01, 0.15"\);} {index_2 ("0.05, 0.15");}}]] 0 1
+} -result {1 {error: Liberty *presc*.lib: MC slew in rise_constraint of 0.04 ns lies outside its index, 0.05 to 0.15 ns}} -match glob
+
+test verilog-10.9 {the model divides by 3 with MC high and by 2 with MC low} -body {
+    lassign [model::write_presc [model::presc]] code first text
+    model::tool iverilog
+    set model [file join $model::folder presc_simulated.v]
+    set binary [file join $model::folder presc_simulated.vvp]
+    model::write_text $model $text
+    exec iverilog -gspecify -o $binary [file join $model::cases sn_presc23_x1_tb.v] $model 2>@1
+    set rises {}
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[regexp {^q (\d+) 1$} $line - time]} {
+            lappend rises [expr {$time / 2000}]
+        }
+    }
+    set periods {}
+    foreach a [lrange $rises 0 end-1] b [lrange $rises 1 end] {
+        lappend periods [expr {$b - $a}]
+    }
+    set periods
+} -result {3 3 3 3 2 2 2 2 2}
+
 file delete -force $model::folder
 # KIT DIVIDER
 test verilog-9.1 {kit flip-flop's CLK to Q rise at 40 ps and 10 fF} -body {
