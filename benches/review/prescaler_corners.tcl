@@ -29,7 +29,6 @@ foreach cell {sn_tspcdiv2_x1 sn_presc23_x1} {
 close $channel
 
 # RUNS
-# Two benches at a time, each with one ngspice run at a time
 set jobs {}
 dict for {corner settings} $corners {
     lassign $settings process models vdd
@@ -50,24 +49,20 @@ dict for {corner settings} $corners {
         lappend jobs [list $corner $temp $directory $vdd]
     }
 }
-foreach {first second} $jobs {
-    set running {}
-    foreach job [list $first $second] {
-        if {$job eq ""} {
-            continue
-        }
+
+# Two benches at a time, or one for retention, which runs two ngspice itself
+set together [expr {$bench eq "retention" ? 1 : 2}]
+for {set k 0} {$k < [llength $jobs]} {incr k $together} {
+    set pair [lrange $jobs $k [expr {$k + $together - 1}]]
+    set commands {}
+    foreach job $pair {
         lassign $job corner temp directory vdd
-        set log [file join $directory bench.log]
-        lappend running [exec env OMP_NUM_THREADS=1 SIGNOFF_HEADER=[file join $directory header.spice] \
-            SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$directory SIGNOFF_VDD=$vdd SIGNOFF_CORNER=$corner \
-            SIGNOFF_TEMP=$temp tclsh $script > $log 2>@1 &] $job
+        lappend commands [format {env OMP_NUM_THREADS=1 SIGNOFF_HEADER=%s SIGNOFF_NETLIST=%s SIGNOFF_DIR=%s SIGNOFF_VDD=%s SIGNOFF_CORNER=%s SIGNOFF_TEMP=%s tclsh %s > %s 2>&1 &} \
+            [file join $directory header.spice] $netlist $directory $vdd $corner $temp $script \
+            [file join $directory bench.log]]
     }
-    foreach {pid job} $running {
-        while {[file isdirectory /proc/$pid]} {
-            after 1000
-        }
-    }
-    foreach {pid job} $running {
+    exec sh -c "[join $commands { }] wait"
+    foreach job $pair {
         lassign $job corner temp directory
         set channel [open [file join $directory bench.log] r]
         foreach line [split [read $channel] \n] {
