@@ -94,7 +94,7 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
      - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct.
      - low
      - Taken into the prescaler's design: flip-flop 2 takes D2 = QB1 and Q comes from QB2 through a buffer, so the held level is low. In the same run this held Q within 1.1 mV of VSS.
-     - sn_presc23_x1, step 4, with a pass rule that holds Q below 10 % of VDD throughout each low interval, at 10 fF and 1 fF
+     - sn_presc23_x1, step 4, with a pass rule that holds Q below 10 % of VDD throughout each low interval, at 10 fF and 1 fF. The schematic and layout follow this reading (doc/sizing.md), and the extracted cell divides in both modes outside signoff (doc/dividers.md); the signoff rows and the 1 fF check wait on its Liberty, listed under unbuilt:sn_presc23_x1
    * - S3
      - sn_ctoc's thick-oxide cascodes with their gates on VDD leave no headroom. An sg13_hv_nmos (10/0.45 um) at ss and -40 C has a threshold of 0.775 V. With its gate at 1.08 V its source sits at 0.114 V for 100 uA and cannot carry 300 uA at all.
      - high
@@ -139,12 +139,12 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
      - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
      - high
      - 2 by 2 constraint grid (10 and 150 ps) with a fixed bisection to about 3 ps.
-     - the prescaler's characterisation, step 4, listed under unbuilt:sn_presc23_x1
+     - the prescaler's characterisation, step 4, listed under unbuilt:sn_presc23_x1. The search itself exists: char/constraint.tcl bisects each case of the 2 by 2 grid in 9 steps over 1 ns, to within 2 ps, and stops where the bracket holds no boundary (tests/constraint.test); the Liberty writer does not use it yet
    * - F4
      - Two ff groups whose next_state each name the other's variable make OpenSTA 3.1 warn, and the liberty check allows no warning.
      - medium
      - Flip-flop 1's next state is written with the output pin.
-     - the prescaler's Liberty, step 4. The x1's single ff group reads clean (liberty passes at tt, ss and ff)
+     - the prescaler's Liberty, step 4. The x1's single ff group reads clean (liberty passes at tt, ss and ff). scripts/verilog.tcl accepts a prescaler only with flip-flop 1's next state in terms of Q and refuses the form that draws the warning (tests/verilog.test, verilog-10.3)
    * - F5
      - With CLK stopped high at ss, the extracted x1 draws 4.5 nA for a microsecond and 4.9 uA after 20 us, so leakage from one instant and a re-simulation at another differ a thousandfold.
      - medium

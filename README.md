@@ -11,6 +11,7 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 | cell | function | area | state |
 |---|---|---|---|
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
+| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | schematic, layout and LEF; drawn checks passing in a trial configuration; no Liberty yet, so it is not in the library and its benches run outside signoff (doc/dividers.md) |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
@@ -24,6 +25,8 @@ The x1 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), both extra
 | energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 63.7 and 51.4 fJ |
 | CLK to Q rise and fall, tt | 139 and 132 ps | 224 and 203 ps |
 | area | 25.40 um² | 52.62 um² |
+
+The prescaler's extracted figures come from `tclsh benches/review/prescaler_corners.tcl divider_bench` under the same conditions. Its least highest input frequency is 3.709 GHz by 2 and 3.684 GHz by 3, both at ss, against 2.5 GHz asked.
 
 ## Routed block
 

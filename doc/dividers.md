@@ -78,3 +78,30 @@ verilog/sn_tspcdiv2_x1.v is written by scripts/verilog.tcl from the typical Libe
 ## Retention
 
 The x1's hold with CLK stopped is in doc/retention.md. The kit flip-flop is static and has no such figure.
+
+## Prescaler sn_presc23_x1
+
+sn_presc23_x1 has no Liberty yet, so it is not in `[library] cells` and signoff runs no bench on it. Its figures below come from `tclsh benches/review/prescaler_corners.tcl BENCH`, which runs the same command benches on the netlists that `signoff extract` writes for the x1 and the prescaler, with the model lines of signoff's bench headers at each corner and temperature. The x1 and kit figures of that run equal the ones above.
+
+The divider bench searches the prescaler in each mode with MC held at its level, over a window of whole output periods: 16 input cycles and 16 Q edges by 2, 18 input cycles and 12 Q edges by 3.
+
+| corner | temp | by 2 (GHz) | by 3 (GHz) | x1 (GHz) | kit divider (GHz) |
+|---|---|---|---|---|---|
+| tt, 1.20 V | -40 C | 5.637 | 5.674 | 5.489 | 3.226 |
+| tt, 1.20 V | 125 C | 5.562 | 5.525 | 5.309 | 3.248 |
+| ss, 1.08 V | -40 C | 3.709 | 3.709 | 3.809 | 1.810 |
+| ss, 1.08 V | 125 C | 3.709 | 3.684 | 3.759 | 1.947 |
+| ff, 1.32 V | -40 C | above 7.5 | above 7.5 | 7.352 | 5.136 |
+| ff, 1.32 V | 125 C | above 7.5 | above 7.5 | 7.065 | 4.838 |
+
+At ff both searches still divide at 7.5 GHz, the end of the bracket, so those figures are lower bounds. The rows presc_div2_fmax and presc_div3_fmax (at least 2.5 GHz) would hold at every point, the least being 3.684 GHz at ss and 125 C. The prescaler beats the x1 at tt and ff because its Q comes through a buffer, so the 10 fF load is off its flip-flop's QB node.
+
+### Retention
+
+The retention bench (benches/retention.tcl) stops CLK in each phase in every state of both modes (10 and 01 by 2, 00, 10 and 01 by 3), ten cases, and judges the Q sequence over 16 or 18 input cycles after the restart. At tt and ss, 125 C, every case holds for the whole 1 us window. At ff and 125 C the least is 261.2 ns, by 2 with CLK stopped low in state 10, where the restarted cell gave 17 edges for 16. The cases with CLK stopped low in state 10 or 00 fail near 270 ns in both modes, the ones stopped high in state 01 near 680 ns. The row presc_hold (at least 25 ns) would hold. The x1 in the same run holds 391.5 ns at ff, as in signoff.
+
+### Mode changes
+
+benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The run above prints presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
+
+An earlier version of the bench moved MC at the falling edge after each rise of Q, about 170 ps before the sampling edge at 50 %. At ss and 125 C the extracted cell then gave the fifth period, the first change from 2 back to 3, as 2 input cycles. MC reaches X1 through its inverter and a stack of three PMOS, so its setup at ss lies between those two placements. A loop that drives MC from a register clocked by Q must meet that setup within one input period of Q's rise, which the characterised setup will state.

@@ -57,3 +57,60 @@ The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the l
 A row cell has nothing above Metal2, and no Metal2 within 0.385 um of a rail's centre line, which keeps Metal2 out of y = 3.395 to 4.165 um and out of the outer 0.385 um (below 0.385 um and above 7.175 um). The platform's power grid drops a via stack from every TopMetal1 stripe to each Metal1 rail it crosses, with pads on Metal2 to Metal5 centred on the rail, and builds it before placement. The Metal2 pad is 0.29 um tall, and 0.385 um is half of it plus the 0.24 um that M2.e asks beside a line wider than 0.39 um. The flow does not check a cell's own Metal2 against these pads, so in the block trial of the design review (finding P1) cells that broke the rule routed without a violation and failed LVS with shorts to VDD. `make` runs scripts/gds_keepout.py on every GDS it writes, and a cell that breaks the rule loses its GDS, so nothing is built from it.
 
 The substrate ties are painted as Magic's psubdiff and the well tie as nsubdiff, so Magic writes no nBuLay or SUBCUT. scripts/gds_layers.py checks the layers of the built GDS. The pSD bands of the row template come from the cell's MASKHINTS_PSD property.
+
+# sn_presc23_x1 sizing and layout
+
+## Circuit
+
+sn_presc23_x1 is a 2/3 prescaler made of two positive-edge TSPC flip-flops. Stage X of flip-flop 1 computes X1 = Q1 | (Q2 & MC) from QB1, QN (Q2 inverted) and MCN (MC inverted), so flip-flop 1 takes D1 = !(Q1 | (Q2 & MC)). Stage X of flip-flop 2 takes QB1, so its QB node carries Q2, and Q comes from QB2 through a buffer of two 1x inverters whose middle node QN also feeds flip-flop 1. The level that Q holds is therefore driven low, as the second reading (S2) asks. MC low divides by 2 and MC high by 3 (states Q1 Q2 = 00, 10, 01), and MC only matters in state 01, at the rising edge on which Q falls. The schematic is cdl/sn_presc23_x1.cdl.
+
+| device | stage | gate | from, to | W (um) |
+|---|---|---|---|---|
+| MP1 | flip-flop 1, X | CLK | X1, PX1 | 0.70 |
+| MP2 | flip-flop 1, X | QB1 | PX1, VDD | 0.70 |
+| MP3, MP4 | flip-flop 1, X | QN, MCN | VDD, PM1, PX1 | 0.70 |
+| MN1 | flip-flop 1, X | QB1 | X1, NM1 | 0.42 |
+| MN2, MN3 | flip-flop 1, X | QN, MCN | NM1, VSS (in parallel) | 0.42 |
+| MP5, MN4, MN5 | flip-flop 1, Y | CLK, CLK, X1 | as in the x1 | 0.90 |
+| MP6, MN6, MN7 | flip-flop 1, QB | Y1, CLK, Y1 | as in the x1 | 1.20, 0.60, 0.60 |
+| MP7 | flip-flop 2, X | CLK | X2, PX2 | 0.70 |
+| MP8 | flip-flop 2, X | QB1 | PX2, VDD | 0.70 |
+| MN8 | flip-flop 2, X | QB1 | X2, VSS | 0.42 |
+| MP9, MN9, MN10 | flip-flop 2, Y | CLK, CLK, X2 | as in the x1 | 0.90 |
+| MP10, MN11, MN12 | flip-flop 2, QB | Y2, CLK, Y2 | as in the x1 | 1.20, 0.60, 0.60 |
+| MP11, MN13 | buffer | QB2 | QN | 0.64, 0.42 |
+| MP12, MN14 | buffer | QN | Q | 0.64, 0.42 |
+| MP13, MN15 | MC inverter | MC | MCN | 0.64, 0.42 |
+
+Every length is 0.13 um. The clocked PMOS of each stage X sits next to X, not next to VDD as in the x1. With the x1's order, the first schematic run (tt, 1 GHz, MC low) divided by 4: when QB1 fell while CLK was high, PX1, which three PMOS drains share, gave its charge to X1 and raised it to 0.5 V, which half discharged Y1. With the clocked PMOS next to X1 the same run divided by 2.
+
+## Sizing sweep
+
+`tclsh benches/presc_sizing.tcl` writes build/presc_sizing/table.md. It uses the deck writer and pass rule of the x1 sweep, with MC held at its level: 40 ps CLK edges, 10 fF on Q, 4 settling cycles, then 16 input cycles and 16 Q edges by 2 or 18 input cycles and 12 Q edges by 3. Each fmax is a bisection in log frequency from 0.25 to 7.5 GHz in 9 steps. The 28 searches took 297 s with two ngspice runs at a time.
+
+Stage X of flip-flop 1 carries the mode logic, so its widths are the ones swept, at ss and 1.08 V.
+
+| candidate | widths (um) | ss, -40 C, by 2 and 3 (GHz) | ss, 125 C, by 2 and 3 (GHz) |
+|---|---|---|---|
+| drawn | as in the table above | 4.043 and 4.070 | 4.017 and 3.964 |
+| narrow pull-up | MP2, MP3, MP4 0.55 | 4.152 and 4.098 | 4.043 and 3.990 |
+| wide pull-up | MP1 to MP4 0.90 | 3.964 and 4.017 | 3.990 and 3.911 |
+| wide pull-down | MN1 to MN3 0.55 | 3.964 and 4.017 | 3.964 and 3.911 |
+| wide both | both of the above | 3.860 and 3.990 | 3.911 and 3.885 |
+
+The drawn widths reach 5.827 to 6.186 GHz at tt, and at ff every search still divides at 7.5 GHz, the end of the bracket. The candidates differ by 1 to 4 %, a few steps of the search's 1 % resolution, so we kept the widths of the schematic-level deck of the second reading, for which the layout was planned. The least figure, 3.964 GHz at ss and 125 C, is 59 % above the 2.5 GHz row. In the same run the schematic, clocked at 20 MHz at ff, 1.32 V and 125 C, divides in both modes (16 and 12 edges, lowest high level 1.011 of VDD). The schematic has no junction areas, so this shows only that the order of the stage X devices keeps the state. Retention is judged on the extracted cell.
+
+## Layout
+
+The cell is 12 sites wide (5.76 by 7.56 um, 43.55 um²), under the 45 um² target, on the x1's template. Flip-flop 1 and the MC inverter sit in the lower row, flip-flop 2 and the output buffer in the upper row, each row with its NMOS next to VSS and its PMOS next to VDD. Four nets cross the VDD rail in GatPoly, each as a gate shared by both rows, through cuts in the well-tie strip.
+
+| net | x (um) | lower row | upper row |
+|---|---|---|---|
+| QN | 2.03 to 2.16 | gate of MP3 and MN2 | gate of MP12 and MN14, reached by a poly strap from a contact beside the QN Metal1 |
+| QB1 | 2.54 to 2.67 | gate of MP2 and MN1, with the contact that QB1 reaches | gate of MP8 and MN8 |
+| CLK | 3.56 to 3.69 | gate of MP1 and MN4 | poly straps to the gates of MP7 and MN9, and a contact on the CLK pin |
+| CLK | 5.09 to 5.22 | gate of MP5 and MN6 | gate of MP9 and MN11, and a contact on the CLK pin |
+
+Two nets run in Metal2 inside a row, where no Metal2 may cross a rail band: QB1 from the drains of MP6 and MN6 to its gate contact in the lower row, and QB2 from the drains of MP10 and MN11 to the gate of MP11 and MN13 in the upper row. The rest is Metal1. Where a wide and a narrow device share a diffusion, the wide one keeps its width for 0.23 um (Act.c), and the CLK contact beside MP9 lies above that wide part, 0.14 um from it (Cnt.e).
+
+The pins are horizontal Metal1 bars, as in the x1: MC in the lower row (0.57 to 1.80 um, 1.23 um long), CLK (3.495 to 5.15 um, 1.655 um long) and Q (1.76 to 2.91 um, 1.15 um long) in the upper row. The Q bar is the shortest, and its Via1 positions span 0.86 um, just over the 0.84 um that two tracks of the platform's 0.42 um Metal2 grid need. `make` finds no rail keep-out violation in the built GDS. signoff's drc, lvs, pex, lef, original and abutment checks pass on the cell in a copy of signoff/dividers.toml that adds it to `[library] cells` with its `[[cell]]` entry, run with `--only drc,lvs,pex,lef,original,abutment`; lvs gives sn_presc23_x1.area_um2 = 43.546. The cell is not yet in the configuration itself, because its Liberty is not written yet.
