@@ -95,7 +95,9 @@ proc constraint::deck {includes vdd kind edge clock_slew mc_slew offset} {
     variable period
     variable load
     set expected [expected $kind $edge]
-    set cycles [expr {2 + [tcl::mathop::+ {*}$expected] + 2}]
+    # The window ends half a period after the fall that follows the last
+    # rise, before Q can rise again.
+    set cycles [expr {[tcl::mathop::+ {*}$expected] + 3}]
     set ramp [expr {$mc_slew / 0.6}]
     set time [moment $kind $offset]
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
@@ -190,7 +192,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set vdd [dict get $corner vdd]
         set includes [list {*}[corners::models $corner $env(PDK_ROOT)] ".include [file normalize $netlist]"]
         set folder [file join $constraint::root build constraint $name]
-        set found [grid $includes $vdd $folder {10e-12 150e-12} [expr {min(2, [divider::cores])}]]
+        set found [constraint::grid $includes $vdd $folder {10e-12 150e-12} [expr {min(2, [divider::cores])}]]
         dict for {key result} $found {
             lassign $key kind edge clock_slew mc_slew
             puts [format "%s %s, CLK slew %3.0f ps, MC slew %3.0f ps: %7.1f ps (fails at %.1f ps)" \

@@ -85,7 +85,7 @@ test constraint-2.3 {MC moves before the sampling edge for a setup and after it 
 test constraint-2.4 {MC ramp about its 50 % point, window through the last fall} -body {
     set deck [constraint::deck {} 1.2 setup fall 40e-12 150e-12 100e-12]
     list [line $deck vmc] [line $deck .tran] [line $deck xdut]
-} -result {{vmc mc 0 pwl(0 1.2 2.275e-09 1.2 2.525e-09 0)} {.tran 1e-11 1e-08 0 1e-11} {xdut clk mc q vdd 0 sn_presc23_x1}}
+} -result {{vmc mc 0 pwl(0 1.2 2.275e-09 1.2 2.525e-09 0)} {.tran 1e-11 9e-09 0 1e-11} {xdut clk mc q vdd 0 sn_presc23_x1}}
 
 # VERDICT
 test constraint-3.1 {judge of a run that never ran} -body {
