@@ -1,7 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 
 set edge 40e-12
-set load 10e-15
 
 # 40 ps edges fit in half a period up to 7.5 GHz.
 set low 0.25e9
@@ -54,9 +53,11 @@ lappend kit ".subckt kit_divider CLK Q VDD VSS" \
     "xflop Q qn CLK qn VDD VDD VSS sg13g2_dfrbp_1" \
     ".ends kit_divider"
 
+# The x2 is judged at its own 20 fF load, the others at 10 fF.
 set cells [dict create \
-    x1 [dict create cell sn_tspcdiv2_x1 includes $header start $divider::start] \
-    kitdiv [dict create cell kit_divider includes $kit start {}]]
+    x1 [dict create cell sn_tspcdiv2_x1 load 10e-15 includes $header start $divider::start] \
+    x2 [dict create cell sn_tspcdiv2_x2 load 20e-15 includes $header start $divider::start] \
+    kitdiv [dict create cell kit_divider load 10e-15 includes $kit start {}]]
 
 # RUNS
 proc folder {name frequency} {
@@ -66,7 +67,7 @@ proc folder {name frequency} {
 proc deck {name frequency args} {
     set cell [dict get $::cells $name]
     divider::deck [dict get $cell includes] [dict get $cell cell] $::vdd $frequency \
-        $::edge $::load "" -start [dict get $cell start] {*}$args
+        $::edge [dict get $cell load] "" -start [dict get $cell start] {*}$args
 }
 
 proc verdict {name frequency folder} {

@@ -75,11 +75,14 @@ proc hold::schedule {phase state stop} {
 }
 
 # DECK
-proc hold::deck {includes cell vdd schedule {probes {}}} {
+# An empty load takes hold::load.
+proc hold::deck {includes cell vdd schedule {probes {}} {load ""}} {
     variable edge
-    variable load
     variable tick
     variable coarse
+    if {$load eq ""} {
+        set load $hold::load
+    }
 
     set ramp [expr {$edge / 0.6}]
     set start [dict get $schedule start]

@@ -1,7 +1,17 @@
 source [file join [file dirname [file normalize [info script]]] hold.tcl]
 
-set cell sn_tspcdiv2_x1
-set figure x1_hold_ns
+# The x2 holds its own 20 fF load, as in the divider bench.
+set known {
+    sn_tspcdiv2_x1 {figure x1_hold_ns load 10e-15}
+    sn_tspcdiv2_x2 {figure x2_hold_ns load 20e-15}
+}
+set measured [expr {[llength $argv] ? $argv : [dict keys $known]}]
+foreach cell $measured {
+    if {![dict exists $known $cell]} {
+        puts stderr "retention bench: no figure for cell $cell, expected one of [dict keys $known]"
+        exit 1
+    }
+}
 
 # The header sets models and temperature, so the deck gives no .temp.
 set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
@@ -12,25 +22,28 @@ set workers [divider::workers 3]
 
 # CASES
 set cases {}
-foreach phase $hold::phases {
-    foreach state $hold::states {
-        dict set cases [hold::name $phase $state] [list $phase $state ${phase}_q$state]
+foreach cell $measured {
+    foreach phase $hold::phases {
+        foreach state $hold::states {
+            dict set cases "$cell, [hold::name $phase $state]" \
+                [list $cell $phase $state [file join $cell ${phase}_q$state]]
+        }
     }
 }
 
 # RUNS
 # The stops asked in a round are simulated together, each in its own folder.
 proc verdicts {asked} {
-    global env cases includes cell vdd workers runs
+    global env cases includes known vdd workers runs
     set folders {}
     set schedules {}
     foreach pair $asked {
         lassign $pair case stop
-        lassign [dict get $cases $case] phase state folder
+        lassign [dict get $cases $case] cell phase state folder
         dict incr runs $case
         set folder [file join $env(SIGNOFF_DIR) $folder [format run%02d [dict get $runs $case]]]
         set schedule [hold::schedule $phase $state $stop]
-        divider::prepare $folder [hold::deck $includes $cell $vdd $schedule]
+        divider::prepare $folder [hold::deck $includes $cell $vdd $schedule {} [dict get $known $cell load]]
         lappend folders $folder
         lappend schedules $schedule
     }
@@ -46,6 +59,9 @@ puts [format "stops from %.4g to %.4g ns, %d steps of log bisection to within %.
 set results [hold::search [dict keys $cases] $hold::shortest $hold::window $steps ::verdicts]
 
 # VERDICT
-foreach line [hold::lines $results $figure] {
-    puts $line
+foreach cell $measured {
+    set own [dict filter $results key "$cell, *"]
+    foreach line [hold::lines $own [dict get $known $cell figure]] {
+        puts $line
+    }
 }

@@ -9,6 +9,7 @@ create_clock -name clock_in -period 0.5 [get_ports CLK_IN]
 create_generated_clock -name clock_div2 -source [get_pins divider2/CLK] -master_clock clock_in -divide_by 2 [get_pins divider2/Q]
 create_generated_clock -name clock_div4 -source [get_pins divider4/CLK] -master_clock clock_div2 -divide_by 2 [get_pins divider4/Q]
 create_generated_clock -name clock_div8 -source [get_pins divider8/CLK] -master_clock clock_div4 -divide_by 2 [get_pins divider8/Q]
+create_generated_clock -name clock_remote -source [get_pins remote_divider/CLK] -master_clock clock_div2 -divide_by 2 [get_pins remote_divider/Q]
 
 # PORTS
 # 20 % of the 4 ns divide-by-8 period on each side

@@ -1,4 +1,4 @@
-// Three sn_tspcdiv2_x1 in a chain between kit buffers, and a kit register with enable on the divide-by-8 clock.
+// Three sn_tspcdiv2_x1 in a chain between kit buffers, an sn_tspcdiv2_x2 driving a port on the far edge, and a kit register with enable on the divide-by-8 clock.
 module sn_divblock (
   input  CLK_IN,
   input  RESET_N,
@@ -8,6 +8,7 @@ module sn_divblock (
   output DIV2,
   output DIV4,
   output DIV8,
+  output DIV4_REMOTE,
   output DATA_OUT
 );
   wire clock;
@@ -24,6 +25,9 @@ module sn_divblock (
   sg13g2_buf_2 div2_buffer (.A(clock_div2), .X(DIV2));
   sg13g2_buf_2 div4_buffer (.A(clock_div4), .X(DIV4));
   sg13g2_buf_2 div8_buffer (.A(clock_div8), .X(DIV8));
+
+  // The x2 drives its port on the top edge itself, over the long route.
+  (* keep *) sn_tspcdiv2_x2 remote_divider (.CLK(clock_div2), .Q(DIV4_REMOTE));
 
   // DATA PATH
   // The register loads DATA_IN while DATA_EN is high and holds otherwise.

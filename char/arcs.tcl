@@ -3,6 +3,9 @@ namespace eval arcs {
     variable slews {10e-12 20e-12 40e-12 70e-12 110e-12 150e-12}
     variable loads {1e-15 5e-15 10e-15 20e-15 40e-15 60e-15}
 
+    # cells with a load grid of their own
+    variable cell_loads {sn_tspcdiv2_x2 {1e-15 5e-15 20e-15 40e-15 80e-15 120e-15}}
+
     # Each CLK phase lasts half, so Q and every inner net settle before the
     # next edge, as in signoff's own runs. Three rising edges toggle Q up,
     # down and up again.
@@ -11,6 +14,16 @@ namespace eval arcs {
 
     # Energy and charge are summed over this much of a phase from the start of its edge.
     variable window 1.9e-9
+}
+
+# Load grid of a cell
+proc arcs::grid {cell} {
+    variable loads
+    variable cell_loads
+    if {[dict exists $cell_loads $cell]} {
+        return [dict get $cell_loads $cell]
+    }
+    return $loads
 }
 
 # DECK

@@ -140,7 +140,7 @@ proc char::main {argv} {
             set i 0
             foreach slew $arcs::slews {
                 set j 0
-                foreach load $arcs::loads {
+                foreach load [arcs::grid $cellname] {
                     set folder [file join $base arc_${i}_$j]
                     divider::prepare $folder [arcs::deck $models $netlist $cellname $vdd $divider::start $slew $load]
                     lappend folders $folder
@@ -175,7 +175,7 @@ proc char::main {argv} {
             continue
         }
         set slew [lindex $arcs::slews $i]
-        set load [lindex $arcs::loads $j]
+        set load [lindex [arcs::grid $cellname] $j]
         set where "$cellname at $name, [liberty::point $slew $load] (run in $folder)"
         dict set points $name $cellname "$i $j" [arcs::accept $where [arcs::measure $folder $vdd $slew $load]]
     }
@@ -240,6 +240,7 @@ proc char::main {argv} {
             }
 
             set cellpoints [dict get $points $name $cellname]
+            set loads [arcs::grid $cellname]
 
             # The first rising edge leaves the power-up state, while before
             # every later one QB floats above VDD (1.18 V against 1.08 V at ss),
@@ -250,7 +251,7 @@ proc char::main {argv} {
                 set ratio [expr {1.0 - [dict get $measured first_rise] / [dict get $measured cell_rise]}]
                 if {abs($ratio) > abs($spread)} {
                     set spread $ratio
-                    set at [liberty::point [lindex $arcs::slews [lindex $key 0]] [lindex $arcs::loads [lindex $key 1]]]
+                    set at [liberty::point [lindex $arcs::slews [lindex $key 0]] [lindex $loads [lindex $key 1]]]
                 }
             }
             puts [format "note: %s at %s: the first rising edge from power-up is up to %.1f %% faster than the third (%s)" \
@@ -264,12 +265,12 @@ proc char::main {argv} {
             }
             for {set i 0} {$i < [llength $arcs::slews]} {incr i} {
                 set sum 0.0
-                for {set j 0} {$j < [llength $arcs::loads]} {incr j} {
+                for {set j 0} {$j < [llength $loads]} {incr j} {
                     set sum [expr {$sum + [dict get $cellpoints "$i $j" clock_fall_power]}]
                 }
-                lappend falls [expr {$sum / [llength $arcs::loads]}]
+                lappend falls [expr {$sum / [llength $loads]}]
             }
-            lappend described [dict create name $cellname area [dict get $cell area] points $cellpoints \
+            lappend described [dict create name $cellname area [dict get $cell area] loads $loads points $cellpoints \
                 pulse $widths capacitance [dict create rise $rise fall $fall] leakage $leakage \
                 clock_fall_power $falls]
         }

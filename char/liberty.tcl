@@ -95,6 +95,7 @@ proc liberty::group {indent name template index_1 index_2 rows} {
 # WRITE
 # library: name, corner, vdd, temp, slews, loads, pulse_slews and cells.
 # Each cell: name, area, points (dict by "i j" of arcs::measure results),
+# loads where the cell has a grid of its own,
 # pulse (dict of high and low, each a list of widths over pulse_slews),
 # capacitance (dict of rise and fall, each a list of charges over swing)
 # and leakage (list of dicts with when and power).
@@ -156,19 +157,29 @@ proc liberty::text {library} {
         "  default_operating_conditions : $name;"
 
     # TEMPLATES
-    set size "[llength $slews]x[llength $loads]"
-    lappend lines "  lu_table_template (TIMING_DELAY_$size) \{" \
-        "    variable_1 : input_net_transition;" \
-        "    variable_2 : total_output_net_capacitance;" \
-        "    index_1 ([row $slew_index]);" \
-        "    index_2 ([row $load_index]);" \
-        "  \}"
-    lappend lines "  power_lut_template (POWER_$size) \{" \
-        "    variable_1 : input_transition_time;" \
-        "    variable_2 : total_output_net_capacitance;" \
-        "    index_1 ([row $slew_index]);" \
-        "    index_2 ([row $load_index]);" \
-        "  \}"
+    # One pair for each count of loads. A cell's own loads go in its tables.
+    set grids [dict create [llength $loads] $load_index]
+    foreach cell [dict get $library cells] {
+        if {[dict exists $cell loads] && ![dict exists $grids [llength [dict get $cell loads]]]} {
+            dict set grids [llength [dict get $cell loads]] \
+                [lmap load [dict get $cell loads] {expr {[value "load" $load 1] / $capacitance}}]
+        }
+    }
+    dict for {count index} $grids {
+        set size "[llength $slews]x$count"
+        lappend lines "  lu_table_template (TIMING_DELAY_$size) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 ([row $slew_index]);" \
+            "    index_2 ([row $index]);" \
+            "  \}"
+        lappend lines "  power_lut_template (POWER_$size) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 ([row $slew_index]);" \
+            "    index_2 ([row $index]);" \
+            "  \}"
+    }
     lappend lines "  lu_table_template (mpw_CONSTRAINT_[llength $pulse_slews]) \{" \
         "    variable_1 : constrained_pin_transition;" \
         "    index_1 ([row $pulse_index]);" \
@@ -196,6 +207,9 @@ proc liberty::cell {cell corner slews loads pulse_slews} {
 
     require cell $cell {name area points pulse capacitance leakage clock_fall_power}
     set name [dict get $cell name]
+    if {[dict exists $cell loads]} {
+        set loads [lmap load [dict get $cell loads] {value "load of $name" $load 1}]
+    }
     set points [dict get $cell points]
     set size "[llength $slews]x[llength $loads]"
     set slew_index [lmap slew $slews {expr {$slew / $time}}]

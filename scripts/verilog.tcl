@@ -3,6 +3,17 @@ namespace eval verilog {
     # Delays are read at the specification's CLK edge and Q load.
     variable slew_ns 0.04
     variable load_pf 0.01
+    variable cell_load_pf {sn_tspcdiv2_x2 0.02}
+}
+
+# Q load of a cell's delays, in pF
+proc verilog::load {cell} {
+    variable load_pf
+    variable cell_load_pf
+    if {[dict exists $cell_load_pf $cell]} {
+        return [dict get $cell_load_pf $cell]
+    }
+    return $load_pf
 }
 
 proc verilog::fail {message} {
@@ -395,9 +406,8 @@ proc verilog::read_cell {path cell {toggle 1}} {
         }
 
         variable slew_ns
-        variable load_pf
         set slew [expr {$slew_ns / $time_ns}]
-        set load [expr {$load_pf / $capacitance_pf}]
+        set load [expr {[load $cell] / $capacitance_pf}]
         set delays {}
         foreach name {cell_rise cell_fall} {
             set table [liberty_reader::table $library [lindex $arcs 0] $name]
@@ -436,8 +446,7 @@ proc verilog::check_toggle {node} {
 # MODEL
 proc verilog::model {cell liberty rise fall} {
     variable slew_ns
-    variable load_pf
-    set point [format "CLK slew %.3f ns, Q load %.3f pF" $slew_ns $load_pf]
+    set point [format "CLK slew %.3f ns, Q load %.3f pF" $slew_ns [load $cell]]
     set delays [format "(%.3f, %.3f)" $rise $fall]
     return [string map [list @CELL@ $cell @LIBERTY@ $liberty @POINT@ $point @DELAYS@ $delays] {// Divide-by-2 whose output toggles on every rising clock edge, written by scripts/verilog.tcl from @LIBERTY@.
 `timescale 1ns/1ps

@@ -320,6 +320,11 @@ test char-arcs-2.3 {a run that wrote nothing} -body {
 } -returnCodes error -match glob -result {waveform */wave.dat is missing or unreadable}
 
 # PULSE WIDTHS
+test char-arcs-3.1 {load grid of the x2, and of a cell without its own} -body {
+    list [arcs::grid sn_tspcdiv2_x2] [expr {[arcs::grid nokit_divider] eq $arcs::loads}] \
+        [expr {[arcs::grid sn_tspcdiv2_x1] eq $arcs::loads}]
+} -result {{1e-15 5e-15 20e-15 40e-15 80e-15 120e-15} 1 1}
+
 test char-pulse-1.1 {narrowest passing width within the resolution} -body {
     set found [pulse::narrowest {wider 33.3e-12}]
     set width [dict get $found width]
@@ -420,6 +425,20 @@ test char-liberty-1.4 {capacitance range with the larger charge first} -body {
     regexp {rise_capacitance_range \(0.0056, 0.0061\);} $text
 } -result 1
 
+test char-liberty-1.5 {a cell's own loads in its tables and its pin, the library's in the template} -body {
+    set text [liberty::text [setcell [library] loads {1e-15 5e-15 20e-15 40e-15 80e-15 120e-15}]]
+    list [regexp {lu_table_template \(TIMING_DELAY_6x6\) \{[^\}]*index_2 \("0.001, 0.005, 0.01, 0.02, 0.04, 0.06"\)} $text] \
+        [regexp {cell_rise \(TIMING_DELAY_6x6\) \{\s+index_1 \([^)]*\);\s+index_2 \("0.001, 0.005, 0.02, 0.04, 0.08, 0.12"\)} $text] \
+        [regexp {max_capacitance : 0.12;} $text] [regexp {default_max_capacitance : 0.06;} $text]
+} -result {1 1 1 1}
+
+test char-liberty-1.6 {a cell with another count of loads has a template of its own} -body {
+    set text [liberty::text [setcell [library] loads {1e-15 10e-15 40e-15 120e-15}]]
+    list [regexp {lu_table_template \(TIMING_DELAY_6x4\) \{[^\}]*index_2 \("0.001, 0.01, 0.04, 0.12"\)} $text] \
+        [regexp {power_lut_template \(POWER_6x4\)} $text] [regexp {lu_table_template \(TIMING_DELAY_6x6\)} $text] \
+        [regexp {cell_fall \(TIMING_DELAY_6x4\)} $text] [regexp {rise_power \(POWER_6x4\)} $text]
+} -result {1 1 1 1 1}
+
 test char-liberty-2.1 {a missing table point stops the writer, named} -body {
     set library [library]
     set cell [lindex [dict get $library cells] 0]
@@ -463,6 +482,14 @@ test char-liberty-2.7 {a pulse width missing for a slew} -body {
 test char-liberty-2.8 {no leakage state} -body {
     liberty::text [setcell [library] leakage {}]
 } -returnCodes error -result {sn_tspcdiv2_x1 at tt: no leakage state}
+
+test char-liberty-2.11 {a garbled load in a cell's own grid} -body {
+    liberty::text [setcell [library] loads {1e-15 5e-15 20e-15 40e-15 80e-15 x}]
+} -returnCodes error -match glob -result {load* is "x", not a number}
+
+test char-liberty-2.12 {a cell's grid with more loads than measured points} -body {
+    liberty::text [setcell [library] loads {1e-15 5e-15 20e-15 40e-15 80e-15 120e-15 150e-15}]
+} -returnCodes error -result {sn_tspcdiv2_x1 at tt, CLK slew 10 ps, load 150 fF: no measurement}
 
 test char-liberty-2.9 {a library without its corner} -body {
     set library [library]

@@ -156,6 +156,12 @@ test retention-2.2 {power-up state} -body {
     lindex [regexp -inline -line {^\.ic.*$} [hold::deck {} cell 1.08 [hold::schedule high 0 1e-8]]] 0
 } -result {.ic v(xdut.QB)=1.08 v(xdut.Y)=1.08 v(xdut.X)=0}
 
+test retention-2.3 {load of the cell, or hold::load} -body {
+    set schedule [hold::schedule high 0 1e-8]
+    list [lindex [regexp -inline -line {^cload.*$} [hold::deck {} cell 1.2 $schedule]] 0] \
+        [lindex [regexp -inline -line {^cload.*$} [hold::deck {} cell 1.2 $schedule {} 20e-15]] 0]
+} -result {{cload q 0 10e-15} {cload q 0 20e-15}}
+
 # SEARCH
 test retention-3.1 {a stop failing at the low end stops the search} -body {
     hold::search {a b} 1e-9 1e-6 10 [list boundaries {a 5e-7 b 0.99e-9}]
@@ -423,8 +429,40 @@ test retention-8.2 {bench on a cell that never divides stops with an error} -bod
     } \n]
     close $channel
     exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
-        SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches retention.tcl]
-} -returnCodes error -match glob -result {*the low end 1e-9 of the bracket fails (after the restart, 0 edges, expected 16)*}
+        SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches retention.tcl] sn_tspcdiv2_x1
+} -returnCodes error -match glob -result {*sn_tspcdiv2_x1, CLK stopped * the low end 1e-9 of the bracket fails (after the restart, 0 edges, expected 16)*}
+
+# Both cells stuck, so the bench stops in its first round, after writing
+# a deck for each case of each cell.
+test retention-8.4 {bench runs every cell by default, the x2 at 20 fF} -body {
+    set folder [file join $scratch stuck_both]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set netlist [file join $folder stuck.spice]
+    set channel [open $header w]
+    puts $channel ".temp 125"
+    close $channel
+    set channel [open $netlist w]
+    foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_x2} {
+        puts $channel [join [list ".subckt $cell CLK Q VDD VSS" \
+            "rq Q VSS 1k" "rqb qb VSS 1k" "ry y VSS 1k" "rx x VSS 1k" ".ends"] \n]
+    }
+    close $channel
+    catch {exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+        SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches retention.tcl]} message
+    set loads {}
+    foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_x2} {
+        set channel [open [file join $folder $cell high_q1 run01 deck.sp] r]
+        lappend loads [lindex [regexp -inline -line {^cload.*$} [read $channel]] 0]
+        close $channel
+    }
+    list [string match "*the low end 1e-9 of the bracket fails*" $message] $loads
+} -result {1 {{cload q 0 10e-15} {cload q 0 20e-15}}}
+
+test retention-8.5 {bench asked for a cell it has no figure for} -body {
+    exec env SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=d SIGNOFF_VDD=1.2 \
+        tclsh [file join $root benches retention.tcl] sn_tspcdiv2_x1 nokit_divider
+} -returnCodes error -match glob -result {*no figure for cell nokit_divider*}
 
 test retention-8.3 {bench without its environment} -body {
     exec env -u SIGNOFF_HEADER tclsh [file join $root benches retention.tcl]

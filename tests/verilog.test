@@ -231,6 +231,15 @@ test verilog-1.6 {slew at the first index point, load at the last} -body {
     list $code $first [model::delays $text]
 } -result {0 {} {0.148 0.113}}
 
+test verilog-1.7 {the x2 is read at its own 20 fF} -body {
+    set path [model::liberty {{^  cell \(sn_tspcdiv2_x1\)} {  cell (sn_tspcdiv2_x2)}}]
+    lassign [model::write $path sn_tspcdiv2_x2] code first text
+    list $code $first [model::delays $text] \
+        [regexp -line {^  // cell_rise and cell_fall at CLK slew 0.040 ns, Q load 0.020 pF$} $text]
+} -result [list 0 {} [list \
+    [format %.3f [model::bilinear 0.0683 0.0921 0.0760 0.1000 0.2 [expr {0.008 / 0.013}]]] \
+    [format %.3f [model::bilinear 0.0549 0.0726 0.0619 0.0798 0.2 [expr {0.008 / 0.013}]]]] 1]
+
 # MODEL TEXT
 test verilog-2.1 {one-sentence header naming the writer and the Liberty} -body {
     lassign [model::write [model::liberty]] code first text

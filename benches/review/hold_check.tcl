@@ -24,7 +24,7 @@ set bench [file join $folder bench]
 file mkdir $bench
 array set env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $bench \
     SIGNOFF_CORNER ff SIGNOFF_PROCESS ff SIGNOFF_VDD $vdd SIGNOFF_TEMP 125 SIGNOFF_SEED 1]
-set output [exec tclsh [file join $root benches retention.tcl] 2>@ stderr]
+set output [exec tclsh [file join $root benches retention.tcl] $cell 2>@ stderr]
 puts $output
 if {![regexp -line {^x1_hold_ns = (\S+)$} $output -> hold]} {
     puts stderr "the bench printed no x1_hold_ns"
