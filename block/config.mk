@@ -24,6 +24,9 @@ export CORE_AREA = 20.16 22.68 120.96 128.52
 # together (pins.tcl).
 export PLACE_DENSITY = 0.95
 export IO_CONSTRAINTS = $(ROOT)/block/pins.tcl
+# Output ports are left unbuffered, because a buffer beside the x2 took over
+# the long route to DIV4_REMOTE in a trial run.
+export BUFFER_PORTS_ARGS = -inputs
 
 # KIT BUFFERS
 export PRE_GLOBAL_PLACE_TCL = $(ROOT)/block/keep.tcl

@@ -201,4 +201,152 @@ library (sn13_dividers_ff) {
       }
     }
   }
+  cell (sn_tspcdiv2_x2) {
+    area : 29.0304;
+    cell_leakage_power : 2.43081e+07;
+    leakage_power () {
+      value : 1.52742e+07;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 3.33418e+07;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 1.52745e+07;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 3.33418e+07;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0489788, 0.0583112, 0.0840766, 0.114979, 0.175747, 0.236312", \
+            "0.0533414, 0.0627112, 0.0885367, 0.119481, 0.180281, 0.240842", \
+            "0.0611758, 0.0705174, 0.0963484, 0.127331, 0.188153, 0.248727", \
+            "0.0723012, 0.08159, 0.107348, 0.138334, 0.199188, 0.259774", \
+            "0.0843702, 0.0942574, 0.120312, 0.151305, 0.212152, 0.272754", \
+            "0.0932042, 0.103576, 0.130422, 0.161549, 0.222368, 0.282964" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0138554, 0.0221178, 0.0527925, 0.0957361, 0.183367, 0.271435", \
+            "0.0142984, 0.0221381, 0.052889, 0.0957807, 0.183436, 0.271502", \
+            "0.0144425, 0.0223693, 0.0529354, 0.0958531, 0.183481, 0.271532", \
+            "0.0144251, 0.0224789, 0.0530502, 0.0958948, 0.18349, 0.271531", \
+            "0.0160334, 0.0240842, 0.0534818, 0.0960111, 0.183489, 0.271524", \
+            "0.0180109, 0.0257039, 0.0547602, 0.0966013, 0.18352, 0.271516" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.054757, 0.0627874, 0.0854513, 0.112278, 0.165099, 0.217791", \
+            "0.0581742, 0.066184, 0.088798, 0.115603, 0.168415, 0.221104", \
+            "0.0650386, 0.0730296, 0.0956048, 0.122386, 0.175184, 0.22787", \
+            "0.0736595, 0.0816718, 0.104261, 0.131, 0.183802, 0.236476", \
+            "0.0822059, 0.0900858, 0.112667, 0.139431, 0.192232, 0.244907", \
+            "0.089175, 0.0971006, 0.119555, 0.146194, 0.199016, 0.2517" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0114653, 0.0187392, 0.0445575, 0.0799347, 0.152896, 0.226441", \
+            "0.0114489, 0.0187409, 0.0445359, 0.0799214, 0.152902, 0.226466", \
+            "0.0114214, 0.0187555, 0.0445081, 0.0799136, 0.152909, 0.226476", \
+            "0.0117162, 0.0186316, 0.0445344, 0.0799103, 0.152936, 0.22649", \
+            "0.011632, 0.0183825, 0.0445311, 0.0799802, 0.152989, 0.226536", \
+            "0.0117564, 0.0185711, 0.0442248, 0.0798312, 0.153051, 0.226612" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.00520363, 0.00498124, 0.00536151, 0.00551978, 0.00560717, 0.00563229", \
+            "0.00480956, 0.0046374, 0.00507041, 0.00523875, 0.00533334, 0.00536099", \
+            "0.00408, 0.00438397, 0.00464273, 0.0048128, 0.0049261, 0.00496157", \
+            "0.00421857, 0.00415507, 0.00450268, 0.00468705, 0.00482247, 0.00486729", \
+            "0.00418264, 0.00412948, 0.00431473, 0.00448257, 0.00462942, 0.0046818", \
+            "0.00408525, 0.00407531, 0.00423977, 0.00439799, 0.00455072, 0.00460727" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0152744, 0.0161403, 0.0162045, 0.016242, 0.0162844, 0.0163036", \
+            "0.0142409, 0.015203, 0.0152867, 0.0153173, 0.0153517, 0.0153664", \
+            "0.0139128, 0.0133731, 0.0138225, 0.0140003, 0.0141279, 0.0141841", \
+            "0.0137017, 0.0147214, 0.0151823, 0.0151968, 0.0152086, 0.0152184", \
+            "0.0140771, 0.0144278, 0.0145828, 0.014646, 0.014699, 0.0147269", \
+            "0.0140272, 0.0142124, 0.0144767, 0.0145617, 0.0146168, 0.0146437" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00564199;
+      rise_capacitance : 0.00564;
+      rise_capacitance_range (0.00502777, 0.00620041);
+      fall_capacitance : 0.00564398;
+      fall_capacitance_range (0.00518141, 0.00609423);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0346246, 0.0994932" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.012559, 0.005" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.0110669, 0.0118355, 0.0114308, 0.0112584, 0.0111978, 0.0109848" \
+          );
+        }
+      }
+    }
+  }
 }

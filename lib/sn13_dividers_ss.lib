@@ -201,4 +201,152 @@ library (sn13_dividers_ss) {
       }
     }
   }
+  cell (sn_tspcdiv2_x2) {
+    area : 29.0304;
+    cell_leakage_power : 2.96257e+06;
+    leakage_power () {
+      value : 1816.21;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 5.92332e+06;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 1816.21;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 5.92332e+06;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.112461, 0.134037, 0.195747, 0.271873, 0.42235, 0.572444", \
+            "0.11804, 0.139733, 0.201618, 0.277791, 0.428283, 0.578378", \
+            "0.128074, 0.149917, 0.211978, 0.28823, 0.438756, 0.588858", \
+            "0.14171, 0.163655, 0.225789, 0.302105, 0.452681, 0.6028", \
+            "0.158829, 0.180766, 0.242888, 0.319234, 0.469879, 0.620026", \
+            "0.175691, 0.19757, 0.259659, 0.336038, 0.486732, 0.636909" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0309069, 0.0503909, 0.126117, 0.2314, 0.444644, 0.658378", \
+            "0.0311057, 0.0507316, 0.126344, 0.23154, 0.444759, 0.658489", \
+            "0.0315343, 0.0510517, 0.126608, 0.23173, 0.444906, 0.658629", \
+            "0.0317557, 0.0514014, 0.126832, 0.231883, 0.445024, 0.658745", \
+            "0.0319169, 0.0516628, 0.127007, 0.231965, 0.445091, 0.658812", \
+            "0.032078, 0.0517684, 0.127076, 0.232007, 0.445106, 0.658831" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.129062, 0.14863, 0.205608, 0.274089, 0.409632, 0.544827", \
+            "0.1325, 0.152043, 0.208944, 0.277404, 0.412939, 0.548132", \
+            "0.139828, 0.159326, 0.216113, 0.28454, 0.420062, 0.555251", \
+            "0.151492, 0.170948, 0.227643, 0.296022, 0.43153, 0.566715", \
+            "0.167064, 0.186523, 0.243162, 0.311505, 0.446985, 0.582161", \
+            "0.181142, 0.20061, 0.257238, 0.325555, 0.461012, 0.596179" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0261392, 0.0445362, 0.109716, 0.198277, 0.380277, 0.563143", \
+            "0.026148, 0.0445385, 0.109686, 0.198267, 0.380284, 0.563158", \
+            "0.0261971, 0.0445694, 0.109643, 0.198257, 0.38029, 0.563169", \
+            "0.0261983, 0.044578, 0.109576, 0.198242, 0.380294, 0.563174", \
+            "0.0261399, 0.0444951, 0.109569, 0.198217, 0.380287, 0.563171", \
+            "0.0262327, 0.0445683, 0.109553, 0.198211, 0.38029, 0.563172" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.00340249, 0.00355995, 0.00381177, 0.00389853, 0.00366786, -0.00379082", \
+            "0.0031143, 0.00327283, 0.00352857, 0.0036198, 0.00336778, -0.0044999", \
+            "0.00310854, 0.00325949, 0.00351317, 0.00360998, 0.00331083, -0.00539443", \
+            "0.00301269, 0.00315433, 0.00339457, 0.00349643, 0.00311685, -0.00693835", \
+            "0.00291365, 0.00304096, 0.00326186, 0.00336857, 0.0028535, -0.00925598", \
+            "0.00286156, 0.00297753, 0.00318586, 0.00329624, 0.002598, -0.0119485" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.00997453, 0.0101663, 0.0103534, 0.0104278, 0.0104818, 0.0104857", \
+            "0.00963047, 0.00982665, 0.0100087, 0.0100804, 0.0101331, 0.0101354", \
+            "0.00952413, 0.00966752, 0.00983293, 0.00990116, 0.00995367, 0.00995408", \
+            "0.00927892, 0.00943599, 0.0095881, 0.00964776, 0.00969598, 0.00969062", \
+            "0.00906607, 0.0092324, 0.00938457, 0.00943871, 0.00948275, 0.00946832", \
+            "0.00899658, 0.00915163, 0.00930578, 0.00935489, 0.00939424, 0.00936806" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00533685;
+      rise_capacitance : 0.00533541;
+      rise_capacitance_range (0.0047422, 0.00590198);
+      fall_capacitance : 0.0053383;
+      fall_capacitance_range (0.00484422, 0.00576785);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0707107, 0.183211" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0275748, 0.13855" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.00704961, 0.0074516, 0.00725748, 0.00728758, 0.007327, 0.00728158" \
+          );
+        }
+      }
+    }
+  }
 }

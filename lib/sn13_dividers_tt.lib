@@ -201,4 +201,152 @@ library (sn13_dividers_tt) {
       }
     }
   }
+  cell (sn_tspcdiv2_x2) {
+    area : 29.0304;
+    cell_leakage_power : 7.0402e+06;
+    leakage_power () {
+      value : 44724.6;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 1.40357e+07;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 44724;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 1.40357e+07;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0705299, 0.0843127, 0.123781, 0.17234, 0.268294, 0.36399", \
+            "0.0755751, 0.0894213, 0.12898, 0.177594, 0.273566, 0.369262", \
+            "0.0845429, 0.098487, 0.138118, 0.18676, 0.282765, 0.378472", \
+            "0.0970168, 0.110919, 0.150519, 0.199204, 0.295257, 0.390985", \
+            "0.113149, 0.127019, 0.166569, 0.215255, 0.311363, 0.40712", \
+            "0.127794, 0.141982, 0.181597, 0.230284, 0.326408, 0.422181" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0196494, 0.0323415, 0.0811335, 0.148981, 0.286563, 0.424452", \
+            "0.0200766, 0.0325714, 0.0812228, 0.149086, 0.286646, 0.424554", \
+            "0.0202258, 0.0327362, 0.0814354, 0.149171, 0.286706, 0.424623", \
+            "0.0203478, 0.0329609, 0.0814914, 0.14925, 0.286764, 0.424667", \
+            "0.0205734, 0.0330517, 0.0816019, 0.149254, 0.28676, 0.424671", \
+            "0.0222858, 0.0340598, 0.0817652, 0.149307, 0.286769, 0.424668" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0812784, 0.0933746, 0.127781, 0.168393, 0.248484, 0.328369", \
+            "0.0847693, 0.0968377, 0.131174, 0.171765, 0.251848, 0.331733", \
+            "0.0921959, 0.104237, 0.138495, 0.179055, 0.259127, 0.339009", \
+            "0.103206, 0.115245, 0.149463, 0.189989, 0.270048, 0.349925", \
+            "0.115541, 0.127597, 0.161807, 0.202308, 0.282344, 0.362215", \
+            "0.12534, 0.137355, 0.171645, 0.212152, 0.292184, 0.372054" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0166574, 0.027583, 0.0661081, 0.11846, 0.226456, 0.335238", \
+            "0.0166442, 0.0275784, 0.0660836, 0.118445, 0.226463, 0.335245", \
+            "0.0165665, 0.027537, 0.0660594, 0.118426, 0.226467, 0.335251", \
+            "0.0165894, 0.0275559, 0.0660261, 0.1184, 0.226467, 0.335254", \
+            "0.0166569, 0.02758, 0.0660205, 0.118407, 0.226471, 0.335256", \
+            "0.0165141, 0.0275438, 0.0660859, 0.118443, 0.2265, 0.335284" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.00387833, 0.00416682, 0.00451595, 0.00463845, 0.00470219, 0.00436676", \
+            "0.00361561, 0.0039086, 0.00424446, 0.00437225, 0.00443949, 0.00407702", \
+            "0.00359138, 0.00379498, 0.0041272, 0.00426488, 0.00434047, 0.00392005", \
+            "0.00360584, 0.00364884, 0.00392448, 0.00406682, 0.00415566, 0.00363777", \
+            "0.00339908, 0.00351867, 0.0037689, 0.00391716, 0.00402142, 0.00333799", \
+            "0.00334221, 0.00344165, 0.00367382, 0.00382196, 0.00393308, 0.00303146" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0123981, 0.0125586, 0.012672, 0.01274, 0.0127944, 0.0128168", \
+            "0.0120186, 0.0122044, 0.0123216, 0.0123861, 0.0124377, 0.0124587", \
+            "0.0114575, 0.0116988, 0.0120102, 0.0121161, 0.0121965, 0.0122304", \
+            "0.0114767, 0.0115762, 0.0117023, 0.0117621, 0.0118118, 0.0118339", \
+            "0.0111637, 0.011322, 0.0115745, 0.0116474, 0.0117043, 0.0117308", \
+            "0.0111706, 0.0113599, 0.0115656, 0.0116248, 0.0116692, 0.011691" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00549129;
+      rise_capacitance : 0.00548953;
+      rise_capacitance_range (0.00490185, 0.00604267);
+      fall_capacitance : 0.00549304;
+      fall_capacitance_range (0.00500582, 0.00592224);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0462618, 0.13855" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0186094, 0.0534739" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.00877186, 0.00940642, 0.00910138, 0.00920068, 0.00910131, 0.00899567" \
+          );
+        }
+      }
+    }
+  }
 }
