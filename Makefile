@@ -98,6 +98,7 @@ signoff: all
 
 sizing:
 	tclsh benches/sizing.tcl
+	tclsh benches/sizing_x2.tcl
 
 clean:
 	rm -rf build

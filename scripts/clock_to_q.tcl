@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] verilog.tcl]
 
-# CLK to Q delays of our divider and the kit divider at the Verilog's grid point
+# CLK to Q delays of our dividers and the kit divider at the Verilog's grid points
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
 set corners {
     tt sn13_dividers_tt.lib sg13g2_stdcell_typ_1p20V_25C.lib
@@ -17,6 +17,16 @@ if {[catch {
         lassign [verilog::read_cell [file join $kit $theirs] sg13g2_dfrbp_1 0] kit_rise kit_fall
         puts [format "| %s | %.1f ps | %.1f ps | %.1f ps | %.1f ps |" $corner \
             [expr {$rise * 1e3}] [expr {$fall * 1e3}] [expr {$kit_rise * 1e3}] [expr {$kit_fall * 1e3}]]
+    }
+
+    # X2 AT ITS OWN LOAD
+    puts ""
+    puts [format "CLK slew %.3f ns, Q load %.3f pF" $verilog::slew_ns [verilog::load sn_tspcdiv2_x2]]
+    puts "| corner | sn_tspcdiv2_x2 rise | fall |"
+    puts "|---|---|---|"
+    foreach {corner ours theirs} $corners {
+        lassign [verilog::read_cell [file join lib $ours] sn_tspcdiv2_x2] rise fall
+        puts [format "| %s | %.1f ps | %.1f ps |" $corner [expr {$rise * 1e3}] [expr {$fall * 1e3}]]
     }
 } message]} {
     puts stderr "error: $message"

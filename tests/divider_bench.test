@@ -50,11 +50,24 @@ test divider_bench-1.6 {bench on a cell that fails at the low end} -body {
 } -returnCodes error -match glob -result {x1 at 0.2500 GHz fails: 0 edges, expected 16*divider bench: x1 fails the pass rule at 0.25 GHz, the low end of the bracket*}
 
 # MEASURED CELLS
-# The bench runs once at tt and 25 C on the netlists that make extracts. When
-# they are missing, every case below fails on the bench's message.
+# The bench runs once at tt and 25 C on the netlists that make extracts,
+# joined into one file as signoff joins them. When they are missing, every
+# case below fails on the bench's message.
 set header [file join $cases divider_bench header.spice]
 set figures {}
-if {[catch {bench tt $header [file join $extracted sn_tspcdiv2_x1.spice] 1.2} output]} {
+set joined [file join $scratch cells.spice]
+if {[catch {
+    set text ""
+    foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_x2} {
+        set channel [open [file join $extracted $cell.spice] r]
+        append text [read $channel] \n
+        close $channel
+    }
+    set channel [open $joined w]
+    puts -nonewline $channel $text
+    close $channel
+    bench tt $header $joined 1.2
+} output]} {
     set bench_error $output
 } else {
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
@@ -72,11 +85,21 @@ proc figure {name} {
     dict get $::figures $name
 }
 
-test divider_bench-2.1 {four figures printed} -body {
-    lmap name {x1_fmax_ghz x1_energy_fj kitdiv_fmax_ghz kitdiv_energy_fj} {
+test divider_bench-2.1 {six figures printed} -body {
+    lmap name {x1_fmax_ghz x1_energy_fj x2_fmax_ghz x2_energy_fj kitdiv_fmax_ghz kitdiv_energy_fj} {
         string is double -strict [figure $name]
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
+
+test divider_bench-2.3 {the x2 runs at 20 fF, the others at 10 fF} -body {
+    figure x2_fmax_ghz
+    lmap name {x1 x2 kitdiv} {
+        set channel [open [file join $scratch tt ${name}_energy_1000.000MHz deck.sp] r]
+        set line [lindex [regexp -inline -line {^cload.*$} [read $channel]] 0]
+        close $channel
+        set line
+    }
+} -result {{cload q 0 10e-15} {cload q 0 20e-15} {cload q 0 10e-15}}
 
 # Hand estimate of the energy per input cycle from VDD. Q, QB, X and Y each
 # rise and fall once in two input cycles, and a node that does so draws C VDD^2
@@ -158,13 +181,14 @@ test divider_bench-2.2 {x1 energy against the hand estimate} -body {
 } -result ok
 
 # The plain deck, with the kit flip-flop wrapped here again
-proc fixed {name cell includes start frequency} {
+proc fixed {name cell includes start frequency {load 10e-15}} {
     set folder [file join $::scratch fixed_$name]
-    divider::simulate $folder [divider::deck $includes $cell 1.2 $frequency 40e-12 10e-15 "" -start $start]
+    divider::simulate $folder [divider::deck $includes $cell 1.2 $frequency 40e-12 $load "" -start $start]
     dict get [divider::judge $folder 1.2 $frequency] pass
 }
 
 set x1 [list ".include $header" ".include [file join $extracted sn_tspcdiv2_x1.spice]"]
+set x2 [list ".include $header" ".include [file join $extracted sn_tspcdiv2_x2.spice]"]
 set kit [list ".include $header" ".include [file join $extracted sg13g2_dfrbp_1.spice]" \
     ".subckt kit_flop_divider CLK Q VDD VSS" \
     "xflop Q qn CLK qn VDD VDD VSS sg13g2_dfrbp_1" \
@@ -184,6 +208,14 @@ test divider_bench-3.3 {x1 passes 2 % below its fmax} -body {
 
 test divider_bench-3.4 {x1 fails 2 % above its fmax} -body {
     fixed x1_above sn_tspcdiv2_x1 $x1 $divider::start [expr {[figure x1_fmax_ghz] * 1e9 * 1.02}]
+} -result 0
+
+test divider_bench-3.5 {x2 passes 2 % below its fmax at 20 fF} -body {
+    fixed x2_below sn_tspcdiv2_x2 $x2 $divider::start [expr {[figure x2_fmax_ghz] * 1e9 / 1.02}] 20e-15
+} -result 1
+
+test divider_bench-3.6 {x2 fails 2 % above its fmax at 20 fF} -body {
+    fixed x2_above sn_tspcdiv2_x2 $x2 $divider::start [expr {[figure x2_fmax_ghz] * 1e9 * 1.02}] 20e-15
 } -result 0
 
 cleanupTests

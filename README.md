@@ -11,23 +11,24 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 | cell | function | area | state |
 |---|---|---|---|
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
+| sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax and x2_hold met |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
-The x1 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), both extracted, 40 ps CLK edges and 10 fF on Q. Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the two Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature.
+The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), all extracted, with 40 ps CLK edges and 10 fF on Q (20 fF on the x2). Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature.
 
-| figure | sn_tspcdiv2_x1 | sg13g2_dfrbp_1 divider |
-|---|---|---|
-| highest input frequency, tt, -40 and 125 C | 5.49 and 5.31 GHz | 3.23 and 3.25 GHz |
-| highest input frequency, ss, -40 and 125 C | 3.81 and 3.76 GHz | 1.81 and 1.95 GHz |
-| highest input frequency, ff, -40 and 125 C | 7.35 and 7.07 GHz | 5.14 and 4.84 GHz |
-| energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 63.7 and 51.4 fJ |
-| CLK to Q rise and fall, tt | 139 and 132 ps | 224 and 203 ps |
-| area | 25.40 um² | 52.62 um² |
+| figure | sn_tspcdiv2_x1 | sn_tspcdiv2_x2 at 20 fF | sg13g2_dfrbp_1 divider |
+|---|---|---|---|
+| highest input frequency, tt, -40 and 125 C | 5.49 and 5.31 GHz | 5.94 and 5.60 GHz | 3.23 and 3.25 GHz |
+| highest input frequency, ss, -40 and 125 C | 3.81 and 3.76 GHz | 3.86 and 3.89 GHz | 1.81 and 1.95 GHz |
+| highest input frequency, ff, -40 and 125 C | 7.35 and 7.07 GHz | 7.35 and 7.21 GHz | 5.14 and 4.84 GHz |
+| energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 31.6 and 25.6 fJ | 63.7 and 51.4 fJ |
+| CLK to Q rise and fall, tt | 139 and 132 ps | 138 and 139 ps | 224 and 203 ps |
+| area | 25.40 um² | 29.03 um² | 52.62 um² |
 
 ## Routed block
 
-block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
+block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them, and an sn_tspcdiv2_x2 that drives a port on the far edge of the block. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
 
 Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw nothing above Metal2, because the platform's power grid drops a via stack onto the rails under each TopMetal1 stripe before placement. scripts/gds_keepout.py checks this on every GDS that `make` writes (doc/sizing.md, "Rail keep-out").
 
@@ -43,4 +44,4 @@ Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw no
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (222 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweep of the x1 divider (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (437 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).

@@ -1,6 +1,6 @@
 # Routed block sn_divblock
 
-sn_divblock places and routes our divider among the kit's cells with OpenROAD-flow-scripts on its ihp-sg13g2 platform, so that signoff's routed check can judge sn_tspcdiv2_x1 as a user would place it. CLK_IN drives a kit buffer into a chain of three sn_tspcdiv2_x1 (divide by 2, 4 and 8). Each divided clock leaves through its own kit buffer. A kit sg13g2_dfrbp_1 on the divide-by-8 clock holds one data bit, loading DATA_IN while DATA_EN is high and keeping its value otherwise, and its output leaves through an exclusive OR with INVERT and a kit buffer.
+sn_divblock places and routes our dividers among the kit's cells with OpenROAD-flow-scripts on its ihp-sg13g2 platform, so that signoff's routed check can judge sn_tspcdiv2_x1 and sn_tspcdiv2_x2 as a user would place them. CLK_IN drives a kit buffer into a chain of three sn_tspcdiv2_x1 (divide by 2, 4 and 8). Each divided clock leaves through its own kit buffer. An sn_tspcdiv2_x2 on the divide-by-2 clock drives DIV4_REMOTE on the top edge itself, over a route of about 100 um. A kit sg13g2_dfrbp_1 on the divide-by-8 clock holds one data bit, loading DATA_IN while DATA_EN is high and keeping its value otherwise, and its output leaves through an exclusive OR with INVERT and a kit buffer.
 
 | port | direction | function |
 |---|---|---|
@@ -9,12 +9,14 @@ sn_divblock places and routes our divider among the kit's cells with OpenROAD-fl
 | DATA_IN, DATA_EN | input | data and load enable, sampled on the rising divide-by-8 clock |
 | INVERT | input | inverts DATA_OUT |
 | DIV2, DIV4, DIV8 | output | CLK_IN divided by 2, 4 and 8 |
+| DIV4_REMOTE | output | CLK_IN divided by 4 by the x2, on the top edge |
 | DATA_OUT | output | stored bit, inverted while INVERT is high |
 
 | instance | cell | role |
 |---|---|---|
 | clock_buffer | sg13g2_buf_4 | input clock buffer |
 | divider2, divider4, divider8 | sn_tspcdiv2_x1 | the divider chain |
+| remote_divider | sn_tspcdiv2_x2 | drives DIV4_REMOTE |
 | div2_buffer, div4_buffer, div8_buffer | sg13g2_buf_2 | divided clock outputs |
 | enable_inverter, load_gate, hold_gate, merge_gate | sg13g2_inv_1, sg13g2_nand2_1 | load or hold multiplexer |
 | data_register | sg13g2_dfrbp_1 | data bit |
@@ -22,7 +24,7 @@ sn_divblock places and routes our divider among the kit's cells with OpenROAD-fl
 
 ## Build
 
-`make block` runs the flow's own Makefile from build/block with block/config.mk, after `make` has built the views that the flow reads: lef/sn13_site.lef, build/lef/sn_tspcdiv2_x1.lef, the typical Liberty build/lib/sn13_dividers_tt.lib and build/gds/sn_tspcdiv2_x1.gds. Every path in the configuration is built from the project root, which is found from the configuration's own place, so the flow runs from any clone. `make` builds the block as part of `all`, and .ci/run times it as its own stage. Each run empties build/block first. The flow writes only below build/block (results, reports, logs and objects, each under ihp-sg13g2/sn_divblock/base), and its output goes to build/block/flow.log. The routed check reads results/ihp-sg13g2/sn_divblock/base/6_final.odb and 6_final.gds. The flow stops there, because its own `make lvs` does not work as installed, and signoff's routed check stands in for DRC and LVS.
+`make block` runs the flow's own Makefile from build/block with block/config.mk, after `make` has built the views that the flow reads: lef/sn13_site.lef, the LEF and GDS of both cells under build/lef and build/gds, and the typical Liberty build/lib/sn13_dividers_tt.lib. Every path in the configuration is built from the project root, which is found from the configuration's own place, so the flow runs from any clone. `make` builds the block as part of `all`, and .ci/run times it as its own stage. Each run empties build/block first. The flow writes only below build/block (results, reports, logs and objects, each under ihp-sg13g2/sn_divblock/base), and its output goes to build/block/flow.log. The routed check reads results/ihp-sg13g2/sn_divblock/base/6_final.odb and 6_final.gds. The flow stops there, because its own `make lvs` does not work as installed, and signoff's routed check stands in for DRC and LVS.
 
 The points that differ from a plain ORFS design are these:
 
@@ -30,19 +32,23 @@ The points that differ from a plain ORFS design are these:
 - The Liberty goes into ADDITIONAL_TYP_LIBS as well as ADDITIONAL_LIBS, because the platform builds its library list from the typical files.
 - The die is 141.12 by 148.68 um and the core 100.80 by 105.84 um, at least 20 um inside the die on every side, as the platform's power ring needs.
 - FILL_CELLS names the kit's fill cells only, because the kit's decap cells break M1.b next to our rails.
-- Every port is on the bottom edge below the VDD stripe at x = 71.56 um (block/pins.tcl) and the placement density is 0.95, so the cells gather in one cluster under the power grid.
+- Every port but DIV4_REMOTE is on the bottom edge below the VDD stripe at x = 71.56 um (block/pins.tcl) and the placement density is 0.95, so the cells gather in one cluster under the power grid. DIV4_REMOTE is on the top edge, so the x2 that drives it has a long route.
+- Only the input ports are buffered (BUFFER_PORTS_ARGS = -inputs). In a trial run with the flow's default, port buffering put a sg13g2_buf_1 beside the x2, and that buffer drove the long route in its place.
 - The netlist's kit buffers are dont_touch from global placement (block/keep.tcl) to CTS (block/release.tcl). Without the first, timing-driven global placement removed all five buffers in a trial run. With the dont_touch left on, CTS stopped with ODB-0370 on div2_buffer.
 - Detailed placement did not stop with DPL-0400, so ENABLE_DPO keeps its default.
 
-Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), and before each divided clock's output buffer. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def:
+Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, and before the x2's CLK. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def:
 
 | divider | placed at (um) | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
 |---|---|---|---|---|---|---|
-| divider2 | 71.52, 22.68 | N | clkbuf_0_clock_div2 | clkbuf_0_clock_div2_regs | fill | clkbuf_regs_0_clock_div2 |
-| divider4 | 71.52, 30.24 | FS | div4_buffer | clkbuf_0_clock_div4 | fill | fill |
-| divider8 | 65.28, 30.24 | FS | clkbuf_0_clock_div8 | fill | clkbuf_0_clock_div8_regs | div8_buffer |
+| divider2 | 69.60, 30.24 | FS | data_register | clkbuf_1_0__f_clock_div4_regs | clkbuf_0_clock_div2 | fill |
+| divider4 | 71.04, 22.68 | N | div4_buffer | clkbuf_0_clock_div4_regs | div2_buffer | data_polarity |
+| divider8 | 65.28, 22.68 | N | clkbuf_0_clock_div4 | div4_buffer | clkbuf_0_clock_div8_regs | div2_buffer |
+| remote_divider | 67.68, 37.80 | N | clkbuf_1_0__f_clock_div4 | clkbuf_0_clock_div2_regs | fill | clkbuf_regs_0_clock_div2 |
 
-divider2 and divider4 lie under the VDD stripe of TopMetal1 at x = 71.56 um, whose via stack lands on the VDD rail in the middle of each. This is the case of the design review's block trial (P1), and the routed check below passes it because the cell keeps Metal2 out of the rail keep-out.
+divider2 and divider4 lie under the VDD stripe of TopMetal1 at x = 71.56 um, whose via stack lands on the VDD rail in the middle of each, and the stack's 1.84 um pads reach 0.88 um into the x2 from its right edge. This is the case of the design review's block trial (P1), and the routed check below passes it because both cells keep Metal2 out of the rail keep-out.
+
+The x2's Q runs on Metal2 from its pin at y = 43.2 um straight up to the port at y = 148.32 um, 105.5 um of wire in 6_final.def, and 6_final.spef gives the net 9.67 fF. The nets from the kit buffers to DIV2, DIV4 and DIV8 have 3.6 to 4.9 fF. The flow reports no max slew or max capacitance violation.
 
 ## Timing
 
@@ -53,18 +59,18 @@ scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final
 | figure | value |
 |---|---|
 | worst setup slack | 2.17 ns (INVERT to DATA_OUT) |
-| worst hold slack | 0.31 ns |
+| worst hold slack | 0.33 ns |
 | recovery and removal slack of RESET_N | 3.28 and 0.70 ns |
 | die | 141.12 by 148.68 um |
-| design area, utilisation | 468 um², 4 % |
-| cells | 33, of which 3 sn_tspcdiv2_x1, 1 sg13g2_dfrbp_1, 5 netlist buffers, 15 clock buffers, 4 input buffers, 1 inverter and 4 two-input gates, and 743 fill cells |
+| design area, utilisation | 519 um², 5 % |
+| cells | 36, of which 3 sn_tspcdiv2_x1, 1 sn_tspcdiv2_x2, 1 sg13g2_dfrbp_1, 5 netlist buffers, 17 clock buffers, 4 input buffers, 1 inverter and 4 two-input gates, and 736 fill cells |
 | routing | 135 pins accessed, 0 violations after the last detailed-routing iteration, empty 5_route_drc.rpt, no DRT-0073 warning |
-| flow time | 75.8 s wall, 55.6 s user and 23.5 s system CPU, on 2 threads |
+| flow time | 70.0 s wall, 54.5 s user and 22.0 s system CPU, on 2 threads |
 
-These figures are from one `make block` in the main tree with the x1 as redrawn for the rail keep-out. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
+These figures are from one `make block` with the x2 in the block. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 
 ## Routed check
 
-`signoff run signoff/dividers.toml --only routed -v` on the same block passes: the block uses sn_tspcdiv2_x1 as now drawn, LVS matches 187 devices, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
+`signoff run signoff/dividers.toml --only routed -v` on the same block passes: the block uses sn_tspcdiv2_x1 and sn_tspcdiv2_x2 as now drawn, LVS matches 208 devices, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
 
 Before the redraw, the same flow placed divider4 under the same stripe, and the stripe's Metal2 pad covered the x1's Metal2 straps across its VDD rail. The routed check then failed LVS (VDD shorted to inner nets) and M2.b twice, while the flow reported no routing violation.

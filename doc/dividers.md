@@ -1,25 +1,27 @@
-# sn_tspcdiv2_x1 against the kit divider
+# sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider
 
-We compare sn_tspcdiv2_x1 with the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D, RESET_B at VDD). Both are simulated on the netlists that `signoff extract signoff/dividers.toml` writes, with the same 40 ps CLK edges (20 to 80 %), 10 fF on Q and the pass rule of benches/passrule.tcl: exactly 16 Q edges over 16 input cycles after 4 settling cycles, every high above 90 % and every low below 10 % of VDD.
+We compare sn_tspcdiv2_x1 and sn_tspcdiv2_x2 with the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D, RESET_B at VDD). All three are simulated on the netlists that `signoff extract signoff/dividers.toml` writes, with the same 40 ps CLK edges (20 to 80 %), 10 fF on Q (20 fF for the x2, its specified load) and the pass rule of benches/passrule.tcl: exactly 16 Q edges over 16 input cycles after 4 settling cycles, every high above 90 % and every low below 10 % of VDD.
 
 ## Highest input frequency
 
-The divider bench (benches/divider_bench.tcl) searches both cells by bisection in log frequency between 0.25 and 7.5 GHz in 9 steps, which leaves under 1 % between the last pass and the last fail. Both ends are run first. A failing low end stops the bench, and a passing high end would be printed as a lower bound. No search in this table reached 7.5 GHz.
+The divider bench (benches/divider_bench.tcl) searches the three cells one after the other by bisection in log frequency between 0.25 and 7.5 GHz in 9 steps, which leaves under 1 % between the last pass and the last fail. Both ends are run first. A failing low end stops the bench, and a passing high end would be printed as a lower bound. No search in this table reached 7.5 GHz.
 
 Figures from `signoff run signoff/dividers.toml`, bench divider:
 
-| corner | temp | x1 (GHz) | kit divider (GHz) | ratio |
-|---|---|---|---|---|
-| tt, 1.20 V | -40 C | 5.489 | 3.226 | 1.70 |
-| tt, 1.20 V | 125 C | 5.309 | 3.248 | 1.63 |
-| ss, 1.08 V | -40 C | 3.809 | 1.810 | 2.10 |
-| ss, 1.08 V | 125 C | 3.759 | 1.947 | 1.93 |
-| ff, 1.32 V | -40 C | 7.352 | 5.136 | 1.43 |
-| ff, 1.32 V | 125 C | 7.065 | 4.838 | 1.46 |
+| corner | temp | x1 (GHz) | x2 at 20 fF (GHz) | kit divider (GHz) | x1 over kit |
+|---|---|---|---|---|---|
+| tt, 1.20 V | -40 C | 5.489 | 5.944 | 3.226 | 1.70 |
+| tt, 1.20 V | 125 C | 5.309 | 5.599 | 3.248 | 1.63 |
+| ss, 1.08 V | -40 C | 3.809 | 3.860 | 1.810 | 2.10 |
+| ss, 1.08 V | 125 C | 3.759 | 3.886 | 1.947 | 1.93 |
+| ff, 1.32 V | -40 C | 7.352 | 7.352 | 5.136 | 1.43 |
+| ff, 1.32 V | 125 C | 7.065 | 7.207 | 4.838 | 1.46 |
 
 The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.759 GHz at ss and 125 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, which come from different temperatures (ss at 125 C and ss at -40 C), and gives 2.077 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.63 to 1.70 and at ff 1.43 to 1.46.
 
-The search is checked against plain fixed-frequency runs in tests/divider_bench.test (divider_bench-3.1 to 3.4). At tt and 25 C each cell passes 2 % below the frequency that the search found and fails 2 % above it.
+The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and -40 C the least. The x2 with twice the load is as fast as the x1 or faster, because its wider stage QB pull-down (doc/sizing.md) serves both.
+
+The search is checked against plain fixed-frequency runs in tests/divider_bench.test (divider_bench-3.1 to 3.6). At tt and 25 C each cell passes 2 % below the frequency that the search found and fails 2 % above it.
 
 ## Energy
 
@@ -27,12 +29,12 @@ The energy per input cycle is the charge drawn from VDD over the 16 judged cycle
 
 Figures from `signoff run signoff/dividers.toml`, bench divider:
 
-| corner | x1 (fJ) | kit divider (fJ) | ratio |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 22.10 | 63.68 | 0.347 |
-| ss, 1.08 V, 125 C | 17.91 | 51.35 | 0.349 |
+| corner | x1 (fJ) | x2 at 20 fF (fJ) | kit divider (fJ) | x1 over kit |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 22.10 | 31.65 | 63.68 | 0.347 |
+| ss, 1.08 V, 125 C | 17.91 | 25.59 | 51.35 | 0.349 |
 
-The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, which no row judges.
+The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, and 38.5 and 38.8 fJ for the x2. No row judges the x2's energy, and most of it is the 20 fF load.
 
 The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 22.03 fJ estimated against 22.10 fJ simulated.
 
@@ -46,6 +48,14 @@ Delays at 40 ps CLK slew and 10 fF, interpolated in the cell_rise and cell_fall 
 | ss | 214.4 | 206.1 | 342.4 | 315.9 |
 | ff | 96.3 | 91.1 | 150.6 | 140.6 |
 
+The same command gives the x2 at 40 ps and its own 20 fF, the point of its Verilog model:
+
+| corner | x2 rise (ps) | x2 fall (ps) |
+|---|---|---|
+| tt | 138.1 | 138.5 |
+| ss | 212.0 | 216.1 |
+| ff | 96.3 | 95.6 |
+
 The kit's figures come from its own characterisation, not from our characteriser.
 
 ## Area
@@ -53,28 +63,32 @@ The kit's figures come from its own characterisation, not from our characteriser
 | cell | size (um) | area (um²) |
 |---|---|---|
 | sn_tspcdiv2_x1 | 3.36 by 7.56 | 25.40 |
+| sn_tspcdiv2_x2 | 3.84 by 7.56 | 29.03 |
 | sg13g2_dfrbp_1 | 13.92 by 3.78 | 52.62 |
 
-The x1 area is signoff's lvs figure sn_tspcdiv2_x1.area_um2 on the cell outline, and the goal x1_area_over_kit is 0.483. The row x1_area measures the bounding box of every layer (30.72 um²) and is open in signoff/pending for that reason.
+The areas of our cells are signoff's lvs figures (sn_tspcdiv2_x1.area_um2 and sn_tspcdiv2_x2.area_um2) on the cell outline, and the goal x1_area_over_kit is 0.483. The rows x1_area and x2_area measure the bounding box of every layer (30.72 and 34.56 um²) and are open in signoff/pending for that reason.
 
 ## Timing views
 
-char/ characterises the extracted x1 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 237 ngspice runs for the three corners). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and loads of 1 to 60 fF. Pulse widths are found by bisection with the Q sequence judged by the pass rule. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
+char/ characterises the extracted x1 and x2 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 474 ngspice runs for both cells at the three corners, 122 s wall and 437 s CPU). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. Pulse widths are found by bisection with the Q sequence judged by the pass rule. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
 Figures from the committed Liberty files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
-| shortest high pulse, 10 and 150 ps slew | 43.0 and 132.9 ps | 65.1 and 177.6 ps | 32.2 and 93.5 ps |
-| shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
+| x1 CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
+| x1 shortest high pulse, 10 and 150 ps slew | 43.0 and 132.9 ps | 65.1 and 177.6 ps | 32.2 and 93.5 ps |
+| x1 shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
+| x2 CLK capacitance | 5.49 fF | 5.34 fF | 5.64 fF |
+| x2 shortest high pulse, 10 and 150 ps slew | 46.3 and 138.6 ps | 70.7 and 183.2 ps | 34.6 and 99.5 ps |
+| x2 shortest low pulse, 10 and 150 ps slew | 18.6 and 53.5 ps | 27.6 and 138.6 ps | 12.6 and 5.0 ps |
 
-A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew the cell still divides with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
+A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew both cells still divide with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
 
 Leakage is sampled at the DC operating point of each state, as signoff's arcs check samples it. With CLK low and Q high, and with CLK high and Q low, the operating point falls into another state, and the Liberty holds the value of the state it falls into. With CLK stopped high the cell draws a few nanowatts for the first microsecond and the DC value only after several microseconds, once Y has floated down. tests/char.test (char-leakage-3.1) holds CLK high for 20 us at ss and compares the end with the Liberty's CLK and Q state within 5 %, because signoff compared only the state with CLK and Q low.
 
-verilog/sn_tspcdiv2_x1.v is written by scripts/verilog.tcl from the typical Liberty, with the CLK to Q delays of the table above in its specify block.
+verilog/sn_tspcdiv2_x1.v and verilog/sn_tspcdiv2_x2.v are written by scripts/verilog.tcl from the typical Liberty, with the CLK to Q delays of the tables above in their specify blocks (10 fF for the x1, 20 fF for the x2).
 
 ## Retention
 
-The x1's hold with CLK stopped is in doc/retention.md. The kit flip-flop is static and has no such figure.
+The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 530.4 ns at ff and 125 C (CLK stopped low with Q at 1), against 391.5 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.

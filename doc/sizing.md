@@ -57,3 +57,38 @@ The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the l
 A row cell has nothing above Metal2, and no Metal2 within 0.385 um of a rail's centre line, which keeps Metal2 out of y = 3.395 to 4.165 um and out of the outer 0.385 um (below 0.385 um and above 7.175 um). The platform's power grid drops a via stack from every TopMetal1 stripe to each Metal1 rail it crosses, with pads on Metal2 to Metal5 centred on the rail, and builds it before placement. The Metal2 pad is 0.29 um tall, and 0.385 um is half of it plus the 0.24 um that M2.e asks beside a line wider than 0.39 um. The flow does not check a cell's own Metal2 against these pads, so in the block trial of the design review (finding P1) cells that broke the rule routed without a violation and failed LVS with shorts to VDD. `make` runs scripts/gds_keepout.py on every GDS it writes, and a cell that breaks the rule loses its GDS, so nothing is built from it.
 
 The substrate ties are painted as Magic's psubdiff and the well tie as nsubdiff, so Magic writes no nBuLay or SUBCUT. scripts/gds_layers.py checks the layers of the built GDS. The pSD bands of the row template come from the cell's MASKHINTS_PSD property.
+
+## sn_tspcdiv2_x2
+
+The x2 is the x1 circuit with a doubled output inverter and a wider pull-down in stage QB, for 20 fF on Q. The schematic is cdl/sn_tspcdiv2_x2.cdl.
+
+| device | stage | gate | from, to | W (um) |
+|---|---|---|---|---|
+| MP1, MP2, MN1 | X | CLK, QB, QB | as the x1 | 0.70, 0.70, 0.42 |
+| MP3, MN3, MN2 | Y | CLK, CLK, X | as the x1 | 0.90, 0.90, 0.90 |
+| MP4 | QB | Y | VDD, QB | 1.20 |
+| MN4 | QB | CLK | QB, NQ | 0.70 |
+| MN5 | QB | Y | NQ, VSS | 0.70 |
+| MP6, MP7 | output | QB | VDD, Q | 0.64 each, 1.28 in all |
+| MN6, MN7 | output | QB | Q, VSS | 0.42 each, 0.84 in all |
+
+The output stage is drawn as two fingers, and signoff's LVS merges the parallel devices. The doubled inverter adds its gate capacitance to QB, and with the x1 core the cell fell short at schematic level. `tclsh benches/sizing_x2.tcl` (part of `make sizing`) searches each candidate at ss, 1.08 V, with 20 fF on Q and 40 ps CLK edges, by the divider bench's log bisection between 1 and 6 GHz and its pass rule. It took 46 s with 2 ngspice runs at a time.
+
+| candidate | MN4, MN5 (um) | MP4 (um) | ss, 125 C (GHz) | ss, -40 C (GHz) |
+|---|---|---|---|---|
+| x1 core | 0.6 | 1.2 | 3.129 | 3.064 |
+| wider pull-down | 0.7 | 1.2 | 3.915 | 3.807 |
+| pull-down 0.8 | 0.8 | 1.2 | 3.754 | 3.754 |
+| wider pull-down and pull-up | 0.7 | 1.4 | 4.026 | 3.834 |
+
+We took the wider pull-down. At 0.8 um the drains load QB more than the stack gains, and a 1.4 um MP4 gains under 3 % but would run into the poly jog above MP4 that carries Y to MN5. On the extracted cell the x2 reaches 3.860 GHz at ss and -40 C, the least of its six points (doc/dividers.md).
+
+### Layout
+
+The x2 is 8 sites wide (3.84 by 7.56 um, 29.03 um²). It is the x1 layout moved one site to the right, with the new site at the left edge holding the second finger of the output inverter in the upper row. Both fingers share the Q drain between their gates, and their sources go to VDD and VSS on either side. The two gates are joined by a poly bar between the PMOS and the NMOS, under the Metal1 of Q. MN4 and MN5 grow by 0.10 um towards the middle rail, where the x1 left room.
+
+The three rail crossings are those of the x1, 0.48 um further right: CLK at x = 2.37 to 2.50 um, Y at 1.83 to 1.96 um and QB at 3.22 to 3.35 um. The well-tie strip is cut from 1.76 to 2.57 um and from 3.15 to 3.42 um, and its three pieces hold six contacts to VDD. The CLK strap beside the QB wiring is kept, and `signoff extract` gives 0.70 fF between CLK and QB, as in the x1. The cell has no Metal2 and passes the rail keep-out check.
+
+The CLK and Q pins are horizontal Metal1 bars on the left, from x = 0.12 to 1.84 um in the lower row (CLK, y = 1.40 to 1.70 um) and from 0.12 to 1.89 um in the upper row (Q, y = 5.40 to 5.70 um). The via positions on them span 1.43 and 1.48 um, so three tracks of the 0.42 um Metal2 grid or more land on each wherever the cell is placed.
+
+We ran the four decks of the slow-clock bench (20 MHz to 2 GHz, 150 ps edges) by hand on the extracted x2 with 20 fF, at ff, ss and tt at 125 C and at ff at -40 C, and did not keep them. Every run passed the pass rule. At ff, 125 C and 20 MHz the high level of Q dipped to 0.878 of VDD and came back above 0.9 before its fall, which the stricter rule of second reading S2 would fail. For the x1 at 10 fF the section above gives 0.81 of VDD. No row judges the x2 there.
