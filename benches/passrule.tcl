@@ -72,6 +72,8 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
     # LEVELS
     set worst_high ""
     set worst_low ""
+    set worst_dip ""
+    set worst_spike ""
     foreach this [lrange $crossings 0 end-1] next [lrange $crossings 1 end] {
         lassign $this direction first
         set last [expr {[lindex $next 1] - 1}]
@@ -94,6 +96,34 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
             set worst_low $level
             set low_at $at
         }
+
+        # A spike is an excursion past the 10 % or 90 % line, after Q has
+        # settled beyond it, that comes back before the next crossing.
+        set line [expr {$direction > 0 ? 0.9 : 0.1}]
+        set settled 0
+        set excursion ""
+        for {set i $first} {$i <= $last} {incr i} {
+            set level [expr {[lindex $values $i] / $vdd}]
+            if {$direction * ($level - $line) > 0} {
+                if {$excursion ne ""} {
+                    lassign $excursion depth when
+                    if {$direction > 0 && ($worst_dip eq "" || $depth < $worst_dip)} {
+                        set worst_dip $depth
+                        set dip_at $when
+                    }
+                    if {$direction < 0 && ($worst_spike eq "" || $depth > $worst_spike)} {
+                        set worst_spike $depth
+                        set spike_at $when
+                    }
+                    set excursion ""
+                }
+                set settled 1
+            } elseif {$settled} {
+                if {$excursion eq "" || $direction * ($level - [lindex $excursion 0]) < 0} {
+                    set excursion [list $level [lindex $times $i]]
+                }
+            }
+        }
     }
 
     # VERDICT
@@ -105,8 +135,13 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
         set reason [format "high level %.3f of VDD at %.2f ns" $worst_high [expr {$high_at * 1e9}]]
     } elseif {$worst_low ne "" && !($worst_low < 0.1)} {
         set reason [format "low level %.3f of VDD at %.2f ns" $worst_low [expr {$low_at * 1e9}]]
+    } elseif {$worst_dip ne ""} {
+        set reason [format "dip to %.3f of VDD at %.2f ns inside a high interval" $worst_dip [expr {$dip_at * 1e9}]]
+    } elseif {$worst_spike ne ""} {
+        set reason [format "spike to %.3f of VDD at %.2f ns inside a low interval" $worst_spike [expr {$spike_at * 1e9}]]
     }
 
     return [dict create pass [expr {$reason eq ""}] edges $edges \
-        worst_high $worst_high worst_low $worst_low reason $reason]
+        worst_high $worst_high worst_low $worst_low \
+        worst_dip $worst_dip worst_spike $worst_spike reason $reason]
 }

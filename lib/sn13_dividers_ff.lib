@@ -178,7 +178,7 @@ library (sn13_dividers_ff) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0322052, 0.0935036" \
+            "0.0360879, 0.10263" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {

@@ -178,7 +178,7 @@ library (sn13_dividers_ss) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0650926, 0.177611" \
+            "0.0699827, 0.190954" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {

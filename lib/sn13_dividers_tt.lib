@@ -178,7 +178,7 @@ library (sn13_dividers_tt) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0430292, 0.132932" \
+            "0.046743, 0.142919" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {

@@ -85,7 +85,7 @@ proc verdict {result} {
             dict set result $key [format %.3f [dict get $result $key]]
         }
     }
-    return [dict values $result]
+    lmap key {pass edges worst_high worst_low reason} {dict get $result $key}
 }
 
 # EDGES AND LEVELS
@@ -174,14 +174,75 @@ test passrule-3.4 {spike judged as a high interval} -body {
 } -result {0 18 0.600 0.000 {high level 0.600 of VDD at 10.52 ns}}
 
 test passrule-3.5 {touching VDD/2 is no edge} -body {
+    # still 16 edges, but the spike now fails the stricter rule
     set steps [lsort -stride 2 -index 0 -real [concat [divider $edges] {10.5e-9 0.5 10.6e-9 0.0}]]
     verdict [judge [wave $steps]]
-} -result {1 16 1.000 0.000 {}}
+} -result {0 16 1.000 0.000 {spike to 0.500 of VDD at 10.52 ns inside a low interval}}
 
 test passrule-3.6 {dipping to VDD/2 is no edge} -body {
     set steps [lsort -stride 2 -index 0 -real [concat [divider $edges] {11.5e-9 0.5 11.6e-9 1.0}]]
     verdict [judge [wave $steps]]
-} -result {1 16 1.000 0.000 {}}
+} -result {0 16 1.000 0.000 {dip to 0.500 of VDD at 11.52 ns inside a high interval}}
+
+# SPIKES INSIDE AN INTERVAL
+# Odd edges rise at k + 0.1 ns, so 10.5 ns lies in a low interval and 11.5 ns
+# in a high one.
+proc spiked {pairs} {
+    lsort -stride 2 -index 0 -real [concat [divider $::edges] $pairs]
+}
+
+proc strict {result} {
+    set levels {}
+    foreach key {worst_dip worst_spike} {
+        set level [dict get $result $key]
+        if {$level ne ""} {
+            set level [format %.3f $level]
+        }
+        lappend levels $level
+    }
+    list [dict get $result pass] {*}$levels [dict get $result reason]
+}
+
+test passrule-5.1 {spike to 11 % inside a low interval fails} -body {
+    strict [judge [wave [spiked {10.5e-9 0.11 10.6e-9 0.0}]]]
+} -result {0 {} 0.110 {spike to 0.110 of VDD at 10.52 ns inside a low interval}}
+
+test passrule-5.2 {spike to 9 % inside a low interval passes} -body {
+    strict [judge [wave [spiked {10.5e-9 0.09 10.6e-9 0.0}]]]
+} -result {1 {} {} {}}
+
+test passrule-5.3 {dip to 89 % inside a high interval fails} -body {
+    strict [judge [wave [spiked {11.5e-9 0.89 11.6e-9 1.0}]]]
+} -result {0 0.890 {} {dip to 0.890 of VDD at 11.52 ns inside a high interval}}
+
+test passrule-5.4 {dip to 91 % inside a high interval passes} -body {
+    strict [judge [wave [spiked {11.5e-9 0.91 11.6e-9 1.0}]]]
+} -result {1 {} {} {}}
+
+test passrule-5.5 {two spikes, the larger first} -body {
+    strict [judge [wave [spiked {10.5e-9 0.2 10.6e-9 0.0 12.5e-9 0.15 12.6e-9 0.0}]]]
+} -result {0 {} 0.200 {spike to 0.200 of VDD at 10.52 ns inside a low interval}}
+
+test passrule-5.6 {two spikes, the larger second} -body {
+    strict [judge [wave [spiked {10.5e-9 0.15 10.6e-9 0.0 12.5e-9 0.2 12.6e-9 0.0}]]]
+} -result {0 {} 0.200 {spike to 0.200 of VDD at 12.52 ns inside a low interval}}
+
+test passrule-5.7 {two dips, the deeper first} -body {
+    strict [judge [wave [spiked {11.5e-9 0.7 11.6e-9 1.0 13.5e-9 0.8 13.6e-9 1.0}]]]
+} -result {0 0.700 {} {dip to 0.700 of VDD at 11.52 ns inside a high interval}}
+
+test passrule-5.8 {two dips, the deeper second} -body {
+    strict [judge [wave [spiked {11.5e-9 0.8 11.6e-9 1.0 13.5e-9 0.7 13.6e-9 1.0}]]]
+} -result {0 0.700 {} {dip to 0.700 of VDD at 13.52 ns inside a high interval}}
+
+test passrule-5.9 {a sag that lasts until the next fall is no dip} -body {
+    # Q falls to 85 % and stays there until it crosses VDD/2.
+    strict [judge [wave [spiked {11.5e-9 0.85 12.05e-9 0.85}]]]
+} -result {1 {} {} {}}
+
+test passrule-5.10 {a dip and a spike, the high interval reported first} -body {
+    strict [judge [wave [spiked {10.5e-9 0.3 10.6e-9 0.0 11.5e-9 0.7 11.6e-9 1.0}]]]
+} -result {0 0.700 0.300 {dip to 0.700 of VDD at 11.52 ns inside a high interval}}
 
 # BAD FILES
 test passrule-4.1 {missing file} -body {

@@ -48,7 +48,7 @@ The cell is 7 sites wide (3.36 by 7.56 um, 25.40 um²), one site more than the 6
 
 Poly over Activ would make a transistor, so the well-tie strip is cut where the lines pass, from x = 1.28 to 2.09 um and from 2.67 to 2.94 um. Its three remaining pieces hold five contacts to VDD. The upper PMOS start 0.50 um above the rail's centre line, against 0.48 um below it for the lower PMOS, because Magic grows pSD 0.30 um around each PMOS gate and closes gaps under 0.37 um, and MP4 and MP3 stand nearly above each other. At 0.48 um Magic wrote a pSD sliver 0.19 um wide in the cut, which failed pSD.a in signoff's drc.
 
-In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It keeps the 20 MHz point of the slow-clock row at ff and 125 C. There the 25 ns CLK-high phase lets Y leak down to about 0.73 V, so QB stands near VDD/2 when CLK falls, and the falling edge pulls QB down through this coupling. Without the strap Q fell through VDD/2 in the CLK-low phase and signoff failed the row. We ran the bench's 20 MHz deck at ff and 125 C again with the inner nodes written out, on each extracted netlist. The lowest level of Q while high was 1.07 V (0.81 of VDD) with the strap, and 0.94 V (0.71 of VDD) in the previous layout with Metal2 straps, where QB stood at 0.62 and 0.64 V. The pass rule does not see such a sag, because it judges the peak of each interval.
+In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It keeps the 20 MHz point of the slow-clock row at ff and 125 C. There the 25 ns CLK-high phase lets Y leak down to about 0.73 V, so QB stands near VDD/2 when CLK falls, and the falling edge pulls QB down through this coupling. Without the strap Q fell through VDD/2 in the CLK-low phase and signoff failed the row. We ran the bench's 20 MHz deck at ff and 125 C again with the inner nodes written out, on each extracted netlist. The lowest level of Q while high was 1.07 V (0.81 of VDD) with the strap, and 0.94 V (0.71 of VDD) in the previous layout with Metal2 straps, where QB stood at 0.62 and 0.64 V. The pass rule does not see such a sag, because it judges the peak of each interval, and its stricter form fails only an excursion that comes back inside the interval, while this sag lasts until Q falls.
 
 The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the lower row (CLK) and 1.29 um long in the upper row (Q). A via on the platform's 0.42 um Metal2 grid lands on each bar at two tracks or more wherever the cell is placed, because the via positions span the bar less 0.29 um (the 0.19 um via and 0.05 um of Metal1 beyond each end), 0.95 and 1.00 um, more than the 0.84 um that two tracks need. The area stays under the 26 um² target and is 0.483 of the kit's sg13g2_dfrbp_1.
 
