@@ -59,14 +59,14 @@ The x1 area is signoff's lvs figure sn_tspcdiv2_x1.area_um2 on the cell outline,
 
 ## Timing views
 
-char/ characterises the extracted x1 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 237 ngspice runs for the three corners). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and loads of 1 to 60 fF. Pulse widths are found by bisection with the Q sequence judged by the pass rule. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
+char/ characterises the extracted x1 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 237 ngspice runs for the three corners). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and loads of 1 to 60 fF. Pulse widths are found by bisection with the Q sequence judged by the pass rule, whose stricter form also fails a spike or dip that comes back inside an interval. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
 Figures from the committed Liberty files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
-| shortest high pulse, 10 and 150 ps slew | 43.0 and 132.9 ps | 65.1 and 177.6 ps | 32.2 and 93.5 ps |
+| shortest high pulse, 10 and 150 ps slew | 46.7 and 142.9 ps | 70.0 and 191.0 ps | 36.1 and 102.6 ps |
 | shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
 
 A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew the cell still divides with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
