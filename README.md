@@ -44,4 +44,4 @@ Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw no
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (437 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (427 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).

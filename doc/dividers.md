@@ -70,17 +70,17 @@ The areas of our cells are signoff's lvs figures (sn_tspcdiv2_x1.area_um2 and sn
 
 ## Timing views
 
-char/ characterises the extracted x1 and x2 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 474 ngspice runs for both cells at the three corners, 122 s wall and 437 s CPU). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. Pulse widths are found by bisection with the Q sequence judged by the pass rule. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
+char/ characterises the extracted x1 and x2 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 474 ngspice runs for both cells at the three corners, 143 s wall and 427 s CPU). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. Pulse widths are found by bisection with the Q sequence judged by the pass rule, whose stricter form also fails a spike or dip that comes back inside an interval. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
 Figures from the committed Liberty files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | x1 CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
-| x1 shortest high pulse, 10 and 150 ps slew | 43.0 and 132.9 ps | 65.1 and 177.6 ps | 32.2 and 93.5 ps |
+| x1 shortest high pulse, 10 and 150 ps slew | 46.7 and 142.9 ps | 70.0 and 191.0 ps | 36.1 and 102.6 ps |
 | x1 shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
 | x2 CLK capacitance | 5.49 fF | 5.34 fF | 5.64 fF |
-| x2 shortest high pulse, 10 and 150 ps slew | 46.3 and 138.6 ps | 70.7 and 183.2 ps | 34.6 and 99.5 ps |
+| x2 shortest high pulse, 10 and 150 ps slew | 51.8 and 150.5 ps | 76.8 and 199.0 ps | 39.6 and 109.2 ps |
 | x2 shortest low pulse, 10 and 150 ps slew | 18.6 and 53.5 ps | 27.6 and 138.6 ps | 12.6 and 5.0 ps |
 
 A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew both cells still divide with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
