@@ -205,7 +205,7 @@ library (sn13_dividers_ff) {
     area : 29.0304;
     cell_leakage_power : 2.43081e+07;
     leakage_power () {
-      value : 1.52742e+07;
+      value : 1.52743e+07;
       when : "!CLK&!Q";
     }
     leakage_power () {
@@ -213,7 +213,7 @@ library (sn13_dividers_ff) {
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 1.52745e+07;
+      value : 1.52744e+07;
       when : "!CLK&Q";
     }
     leakage_power () {
@@ -238,48 +238,48 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0489788, 0.0583112, 0.0840766, 0.114979, 0.175747, 0.236312", \
-            "0.0533414, 0.0627112, 0.0885367, 0.119481, 0.180281, 0.240842", \
-            "0.0611758, 0.0705174, 0.0963484, 0.127331, 0.188153, 0.248727", \
-            "0.0723012, 0.08159, 0.107348, 0.138334, 0.199188, 0.259774", \
-            "0.0843702, 0.0942574, 0.120312, 0.151305, 0.212152, 0.272754", \
-            "0.0932042, 0.103576, 0.130422, 0.161549, 0.222368, 0.282964" \
+            "0.0536732, 0.063298, 0.089473, 0.12049, 0.181282, 0.241842", \
+            "0.0581517, 0.0678217, 0.0940688, 0.125146, 0.185958, 0.246517", \
+            "0.065936, 0.0755954, 0.101863, 0.132961, 0.193797, 0.254366", \
+            "0.0770544, 0.0866471, 0.11283, 0.14393, 0.2048, 0.265387", \
+            "0.0898884, 0.0999713, 0.126321, 0.157426, 0.218303, 0.278899", \
+            "0.0991859, 0.109855, 0.137173, 0.168391, 0.229256, 0.289853" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0138554, 0.0221178, 0.0527925, 0.0957361, 0.183367, 0.271435", \
-            "0.0142984, 0.0221381, 0.052889, 0.0957807, 0.183436, 0.271502", \
-            "0.0144425, 0.0223693, 0.0529354, 0.0958531, 0.183481, 0.271532", \
-            "0.0144251, 0.0224789, 0.0530502, 0.0958948, 0.18349, 0.271531", \
-            "0.0160334, 0.0240842, 0.0534818, 0.0960111, 0.183489, 0.271524", \
-            "0.0180109, 0.0257039, 0.0547602, 0.0966013, 0.18352, 0.271516" \
+            "0.0143068, 0.0226483, 0.053167, 0.0959195, 0.183419, 0.27147", \
+            "0.0147696, 0.0227624, 0.0532664, 0.0959824, 0.183487, 0.271512", \
+            "0.0149551, 0.0229908, 0.0533817, 0.0960739, 0.183533, 0.271545", \
+            "0.0148883, 0.0230249, 0.0534764, 0.0961042, 0.183533, 0.271543", \
+            "0.0164271, 0.0243723, 0.053835, 0.0962066, 0.183534, 0.271535", \
+            "0.0182034, 0.0259777, 0.0550543, 0.0966806, 0.183588, 0.271541" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.054757, 0.0627874, 0.0854513, 0.112278, 0.165099, 0.217791", \
-            "0.0581742, 0.066184, 0.088798, 0.115603, 0.168415, 0.221104", \
-            "0.0650386, 0.0730296, 0.0956048, 0.122386, 0.175184, 0.22787", \
-            "0.0736595, 0.0816718, 0.104261, 0.131, 0.183802, 0.236476", \
-            "0.0822059, 0.0900858, 0.112667, 0.139431, 0.192232, 0.244907", \
-            "0.089175, 0.0971006, 0.119555, 0.146194, 0.199016, 0.2517" \
+            "0.0560088, 0.0641559, 0.0871096, 0.114033, 0.166909, 0.219621", \
+            "0.0592987, 0.0674249, 0.0903137, 0.117211, 0.170078, 0.222787", \
+            "0.0660238, 0.0741317, 0.0969684, 0.123832, 0.176684, 0.22939", \
+            "0.0744979, 0.0826994, 0.105504, 0.132344, 0.185178, 0.237883", \
+            "0.0831187, 0.0911467, 0.113885, 0.140739, 0.193566, 0.24627", \
+            "0.0902195, 0.0983232, 0.12085, 0.147492, 0.200359, 0.253063" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0114653, 0.0187392, 0.0445575, 0.0799347, 0.152896, 0.226441", \
-            "0.0114489, 0.0187409, 0.0445359, 0.0799214, 0.152902, 0.226466", \
-            "0.0114214, 0.0187555, 0.0445081, 0.0799136, 0.152909, 0.226476", \
-            "0.0117162, 0.0186316, 0.0445344, 0.0799103, 0.152936, 0.22649", \
-            "0.011632, 0.0183825, 0.0445311, 0.0799802, 0.152989, 0.226536", \
-            "0.0117564, 0.0185711, 0.0442248, 0.0798312, 0.153051, 0.226612" \
+            "0.0118267, 0.019004, 0.0446835, 0.0800776, 0.15293, 0.226455", \
+            "0.0118263, 0.0190118, 0.0446528, 0.0800621, 0.152936, 0.226464", \
+            "0.0118471, 0.0190153, 0.044631, 0.0800475, 0.152939, 0.226471", \
+            "0.0118694, 0.0190978, 0.0447178, 0.0800044, 0.152937, 0.226493", \
+            "0.0118552, 0.0187809, 0.0446774, 0.0800681, 0.152983, 0.226531", \
+            "0.0119379, 0.0187831, 0.0443144, 0.0797858, 0.15305, 0.226622" \
           );
         }
       }
@@ -289,24 +289,24 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.00520363, 0.00498124, 0.00536151, 0.00551978, 0.00560717, 0.00563229", \
-            "0.00480956, 0.0046374, 0.00507041, 0.00523875, 0.00533334, 0.00536099", \
-            "0.00408, 0.00438397, 0.00464273, 0.0048128, 0.0049261, 0.00496157", \
-            "0.00421857, 0.00415507, 0.00450268, 0.00468705, 0.00482247, 0.00486729", \
-            "0.00418264, 0.00412948, 0.00431473, 0.00448257, 0.00462942, 0.0046818", \
-            "0.00408525, 0.00407531, 0.00423977, 0.00439799, 0.00455072, 0.00460727" \
+            "0.00392042, 0.00450083, 0.00493421, 0.00509521, 0.00518603, 0.00521284", \
+            "0.00369236, 0.00429479, 0.004664, 0.00483387, 0.00493128, 0.0049591", \
+            "0.00446757, 0.00435167, 0.00478383, 0.00497004, 0.00507954, 0.00510823", \
+            "0.00402853, 0.0041934, 0.00440574, 0.00458506, 0.004716, 0.00475519", \
+            "0.00412014, 0.0040917, 0.00428804, 0.00445665, 0.00460059, 0.00464784", \
+            "0.0040497, 0.00403493, 0.00419222, 0.00434866, 0.00449802, 0.00454919" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0152744, 0.0161403, 0.0162045, 0.016242, 0.0162844, 0.0163036", \
-            "0.0142409, 0.015203, 0.0152867, 0.0153173, 0.0153517, 0.0153664", \
-            "0.0139128, 0.0133731, 0.0138225, 0.0140003, 0.0141279, 0.0141841", \
-            "0.0137017, 0.0147214, 0.0151823, 0.0151968, 0.0152086, 0.0152184", \
-            "0.0140771, 0.0144278, 0.0145828, 0.014646, 0.014699, 0.0147269", \
-            "0.0140272, 0.0142124, 0.0144767, 0.0145617, 0.0146168, 0.0146437" \
+            "0.0157698, 0.0161871, 0.0160475, 0.0161463, 0.0162579, 0.0163089", \
+            "0.0145407, 0.0151011, 0.0150296, 0.0151214, 0.0152235, 0.01527", \
+            "0.0143637, 0.0141447, 0.0147267, 0.0149009, 0.0150275, 0.0150844", \
+            "0.01377, 0.0149047, 0.0152073, 0.0152533, 0.0153075, 0.0153384", \
+            "0.0141234, 0.0145844, 0.0149092, 0.0149964, 0.0150722, 0.015114", \
+            "0.0142438, 0.0144231, 0.0146874, 0.0147824, 0.0148572, 0.014898" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (sn13_dividers_ff) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00564199;
-      rise_capacitance : 0.00564;
-      rise_capacitance_range (0.00502777, 0.00620041);
-      fall_capacitance : 0.00564398;
-      fall_capacitance_range (0.00518141, 0.00609423);
+      capacitance : 0.00619474;
+      rise_capacitance : 0.00619266;
+      rise_capacitance_range (0.0049985, 0.00735398);
+      fall_capacitance : 0.00619683;
+      fall_capacitance_range (0.00566069, 0.00669721);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0396105, 0.109205" \
+            "0.0425862, 0.115004" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.012559, 0.005" \
+            "0.012559, 0.00566109" \
           );
         }
       }
@@ -343,7 +343,7 @@ library (sn13_dividers_ff) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.0110669, 0.0118355, 0.0114308, 0.0112584, 0.0111978, 0.0109848" \
+            "0.0118832, 0.0126666, 0.0120312, 0.0119133, 0.011827, 0.0115875" \
           );
         }
       }

@@ -238,48 +238,48 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.112461, 0.134037, 0.195747, 0.271873, 0.42235, 0.572444", \
-            "0.11804, 0.139733, 0.201618, 0.277791, 0.428283, 0.578378", \
-            "0.128074, 0.149917, 0.211978, 0.28823, 0.438756, 0.588858", \
-            "0.14171, 0.163655, 0.225789, 0.302105, 0.452681, 0.6028", \
-            "0.158829, 0.180766, 0.242888, 0.319234, 0.469879, 0.620026", \
-            "0.175691, 0.19757, 0.259659, 0.336038, 0.486732, 0.636909" \
+            "0.12368, 0.145928, 0.208424, 0.284673, 0.435149, 0.585232", \
+            "0.129667, 0.152037, 0.214725, 0.291056, 0.44156, 0.591644", \
+            "0.140073, 0.162625, 0.225533, 0.30196, 0.452512, 0.602603", \
+            "0.153817, 0.176506, 0.239535, 0.31602, 0.46663, 0.616737", \
+            "0.170819, 0.193526, 0.256544, 0.333066, 0.483732, 0.633866", \
+            "0.187559, 0.210202, 0.273159, 0.349711, 0.500435, 0.650599" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0309069, 0.0503909, 0.126117, 0.2314, 0.444644, 0.658378", \
-            "0.0311057, 0.0507316, 0.126344, 0.23154, 0.444759, 0.658489", \
-            "0.0315343, 0.0510517, 0.126608, 0.23173, 0.444906, 0.658629", \
-            "0.0317557, 0.0514014, 0.126832, 0.231883, 0.445024, 0.658745", \
-            "0.0319169, 0.0516628, 0.127007, 0.231965, 0.445091, 0.658812", \
-            "0.032078, 0.0517684, 0.127076, 0.232007, 0.445106, 0.658831" \
+            "0.0320378, 0.0515794, 0.126769, 0.231632, 0.444683, 0.658381", \
+            "0.0323293, 0.0518811, 0.126985, 0.231793, 0.444806, 0.658505", \
+            "0.032681, 0.0523439, 0.127293, 0.232, 0.444957, 0.658651", \
+            "0.0330058, 0.052689, 0.127586, 0.232169, 0.44508, 0.658768", \
+            "0.0331972, 0.0529469, 0.12777, 0.232282, 0.445149, 0.658836", \
+            "0.033349, 0.0530135, 0.127849, 0.232332, 0.445176, 0.658855" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.129062, 0.14863, 0.205608, 0.274089, 0.409632, 0.544827", \
-            "0.1325, 0.152043, 0.208944, 0.277404, 0.412939, 0.548132", \
-            "0.139828, 0.159326, 0.216113, 0.28454, 0.420062, 0.555251", \
-            "0.151492, 0.170948, 0.227643, 0.296022, 0.43153, 0.566715", \
-            "0.167064, 0.186523, 0.243162, 0.311505, 0.446985, 0.582161", \
-            "0.181142, 0.20061, 0.257238, 0.325555, 0.461012, 0.596179" \
+            "0.132467, 0.152454, 0.210018, 0.278713, 0.414387, 0.549637", \
+            "0.135735, 0.155692, 0.213165, 0.281835, 0.4175, 0.552748", \
+            "0.142811, 0.162719, 0.220052, 0.28868, 0.424332, 0.559577", \
+            "0.154217, 0.174088, 0.231299, 0.299872, 0.435505, 0.570747", \
+            "0.16963, 0.18948, 0.246622, 0.315132, 0.450736, 0.585971", \
+            "0.183597, 0.203464, 0.260573, 0.329042, 0.464614, 0.599839" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0261392, 0.0445362, 0.109716, 0.198277, 0.380277, 0.563143", \
-            "0.026148, 0.0445385, 0.109686, 0.198267, 0.380284, 0.563158", \
-            "0.0261971, 0.0445694, 0.109643, 0.198257, 0.38029, 0.563169", \
-            "0.0261983, 0.044578, 0.109576, 0.198242, 0.380294, 0.563174", \
-            "0.0261399, 0.0444951, 0.109569, 0.198217, 0.380287, 0.563171", \
-            "0.0262327, 0.0445683, 0.109553, 0.198211, 0.38029, 0.563172" \
+            "0.0268171, 0.045178, 0.11013, 0.198452, 0.3803, 0.563147", \
+            "0.026819, 0.045183, 0.110096, 0.198436, 0.380305, 0.563165", \
+            "0.0268135, 0.0451521, 0.110054, 0.198418, 0.380308, 0.563172", \
+            "0.026859, 0.0452336, 0.110008, 0.198412, 0.380314, 0.563178", \
+            "0.0269017, 0.0452526, 0.109941, 0.198392, 0.380314, 0.563181", \
+            "0.0269084, 0.0452359, 0.109934, 0.198381, 0.380312, 0.563181" \
           );
         }
       }
@@ -289,24 +289,24 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.00340249, 0.00355995, 0.00381177, 0.00389853, 0.00366786, -0.00379082", \
-            "0.0031143, 0.00327283, 0.00352857, 0.0036198, 0.00336778, -0.0044999", \
-            "0.00310854, 0.00325949, 0.00351317, 0.00360998, 0.00331083, -0.00539443", \
-            "0.00301269, 0.00315433, 0.00339457, 0.00349643, 0.00311685, -0.00693835", \
-            "0.00291365, 0.00304096, 0.00326186, 0.00336857, 0.0028535, -0.00925598", \
-            "0.00286156, 0.00297753, 0.00318586, 0.00329624, 0.002598, -0.0119485" \
+            "0.00336794, 0.00351375, 0.00377146, 0.00386185, 0.00360738, -0.00421817", \
+            "0.00312729, 0.00327894, 0.00354284, 0.00363985, 0.00336248, -0.00490611", \
+            "0.00310261, 0.00324693, 0.00350915, 0.00361346, 0.00328498, -0.00587864", \
+            "0.00300854, 0.0031467, 0.00339651, 0.00350547, 0.00308902, -0.00750095", \
+            "0.00291082, 0.00303832, 0.00326613, 0.00337731, 0.0028131, -0.00993156", \
+            "0.00285865, 0.00297437, 0.00318585, 0.00329939, 0.00253722, -0.0127572" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.00997453, 0.0101663, 0.0103534, 0.0104278, 0.0104818, 0.0104857", \
-            "0.00963047, 0.00982665, 0.0100087, 0.0100804, 0.0101331, 0.0101354", \
-            "0.00952413, 0.00966752, 0.00983293, 0.00990116, 0.00995367, 0.00995408", \
-            "0.00927892, 0.00943599, 0.0095881, 0.00964776, 0.00969598, 0.00969062", \
-            "0.00906607, 0.0092324, 0.00938457, 0.00943871, 0.00948275, 0.00946832", \
-            "0.00899658, 0.00915163, 0.00930578, 0.00935489, 0.00939424, 0.00936806" \
+            "0.0103623, 0.0105038, 0.0107089, 0.0108114, 0.0108903, 0.0109046", \
+            "0.00997623, 0.0101254, 0.0103305, 0.0104301, 0.0105076, 0.0105202", \
+            "0.00976128, 0.00993589, 0.0101118, 0.0101983, 0.01027, 0.0102783", \
+            "0.00952296, 0.00965439, 0.009823, 0.00990537, 0.00997638, 0.00998112", \
+            "0.00927129, 0.00943141, 0.0095968, 0.00966723, 0.00973085, 0.00972528", \
+            "0.00917484, 0.00932555, 0.0094862, 0.00954953, 0.00960763, 0.00959035" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (sn13_dividers_ss) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00533685;
-      rise_capacitance : 0.00533541;
-      rise_capacitance_range (0.0047422, 0.00590198);
-      fall_capacitance : 0.0053383;
-      fall_capacitance_range (0.00484422, 0.00576785);
+      capacitance : 0.00588227;
+      rise_capacitance : 0.00588072;
+      rise_capacitance_range (0.00464784, 0.00705973);
+      fall_capacitance : 0.00588382;
+      fall_capacitance_range (0.00530394, 0.00637095);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0768137, 0.199024" \
+            "0.0825844, 0.207435" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0275748, 0.13855" \
+            "0.02701, 0.139992" \
           );
         }
       }
@@ -343,7 +343,7 @@ library (sn13_dividers_ss) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00704961, 0.0074516, 0.00725748, 0.00728758, 0.007327, 0.00728158" \
+            "0.00750802, 0.00795874, 0.0077359, 0.00774947, 0.00778916, 0.00773956" \
           );
         }
       }

@@ -205,7 +205,7 @@ library (sn13_dividers_tt) {
     area : 29.0304;
     cell_leakage_power : 7.0402e+06;
     leakage_power () {
-      value : 44724.6;
+      value : 44723.1;
       when : "!CLK&!Q";
     }
     leakage_power () {
@@ -213,7 +213,7 @@ library (sn13_dividers_tt) {
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 44724;
+      value : 44723.5;
       when : "!CLK&Q";
     }
     leakage_power () {
@@ -238,48 +238,48 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0705299, 0.0843127, 0.123781, 0.17234, 0.268294, 0.36399", \
-            "0.0755751, 0.0894213, 0.12898, 0.177594, 0.273566, 0.369262", \
-            "0.0845429, 0.098487, 0.138118, 0.18676, 0.282765, 0.378472", \
-            "0.0970168, 0.110919, 0.150519, 0.199204, 0.295257, 0.390985", \
-            "0.113149, 0.127019, 0.166569, 0.215255, 0.311363, 0.40712", \
-            "0.127794, 0.141982, 0.181597, 0.230284, 0.326408, 0.422181" \
+            "0.0773662, 0.0915592, 0.131515, 0.180173, 0.276132, 0.371821", \
+            "0.0826245, 0.0969192, 0.137005, 0.185716, 0.2817, 0.377389", \
+            "0.0917618, 0.106125, 0.146293, 0.195064, 0.291082, 0.386784", \
+            "0.104107, 0.118504, 0.158648, 0.207437, 0.303505, 0.399224", \
+            "0.120279, 0.134576, 0.174645, 0.223455, 0.319575, 0.415327", \
+            "0.135549, 0.150021, 0.190109, 0.238902, 0.335054, 0.430825" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0196494, 0.0323415, 0.0811335, 0.148981, 0.286563, 0.424452", \
-            "0.0200766, 0.0325714, 0.0812228, 0.149086, 0.286646, 0.424554", \
-            "0.0202258, 0.0327362, 0.0814354, 0.149171, 0.286706, 0.424623", \
-            "0.0203478, 0.0329609, 0.0814914, 0.14925, 0.286764, 0.424667", \
-            "0.0205734, 0.0330517, 0.0816019, 0.149254, 0.28676, 0.424671", \
-            "0.0222858, 0.0340598, 0.0817652, 0.149307, 0.286769, 0.424668" \
+            "0.0206173, 0.0331013, 0.0815209, 0.149143, 0.286599, 0.424492", \
+            "0.0207897, 0.0332502, 0.0816993, 0.149248, 0.286667, 0.424557", \
+            "0.0209499, 0.0336078, 0.0818646, 0.149367, 0.286754, 0.42464", \
+            "0.0211273, 0.0336434, 0.0820021, 0.149437, 0.286794, 0.424673", \
+            "0.0212021, 0.0338895, 0.0820493, 0.149461, 0.28681, 0.424692", \
+            "0.0223628, 0.0343477, 0.0821969, 0.149482, 0.2868, 0.424678" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0812784, 0.0933746, 0.127781, 0.168393, 0.248484, 0.328369", \
-            "0.0847693, 0.0968377, 0.131174, 0.171765, 0.251848, 0.331733", \
-            "0.0921959, 0.104237, 0.138495, 0.179055, 0.259127, 0.339009", \
-            "0.103206, 0.115245, 0.149463, 0.189989, 0.270048, 0.349925", \
-            "0.115541, 0.127597, 0.161807, 0.202308, 0.282344, 0.362215", \
-            "0.12534, 0.137355, 0.171645, 0.212152, 0.292184, 0.372054" \
+            "0.083302, 0.0956924, 0.130509, 0.171277, 0.251452, 0.331372", \
+            "0.0866346, 0.0989927, 0.133729, 0.174473, 0.25464, 0.334559", \
+            "0.0938584, 0.10619, 0.140819, 0.181527, 0.261682, 0.341598", \
+            "0.104732, 0.117055, 0.151624, 0.192286, 0.272421, 0.352334", \
+            "0.116952, 0.129295, 0.163839, 0.20446, 0.284569, 0.364476", \
+            "0.126768, 0.139039, 0.173635, 0.214255, 0.294349, 0.374253" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0166574, 0.027583, 0.0661081, 0.11846, 0.226456, 0.335238", \
-            "0.0166442, 0.0275784, 0.0660836, 0.118445, 0.226463, 0.335245", \
-            "0.0165665, 0.027537, 0.0660594, 0.118426, 0.226467, 0.335251", \
-            "0.0165894, 0.0275559, 0.0660261, 0.1184, 0.226467, 0.335254", \
-            "0.0166569, 0.02758, 0.0660205, 0.118407, 0.226471, 0.335256", \
-            "0.0165141, 0.0275438, 0.0660859, 0.118443, 0.2265, 0.335284" \
+            "0.0170832, 0.027987, 0.0664004, 0.118583, 0.226475, 0.335247", \
+            "0.0170787, 0.0279863, 0.0663767, 0.118568, 0.226478, 0.335249", \
+            "0.0170884, 0.0279651, 0.0663237, 0.118542, 0.226476, 0.335251", \
+            "0.0170901, 0.0279895, 0.0663032, 0.118546, 0.226483, 0.335251", \
+            "0.0171783, 0.0280089, 0.0662912, 0.118526, 0.226485, 0.335259", \
+            "0.0169097, 0.0279062, 0.0663527, 0.118586, 0.226514, 0.335278" \
           );
         }
       }
@@ -289,24 +289,24 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.00387833, 0.00416682, 0.00451595, 0.00463845, 0.00470219, 0.00436676", \
-            "0.00361561, 0.0039086, 0.00424446, 0.00437225, 0.00443949, 0.00407702", \
-            "0.00359138, 0.00379498, 0.0041272, 0.00426488, 0.00434047, 0.00392005", \
-            "0.00360584, 0.00364884, 0.00392448, 0.00406682, 0.00415566, 0.00363777", \
-            "0.00339908, 0.00351867, 0.0037689, 0.00391716, 0.00402142, 0.00333799", \
-            "0.00334221, 0.00344165, 0.00367382, 0.00382196, 0.00393308, 0.00303146" \
+            "0.0039859, 0.00405186, 0.00438328, 0.00451048, 0.00457233, 0.00421856", \
+            "0.00368553, 0.00384043, 0.00419214, 0.00433068, 0.00439793, 0.00401466", \
+            "0.00369349, 0.00376062, 0.00407413, 0.00421666, 0.00428989, 0.00384441", \
+            "0.00346576, 0.00366092, 0.00394722, 0.00409434, 0.00418081, 0.00363242", \
+            "0.00329328, 0.00349866, 0.00376708, 0.00391947, 0.00402235, 0.00330083", \
+            "0.00332628, 0.00342377, 0.00365626, 0.00380658, 0.00391652, 0.00296445" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
           values ( \
-            "0.0123981, 0.0125586, 0.012672, 0.01274, 0.0127944, 0.0128168", \
-            "0.0120186, 0.0122044, 0.0123216, 0.0123861, 0.0124377, 0.0124587", \
-            "0.0114575, 0.0116988, 0.0120102, 0.0121161, 0.0121965, 0.0122304", \
-            "0.0114767, 0.0115762, 0.0117023, 0.0117621, 0.0118118, 0.0118339", \
-            "0.0111637, 0.011322, 0.0115745, 0.0116474, 0.0117043, 0.0117308", \
-            "0.0111706, 0.0113599, 0.0115656, 0.0116248, 0.0116692, 0.011691" \
+            "0.0128505, 0.0129931, 0.0131047, 0.0131983, 0.0132788, 0.0133122", \
+            "0.0123975, 0.0125238, 0.01263, 0.0127221, 0.0128012, 0.0128343", \
+            "0.011767, 0.0120564, 0.0123867, 0.0125118, 0.0126129, 0.0126569", \
+            "0.011677, 0.0117396, 0.0118985, 0.0119869, 0.0120678, 0.0121055", \
+            "0.0113289, 0.0116028, 0.0118854, 0.0119717, 0.0120486, 0.0120869", \
+            "0.0113607, 0.0115455, 0.0117558, 0.0118284, 0.0118936, 0.0119279" \
           );
         }
       }
@@ -315,24 +315,24 @@ library (sn13_dividers_tt) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00549129;
-      rise_capacitance : 0.00548953;
-      rise_capacitance_range (0.00490185, 0.00604267);
-      fall_capacitance : 0.00549304;
-      fall_capacitance_range (0.00500582, 0.00592224);
+      capacitance : 0.0060414;
+      rise_capacitance : 0.00603953;
+      rise_capacitance_range (0.0048157, 0.0072014);
+      fall_capacitance : 0.00604328;
+      fall_capacitance_range (0.0054741, 0.00652523);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0518393, 0.150509" \
+            "0.0557338, 0.156869" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0186094, 0.0534739" \
+            "0.0184179, 0.05516" \
           );
         }
       }
@@ -343,7 +343,7 @@ library (sn13_dividers_tt) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00877186, 0.00940642, 0.00910138, 0.00920068, 0.00910131, 0.00899567" \
+            "0.0093121, 0.0099691, 0.00967156, 0.00977527, 0.00964826, 0.00952765" \
           );
         }
       }

@@ -106,6 +106,7 @@ rect 474 712 500 1276
 rect 474 1416 500 1452
 rect 474 1110 538 1170
 rect 620 1178 680 1238
+rect 627 886 687 946
 rect 474 60 500 96
 rect 536 60 562 96
 rect 644 60 670 96
@@ -125,6 +126,7 @@ rect 366 436 392 856
 << polycont >>
 rect 280 1192 312 1224
 rect 634 1192 666 1224
+rect 641 900 673 932
 rect 492 1124 524 1156
 rect 550 304 582 336
 rect 326 294 358 326
@@ -143,6 +145,9 @@ rect 414 860 446 1224
 rect 270 1192 676 1224
 rect 522 1192 554 1412
 rect 482 1124 744 1156
+rect 482 840 514 1124
+rect 550 900 683 932
+rect 550 932 582 1088
 rect 712 1156 744 1292
 rect 590 1260 712 1292
 rect 590 1292 622 1412

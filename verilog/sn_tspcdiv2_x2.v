@@ -14,6 +14,6 @@ module sn_tspcdiv2_x2 (CLK, Q);
 
   // cell_rise and cell_fall at CLK slew 0.040 ns, Q load 0.020 pF
   specify
-    (posedge CLK => (Q +: 1'b0)) = (0.138, 0.138);
+    (posedge CLK => (Q +: 1'b0)) = (0.146, 0.141);
   endspecify
 endmodule
