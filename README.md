@@ -19,11 +19,11 @@ The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D),
 
 | figure | sn_tspcdiv2_x1 | sn_tspcdiv2_x2 at 20 fF | sg13g2_dfrbp_1 divider |
 |---|---|---|---|
-| highest input frequency, tt, -40 and 125 C | 5.49 and 5.31 GHz | 5.94 and 5.60 GHz | 3.23 and 3.25 GHz |
-| highest input frequency, ss, -40 and 125 C | 3.81 and 3.76 GHz | 3.86 and 3.89 GHz | 1.81 and 1.95 GHz |
-| highest input frequency, ff, -40 and 125 C | 7.35 and 7.07 GHz | 7.35 and 7.21 GHz | 5.14 and 4.84 GHz |
-| energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 31.6 and 25.6 fJ | 63.7 and 51.4 fJ |
-| CLK to Q rise and fall, tt | 139 and 132 ps | 138 and 139 ps | 224 and 203 ps |
+| highest input frequency, tt, -40 and 125 C | 5.49 and 5.31 GHz | 5.31 and 5.24 GHz | 3.23 and 3.25 GHz |
+| highest input frequency, ss, -40 and 125 C | 3.81 and 3.76 GHz | 3.91 and 3.86 GHz | 1.81 and 1.95 GHz |
+| highest input frequency, ff, -40 and 125 C | 7.35 and 7.07 GHz | 7.02 and 6.79 GHz | 5.14 and 4.84 GHz |
+| energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 32.4 and 26.2 fJ | 63.7 and 51.4 fJ |
+| CLK to Q rise and fall, tt | 139 and 132 ps | 146 and 141 ps | 224 and 203 ps |
 | area | 25.40 um² | 29.03 um² | 52.62 um² |
 
 ## Routed block
@@ -44,4 +44,4 @@ Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw no
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (427 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (445 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).

@@ -65,7 +65,7 @@ scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final
 | design area, utilisation | 519 um², 5 % |
 | cells | 36, of which 3 sn_tspcdiv2_x1, 1 sn_tspcdiv2_x2, 1 sg13g2_dfrbp_1, 5 netlist buffers, 17 clock buffers, 4 input buffers, 1 inverter and 4 two-input gates, and 736 fill cells |
 | routing | 135 pins accessed, 0 violations after the last detailed-routing iteration, empty 5_route_drc.rpt, no DRT-0073 warning |
-| flow time | 70.0 s wall, 54.5 s user and 22.0 s system CPU, on 2 threads |
+| flow time | 59.7 s wall, 49.7 s user and 18.9 s system CPU, on 2 threads |
 
 These figures are from one `make block` with the x2 in the block. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 

@@ -10,16 +10,16 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 | corner | temp | x1 (GHz) | x2 at 20 fF (GHz) | kit divider (GHz) | x1 over kit |
 |---|---|---|---|---|---|
-| tt, 1.20 V | -40 C | 5.489 | 5.944 | 3.226 | 1.70 |
-| tt, 1.20 V | 125 C | 5.309 | 5.599 | 3.248 | 1.63 |
-| ss, 1.08 V | -40 C | 3.809 | 3.860 | 1.810 | 2.10 |
-| ss, 1.08 V | 125 C | 3.759 | 3.886 | 1.947 | 1.93 |
-| ff, 1.32 V | -40 C | 7.352 | 7.352 | 5.136 | 1.43 |
-| ff, 1.32 V | 125 C | 7.065 | 7.207 | 4.838 | 1.46 |
+| tt, 1.20 V | -40 C | 5.489 | 5.309 | 3.226 | 1.70 |
+| tt, 1.20 V | 125 C | 5.309 | 5.239 | 3.248 | 1.63 |
+| ss, 1.08 V | -40 C | 3.809 | 3.911 | 1.810 | 2.10 |
+| ss, 1.08 V | 125 C | 3.759 | 3.860 | 1.947 | 1.93 |
+| ff, 1.32 V | -40 C | 7.352 | 7.018 | 5.136 | 1.43 |
+| ff, 1.32 V | 125 C | 7.065 | 6.789 | 4.838 | 1.46 |
 
 The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.759 GHz at ss and 125 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, which come from different temperatures (ss at 125 C and ss at -40 C), and gives 2.077 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.63 to 1.70 and at ff 1.43 to 1.46.
 
-The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and -40 C the least. The x2 with twice the load is as fast as the x1 or faster, because its wider stage QB pull-down (doc/sizing.md) serves both.
+The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and 125 C the least. With twice the load the x2 is 3 % faster than the x1 at ss, where its wider stage QB pull-down (doc/sizing.md) gains most, and 1 to 5 % slower at tt and ff. Its first layout, with 0.70 fF between CLK and QB in place of 1.26 fF, reached 5.94 and 5.60 GHz at tt in the same bench.
 
 The search is checked against plain fixed-frequency runs in tests/divider_bench.test (divider_bench-3.1 to 3.6). At tt and 25 C each cell passes 2 % below the frequency that the search found and fails 2 % above it.
 
@@ -31,10 +31,10 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 | corner | x1 (fJ) | x2 at 20 fF (fJ) | kit divider (fJ) | x1 over kit |
 |---|---|---|---|---|
-| tt, 1.20 V, 25 C | 22.10 | 31.65 | 63.68 | 0.347 |
-| ss, 1.08 V, 125 C | 17.91 | 25.59 | 51.35 | 0.349 |
+| tt, 1.20 V, 25 C | 22.10 | 32.38 | 63.68 | 0.347 |
+| ss, 1.08 V, 125 C | 17.91 | 26.21 | 51.35 | 0.349 |
 
-The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, and 38.5 and 38.8 fJ for the x2. No row judges the x2's energy, and most of it is the 20 fF load.
+The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, and 39.3 and 39.6 fJ for the x2. No row judges the x2's energy, and most of it is the 20 fF load.
 
 The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 22.03 fJ estimated against 22.10 fJ simulated.
 
@@ -52,9 +52,9 @@ The same command gives the x2 at 40 ps and its own 20 fF, the point of its Veril
 
 | corner | x2 rise (ps) | x2 fall (ps) |
 |---|---|---|
-| tt | 138.1 | 138.5 |
-| ss | 212.0 | 216.1 |
-| ff | 96.3 | 95.6 |
+| tt | 146.3 | 140.8 |
+| ss | 225.5 | 220.1 |
+| ff | 101.9 | 97.0 |
 
 The kit's figures come from its own characterisation, not from our characteriser.
 
@@ -70,7 +70,7 @@ The areas of our cells are signoff's lvs figures (sn_tspcdiv2_x1.area_um2 and sn
 
 ## Timing views
 
-char/ characterises the extracted x1 and x2 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 474 ngspice runs for both cells at the three corners, 143 s wall and 427 s CPU). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. Pulse widths are found by bisection with the Q sequence judged by the pass rule, whose stricter form also fails a spike or dip that comes back inside an interval. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
+char/ characterises the extracted x1 and x2 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 483 ngspice runs for both cells at the three corners, 128 s wall and 445 s CPU). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. Pulse widths are found by bisection with the Q sequence judged by the pass rule, whose stricter form also fails a spike or dip that comes back inside an interval. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
 Figures from the committed Liberty files:
 
@@ -79,11 +79,11 @@ Figures from the committed Liberty files:
 | x1 CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
 | x1 shortest high pulse, 10 and 150 ps slew | 46.7 and 142.9 ps | 70.0 and 191.0 ps | 36.1 and 102.6 ps |
 | x1 shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
-| x2 CLK capacitance | 5.49 fF | 5.34 fF | 5.64 fF |
-| x2 shortest high pulse, 10 and 150 ps slew | 51.8 and 150.5 ps | 76.8 and 199.0 ps | 39.6 and 109.2 ps |
-| x2 shortest low pulse, 10 and 150 ps slew | 18.6 and 53.5 ps | 27.6 and 138.6 ps | 12.6 and 5.0 ps |
+| x2 CLK capacitance | 6.04 fF | 5.88 fF | 6.19 fF |
+| x2 shortest high pulse, 10 and 150 ps slew | 55.7 and 156.9 ps | 82.6 and 207.4 ps | 42.6 and 115.0 ps |
+| x2 shortest low pulse, 10 and 150 ps slew | 18.4 and 55.2 ps | 27.0 and 140.0 ps | 12.6 and 5.7 ps |
 
-A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew both cells still divide with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
+A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew the x1 still divides with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
 
 Leakage is sampled at the DC operating point of each state, as signoff's arcs check samples it. With CLK low and Q high, and with CLK high and Q low, the operating point falls into another state, and the Liberty holds the value of the state it falls into. With CLK stopped high the cell draws a few nanowatts for the first microsecond and the DC value only after several microseconds, once Y has floated down. tests/char.test (char-leakage-3.1) holds CLK high for 20 us at ss and compares the end with the Liberty's CLK and Q state within 5 %, because signoff compared only the state with CLK and Q low.
 
@@ -91,4 +91,4 @@ verilog/sn_tspcdiv2_x1.v and verilog/sn_tspcdiv2_x2.v are written by scripts/ver
 
 ## Retention
 
-The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 530.4 ns at ff and 125 C (CLK stopped low with Q at 1), against 391.5 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.
+The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 556.1 ns at ff and 125 C (CLK stopped low with Q at 1), against 391.5 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.

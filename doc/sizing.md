@@ -81,14 +81,16 @@ The output stage is drawn as two fingers, and signoff's LVS merges the parallel 
 | pull-down 0.8 | 0.8 | 1.2 | 3.754 | 3.754 |
 | wider pull-down and pull-up | 0.7 | 1.4 | 4.026 | 3.834 |
 
-We took the wider pull-down. At 0.8 um the drains load QB more than the stack gains, and a 1.4 um MP4 gains under 3 % but would run into the poly jog above MP4 that carries Y to MN5. On the extracted cell the x2 reaches 3.860 GHz at ss and -40 C, the least of its six points (doc/dividers.md).
+We took the wider pull-down. At 0.8 um the cell is slower again, and a 1.4 um MP4 gains under 3 % but would run into the poly jog above MP4 that carries Y to MN5. On the extracted cell the x2 reaches 3.860 GHz at ss and 125 C, the least of its six points (doc/dividers.md).
 
 ### Layout
 
 The x2 is 8 sites wide (3.84 by 7.56 um, 29.03 um²). It is the x1 layout moved one site to the right, with the new site at the left edge holding the second finger of the output inverter in the upper row. Both fingers share the Q drain between their gates, and their sources go to VDD and VSS on either side. The two gates are joined by a poly bar between the PMOS and the NMOS, under the Metal1 of Q. MN4 and MN5 grow by 0.10 um towards the middle rail, where the x1 left room.
 
-The three rail crossings are those of the x1, 0.48 um further right: CLK at x = 2.37 to 2.50 um, Y at 1.83 to 1.96 um and QB at 3.22 to 3.35 um. The well-tie strip is cut from 1.76 to 2.57 um and from 3.15 to 3.42 um, and its three pieces hold six contacts to VDD. The CLK strap beside the QB wiring is kept, and `signoff extract` gives 0.70 fF between CLK and QB, as in the x1. The cell has no Metal2 and passes the rail keep-out check.
+The three rail crossings are those of the x1, 0.48 um further right: CLK at x = 2.37 to 2.50 um, Y at 1.83 to 1.96 um and QB at 3.22 to 3.35 um. The well-tie strip is cut from 1.76 to 2.57 um and from 3.15 to 3.42 um, and its three pieces hold six contacts to VDD. The cell has no Metal2 and passes the rail keep-out check.
+
+The x1's CLK strap beside the QB wiring is kept and given a branch. A Metal1 branch of CLK runs down from the strap beside the drain strap of MP4 (QB), from y = 5.62 to 4.20 um at x = 2.41 to 2.57 um. A Metal1 branch of QB, on its own poly contact to the QB gate line, runs on its other side from y = 4.50 to 5.44 um, so the CLK branch has QB on both sides for about 1 um. `signoff extract` gives 1.26 fF between CLK and QB, against 0.70 fF in the x1 and in the first layout of the x2.
 
 The CLK and Q pins are horizontal Metal1 bars on the left, from x = 0.12 to 1.84 um in the lower row (CLK, y = 1.40 to 1.70 um) and from 0.12 to 1.89 um in the upper row (Q, y = 5.40 to 5.70 um). The via positions on them span 1.43 and 1.48 um, so three tracks of the 0.42 um Metal2 grid or more land on each wherever the cell is placed.
 
-We ran the four decks of the slow-clock bench (20 MHz to 2 GHz, 150 ps edges) by hand on the extracted x2 with 20 fF, at ff, ss and tt at 125 C and at ff at -40 C, and did not keep them. Every run passed the pass rule. At ff, 125 C and 20 MHz the high level of Q dipped to 0.878 of VDD and came back above 0.9 before its fall, which the stricter rule of second reading S2 would fail. For the x1 at 10 fF the section above gives 0.81 of VDD. No row judges the x2 there.
+The branch is there for the slow clock at ff and 125 C. We ran the four decks of the slow-clock bench (20 MHz to 2 GHz, 150 ps edges) by hand on the extracted x2 with 20 fF and did not keep them. On the first layout, at ff, 125 C and 20 MHz, Y leaked down to 0.72 V in the CLK-high phase and QB was left at about 0.57 V after the falling edge, so the high level of Q sagged to 0.878 of VDD and came back above 0.9 at the next rising edge before it fell. The stricter pass rule fails that. With the extracted CLK to QB capacitor set by hand to 1.0, 1.3 and 1.6 fF the same deck passed, and the layout was drawn for about 1.3 fF. On the final layout all four decks pass under the stricter rule at tt, ss and ff, at -40 and 125 C, and the high level of Q at ff, 125 C and 20 MHz stays at 0.936 of VDD or above until its fall. The slow-clock row is the x1's, so no row judges the x2 there. The branch costs speed at tt and ff, where the x2's highest input frequency fell from 5.94 to 5.31 GHz (tt, -40 C), while at ss it stayed within 2 %.
