@@ -72,7 +72,7 @@ The x2 is the x1 circuit with a doubled output inverter and a wider pull-down in
 | MP6, MP7 | output | QB | VDD, Q | 0.64 each, 1.28 in all |
 | MN6, MN7 | output | QB | Q, VSS | 0.42 each, 0.84 in all |
 
-The output stage is drawn as two fingers, and signoff's LVS merges the parallel devices. The doubled inverter adds its gate capacitance to QB, and with the x1 core the cell fell short at schematic level. `tclsh benches/sizing_x2.tcl` (part of `make sizing`) searches each candidate at ss, 1.08 V, with 20 fF on Q and 40 ps CLK edges, by the divider bench's log bisection between 1 and 6 GHz and its pass rule. It took 46 s with 2 ngspice runs at a time.
+The output stage is drawn as two fingers, and signoff's LVS merges the parallel devices. The doubled inverter adds its gate capacitance to QB, and with the x1 core the cell reached only 3.06 to 3.13 GHz at schematic level, which leaves extraction no margin against the 3.0 GHz of the row. `tclsh benches/sizing_x2.tcl` (part of `make sizing`) searches each candidate at ss, 1.08 V, with 20 fF on Q and 40 ps CLK edges, by the divider bench's log bisection between 1 and 6 GHz and its pass rule. It took 38 s with 2 ngspice runs at a time, under the stricter pass rule.
 
 | candidate | MN4, MN5 (um) | MP4 (um) | ss, 125 C (GHz) | ss, -40 C (GHz) |
 |---|---|---|---|---|
