@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] hold.tcl]
 
-# The x2 holds its own 20 fF load, as in the divider bench.
+# The x2 carries its own 20 fF load, as in the divider bench.
 set known {
     sn_tspcdiv2_x1 {figure x1_hold_ns load 10e-15}
     sn_tspcdiv2_x2 {figure x2_hold_ns load 20e-15}

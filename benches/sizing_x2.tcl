@@ -10,7 +10,7 @@ set high 6e9
 set steps [search::steps $low $high 1.01]
 
 # CANDIDATES
-# Widths of the stage QB devices; the rest as in the schematic
+# Widths of the stage QB devices, the rest as in the schematic
 set candidates {
     {x1 core} {MN4 0.6u MN5 0.6u MP4 1.2u}
     {wider pull-down} {MN4 0.7u MN5 0.7u MP4 1.2u}
