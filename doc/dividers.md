@@ -19,7 +19,7 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.759 GHz at ss and 125 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, which come from different temperatures (ss at 125 C and ss at -40 C), and gives 2.077 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.63 to 1.70 and at ff 1.43 to 1.46.
 
-The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and 125 C the least. With twice the load the x2 is 3 % faster than the x1 at ss, where its wider stage QB pull-down (doc/sizing.md) gains most, and 1 to 5 % slower at tt and ff. Its first layout, with 0.70 fF between CLK and QB in place of 1.26 fF, reached 5.94 and 5.60 GHz at tt in the same bench.
+The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and 125 C the least. With twice the load and its wider stage QB pull-down (doc/sizing.md) the x2 is 3 % faster than the x1 at ss, and 1 to 5 % slower at tt and ff. Its first layout, with 0.70 fF between CLK and QB in place of 1.26 fF, reached 5.94 and 5.60 GHz at tt in the same bench.
 
 The search is checked against plain fixed-frequency runs in tests/divider_bench.test (divider_bench-3.1 to 3.6). At tt and 25 C each cell passes 2 % below the frequency that the search found and fails 2 % above it.
 
@@ -34,7 +34,7 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 | tt, 1.20 V, 25 C | 22.10 | 32.38 | 63.68 | 0.347 |
 | ss, 1.08 V, 125 C | 17.91 | 26.21 | 51.35 | 0.349 |
 
-The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, and 39.3 and 39.6 fJ for the x2. No row judges the x2's energy, and most of it is the 20 fF load.
+The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, and 39.3 and 39.6 fJ for the x2. No row judges the x2's energy. Its 20 fF load alone takes C VDD² every two input cycles, 14.4 fJ per input cycle at tt.
 
 The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 22.03 fJ estimated against 22.10 fJ simulated.
 
