@@ -86,12 +86,15 @@ proc hold::schedule {phase state stop {rises ""} {count ""}} {
 }
 
 # DECK
-# A prescaler gives the level of MC and its own power-up state.
-proc hold::deck {includes cell vdd schedule {probes {}} {mc ""} {initial ""}} {
+# An empty load takes hold::load. A prescaler gives the level of MC and its
+# own power-up state.
+proc hold::deck {includes cell vdd schedule {probes {}} {load ""} {mc ""} {initial ""}} {
     variable edge
-    variable load
     variable tick
     variable coarse
+    if {$load eq ""} {
+        set load $hold::load
+    }
 
     set ramp [expr {$edge / 0.6}]
     set start [dict get $schedule start]

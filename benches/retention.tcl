@@ -1,43 +1,63 @@
 source [file join [file dirname [file normalize [info script]]] hold.tcl]
 source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
 
+# The x2 carries its own 20 fF load, as in the divider bench.
+set known [dict create \
+    sn_tspcdiv2_x1 {figure x1_hold_ns load 10e-15} \
+    sn_tspcdiv2_x2 {figure x2_hold_ns load 20e-15} \
+    $prescaler::cell {figure presc_hold_ns load 10e-15}]
+
 # The header sets models and temperature, so the deck gives no .temp.
 set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
 set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
-# 3 corners at 125 C
-set workers [divider::workers 3]
-
-# CASES
-# Each case is a figure and the settings of its runs. The x1 stops in each
-# phase with Q at each level.
-set cases {}
-foreach phase $hold::phases {
-    foreach state $hold::states {
-        dict set cases [hold::name $phase $state] [dict create figure x1_hold_ns \
-            cell sn_tspcdiv2_x1 phase $phase state $state folder ${phase}_q$state \
-            rises "" count "" expected "" mc "" start ""]
-    }
-}
-
-# The prescaler stops in each phase in every state of both modes, while the
-# netlist holds it. From 00 the states run 10, 01, 00 by 3 and 10, 01 by 2,
-# so the rising edges below reach each state after the settling cycles. A
-# missing netlist is left to ngspice, which fails on it.
+# The prescaler is measured by default while the netlist holds it. A missing
+# netlist is left to ngspice, which fails on it.
 set text ""
 if {[file isfile $netlist]} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
 }
-if {[regexp -nocase -line "^\\s*\\.subckt\\s+$prescaler::cell\\s" $text]} {
+set measured [expr {[llength $argv] ? $argv : {sn_tspcdiv2_x1 sn_tspcdiv2_x2}}]
+if {![llength $argv] && [regexp -nocase -line "^\\s*\\.subckt\\s+$prescaler::cell\\s" $text]} {
+    lappend measured $prescaler::cell
+}
+foreach cell $measured {
+    if {![dict exists $known $cell]} {
+        puts stderr "retention bench: no figure for cell $cell, expected one of [dict keys $known]"
+        exit 1
+    }
+}
+
+# 3 corners at 125 C
+set workers [divider::workers 3]
+
+# CASES
+# Each case holds the settings of its runs. A divider stops in each phase
+# with Q at each level. The prescaler stops in each phase in every state of
+# both modes: from 00 the states run 10, 01, 00 by 3 and 10, 01 by 2, so the
+# rising edges below reach each state after the settling cycles.
+set cases {}
+foreach cell $measured {
+    set load [dict get $known $cell load]
+    if {$cell ne $prescaler::cell} {
+        foreach phase $hold::phases {
+            foreach state $hold::states {
+                dict set cases "$cell, [hold::name $phase $state]" [dict create cell $cell load $load \
+                    phase $phase state $state folder [file join $cell ${phase}_q$state] \
+                    rises "" count "" expected "" mc "" start ""]
+            }
+        }
+        continue
+    }
     foreach {mode state rises} {div2 10 5 div2 01 4 div3 10 4 div3 01 5 div3 00 6} {
         set mc [expr {[prescaler::mode $mode mc] ? $vdd : 0}]
         foreach phase $hold::phases {
-            dict set cases "$mode, CLK stopped $phase in state $state" [dict create \
-                figure presc_hold_ns cell $prescaler::cell phase $phase \
-                state [string index $state 1] folder presc_${mode}_${phase}_$state rises $rises \
+            dict set cases "$cell, $mode, CLK stopped $phase in state $state" [dict create cell $cell \
+                load $load phase $phase state [string index $state 1] \
+                folder [file join $cell ${mode}_${phase}_$state] rises $rises \
                 count [prescaler::mode $mode count] expected [prescaler::mode $mode edges] \
                 mc $mc start $prescaler::start]
         }
@@ -58,7 +78,7 @@ proc verdicts {asked} {
         set schedule [hold::schedule [dict get $case phase] [dict get $case state] $stop \
             [dict get $case rises] [dict get $case count]]
         divider::prepare $folder [hold::deck $includes [dict get $case cell] $vdd $schedule {} \
-            [dict get $case mc] [dict get $case start]]
+            [dict get $case load] [dict get $case mc] [dict get $case start]]
         lappend folders $folder
         lappend schedules $schedule
     }
@@ -76,11 +96,9 @@ puts [format "stops from %.4g to %.4g ns, %d steps of log bisection to within %.
 set results [hold::search [dict keys $cases] $hold::shortest $hold::window $steps ::verdicts]
 
 # VERDICT
-foreach figure [lsort -unique [lmap case [dict values $cases] {dict get $case figure}]] {
-    set own [dict filter $results script {name result} {
-        expr {[dict get $cases $name figure] eq $figure}
-    }]
-    foreach line [hold::lines $own $figure] {
+foreach cell $measured {
+    set own [dict filter $results key "$cell, *"]
+    foreach line [hold::lines $own [dict get $known $cell figure]] {
         puts $line
     }
 }

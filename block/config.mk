@@ -11,10 +11,10 @@ export SDC_FILE = $(ROOT)/block/sn_divblock.sdc
 
 # OUR CELLS
 export ADDITIONAL_SITES = sn13_dh
-export ADDITIONAL_LEFS = $(ROOT)/lef/sn13_site.lef $(ROOT)/build/lef/sn_tspcdiv2_x1.lef
+export ADDITIONAL_LEFS = $(ROOT)/lef/sn13_site.lef $(ROOT)/build/lef/sn_tspcdiv2_x1.lef $(ROOT)/build/lef/sn_tspcdiv2_x2.lef
 export ADDITIONAL_TYP_LIBS = $(ROOT)/build/lib/sn13_dividers_tt.lib
 export ADDITIONAL_LIBS = $(ROOT)/build/lib/sn13_dividers_tt.lib
-export ADDITIONAL_GDS = $(ROOT)/build/gds/sn_tspcdiv2_x1.gds
+export ADDITIONAL_GDS = $(ROOT)/build/gds/sn_tspcdiv2_x1.gds $(ROOT)/build/gds/sn_tspcdiv2_x2.gds
 
 # FLOORPLAN
 # The platform's power ring needs 20 um between core and die.
@@ -24,6 +24,9 @@ export CORE_AREA = 20.16 22.68 120.96 128.52
 # together (pins.tcl).
 export PLACE_DENSITY = 0.95
 export IO_CONSTRAINTS = $(ROOT)/block/pins.tcl
+# Output ports are left unbuffered, because a buffer beside the x2 took over
+# the long route to DIV4_REMOTE in a trial run.
+export BUFFER_PORTS_ARGS = -inputs
 
 # KIT BUFFERS
 export PRE_GLOBAL_PLACE_TCL = $(ROOT)/block/keep.tcl

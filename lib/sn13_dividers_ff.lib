@@ -178,7 +178,7 @@ library (sn13_dividers_ff) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0322052, 0.0935036" \
+            "0.0360879, 0.10263" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
@@ -196,6 +196,154 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
             "0.0108539, 0.0116229, 0.0112293, 0.0110518, 0.0109527, 0.0107518" \
+          );
+        }
+      }
+    }
+  }
+  cell (sn_tspcdiv2_x2) {
+    area : 29.0304;
+    cell_leakage_power : 2.43081e+07;
+    leakage_power () {
+      value : 1.52743e+07;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 3.33418e+07;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 1.52744e+07;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 3.33418e+07;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0536732, 0.063298, 0.089473, 0.12049, 0.181282, 0.241842", \
+            "0.0581517, 0.0678217, 0.0940688, 0.125146, 0.185958, 0.246517", \
+            "0.065936, 0.0755954, 0.101863, 0.132961, 0.193797, 0.254366", \
+            "0.0770544, 0.0866471, 0.11283, 0.14393, 0.2048, 0.265387", \
+            "0.0898884, 0.0999713, 0.126321, 0.157426, 0.218303, 0.278899", \
+            "0.0991859, 0.109855, 0.137173, 0.168391, 0.229256, 0.289853" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0143068, 0.0226483, 0.053167, 0.0959195, 0.183419, 0.27147", \
+            "0.0147696, 0.0227624, 0.0532664, 0.0959824, 0.183487, 0.271512", \
+            "0.0149551, 0.0229908, 0.0533817, 0.0960739, 0.183533, 0.271545", \
+            "0.0148883, 0.0230249, 0.0534764, 0.0961042, 0.183533, 0.271543", \
+            "0.0164271, 0.0243723, 0.053835, 0.0962066, 0.183534, 0.271535", \
+            "0.0182034, 0.0259777, 0.0550543, 0.0966806, 0.183588, 0.271541" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0560088, 0.0641559, 0.0871096, 0.114033, 0.166909, 0.219621", \
+            "0.0592987, 0.0674249, 0.0903137, 0.117211, 0.170078, 0.222787", \
+            "0.0660238, 0.0741317, 0.0969684, 0.123832, 0.176684, 0.22939", \
+            "0.0744979, 0.0826994, 0.105504, 0.132344, 0.185178, 0.237883", \
+            "0.0831187, 0.0911467, 0.113885, 0.140739, 0.193566, 0.24627", \
+            "0.0902195, 0.0983232, 0.12085, 0.147492, 0.200359, 0.253063" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0118267, 0.019004, 0.0446835, 0.0800776, 0.15293, 0.226455", \
+            "0.0118263, 0.0190118, 0.0446528, 0.0800621, 0.152936, 0.226464", \
+            "0.0118471, 0.0190153, 0.044631, 0.0800475, 0.152939, 0.226471", \
+            "0.0118694, 0.0190978, 0.0447178, 0.0800044, 0.152937, 0.226493", \
+            "0.0118552, 0.0187809, 0.0446774, 0.0800681, 0.152983, 0.226531", \
+            "0.0119379, 0.0187831, 0.0443144, 0.0797858, 0.15305, 0.226622" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.00392042, 0.00450083, 0.00493421, 0.00509521, 0.00518603, 0.00521284", \
+            "0.00369236, 0.00429479, 0.004664, 0.00483387, 0.00493128, 0.0049591", \
+            "0.00446757, 0.00435167, 0.00478383, 0.00497004, 0.00507954, 0.00510823", \
+            "0.00402853, 0.0041934, 0.00440574, 0.00458506, 0.004716, 0.00475519", \
+            "0.00412014, 0.0040917, 0.00428804, 0.00445665, 0.00460059, 0.00464784", \
+            "0.0040497, 0.00403493, 0.00419222, 0.00434866, 0.00449802, 0.00454919" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0157698, 0.0161871, 0.0160475, 0.0161463, 0.0162579, 0.0163089", \
+            "0.0145407, 0.0151011, 0.0150296, 0.0151214, 0.0152235, 0.01527", \
+            "0.0143637, 0.0141447, 0.0147267, 0.0149009, 0.0150275, 0.0150844", \
+            "0.01377, 0.0149047, 0.0152073, 0.0152533, 0.0153075, 0.0153384", \
+            "0.0141234, 0.0145844, 0.0149092, 0.0149964, 0.0150722, 0.015114", \
+            "0.0142438, 0.0144231, 0.0146874, 0.0147824, 0.0148572, 0.014898" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00619474;
+      rise_capacitance : 0.00619266;
+      rise_capacitance_range (0.0049985, 0.00735398);
+      fall_capacitance : 0.00619683;
+      fall_capacitance_range (0.00566069, 0.00669721);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0425862, 0.115004" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.012559, 0.00566109" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.0118832, 0.0126666, 0.0120312, 0.0119133, 0.011827, 0.0115875" \
           );
         }
       }

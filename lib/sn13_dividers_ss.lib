@@ -178,7 +178,7 @@ library (sn13_dividers_ss) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0650926, 0.177611" \
+            "0.0699827, 0.190954" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
@@ -196,6 +196,154 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
             "0.00688753, 0.00730025, 0.00710001, 0.00712627, 0.00716294, 0.00710554" \
+          );
+        }
+      }
+    }
+  }
+  cell (sn_tspcdiv2_x2) {
+    area : 29.0304;
+    cell_leakage_power : 2.96257e+06;
+    leakage_power () {
+      value : 1816.21;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 5.92332e+06;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 1816.21;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 5.92332e+06;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.12368, 0.145928, 0.208424, 0.284673, 0.435149, 0.585232", \
+            "0.129667, 0.152037, 0.214725, 0.291056, 0.44156, 0.591644", \
+            "0.140073, 0.162625, 0.225533, 0.30196, 0.452512, 0.602603", \
+            "0.153817, 0.176506, 0.239535, 0.31602, 0.46663, 0.616737", \
+            "0.170819, 0.193526, 0.256544, 0.333066, 0.483732, 0.633866", \
+            "0.187559, 0.210202, 0.273159, 0.349711, 0.500435, 0.650599" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0320378, 0.0515794, 0.126769, 0.231632, 0.444683, 0.658381", \
+            "0.0323293, 0.0518811, 0.126985, 0.231793, 0.444806, 0.658505", \
+            "0.032681, 0.0523439, 0.127293, 0.232, 0.444957, 0.658651", \
+            "0.0330058, 0.052689, 0.127586, 0.232169, 0.44508, 0.658768", \
+            "0.0331972, 0.0529469, 0.12777, 0.232282, 0.445149, 0.658836", \
+            "0.033349, 0.0530135, 0.127849, 0.232332, 0.445176, 0.658855" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.132467, 0.152454, 0.210018, 0.278713, 0.414387, 0.549637", \
+            "0.135735, 0.155692, 0.213165, 0.281835, 0.4175, 0.552748", \
+            "0.142811, 0.162719, 0.220052, 0.28868, 0.424332, 0.559577", \
+            "0.154217, 0.174088, 0.231299, 0.299872, 0.435505, 0.570747", \
+            "0.16963, 0.18948, 0.246622, 0.315132, 0.450736, 0.585971", \
+            "0.183597, 0.203464, 0.260573, 0.329042, 0.464614, 0.599839" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0268171, 0.045178, 0.11013, 0.198452, 0.3803, 0.563147", \
+            "0.026819, 0.045183, 0.110096, 0.198436, 0.380305, 0.563165", \
+            "0.0268135, 0.0451521, 0.110054, 0.198418, 0.380308, 0.563172", \
+            "0.026859, 0.0452336, 0.110008, 0.198412, 0.380314, 0.563178", \
+            "0.0269017, 0.0452526, 0.109941, 0.198392, 0.380314, 0.563181", \
+            "0.0269084, 0.0452359, 0.109934, 0.198381, 0.380312, 0.563181" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.00336794, 0.00351375, 0.00377146, 0.00386185, 0.00360738, -0.00421817", \
+            "0.00312729, 0.00327894, 0.00354284, 0.00363985, 0.00336248, -0.00490611", \
+            "0.00310261, 0.00324693, 0.00350915, 0.00361346, 0.00328498, -0.00587864", \
+            "0.00300854, 0.0031467, 0.00339651, 0.00350547, 0.00308902, -0.00750095", \
+            "0.00291082, 0.00303832, 0.00326613, 0.00337731, 0.0028131, -0.00993156", \
+            "0.00285865, 0.00297437, 0.00318585, 0.00329939, 0.00253722, -0.0127572" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0103623, 0.0105038, 0.0107089, 0.0108114, 0.0108903, 0.0109046", \
+            "0.00997623, 0.0101254, 0.0103305, 0.0104301, 0.0105076, 0.0105202", \
+            "0.00976128, 0.00993589, 0.0101118, 0.0101983, 0.01027, 0.0102783", \
+            "0.00952296, 0.00965439, 0.009823, 0.00990537, 0.00997638, 0.00998112", \
+            "0.00927129, 0.00943141, 0.0095968, 0.00966723, 0.00973085, 0.00972528", \
+            "0.00917484, 0.00932555, 0.0094862, 0.00954953, 0.00960763, 0.00959035" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00588227;
+      rise_capacitance : 0.00588072;
+      rise_capacitance_range (0.00464784, 0.00705973);
+      fall_capacitance : 0.00588382;
+      fall_capacitance_range (0.00530394, 0.00637095);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0825844, 0.207435" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.02701, 0.139992" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.00750802, 0.00795874, 0.0077359, 0.00774947, 0.00778916, 0.00773956" \
           );
         }
       }

@@ -178,7 +178,7 @@ library (sn13_dividers_tt) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0430292, 0.132932" \
+            "0.046743, 0.142919" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
@@ -196,6 +196,154 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
             "0.00860757, 0.00925272, 0.00895191, 0.00902331, 0.00893878, 0.00881371" \
+          );
+        }
+      }
+    }
+  }
+  cell (sn_tspcdiv2_x2) {
+    area : 29.0304;
+    cell_leakage_power : 7.0402e+06;
+    leakage_power () {
+      value : 44723.1;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 1.40357e+07;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 44723.5;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 1.40357e+07;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0773662, 0.0915592, 0.131515, 0.180173, 0.276132, 0.371821", \
+            "0.0826245, 0.0969192, 0.137005, 0.185716, 0.2817, 0.377389", \
+            "0.0917618, 0.106125, 0.146293, 0.195064, 0.291082, 0.386784", \
+            "0.104107, 0.118504, 0.158648, 0.207437, 0.303505, 0.399224", \
+            "0.120279, 0.134576, 0.174645, 0.223455, 0.319575, 0.415327", \
+            "0.135549, 0.150021, 0.190109, 0.238902, 0.335054, 0.430825" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0206173, 0.0331013, 0.0815209, 0.149143, 0.286599, 0.424492", \
+            "0.0207897, 0.0332502, 0.0816993, 0.149248, 0.286667, 0.424557", \
+            "0.0209499, 0.0336078, 0.0818646, 0.149367, 0.286754, 0.42464", \
+            "0.0211273, 0.0336434, 0.0820021, 0.149437, 0.286794, 0.424673", \
+            "0.0212021, 0.0338895, 0.0820493, 0.149461, 0.28681, 0.424692", \
+            "0.0223628, 0.0343477, 0.0821969, 0.149482, 0.2868, 0.424678" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.083302, 0.0956924, 0.130509, 0.171277, 0.251452, 0.331372", \
+            "0.0866346, 0.0989927, 0.133729, 0.174473, 0.25464, 0.334559", \
+            "0.0938584, 0.10619, 0.140819, 0.181527, 0.261682, 0.341598", \
+            "0.104732, 0.117055, 0.151624, 0.192286, 0.272421, 0.352334", \
+            "0.116952, 0.129295, 0.163839, 0.20446, 0.284569, 0.364476", \
+            "0.126768, 0.139039, 0.173635, 0.214255, 0.294349, 0.374253" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0170832, 0.027987, 0.0664004, 0.118583, 0.226475, 0.335247", \
+            "0.0170787, 0.0279863, 0.0663767, 0.118568, 0.226478, 0.335249", \
+            "0.0170884, 0.0279651, 0.0663237, 0.118542, 0.226476, 0.335251", \
+            "0.0170901, 0.0279895, 0.0663032, 0.118546, 0.226483, 0.335251", \
+            "0.0171783, 0.0280089, 0.0662912, 0.118526, 0.226485, 0.335259", \
+            "0.0169097, 0.0279062, 0.0663527, 0.118586, 0.226514, 0.335278" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0039859, 0.00405186, 0.00438328, 0.00451048, 0.00457233, 0.00421856", \
+            "0.00368553, 0.00384043, 0.00419214, 0.00433068, 0.00439793, 0.00401466", \
+            "0.00369349, 0.00376062, 0.00407413, 0.00421666, 0.00428989, 0.00384441", \
+            "0.00346576, 0.00366092, 0.00394722, 0.00409434, 0.00418081, 0.00363242", \
+            "0.00329328, 0.00349866, 0.00376708, 0.00391947, 0.00402235, 0.00330083", \
+            "0.00332628, 0.00342377, 0.00365626, 0.00380658, 0.00391652, 0.00296445" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.04, 0.08, 0.12");
+          values ( \
+            "0.0128505, 0.0129931, 0.0131047, 0.0131983, 0.0132788, 0.0133122", \
+            "0.0123975, 0.0125238, 0.01263, 0.0127221, 0.0128012, 0.0128343", \
+            "0.011767, 0.0120564, 0.0123867, 0.0125118, 0.0126129, 0.0126569", \
+            "0.011677, 0.0117396, 0.0118985, 0.0119869, 0.0120678, 0.0121055", \
+            "0.0113289, 0.0116028, 0.0118854, 0.0119717, 0.0120486, 0.0120869", \
+            "0.0113607, 0.0115455, 0.0117558, 0.0118284, 0.0118936, 0.0119279" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.0060414;
+      rise_capacitance : 0.00603953;
+      rise_capacitance_range (0.0048157, 0.0072014);
+      fall_capacitance : 0.00604328;
+      fall_capacitance_range (0.0054741, 0.00652523);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0557338, 0.156869" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0184179, 0.05516" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.0093121, 0.0099691, 0.00967156, 0.00977527, 0.00964826, 0.00952765" \
           );
         }
       }

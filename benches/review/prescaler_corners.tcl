@@ -12,11 +12,11 @@ set folder [file join $divider::root build review prescaler $bench]
 
 # NETLIST
 # Signoff runs no bench on the prescaler before it is in [library] cells, so
-# the benches run here on the extracted x1 and prescaler together.
+# the benches run here on the extracted dividers and prescaler together.
 set netlist [file join $folder netlist.spice]
 file mkdir $folder
 set channel [open $netlist w]
-foreach cell {sn_tspcdiv2_x1 sn_presc23_x1} {
+foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_x2 sn_presc23_x1} {
     set path [file join $divider::root build extracted $cell.spice]
     if {![file isfile $path]} {
         puts stderr "$path is missing, run make and signoff extract"

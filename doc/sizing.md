@@ -48,7 +48,7 @@ The cell is 7 sites wide (3.36 by 7.56 um, 25.40 um²), one site more than the 6
 
 Poly over Activ would make a transistor, so the well-tie strip is cut where the lines pass, from x = 1.28 to 2.09 um and from 2.67 to 2.94 um. Its three remaining pieces hold five contacts to VDD. The upper PMOS start 0.50 um above the rail's centre line, against 0.48 um below it for the lower PMOS, because Magic grows pSD 0.30 um around each PMOS gate and closes gaps under 0.37 um, and MP4 and MP3 stand nearly above each other. At 0.48 um Magic wrote a pSD sliver 0.19 um wide in the cut, which failed pSD.a in signoff's drc.
 
-In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It keeps the 20 MHz point of the slow-clock row at ff and 125 C. There the 25 ns CLK-high phase lets Y leak down to about 0.73 V, so QB stands near VDD/2 when CLK falls, and the falling edge pulls QB down through this coupling. Without the strap Q fell through VDD/2 in the CLK-low phase and signoff failed the row. We ran the bench's 20 MHz deck at ff and 125 C again with the inner nodes written out, on each extracted netlist. The lowest level of Q while high was 1.07 V (0.81 of VDD) with the strap, and 0.94 V (0.71 of VDD) in the previous layout with Metal2 straps, where QB stood at 0.62 and 0.64 V. The pass rule does not see such a sag, because it judges the peak of each interval.
+In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It keeps the 20 MHz point of the slow-clock row at ff and 125 C. There the 25 ns CLK-high phase lets Y leak down to about 0.73 V, so QB stands near VDD/2 when CLK falls, and the falling edge pulls QB down through this coupling. Without the strap Q fell through VDD/2 in the CLK-low phase and signoff failed the row. We ran the bench's 20 MHz deck at ff and 125 C again with the inner nodes written out, on each extracted netlist. The lowest level of Q while high was 1.07 V (0.81 of VDD) with the strap, and 0.94 V (0.71 of VDD) in the previous layout with Metal2 straps, where QB stood at 0.62 and 0.64 V. The pass rule does not see such a sag, because it judges the peak of each interval, and its stricter form fails only an excursion that comes back inside the interval, while this sag lasts until Q falls.
 
 The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the lower row (CLK) and 1.29 um long in the upper row (Q). A via on the platform's 0.42 um Metal2 grid lands on each bar at two tracks or more wherever the cell is placed, because the via positions span the bar less 0.29 um (the 0.19 um via and 0.05 um of Metal1 beyond each end), 0.95 and 1.00 um, more than the 0.84 um that two tracks need. The area stays under the 26 um² target and is 0.483 of the kit's sg13g2_dfrbp_1.
 
@@ -58,9 +58,46 @@ A row cell has nothing above Metal2, and no Metal2 within 0.385 um of a rail's c
 
 The substrate ties are painted as Magic's psubdiff and the well tie as nsubdiff, so Magic writes no nBuLay or SUBCUT. scripts/gds_layers.py checks the layers of the built GDS. The pSD bands of the row template come from the cell's MASKHINTS_PSD property.
 
-# sn_presc23_x1 sizing and layout
+## sn_tspcdiv2_x2
 
-## Circuit
+The x2 is the x1 circuit with a doubled output inverter and a wider pull-down in stage QB, for 20 fF on Q. The schematic is cdl/sn_tspcdiv2_x2.cdl.
+
+| device | stage | gate | from, to | W (um) |
+|---|---|---|---|---|
+| MP1, MP2, MN1 | X | CLK, QB, QB | as the x1 | 0.70, 0.70, 0.42 |
+| MP3, MN3, MN2 | Y | CLK, CLK, X | as the x1 | 0.90, 0.90, 0.90 |
+| MP4 | QB | Y | VDD, QB | 1.20 |
+| MN4 | QB | CLK | QB, NQ | 0.70 |
+| MN5 | QB | Y | NQ, VSS | 0.70 |
+| MP6, MP7 | output | QB | VDD, Q | 0.64 each, 1.28 in all |
+| MN6, MN7 | output | QB | Q, VSS | 0.42 each, 0.84 in all |
+
+The output stage is drawn as two fingers, and signoff's LVS merges the parallel devices. The doubled inverter adds its gate capacitance to QB, and with the x1 core the cell reached only 3.06 to 3.13 GHz at schematic level, which leaves extraction no margin against the 3.0 GHz of the row. `tclsh benches/sizing_x2.tcl` (part of `make sizing`) searches each candidate at ss, 1.08 V, with 20 fF on Q and 40 ps CLK edges, by the divider bench's log bisection between 1 and 6 GHz and its pass rule. It took 38 s with 2 ngspice runs at a time, under the stricter pass rule.
+
+| candidate | MN4, MN5 (um) | MP4 (um) | ss, 125 C (GHz) | ss, -40 C (GHz) |
+|---|---|---|---|---|
+| x1 core | 0.6 | 1.2 | 3.129 | 3.064 |
+| wider pull-down | 0.7 | 1.2 | 3.915 | 3.807 |
+| pull-down 0.8 | 0.8 | 1.2 | 3.754 | 3.754 |
+| wider pull-down and pull-up | 0.7 | 1.4 | 4.026 | 3.834 |
+
+We took the wider pull-down. At 0.8 um the cell is slower again, and a 1.4 um MP4 gains under 3 % but would run into the poly jog above MP4 that carries Y to MN5. On the extracted cell the x2 reaches 3.860 GHz at ss and 125 C, the least of its six points (doc/dividers.md).
+
+### Layout
+
+The x2 is 8 sites wide (3.84 by 7.56 um, 29.03 um²). It is the x1 layout moved one site to the right, with the new site at the left edge holding the second finger of the output inverter in the upper row. Both fingers share the Q drain between their gates, and their sources go to VDD and VSS on either side. The two gates are joined by a poly bar between the PMOS and the NMOS, under the Metal1 of Q. MN4 and MN5 grow by 0.10 um towards the middle rail, where the x1 left room.
+
+The three rail crossings are those of the x1, 0.48 um further right: CLK at x = 2.37 to 2.50 um, Y at 1.83 to 1.96 um and QB at 3.22 to 3.35 um. The well-tie strip is cut from 1.76 to 2.57 um and from 3.15 to 3.42 um, and its three pieces hold six contacts to VDD. The cell has no Metal2 and passes the rail keep-out check.
+
+The x1's CLK strap beside the QB wiring is kept and given a branch. A Metal1 branch of CLK runs down from the strap beside the drain strap of MP4 (QB), from y = 5.62 to 4.20 um at x = 2.41 to 2.57 um. A Metal1 branch of QB, on its own poly contact to the QB gate line, runs on its other side from y = 4.50 to 5.44 um, so the CLK branch has QB on both sides for about 1 um. `signoff extract` gives 1.26 fF between CLK and QB, against 0.70 fF in the x1 and in the first layout of the x2.
+
+The CLK and Q pins are horizontal Metal1 bars on the left, from x = 0.12 to 1.84 um in the lower row (CLK, y = 1.40 to 1.70 um) and from 0.12 to 1.89 um in the upper row (Q, y = 5.40 to 5.70 um). The via positions on them span 1.43 and 1.48 um, so three tracks of the 0.42 um Metal2 grid or more land on each wherever the cell is placed.
+
+The branch is there for the slow clock at ff and 125 C. We ran the four decks of the slow-clock bench (20 MHz to 2 GHz, 150 ps edges) by hand on the extracted x2 with 20 fF and did not keep them. On the first layout, at ff, 125 C and 20 MHz, Y leaked down to 0.72 V in the CLK-high phase and QB was left at about 0.57 V after the falling edge, so the high level of Q sagged to 0.878 of VDD and came back above 0.9 at the next rising edge before it fell. The stricter pass rule fails that. With the extracted CLK to QB capacitor set by hand to 1.0, 1.3 and 1.6 fF the same deck passed, and the layout was drawn for about 1.3 fF. On the final layout all four decks pass under the stricter rule at tt, ss and ff, at -40 and 125 C, and the high level of Q at ff, 125 C and 20 MHz stays at 0.936 of VDD or above until its fall. The slow-clock row is the x1's, so no row judges the x2 there. The branch costs speed at tt and ff, where the x2's highest input frequency fell from 5.94 to 5.31 GHz (tt, -40 C), while at ss it stayed within 2 %.
+
+## sn_presc23_x1
+
+### Circuit
 
 sn_presc23_x1 is a 2/3 prescaler made of two positive-edge TSPC flip-flops. Stage X of flip-flop 1 computes X1 = Q1 | (Q2 & MC) from QB1, QN (Q2 inverted) and MCN (MC inverted), so flip-flop 1 takes D1 = !(Q1 | (Q2 & MC)). Stage X of flip-flop 2 takes QB1, so its QB node carries Q2, and Q comes from QB2 through a buffer of two 1x inverters whose middle node QN also feeds flip-flop 1. The level that Q holds is therefore driven low, as the second reading (S2) asks. MC low divides by 2 and MC high by 3 (states Q1 Q2 = 00, 10, 01), and MC only matters in state 01, at the rising edge on which Q falls. The schematic is cdl/sn_presc23_x1.cdl.
 
@@ -84,7 +121,7 @@ sn_presc23_x1 is a 2/3 prescaler made of two positive-edge TSPC flip-flops. Stag
 
 Every length is 0.13 um. The clocked PMOS of each stage X sits next to X, not next to VDD as in the x1. With the x1's order, the first schematic run (tt, 1 GHz, MC low) divided by 4: when QB1 fell while CLK was high, PX1, which three PMOS drains share, gave its charge to X1 and raised it to 0.5 V, which half discharged Y1. With the clocked PMOS next to X1 the same run divided by 2.
 
-## Sizing sweep
+### Sizing sweep
 
 `tclsh benches/presc_sizing.tcl` writes build/presc_sizing/table.md. It uses the deck writer and pass rule of the x1 sweep, with MC held at its level: 40 ps CLK edges, 10 fF on Q, 4 settling cycles, then 16 input cycles and 16 Q edges by 2 or 18 input cycles and 12 Q edges by 3. Each fmax is a bisection in log frequency from 0.25 to 7.5 GHz in 9 steps. The 28 searches took 297 s with two ngspice runs at a time.
 
@@ -100,7 +137,7 @@ Stage X of flip-flop 1 carries the mode logic, so its widths are the ones swept,
 
 The drawn widths reach 5.827 to 6.186 GHz at tt, and at ff every search still divides at 7.5 GHz, the end of the bracket. The candidates differ by 1 to 4 %, a few steps of the search's 1 % resolution, so we kept the widths of the schematic-level deck of the second reading, for which the layout was planned. The least figure, 3.964 GHz at ss and 125 C, is 59 % above the 2.5 GHz row. In the same run the schematic, clocked at 20 MHz at ff, 1.32 V and 125 C, divides in both modes (16 and 12 edges, lowest high level 1.011 of VDD). The schematic has no junction areas, so this shows only that the order of the stage X devices keeps the state. Retention is judged on the extracted cell.
 
-## Layout
+### Layout
 
 The cell is 12 sites wide (5.76 by 7.56 um, 43.55 um²), under the 45 um² target, on the x1's template. Flip-flop 1 and the MC inverter sit in the lower row, flip-flop 2 and the output buffer in the upper row, each row with its NMOS next to VSS and its PMOS next to VDD. Four nets cross the VDD rail in GatPoly, each as a gate shared by both rows, through cuts in the well-tie strip.
 
