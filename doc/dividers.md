@@ -114,6 +114,21 @@ At ff both searches still divide at 7.5 GHz, the end of the bracket, so those fi
 
 The retention bench (benches/retention.tcl) stops CLK in each phase in every state of both modes (10 and 01 by 2, 00, 10 and 01 by 3), ten cases, and judges the Q sequence over 16 or 18 input cycles after the restart. At tt and ss, 125 C, every case holds for the whole 1 us window. At ff and 125 C the least is 261.2 ns, by 2 with CLK stopped low in state 10, where the restarted cell gave 17 edges for 16. The cases with CLK stopped low in state 10 or 00 fail near 270 ns in both modes, the ones stopped high in state 01 near 680 ns. The row presc_hold (at least 25 ns) would hold. The x1 in the same run holds 391.5 ns at ff, as in signoff.
 
+### Setup and hold of MC
+
+char/constraint.tcl measures the setup and hold of MC against the rising CLK edge that samples it, on the extracted prescaler, at CLK and MC slews of 10 and 150 ps (the 2 by 2 grid of the plan), with 10 fF on Q and a 1 GHz clock. A setup case moves MC to its new level before the sampling edge and asks that the next periods take the new mode, a hold case moves it after the edge and asks that the edge keep the old one. Each case is a bisection on the offset of MC's 50 % point from the edge's, in 9 steps over -400 to 600 ps, and each run is judged by benches/sequence.tcl. The table gives the least passing offset, so the true figure lies up to 2 ps below it. Figures from `tclsh char/constraint.tcl CORNER build/extracted/sn_presc23_x1.spice` at tt, ss and ff:
+
+| corner | MC | setup, slews 10/10, 10/150, 150/10, 150/150 ps (ps) | hold, same slews (ps) |
+|---|---|---|---|
+| tt | rise | 111.7, 162.5, 160.5, 211.3 | -109.0, -159.8, -157.8, -210.5 |
+| tt | fall | 57.0, 109.8, 37.5, 90.2 | -54.3, -107.0, -34.8, -87.5 |
+| ss | rise | 180.1, 240.6, 232.8, 293.4 | -175.4, -237.9, -228.1, -290.6 |
+| ss | fall | 90.2, 150.8, 59.0, 121.5 | -87.5, -148.0, -56.3, -118.8 |
+| ff | rise | 70.7, 109.8, 109.8, 148.8 | -68.0, -107.0, -109.0, -146.1 |
+| ff | fall | 39.5, 78.5, 27.7, 66.8 | -36.7, -75.8, -25.0, -64.1 |
+
+The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies 60 to 300 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. The 170 ps that the earlier mode-change bench left at ss is below the 180 to 293 ps needed there, which is why it failed. These figures are not in a Liberty yet.
+
 ### Mode changes
 
 benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The run above prints presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
