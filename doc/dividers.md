@@ -127,10 +127,10 @@ char/constraint.tcl measures the setup and hold of MC against the rising CLK edg
 | ff | rise | 70.7, 109.8, 109.8, 148.8 | -68.0, -107.0, -109.0, -146.1 |
 | ff | fall | 39.5, 78.5, 27.7, 66.8 | -36.7, -75.8, -25.0, -64.1 |
 
-The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies 60 to 300 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. The 170 ps that the earlier mode-change bench left at ss is below the 180 to 293 ps needed there, which is why it failed. These figures are not in a Liberty yet.
+The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies between about 25 and 295 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. The 170 ps that the earlier mode-change bench left at ss is below the 180 to 293 ps needed there, which is why it failed. These figures are not in a Liberty yet.
 
 ### Mode changes
 
 benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The run above prints presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
 
-An earlier version of the bench moved MC at the falling edge after each rise of Q, about 170 ps before the sampling edge at 50 %. At ss and 125 C the extracted cell then gave the fifth period, the first change from 2 back to 3, as 2 input cycles. MC reaches X1 through its inverter and a stack of three PMOS, so its setup at ss lies between those two placements. A loop that drives MC from a register clocked by Q must meet that setup within one input period of Q's rise, which the characterised setup will state.
+An earlier version of the bench moved MC at the falling edge after each rise of Q, about 170 ps before the sampling edge at 50 %. At ss and 125 C the extracted cell then gave the fifth period, the first change from 2 back to 3, as 2 input cycles. MC reaches X1 through its inverter and a stack of three PMOS, so its setup at ss lies between those two placements (see the setup table above). A loop that drives MC from a register clocked by Q must meet that setup within one input period of Q's rise.
