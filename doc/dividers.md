@@ -95,7 +95,7 @@ The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs 
 
 ## Prescaler sn_presc23_x1
 
-sn_presc23_x1 has no Liberty yet, so it is not in `[library] cells` and signoff runs no bench on it. Its figures below come from `tclsh benches/review/prescaler_corners.tcl BENCH`, which runs the same command benches on the netlists that `signoff extract` writes for the x1 and the prescaler, with the model lines of signoff's bench headers at each corner and temperature. The x1 and kit figures of that run equal the ones above.
+sn_presc23_x1 has no Liberty yet, so it is not in `[library] cells` and signoff runs no bench on it. Its figures below come from `tclsh benches/review/prescaler_corners.tcl BENCH`, which runs the same command benches on the netlists that `signoff extract` writes for the x1 and the prescaler, with the model lines of signoff's bench headers at each corner and temperature. That run, made under the stricter pass rule, gives the same x1, x2 and kit figures as signoff, and the same prescaler figures as a run before the stricter rule.
 
 The divider bench searches the prescaler in each mode with MC held at its level, over a window of whole output periods: 16 input cycles and 16 Q edges by 2, 18 input cycles and 12 Q edges by 3.
 

@@ -123,7 +123,7 @@ Every length is 0.13 um. The clocked PMOS of each stage X sits next to X, not ne
 
 ### Sizing sweep
 
-`tclsh benches/presc_sizing.tcl` writes build/presc_sizing/table.md. It uses the deck writer and pass rule of the x1 sweep, with MC held at its level: 40 ps CLK edges, 10 fF on Q, 4 settling cycles, then 16 input cycles and 16 Q edges by 2 or 18 input cycles and 12 Q edges by 3. Each fmax is a bisection in log frequency from 0.25 to 7.5 GHz in 9 steps. The 28 searches took 297 s with two ngspice runs at a time.
+`tclsh benches/presc_sizing.tcl` writes build/presc_sizing/table.md. It uses the deck writer and pass rule of the x1 sweep, with MC held at its level: 40 ps CLK edges, 10 fF on Q, 4 settling cycles, then 16 input cycles and 16 Q edges by 2 or 18 input cycles and 12 Q edges by 3. Each fmax is a bisection in log frequency from 0.25 to 7.5 GHz in 9 steps. The 28 searches took 297 s with two ngspice runs at a time, under the pass rule as it was before its stricter form, which also fails a spike that comes back inside an interval.
 
 Stage X of flip-flop 1 carries the mode logic, so its widths are the ones swept, at ss and 1.08 V.
 
