@@ -199,4 +199,14 @@ foreach {script group} {gds 2 lef 4} {
     }
 }
 
+# GENERATED LAYOUT
+test build-9.1 {the prescaler's .mag is what its script writes} -body {
+    set folder [exec mktemp -d /tmp/presc_layout.XXXXXX]
+    set path [file join $folder sn_presc23_x1.mag]
+    exec python3 [file join $build::root scripts presc_layout.py] $path
+    set same [expr {[build::read_text $path] eq [build::read_text [file join $build::root mag sn_presc23_x1.mag]]}]
+    file delete -force $folder
+    set same
+} -result 1
+
 cleanupTests

@@ -139,7 +139,7 @@ The drawn widths reach 5.827 to 6.186 GHz at tt, and at ff every search still di
 
 ### Layout
 
-The cell is 12 sites wide (5.76 by 7.56 um, 43.55 um²), under the 45 um² target, on the x1's template. Flip-flop 1 and the MC inverter sit in the lower row, flip-flop 2 and the output buffer in the upper row, each row with its NMOS next to VSS and its PMOS next to VDD. Four nets cross the VDD rail in GatPoly, each as a gate shared by both rows, through cuts in the well-tie strip.
+The cell is 12 sites wide (5.76 by 7.56 um, 43.55 um²), under the 45 um² target, on the x1's template. Its rectangles are placed by hand as coordinates in scripts/presc_layout.py, which writes mag/sn_presc23_x1.mag (`python3 scripts/presc_layout.py mag/sn_presc23_x1.mag`), and tests/build.test checks that the committed .mag is what the script writes. Flip-flop 1 and the MC inverter sit in the lower row, flip-flop 2 and the output buffer in the upper row, each row with its NMOS next to VSS and its PMOS next to VDD. Four nets cross the VDD rail in GatPoly, each as a gate shared by both rows, through cuts in the well-tie strip.
 
 | net | x (um) | lower row | upper row |
 |---|---|---|---|
