@@ -1,4 +1,4 @@
-// Three sn_tspcdiv2_x1 in a chain between kit buffers, an sn_tspcdiv2_x2 driving a port on the far edge, and a kit register with enable on the divide-by-8 clock.
+// Three sn_tspcdiv2_x1 in a chain between kit buffers, an sn_tspcdiv2_x2 driving a port on the far edge, an sn_presc23_x1 in a dual-modulus loop, and a kit register with enable on the divide-by-8 clock.
 module sn_divblock (
   input  CLK_IN,
   input  RESET_N,
@@ -9,10 +9,12 @@ module sn_divblock (
   output DIV4,
   output DIV8,
   output DIV4_REMOTE,
+  output DIV23,
   output DATA_OUT
 );
   wire clock;
   wire clock_div2, clock_div4, clock_div8;
+  wire clock_div23, clock_div23_n, modulus, modulus_n;
   wire enable_n, data_new_n, data_held_n, data_next, data_stored, data_flipped;
 
   // CLOCK CHAIN
@@ -28,6 +30,26 @@ module sn_divblock (
 
   // The x2 drives its port on the top edge itself, over the long route.
   (* keep *) sn_tspcdiv2_x2 remote_divider (.CLK(clock_div2), .Q(DIV4_REMOTE));
+
+  // DUAL-MODULUS LOOP
+  // The register toggles on each fall of the prescaler's output, so MC
+  // alternates and the prescaler divides by 3 and by 2 in turn. Q falls on
+  // the edge that samples MC, so a register on the falling edge has until
+  // the next such edge, two or three input cycles later. On the rising edge
+  // it would have one input cycle, which it missed by 0.27 ns at 2 GHz.
+  (* keep *) sn_presc23_x1 prescaler (.CLK(clock), .MC(modulus), .Q(clock_div23));
+
+  sg13g2_inv_1 modulus_clock_inverter (.A(clock_div23), .Y(clock_div23_n));
+
+  sg13g2_dfrbp_1 modulus_register (
+    .CLK(clock_div23_n),
+    .RESET_B(RESET_N),
+    .D(modulus_n),
+    .Q(modulus),
+    .Q_N(modulus_n)
+  );
+
+  sg13g2_buf_2 div23_buffer (.A(clock_div23), .X(DIV23));
 
   // DATA PATH
   // The register loads DATA_IN while DATA_EN is high and holds otherwise.

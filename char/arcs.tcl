@@ -27,7 +27,7 @@ proc arcs::grid {cell} {
 }
 
 # DECK
-proc arcs::deck {models netlist cell vdd start slew load} {
+proc arcs::deck {models netlist cell vdd start slew load {mc ""}} {
     variable half
     variable cycles
     set times {}
@@ -36,7 +36,8 @@ proc arcs::deck {models netlist cell vdd start slew load} {
     }
     set clock [decks::clock $vdd [decks::ramp $slew] $times]
     set title [format "%s CLK to Q, slew %g ps, load %g fF" $cell [expr {$slew * 1e12}] [expr {$load * 1e15}]]
-    decks::transient $title $models $netlist $cell $vdd $clock $load $start [expr {(2 * $cycles + 1) * $half}]
+    decks::transient $title $models $netlist $cell $vdd $clock $load $start [expr {(2 * $cycles + 1) * $half}] \
+        {} "" $mc
 }
 
 # MEASURE

@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches divider.tcl]
 source [file join $root benches search.tcl]
 source [file join $root benches wave.tcl]
-foreach name {corners decks arcs pulse leakage liberty} {
+foreach name {corners decks arcs pulse leakage liberty constraint presc} {
     source [file join $root char $name.tcl]
 }
 
@@ -122,8 +122,11 @@ proc char::main {argv} {
     set cells {}
     foreach netlist $argv {
         set cell [file rootname [file tail $netlist]]
+        set prescaler [presc::is $cell]
         lappend cells [dict create name $cell netlist [file normalize $netlist] \
-            area [area [file join $lef $cell.lef] $cell] nets [decks::nets $netlist $cell]]
+            area [area [file join $lef $cell.lef] $cell] nets [decks::nets $netlist $cell] \
+            prescaler $prescaler start [expr {$prescaler ? $presc::start : $divider::start}] \
+            mc [expr {$prescaler ? $presc::mc : ""}]]
     }
 
     # STAGE 1, ARCS AND LEAKAGE STATES
@@ -136,23 +139,40 @@ proc char::main {argv} {
         foreach cell $cells {
             set cellname [dict get $cell name]
             set netlist [dict get $cell netlist]
+            set start [dict get $cell start]
+            set mc [dict get $cell mc]
             set base [file join $work $name $cellname]
             set i 0
             foreach slew $arcs::slews {
                 set j 0
                 foreach load [arcs::grid $cellname] {
                     set folder [file join $base arc_${i}_$j]
-                    divider::prepare $folder [arcs::deck $models $netlist $cellname $vdd $divider::start $slew $load]
+                    divider::prepare $folder [arcs::deck $models $netlist $cellname $vdd $start $slew $load $mc]
                     lappend folders $folder
                     lappend jobs [list arc $name $cellname $i $j $folder]
                     incr j
                 }
                 incr i
             }
-            set folder [file join $base leakage_states]
-            divider::prepare $folder [leakage::transient $models $netlist $cellname $vdd $divider::start [dict get $cell nets]]
-            lappend folders $folder
-            lappend jobs [list states $name $cellname {} {} $folder]
+
+            # Leakage states start from power-up, as signoff's do.
+            set k 0
+            foreach run [leakage::runs [dict get $cell prescaler]] {
+                lassign $run level samples
+                set folder [file join $base leakage_states_$k]
+                divider::prepare $folder [leakage::transient $models $netlist $cellname $vdd \
+                    [expr {[dict get $cell prescaler] ? $prescaler::start : $divider::start}] \
+                    [dict get $cell nets] $level $samples]
+                lappend folders $folder
+                lappend jobs [list states $name $cellname $k {} $folder]
+                incr k
+            }
+            if {[dict get $cell prescaler]} {
+                set folder [file join $base mc]
+                divider::prepare $folder [presc::deck $models $netlist $cellname $vdd]
+                lappend folders $folder
+                lappend jobs [list mc $name $cellname {} {} $folder]
+            }
         }
     }
     set before [clock milliseconds]
@@ -161,6 +181,7 @@ proc char::main {argv} {
 
     set points {}
     set states {}
+    set inputs {}
     foreach job $jobs {
         lassign $job kind name cellname i j folder
         set corner [corners::find $corners $name]
@@ -169,9 +190,18 @@ proc char::main {argv} {
         if {$kind eq "states"} {
             foreach cell $cells {
                 if {[dict get $cell name] eq $cellname} {
-                    dict set states $name $cellname [leakage::states $folder $vdd [dict get $cell nets]]
+                    lassign [lindex [leakage::runs [dict get $cell prescaler]] $i] level samples list
+                    set found [leakage::states $folder $vdd [dict get $cell nets] $list $level]
+                    if {[dict exists $states $name $cellname]} {
+                        set found [list {*}[dict get $states $name $cellname] {*}$found]
+                    }
+                    dict set states $name $cellname $found
                 }
             }
+            continue
+        }
+        if {$kind eq "mc"} {
+            dict set inputs $name $cellname [presc::measure $folder $vdd]
             continue
         }
         set slew [lindex $arcs::slews $i]
@@ -199,7 +229,7 @@ proc char::main {argv} {
                 foreach slew $pulse::slews {
                     lappend jobs [list pulse $name $cellname $side $k] \
                         [list pulse::search [file join $base pulse_${side}_$k] $models $netlist $cellname $vdd \
-                            $divider::start $side $slew]
+                            [dict get $cell start] $side $slew [dict get $cell mc]]
                     incr k
                 }
             }
@@ -210,6 +240,29 @@ proc char::main {argv} {
     set results [drive $jobs $workers]
     stage "leakage and pulse widths" $before [expr {$runs - $count}]
 
+    # STAGE 3, SETUP AND HOLD OF MC
+    set constraints {}
+    set before [clock milliseconds]
+    set count 0
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        foreach cell $cells {
+            if {![dict get $cell prescaler]} {
+                continue
+            }
+            set cellname [dict get $cell name]
+            set folder [file join $work $name $cellname constraint]
+            file delete -force $folder
+            set includes [list {*}[corners::models $corner $env(PDK_ROOT)] ".include [dict get $cell netlist]"]
+            set found [constraint::grid $includes $vdd $folder $presc::slews $workers]
+            dict set constraints $name $cellname [presc::constraints $found]
+            incr count [llength [glob -nocomplain -type d [file join $folder *]]]
+        }
+    }
+    incr runs $count
+    stage "setup and hold of MC" $before $count
+
     # LIBERTY
     foreach corner $corners {
         set name [dict get $corner name]
@@ -217,7 +270,14 @@ proc char::main {argv} {
         set described {}
         foreach cell $cells {
             set cellname [dict get $cell name]
-            set leakage [leakage::measure [file join [dict get $results [list leakage $name $cellname]] run.log] $vdd]
+            set list {}
+            foreach run [leakage::runs [dict get $cell prescaler]] {
+                foreach state [lindex $run 2] {
+                    lappend list [lrange $state 1 end]
+                }
+            }
+            set leakage [leakage::measure [file join [dict get $results [list leakage $name $cellname]] run.log] \
+                $vdd $list]
             foreach state $leakage {
                 if {![dict get $state kept]} {
                     puts "note: $cellname at $name loses state [dict get $state when] at the DC operating point"
@@ -254,7 +314,7 @@ proc char::main {argv} {
                     set at [liberty::point [lindex $arcs::slews [lindex $key 0]] [lindex $loads [lindex $key 1]]]
                 }
             }
-            puts [format "note: %s at %s: the first rising edge from power-up is up to %.1f %% faster than the third (%s)" \
+            puts [format "note: %s at %s: the first rising edge from its start state is up to %.1f %% faster than the third (%s)" \
                 $cellname $name [expr {100 * $spread}] $at]
             set rise {}
             set fall {}
@@ -270,9 +330,14 @@ proc char::main {argv} {
                 }
                 lappend falls [expr {$sum / [llength $loads]}]
             }
-            lappend described [dict create name $cellname area [dict get $cell area] loads $loads points $cellpoints \
+            set entry [dict create name $cellname area [dict get $cell area] loads $loads points $cellpoints \
                 pulse $widths capacitance [dict create rise $rise fall $fall] leakage $leakage \
                 clock_fall_power $falls]
+            if {[dict get $cell prescaler]} {
+                dict set entry mc [dict merge [dict get $inputs $name $cellname] \
+                    [dict create slews $presc::slews constraints [dict get $constraints $name $cellname]]]
+            }
+            lappend described $entry
         }
         set path [file join $out ${library}_$name.lib]
         liberty::write $path [dict create name ${library}_$name corner $name vdd $vdd \

@@ -10,10 +10,12 @@ namespace eval constraint {
     variable sampling 3
 
     # Offsets of MC's 50 % point from the sampling edge's, searched in a
-    # bracket of 1 ns in 9 steps to within 2 ps
-    variable low -400e-12
-    variable high 600e-12
-    variable steps 9
+    # bracket of 400 ps in 7 steps to within 3.1 ps. A setup needs MC moved
+    # before the edge and a hold allows it there. The ends stay 5 ps off 0,
+    # because at 0 with equal slews MC's ramp starts where CLK's does, and
+    # ngspice then takes steps shorter than wrdata prints.
+    variable brackets {setup {-5e-12 395e-12} hold {-395e-12 5e-12}}
+    variable steps 7
 }
 
 source [file join $constraint::root benches prescaler.tcl]
@@ -122,10 +124,10 @@ proc constraint::ask {offset} {
     yield [list ask $offset]
 }
 
-proc constraint::searcher {} {
-    variable low
-    variable high
+proc constraint::searcher {kind} {
+    variable brackets
     variable steps
+    lassign [dict get $brackets $kind] low high
     list done [bisect $low $high $steps ::constraint::ask]
 }
 
@@ -141,7 +143,7 @@ proc constraint::grid {includes vdd folder slews workers} {
                 foreach mc_slew $slews {
                     set key [list $kind $edge $clock_slew $mc_slew]
                     set name ::constraint::case[incr index]
-                    dict set waiting $key [list $name [lindex [coroutine $name ::constraint::searcher] 1] 0]
+                    dict set waiting $key [list $name [lindex [coroutine $name ::constraint::searcher $kind] 1] 0]
                 }
             }
         }

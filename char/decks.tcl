@@ -99,12 +99,18 @@ proc decks::ramp {slew} {
 # TRANSIENT
 # A run of the cell with its clock and load, from the power-up state, that
 # writes time, v(clk), v(q), i(vclk) and i(vvdd), then the inner nets given.
-proc decks::transient {title models netlist cell vdd clock load start stop {probes {}} {largest ""}} {
+# A prescaler takes the source of its MC, and i(vmc) follows the nets where
+# asked.
+proc decks::transient {title models netlist cell vdd clock load start stop {probes {}} {largest ""} {mc ""} {current 0}} {
     if {$largest eq ""} {
         set largest $decks::step
     }
     set lines [list "* $title" {*}$models ".include $netlist" ""]
-    lappend lines "xdut clk q vdd 0 $cell"
+    if {$mc eq ""} {
+        lappend lines "xdut clk q vdd 0 $cell"
+    } else {
+        lappend lines "xdut clk mc q vdd 0 $cell" "vmc mc 0 $mc"
+    }
     lappend lines "vvdd vdd 0 $vdd"
     lappend lines "vclk clk 0 $clock"
     lappend lines [format "cload q 0 %.12g" $load]
@@ -123,6 +129,9 @@ proc decks::transient {title models netlist cell vdd clock load start stop {prob
     foreach net $probes {
         lappend vectors "v(xdut.$net)"
     }
+    if {$mc ne "" && $current} {
+        lappend vectors "i(vmc)"
+    }
     lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat [join $vectors]" .endc .end
     return "[join $lines \n]\n"
 }
@@ -130,16 +139,20 @@ proc decks::transient {title models netlist cell vdd clock load start stop {prob
 # LEAKAGE
 # A DC operating point of each state at once, every state a copy of the cell
 # with its own supplies and its nets set as a transient left them. Each
-# state is a list of CLK level and a dict of net voltages (q among them).
+# state is a list of CLK level and a dict of net voltages (q among them),
+# and for a prescaler the MC level.
 proc decks::leakage {title models netlist cell vdd states} {
     set lines [list "* $title" {*}$models ".include $netlist" ""]
     set prints {}
     set index 0
     foreach state $states {
-        lassign $state clock nets
-        lappend lines ".subckt state$index" \
-            "xdut clk q vdd 0 $cell" \
-            "vvdd vdd 0 $vdd" \
+        lassign $state clock nets mc
+        if {$mc eq ""} {
+            lappend lines ".subckt state$index" "xdut clk q vdd 0 $cell"
+        } else {
+            lappend lines ".subckt state$index" "xdut clk mc q vdd 0 $cell" "vmc mc 0 $mc"
+        }
+        lappend lines "vvdd vdd 0 $vdd" \
             "vclk clk 0 $clock" \
             ".ends" \
             "x$index state$index"
@@ -150,7 +163,11 @@ proc decks::leakage {title models netlist cell vdd states} {
                 lappend lines [format ".nodeset v(x%d.xdut.%s)=%.12g" $index $net $voltage]
             }
         }
-        lappend prints "let power$index = -($vdd) * i(v.x$index.vvdd) - ($clock) * i(v.x$index.vclk)" \
+        set power "-($vdd) * i(v.x$index.vvdd) - ($clock) * i(v.x$index.vclk)"
+        if {$mc ne ""} {
+            append power " - ($mc) * i(v.x$index.vmc)"
+        }
+        lappend prints "let power$index = $power" \
             "print power$index" \
             "let q$index = v(x$index.q)" \
             "print q$index"

@@ -11,31 +11,90 @@ namespace eval leakage {
         {0 1 "!CLK&Q"}
         {1 0 "CLK&!Q"}
     }
+
+    # A prescaler runs from power-up 00 once with MC low and once with MC
+    # high, through states 10 and 01 in both. Each state is the sample it
+    # is taken at, CLK level, Q and condition. Sample 2 (CLK low in 10) has
+    # the pins of sample 0, so it is left out.
+    variable prescaler_samples 5
+    variable prescaler_states {
+        0 {
+            {0 0 0 "!CLK&!MC&!Q"}
+            {1 1 0 "CLK&!MC&!Q"}
+            {3 1 1 "CLK&!MC&Q"}
+            {4 0 1 "!CLK&!MC&Q"}
+        }
+        vdd {
+            {0 0 0 "!CLK&MC&!Q"}
+            {1 1 0 "CLK&MC&!Q"}
+            {3 1 1 "CLK&MC&Q"}
+            {4 0 1 "!CLK&MC&Q"}
+        }
+    }
+}
+
+# Runs of a cell, each an MC level (empty for a divider), the count of
+# samples and its states as sample, CLK level, Q and condition
+proc leakage::runs {prescaler} {
+    variable states
+    variable prescaler_samples
+    variable prescaler_states
+    if {!$prescaler} {
+        set list {}
+        set index 0
+        foreach state $states {
+            lappend list [list $index {*}$state]
+            incr index
+        }
+        return [list [list "" [llength $states] $list]]
+    }
+    set result {}
+    dict for {level list} $prescaler_states {
+        lappend result [list $level $prescaler_samples $list]
+    }
+    return $result
 }
 
 # TRANSIENT
-# Three edges from power-up; each state is sampled shortly before the next edge.
-proc leakage::transient {models netlist cell vdd start nets} {
+# Edges from power-up, one fewer than the samples; each sample is taken
+# shortly before the next edge.
+proc leakage::transient {models netlist cell vdd start nets {mc ""} {samples 4}} {
     variable slew
     variable load
     variable half
-    set clock [decks::clock $vdd [decks::ramp $slew] [list $half [expr {2 * $half}] [expr {3 * $half}]]]
-    decks::transient "$cell states for leakage" $models $netlist $cell $vdd $clock $load $start \
-        [expr {4 * $half}] $nets
+    set times {}
+    for {set k 1} {$k < $samples} {incr k} {
+        lappend times [expr {$k * $half}]
+    }
+    set clock [decks::clock $vdd [decks::ramp $slew] $times]
+    set title "$cell states for leakage"
+    if {$mc ne ""} {
+        append title ", MC at $mc"
+        if {$mc eq "vdd"} {
+            set mc $vdd
+        }
+    }
+    decks::transient $title $models $netlist $cell $vdd $clock $load $start \
+        [expr {$samples * $half}] $nets "" $mc
 }
 
-# Net voltages of each state, checked against its Q
-proc leakage::states {folder vdd nets} {
-    variable states
+# Net voltages of each state, checked against its Q. States are given as
+# sample, CLK level, Q and condition, by default those of a divider.
+proc leakage::states {folder vdd nets {states ""} {mc ""}} {
     variable half
     variable slew
+    if {$states eq ""} {
+        set states [lindex [runs 0] 0 2]
+    }
+    if {$mc eq "vdd"} {
+        set mc $vdd
+    }
     set data [wave::read [file join $folder wave.dat] [list clk q iclk ivdd {*}$nets]]
     set times [dict get $data time]
 
     set result {}
-    set index 0
     foreach state $states {
-        lassign $state clock q when
+        lassign $state index clock q when
         set time [expr {($index + 1) * $half - [decks::ramp $slew]}]
         set voltages [dict create q [wave::at $times [dict get $data q] $time]]
         if {([dict get $voltages q] > 0.5 * $vdd) != $q} {
@@ -45,8 +104,11 @@ proc leakage::states {folder vdd nets} {
         foreach net $nets {
             dict set voltages $net [wave::at $times [dict get $data $net] $time]
         }
-        lappend result [list [expr {$clock ? $vdd : 0}] $voltages]
-        incr index
+        set state [list [expr {$clock ? $vdd : 0}] $voltages]
+        if {$mc ne ""} {
+            lappend state $mc
+        }
+        lappend result $state
     }
     return $result
 }
@@ -57,9 +119,12 @@ proc leakage::deck {models netlist cell vdd states} {
 }
 
 # Power of each state from every source, and whether the operating point
-# kept its Q; a dynamic state can decay to another.
-proc leakage::measure {log vdd} {
-    variable states
+# kept its Q; a dynamic state can decay to another. States are given as
+# CLK level, Q and condition, by default those of a divider.
+proc leakage::measure {log vdd {states ""}} {
+    if {$states eq ""} {
+        set states $leakage::states
+    }
     set names {}
     for {set index 0} {$index < [llength $states]} {incr index} {
         lappend names power$index q$index

@@ -188,6 +188,22 @@ proc liberty::text {library} {
         "    variable_1 : input_transition_time;" \
         "    index_1 ([row $slew_index]);" \
         "  \}"
+    set grids {}
+    foreach cell [dict get $library cells] {
+        if {[dict exists $cell mc]} {
+            set index [lmap slew [dict get $cell mc slews] {expr {[value "MC slew" $slew 1] / $time}}]
+            set size [llength $index]x[llength $index]
+            if {![dict exists $grids $size]} {
+                dict set grids $size $index
+                lappend lines "  lu_table_template (CONSTRAINT_$size) \{" \
+                    "    variable_1 : related_pin_transition;" \
+                    "    variable_2 : constrained_pin_transition;" \
+                    "    index_1 ([row $index]);" \
+                    "    index_2 ([row $index]);" \
+                    "  \}"
+            }
+        }
+    }
 
     # CELLS
     foreach cell [dict get $library cells] {
@@ -247,15 +263,31 @@ proc liberty::cell {cell corner slews loads pulse_slews} {
             "      when : \"$when\";" \
             "    \}"
     }
-    lappend lines "    ff (IQ,IQN) \{" \
-        "      clocked_on : \"CLK\";" \
-        "      next_state : \"IQN\";" \
-        "    \}"
+    # Flip-flop 1's next state names the output pin, not IQ2, because
+    # OpenSTA warns when each of two ff groups names the other's state.
+    set prescaler [dict exists $cell mc]
+    if {$prescaler} {
+        lappend lines "    ff (IQ1,IQN1) \{" \
+            "      clocked_on : \"CLK\";" \
+            "      next_state : \"!(IQ1 | (Q & MC))\";" \
+            "    \}" \
+            "    ff (IQ2,IQN2) \{" \
+            "      clocked_on : \"CLK\";" \
+            "      next_state : \"IQ1\";" \
+            "    \}"
+        set state IQ2
+    } else {
+        lappend lines "    ff (IQ,IQN) \{" \
+            "      clocked_on : \"CLK\";" \
+            "      next_state : \"IQN\";" \
+            "    \}"
+        set state IQ
+    }
 
     # OUTPUT
     lappend lines "    pin (Q) \{" \
         "      direction : \"output\";" \
-        "      function : \"IQ\";" \
+        "      function : \"$state\";" \
         "      min_capacitance : [number [lindex $load_index 0]];" \
         "      max_capacitance : [number [lindex $load_index end]];" \
         "      timing () \{" \
@@ -328,8 +360,59 @@ proc liberty::cell {cell corner slews loads pulse_slews} {
         "        \}" \
         [group 8 fall_power passive_POWER_[llength $slews] $slew_index {} [list $falls]] \
         "      \}" \
-        "    \}" \
-        "  \}"
+        "    \}"
+    if {$prescaler} {
+        lappend lines {*}[mode_pin $name $corner [dict get $cell mc]]
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# MC of a prescaler: capacitance and energy of each edge, and setup and hold
+# against rising CLK over CLK slew by MC slew
+proc liberty::mode_pin {name corner mc} {
+    variable time
+    variable capacitance
+    variable energy
+    require "MC of $name at $corner" $mc {capacitance_rise capacitance_fall energy_rise energy_fall slews constraints}
+    set index [lmap slew [dict get $mc slews] {expr {[value "MC slew" $slew 1] / $time}}]
+    set size [llength $index]x[llength $index]
+    foreach edge {rise fall} {
+        set cap($edge) [expr {[value "MC $edge capacitance of $name at $corner" [dict get $mc capacitance_$edge] 1] / $capacitance}]
+        set power($edge) [expr {[value "MC $edge energy of $name at $corner" [dict get $mc energy_$edge]] / $energy}]
+    }
+    set lines [list "    pin (MC) \{" \
+        "      direction : \"input\";" \
+        "      capacitance : [number [expr {0.5 * ($cap(rise) + $cap(fall))}]];" \
+        "      rise_capacitance : [number $cap(rise)];" \
+        "      fall_capacitance : [number $cap(fall)];"]
+    foreach kind {setup hold} {
+        lappend lines "      timing () \{" \
+            "        related_pin : \"CLK\";" \
+            "        timing_type : ${kind}_rising;"
+        foreach edge {rise fall} {
+            if {![dict exists $mc constraints $kind $edge]} {
+                return -code error "$name at $corner: no $kind of MC $edge"
+            }
+            set rows [dict get $mc constraints $kind $edge]
+            if {[llength $rows] != [llength $index] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+                    || [llength [lindex $rows 0]] != [llength $index]} {
+                return -code error "$name at $corner: the $kind table of MC $edge is not $size"
+            }
+            set rows [lmap row $rows {lmap value $row {expr {[value "$kind of MC $edge of $name at $corner" $value] / $time}}}]
+            lappend lines [group 8 ${edge}_constraint CONSTRAINT_$size $index $index $rows]
+        }
+        lappend lines "      \}"
+    }
+    lappend lines "      internal_power () \{" \
+        "        rise_power (scalar) \{" \
+        "          values (\"[number $power(rise)]\");" \
+        "        \}" \
+        "        fall_power (scalar) \{" \
+        "          values (\"[number $power(fall)]\");" \
+        "        \}" \
+        "      \}" \
+        "    \}"
     return $lines
 }
 

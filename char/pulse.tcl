@@ -41,12 +41,12 @@ proc pulse::times {side width} {
     return [list $times $period $stop]
 }
 
-proc pulse::deck {models netlist cell vdd start side slew width} {
+proc pulse::deck {models netlist cell vdd start side slew width {mc ""}} {
     variable load
     lassign [times $side $width] times period stop
     set clock [decks::clock $vdd [decks::ramp $slew] $times]
     set title [format "%s %s pulse of %.4g ps, slew %g ps" $cell $side [expr {$width * 1e12}] [expr {$slew * 1e12}]]
-    decks::transient $title $models $netlist $cell $vdd $clock $load $start $stop
+    decks::transient $title $models $netlist $cell $vdd $clock $load $start $stop {} "" $mc
 }
 
 proc pulse::judge {folder vdd side width} {
@@ -81,16 +81,16 @@ proc pulse::shortness {test value} {
 
 # Run as a coroutine: every run is yielded as {run folder} and the caller
 # resumes it once ngspice has run; the end is {done result}.
-proc pulse::search {base models netlist cell vdd start side slew} {
+proc pulse::search {base models netlist cell vdd start side slew {mc ""}} {
     set ::pulse::tried($base) {}
-    set found [narrowest [list pulse::test $base $models $netlist $cell $vdd $start $side $slew]]
+    set found [narrowest [list pulse::test $base $models $netlist $cell $vdd $start $side $slew $mc]]
     dict set found tried $::pulse::tried($base)
     return [list done $found]
 }
 
-proc pulse::test {base models netlist cell vdd start side slew width} {
+proc pulse::test {base models netlist cell vdd start side slew mc width} {
     set folder [file join $base run[llength $::pulse::tried($base)]]
-    divider::prepare $folder [deck $models $netlist $cell $vdd $start $side $slew $width]
+    divider::prepare $folder [deck $models $netlist $cell $vdd $start $side $slew $width $mc]
     yield [list run $folder]
 
     divider::check $folder

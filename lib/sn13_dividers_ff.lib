@@ -53,6 +53,12 @@ library (sn13_dividers_ff) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
   }
+  lu_table_template (CONSTRAINT_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.15");
+    index_2 ("0.01, 0.15");
+  }
   cell (sn_tspcdiv2_x1) {
     area : 25.4016;
     cell_leakage_power : 1.75402e+07;
@@ -345,6 +351,228 @@ library (sn13_dividers_ff) {
           values ( \
             "0.0118832, 0.0126666, 0.0120312, 0.0119133, 0.011827, 0.0115875" \
           );
+        }
+      }
+    }
+  }
+  cell (sn_presc23_x1) {
+    area : 43.5456;
+    cell_leakage_power : 3.1934e+07;
+    leakage_power () {
+      value : 3.61654e+06;
+      when : "!CLK&!MC&!Q";
+    }
+    leakage_power () {
+      value : 6.1688e+07;
+      when : "CLK&!MC&!Q";
+    }
+    leakage_power () {
+      value : 6.1688e+07;
+      when : "CLK&!MC&Q";
+    }
+    leakage_power () {
+      value : 3.61659e+06;
+      when : "!CLK&!MC&Q";
+    }
+    leakage_power () {
+      value : 743610;
+      when : "!CLK&MC&!Q";
+    }
+    leakage_power () {
+      value : 6.16879e+07;
+      when : "CLK&MC&!Q";
+    }
+    leakage_power () {
+      value : 6.1688e+07;
+      when : "CLK&MC&Q";
+    }
+    leakage_power () {
+      value : 743607;
+      when : "!CLK&MC&Q";
+    }
+    ff (IQ1,IQN1) {
+      clocked_on : "CLK";
+      next_state : "!(IQ1 | (Q & MC))";
+    }
+    ff (IQ2,IQN2) {
+      clocked_on : "CLK";
+      next_state : "IQ1";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ2";
+      min_capacitance : 0.001;
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0762709, 0.0900542, 0.105597, 0.136031, 0.196574, 0.257053", \
+            "0.0799105, 0.0936756, 0.109222, 0.139672, 0.200213, 0.260695", \
+            "0.0870252, 0.10077, 0.116339, 0.146793, 0.207345, 0.267818", \
+            "0.0955753, 0.109399, 0.124943, 0.155377, 0.215939, 0.276425", \
+            "0.103762, 0.117597, 0.133141, 0.163583, 0.224144, 0.28463", \
+            "0.110487, 0.124247, 0.139825, 0.170267, 0.230833, 0.291314" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0143792, 0.0301828, 0.0515464, 0.0952625, 0.183267, 0.271428", \
+            "0.0143362, 0.0302133, 0.0515353, 0.0952608, 0.1833, 0.271428", \
+            "0.0142403, 0.0302476, 0.0515133, 0.095284, 0.183359, 0.271465", \
+            "0.0144374, 0.0301115, 0.0515733, 0.0952826, 0.183339, 0.271479", \
+            "0.0143781, 0.0300997, 0.0515806, 0.0952952, 0.183342, 0.27148", \
+            "0.0141304, 0.0302335, 0.0515609, 0.0953061, 0.183368, 0.271475" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0689817, 0.0821634, 0.0961023, 0.12276, 0.175471, 0.2281", \
+            "0.0732224, 0.0864091, 0.100361, 0.127009, 0.179721, 0.23235", \
+            "0.0809962, 0.0941489, 0.108116, 0.134759, 0.187481, 0.240107", \
+            "0.0910097, 0.104164, 0.118144, 0.144802, 0.197534, 0.250162", \
+            "0.100745, 0.113981, 0.127998, 0.154676, 0.207419, 0.26005", \
+            "0.107662, 0.120928, 0.134967, 0.161678, 0.214427, 0.267058" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0140816, 0.0274835, 0.0447161, 0.0807078, 0.153862, 0.227455", \
+            "0.0143533, 0.02752, 0.044744, 0.0807187, 0.153949, 0.227496", \
+            "0.0144456, 0.0275029, 0.0448123, 0.0807107, 0.153956, 0.227512", \
+            "0.0144831, 0.0275224, 0.0448217, 0.080712, 0.153957, 0.227512", \
+            "0.014386, 0.0276292, 0.0448958, 0.0806989, 0.153952, 0.227519", \
+            "0.014799, 0.0277196, 0.044982, 0.0807772, 0.153973, 0.227517" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0256268, 0.0259016, 0.0259741, 0.0260139, 0.0260225, 0.0260183", \
+            "0.0235791, 0.0238167, 0.0238818, 0.0239198, 0.02393, 0.0239264", \
+            "0.0213699, 0.0215466, 0.0216493, 0.0217098, 0.0217376, 0.0217433", \
+            "0.0221055, 0.0224328, 0.0225177, 0.0225651, 0.0225813, 0.0225789", \
+            "0.0222822, 0.0224928, 0.0225679, 0.022615, 0.0226366, 0.0226378", \
+            "0.0225382, 0.0227161, 0.0227952, 0.0228444, 0.0228667, 0.0228666" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0120911, 0.0120046, 0.0119597, 0.0119397, 0.0119281, 0.0119232", \
+            "0.0117895, 0.0116385, 0.0116338, 0.0116512, 0.0116633, 0.0116664", \
+            "0.0108782, 0.0112904, 0.0113532, 0.0113607, 0.0113551, 0.0113521", \
+            "0.0109164, 0.0107516, 0.0108033, 0.0108705, 0.0109145, 0.01093", \
+            "0.0105073, 0.0106083, 0.0106741, 0.0107194, 0.0107425, 0.0107497", \
+            "0.0103604, 0.0104916, 0.0105617, 0.0106121, 0.0106393, 0.010648" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00901065;
+      rise_capacitance : 0.00900866;
+      rise_capacitance_range (0.00789022, 0.0101531);
+      fall_capacitance : 0.00901264;
+      fall_capacitance_range (0.00869096, 0.00937192);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.027291, 0.0714462" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.025384, 0.0707107" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.0205296, 0.0221922, 0.0216985, 0.0213105, 0.0211327, 0.0207466" \
+          );
+        }
+      }
+    }
+    pin (MC) {
+      direction : "input";
+      capacitance : 0.00305953;
+      rise_capacitance : 0.00305112;
+      fall_capacitance : 0.00306795;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "0.073125, 0.110625", \
+            "0.110625, 0.148125" \
+          );
+        }
+        fall_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "0.041875, 0.079375", \
+            "0.029375, 0.066875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "-0.066875, -0.1075", \
+            "-0.1075, -0.145" \
+          );
+        }
+        fall_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "-0.035625, -0.07625", \
+            "-0.02625, -0.06375" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("-0.000285117");
+        }
+        fall_power (scalar) {
+          values ("0.00585934");
         }
       }
     }

@@ -53,6 +53,12 @@ library (sn13_dividers_ss) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
   }
+  lu_table_template (CONSTRAINT_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.15");
+    index_2 ("0.01, 0.15");
+  }
   cell (sn_tspcdiv2_x1) {
     area : 25.4016;
     cell_leakage_power : 2.67811e+06;
@@ -345,6 +351,228 @@ library (sn13_dividers_ss) {
           values ( \
             "0.00750802, 0.00795874, 0.0077359, 0.00774947, 0.00778916, 0.00773956" \
           );
+        }
+      }
+    }
+  }
+  cell (sn_presc23_x1) {
+    area : 43.5456;
+    cell_leakage_power : 5.30572e+06;
+    leakage_power () {
+      value : 2150.25;
+      when : "!CLK&!MC&!Q";
+    }
+    leakage_power () {
+      value : 1.06096e+07;
+      when : "CLK&!MC&!Q";
+    }
+    leakage_power () {
+      value : 1.06095e+07;
+      when : "CLK&!MC&Q";
+    }
+    leakage_power () {
+      value : 2150.25;
+      when : "!CLK&!MC&Q";
+    }
+    leakage_power () {
+      value : 1814.28;
+      when : "!CLK&MC&!Q";
+    }
+    leakage_power () {
+      value : 1.06094e+07;
+      when : "CLK&MC&!Q";
+    }
+    leakage_power () {
+      value : 1.06094e+07;
+      when : "CLK&MC&Q";
+    }
+    leakage_power () {
+      value : 1814.28;
+      when : "!CLK&MC&Q";
+    }
+    ff (IQ1,IQN1) {
+      clocked_on : "CLK";
+      next_state : "!(IQ1 | (Q & MC))";
+    }
+    ff (IQ2,IQN2) {
+      clocked_on : "CLK";
+      next_state : "IQ1";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ2";
+      min_capacitance : 0.001;
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.182855, 0.216088, 0.254426, 0.329813, 0.479863, 0.629791", \
+            "0.18665, 0.219889, 0.258222, 0.333616, 0.483671, 0.633604", \
+            "0.19457, 0.227825, 0.266154, 0.341553, 0.491622, 0.641557", \
+            "0.206895, 0.240137, 0.278484, 0.353885, 0.503963, 0.653902", \
+            "0.22301, 0.256269, 0.294601, 0.370009, 0.520099, 0.670044", \
+            "0.237426, 0.270691, 0.309033, 0.384439, 0.534534, 0.684481" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.032705, 0.0726784, 0.12515, 0.231665, 0.445359, 0.659152", \
+            "0.0326796, 0.0726956, 0.125143, 0.231667, 0.445361, 0.659153", \
+            "0.0327387, 0.0727082, 0.125156, 0.231683, 0.4454, 0.65916", \
+            "0.0327401, 0.0726795, 0.125176, 0.231682, 0.445396, 0.659168", \
+            "0.0327549, 0.0727164, 0.125164, 0.231686, 0.445403, 0.659176", \
+            "0.0327686, 0.0727138, 0.125181, 0.231687, 0.445402, 0.659174" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.165137, 0.197525, 0.232769, 0.300868, 0.436071, 0.571111", \
+            "0.17035, 0.202741, 0.237989, 0.306097, 0.441297, 0.576338", \
+            "0.180031, 0.212434, 0.247688, 0.315794, 0.450999, 0.586041", \
+            "0.193547, 0.225947, 0.261208, 0.329328, 0.464536, 0.599579", \
+            "0.210611, 0.243009, 0.278277, 0.346406, 0.481621, 0.616666", \
+            "0.226953, 0.259352, 0.294633, 0.36277, 0.497995, 0.633044" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0333941, 0.0670785, 0.110771, 0.200781, 0.383218, 0.566099", \
+            "0.0334182, 0.0671022, 0.110793, 0.200785, 0.383222, 0.566109", \
+            "0.0334431, 0.0671185, 0.110793, 0.200792, 0.383229, 0.566119", \
+            "0.0334215, 0.0671098, 0.110791, 0.200803, 0.383233, 0.566121", \
+            "0.0334757, 0.0671504, 0.110821, 0.200799, 0.383231, 0.56612", \
+            "0.0335178, 0.0671545, 0.110817, 0.200796, 0.38323, 0.56612" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0161359, 0.0162506, 0.0162966, 0.0163192, 0.0161201, 0.0114209", \
+            "0.0156632, 0.0157781, 0.0158245, 0.0158477, 0.015635, 0.0107223", \
+            "0.015396, 0.0155159, 0.0155624, 0.015586, 0.0153422, 0.00996659", \
+            "0.0149874, 0.0151052, 0.0151513, 0.0151753, 0.0148741, 0.00871499", \
+            "0.0147132, 0.0148273, 0.0148734, 0.0148977, 0.0144985, 0.00712986", \
+            "0.0145569, 0.0146736, 0.01472, 0.0147444, 0.0142203, 0.00547011" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.00824269, 0.00834069, 0.00837569, 0.00839199, 0.0083969, 0.00838578", \
+            "0.00773991, 0.00784105, 0.00787673, 0.00789384, 0.00789919, 0.00788731", \
+            "0.00774329, 0.0078398, 0.00787427, 0.00789089, 0.00789618, 0.00788231", \
+            "0.00756182, 0.00765467, 0.00768865, 0.00770562, 0.00771132, 0.0076941", \
+            "0.00736614, 0.00745797, 0.00749275, 0.00751098, 0.0075174, 0.00749436", \
+            "0.00726308, 0.00735753, 0.00739427, 0.00741409, 0.00742103, 0.00739014" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00852367;
+      rise_capacitance : 0.00852261;
+      rise_capacitance_range (0.00747879, 0.00952217);
+      fall_capacitance : 0.00852472;
+      fall_capacitance_range (0.00811877, 0.00886558);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0593039, 0.137124" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0534739, 0.161816" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.0133136, 0.0141402, 0.0136909, 0.0137348, 0.0138628, 0.0137695" \
+          );
+        }
+      }
+    }
+    pin (MC) {
+      direction : "input";
+      capacitance : 0.00291738;
+      rise_capacitance : 0.00290939;
+      fall_capacitance : 0.00292537;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "0.179375, 0.241875", \
+            "0.2325, 0.295" \
+          );
+        }
+        fall_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "0.091875, 0.154375", \
+            "0.06375, 0.123125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "-0.17625, -0.23875", \
+            "-0.229375, -0.291875" \
+          );
+        }
+        fall_constraint (CONSTRAINT_2x2) {
+          index_1 ("0.01, 0.15");
+          index_2 ("0.01, 0.15");
+          values ( \
+            "-0.08875, -0.15125", \
+            "-0.0575, -0.12" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("6.52823e-05");
+        }
+        fall_power (scalar) {
+          values ("0.00388847");
         }
       }
     }

@@ -258,6 +258,7 @@ rect 250 438 588 470
 rect 46 176 78 536
 rect 46 296 343 328
 rect 114 364 360 396
+rect 114 364 200 500
 rect 410 364 547 396
 rect 410 359 470 401
 rect 857 570 899 630
@@ -311,7 +312,7 @@ rect 1061 1340 1103 1400
 << labels >>
 flabel metal1 699 1092 1030 1124 0 FreeSans 160 0 0 0 CLK
 port 1 nsew signal input
-flabel metal1 114 364 360 396 0 FreeSans 160 0 0 0 MC
+flabel metal1 114 364 200 500 0 FreeSans 160 0 0 0 MC
 port 2 nsew signal input
 flabel metal1 352 1084 582 1116 0 FreeSans 160 0 0 0 Q
 port 3 nsew signal output

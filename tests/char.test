@@ -505,6 +505,83 @@ test char-liberty-2.10 {a cell without its area} -body {
     liberty::text $library
 } -returnCodes error -result {cell has no area}
 
+# PRESCALER
+# The library above with its cell as a prescaler: MC's figures and its
+# setup and hold tables over CLK slew by MC slew
+proc prescaler {} {
+    set mc [dict create capacitance_rise 1.1e-15 capacitance_fall 1.3e-15 energy_rise 0.4e-15 energy_fall 2.2e-15 \
+        slews {10e-12 150e-12} constraints {
+            setup {rise {{111e-12 162e-12} {160e-12 211e-12}} fall {{57e-12 109e-12} {37e-12 90e-12}}}
+            hold {rise {{-109e-12 -159e-12} {-157e-12 -210e-12}} fall {{-54e-12 -107e-12} {-34e-12 -87e-12}}}
+        }]
+    setcell [setcell [library] name sn_presc23_x1] mc $mc
+}
+
+test char-presc-1.1 {two ff groups, the first in terms of Q, and Q from the second} -body {
+    set text [liberty::text [prescaler]]
+    list [regexp {ff \(IQ1,IQN1\) \{\s+clocked_on : "CLK";\s+next_state : "!\(IQ1 \| \(Q & MC\)\)";} $text] \
+        [regexp {ff \(IQ2,IQN2\) \{\s+clocked_on : "CLK";\s+next_state : "IQ1";} $text] \
+        [regexp {function : "IQ2";} $text] [regexp {IQN"} $text]
+} -result {1 1 1 0}
+
+test char-presc-1.2 {MC capacitance, setup and hold over CLK slew by MC slew, and energy} -body {
+    set text [liberty::text [prescaler]]
+    list [regexp {lu_table_template \(CONSTRAINT_2x2\) \{\s+variable_1 : related_pin_transition;\s+variable_2 : constrained_pin_transition;} $text] \
+        [regexp {pin \(MC\) \{\s+direction : "input";\s+capacitance : 0.0012;\s+rise_capacitance : 0.0011;\s+fall_capacitance : 0.0013;} $text] \
+        [regexp {timing_type : setup_rising;\s+rise_constraint \(CONSTRAINT_2x2\) \{\s+index_1 \("0.01, 0.15"\);\s+index_2 \("0.01, 0.15"\);\s+values \( \\\s+"0.111, 0.162", \\\s+"0.16, 0.211" \\} $text] \
+        [regexp {timing_type : hold_rising;\s+rise_constraint[^\}]*\}\s+fall_constraint \(CONSTRAINT_2x2\) \{[^\}]*"-0.054, -0.107", \\\s+"-0.034, -0.087"} $text] \
+        [regexp {rise_power \(scalar\) \{\s+values \("0.0004"\);\s+\}\s+fall_power \(scalar\) \{\s+values \("0.0022"\);} $text]
+} -result {1 1 1 1 1}
+
+test char-presc-1.3 {a divider's text has no MC and no constraint template} -body {
+    set text [liberty::text [library]]
+    list [regexp {pin \(MC\)} $text] [regexp {CONSTRAINT_2x2} $text]
+} -result {0 0}
+
+test char-presc-2.1 {a constraint table with a missing row} -body {
+    liberty::text [setcell [prescaler] {mc constraints hold fall} {{-54e-12 -107e-12}}]
+} -returnCodes error -result {sn_presc23_x1 at tt: the hold table of MC fall is not 2x2}
+
+test char-presc-2.2 {a garbled setup} -body {
+    liberty::text [setcell [prescaler] {mc constraints setup rise} {{111e-12 x} {160e-12 211e-12}}]
+} -returnCodes error -result {setup of MC rise of sn_presc23_x1 at tt is "x", not a number}
+
+test char-presc-2.3 {no MC capacitance} -body {
+    set library [prescaler]
+    set cell [lindex [dict get $library cells] 0]
+    dict unset cell mc capacitance_fall
+    dict set library cells [list $cell]
+    liberty::text $library
+} -returnCodes error -result {MC of sn_presc23_x1 at tt has no capacitance_fall}
+
+test char-presc-3.1 {rows over CLK slew and columns over MC slew} -body {
+    set found {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            foreach clock {10e-12 150e-12} {
+                foreach mc {10e-12 150e-12} {
+                    dict set found [list $kind $edge $clock $mc] value [expr {$clock + 2 * $mc}]
+                }
+            }
+        }
+    }
+    dict get [presc::constraints $found] hold fall
+} -result {{3e-11 3.1e-10} {1.7e-10 4.5e-10}}
+
+test char-presc-3.2 {a case the search did not find} -body {
+    presc::constraints [dict create {setup rise 10e-12 10e-12} {value 1e-10}]
+} -returnCodes error -result {no setup of MC rise at CLK slew 10e-12 s, MC slew 150e-12 s}
+
+test char-presc-4.1 {leakage states of a divider and of both MC levels of a prescaler} -body {
+    list [lmap run [leakage::runs 0] {lindex $run 0 end}] [llength [lindex [leakage::runs 0] 0 2]] \
+        [lmap run [leakage::runs 1] {lindex $run 0}] \
+        [lmap state [lindex [leakage::runs 1] 1 2] {lindex $state 3}]
+} -result {{{}} 4 {0 vdd} {!CLK&MC&!Q CLK&MC&!Q CLK&MC&Q !CLK&MC&Q}}
+
+test char-presc-4.2 {a missing MC run} -body {
+    presc::measure [file join $cases nothing] 1.2
+} -returnCodes error -match glob -result {*nothing/wave.dat*}
+
 # LEAKAGE AGAINST A LONG STOP
 # The Liberty's leakage is the DC operating point, which signoff's arcs check
 # also takes. With CLK stopped high the cell draws nanoamperes for about a
