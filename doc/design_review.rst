@@ -94,7 +94,7 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
      - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct.
      - low
      - Taken into the prescaler's design: flip-flop 2 takes D2 = QB1 and Q comes from QB2 through a buffer, so the held level is low. In the same run this held Q within 1.1 mV of VSS.
-     - *exists* for the rule: benches/passrule.tcl fails a spike that passes the 10 % line inside a low interval and comes back, and a dip past the 90 % line inside a high interval, for every cell (tests/passrule.test, passrule-5.1 to 5.10); the prescaler itself, at 10 fF and 1 fF, comes in step 4. The prescaler's schematic and layout follow this reading (doc/sizing.md) and its extracted cell divides in both modes outside signoff (doc/dividers.md); its signoff rows wait on its Liberty, listed under unbuilt:sn_presc23_x1
+     - *exists* for the rule: benches/passrule.tcl fails a spike that passes the 10 % line inside a low interval and comes back, and a dip past the 90 % line inside a high interval, for every cell (tests/passrule.test, passrule-5.1 to 5.10). *exists* for the prescaler at 10 fF: it is in the dividers library, and the rows presc_div2_fmax, presc_div3_fmax, presc_hold and presc_mode_change judge its extracted cell under that rule at tt, ss and ff. The run at 1 fF on Q is not made and is listed under unbuilt:sn_presc23_x1
    * - S3
      - sn_ctoc's thick-oxide cascodes with their gates on VDD leave no headroom. An sg13_hv_nmos (10/0.45 um) at ss and -40 C has a threshold of 0.775 V. With its gate at 1.08 V its source sits at 0.114 V for 100 uA and cannot carry 300 uA at all.
      - high
@@ -114,7 +114,7 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
 Review of steps 2 to 4
 ----------------------
 
-These findings came from the review of steps 2 to 4 in "Design review of the architecture, first round" (section "Review of steps 2 to 4"). Step 2 covers F1, F2 and F5, and F3 and F4 wait for the prescaler in step 4.
+These findings came from the review of steps 2 to 4 in "Design review of the architecture, first round" (section "Review of steps 2 to 4"). Step 2 covers F1, F2 and F5, and step 4 covers F3 and F4 with the prescaler's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -139,12 +139,12 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
      - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
      - high
      - 2 by 2 constraint grid (10 and 150 ps) with a fixed bisection to about 3 ps.
-     - the prescaler's characterisation, step 4, listed under unbuilt:sn_presc23_x1. The search itself exists: char/constraint.tcl bisects each case of the 2 by 2 grid in 9 steps over 1 ns, to within 2 ps, and stops where the bracket holds no boundary (tests/constraint.test); the Liberty writer does not use it yet
+     - *exists*: char/char.tcl writes setup_rising and hold_rising of MC on the 2 by 2 grid at tt, ss and ff from char/constraint.tcl, which bisects each case in 7 steps over 400 ps, to within 3.1 ps, and stops where the bracket holds no boundary (tests/constraint.test). The three cells at three corners took 1167 runs and 1318 s of CPU, over the budget of about 15 core-minutes (doc/dividers.md). signoff's arcs check does not simulate these constraints, listed under unbuilt:presc_constraint_check
    * - F4
      - Two ff groups whose next_state each name the other's variable make OpenSTA 3.1 warn, and the liberty check allows no warning.
      - medium
      - Flip-flop 1's next state is written with the output pin.
-     - the prescaler's Liberty, step 4. The x1's single ff group reads clean (liberty passes at tt, ss and ff). scripts/verilog.tcl accepts a prescaler only with flip-flop 1's next state in terms of Q and refuses the form that draws the warning (tests/verilog.test, verilog-10.3)
+     - *exists*: the prescaler's Liberty writes flip-flop 1's next state as ``!(IQ1 | (Q & MC))`` and Q's function as IQ2 (char/liberty.tcl, tests/char.test char-presc-1.1), and signoff's liberty check passes for it at tt, ss and ff. scripts/verilog.tcl accepts a prescaler only in that form and refuses the one that draws the warning (tests/verilog.test, verilog-10.3)
    * - F5
      - With CLK stopped high at ss, the extracted x1 draws 4.5 nA for a microsecond and 4.9 uA after 20 us, so leakage from one instant and a re-simulation at another differ a thousandfold.
      - medium

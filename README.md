@@ -12,7 +12,7 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 |---|---|---|---|
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
 | sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax and x2_hold met |
-| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | schematic, layout and LEF; drawn checks passing in a trial configuration; no Liberty yet, so it is not in the library and its benches run outside signoff (doc/dividers.md) |
+| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing (setup and hold of MC are not simulated by signoff, see signoff/pending) |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
@@ -27,11 +27,11 @@ The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D),
 | CLK to Q rise and fall, tt | 139 and 132 ps | 146 and 141 ps | 224 and 203 ps |
 | area | 25.40 um² | 29.03 um² | 52.62 um² |
 
-The prescaler's extracted figures come from `tclsh benches/review/prescaler_corners.tcl divider_bench` with 40 ps CLK edges and 10 fF on Q. Its least highest input frequency is 3.709 GHz by 2 and 3.684 GHz by 3, both at ss, against 2.5 GHz asked.
+For the prescaler, CLK to Q at tt, 40 ps CLK edges and 10 fF on Q is 171 ps rising and 158 ps falling (the specify block of verilog/sn_presc23_x1.v), and the setup and hold of MC with 40 ps edges are 135 and -62 ps. Its highest input frequencies from `signoff run signoff/dividers.toml` are in doc/dividers.md.
 
 ## Routed block
 
-block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them, and an sn_tspcdiv2_x2 that drives a port on the far edge of the block. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
+block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them, an sn_tspcdiv2_x2 that drives a port on the far edge of the block, and an sn_presc23_x1 whose MC comes from a kit sg13g2_dfrbp_1 clocked by its own output. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
 
 Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw nothing above Metal2, because the platform's power grid drops a via stack onto the rails under each TopMetal1 stripe before placement. scripts/gds_keepout.py checks this on every GDS that `make` writes (doc/sizing.md, "Rail keep-out").
 
@@ -47,4 +47,4 @@ Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw no
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (445 s of CPU in one run of `make` on 8 cores) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (1167 runs and 1158 s of CPU in one run of `make WORKERS=6`, of which 432 runs are the setup and hold of MC) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).

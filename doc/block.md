@@ -1,15 +1,16 @@
 # Routed block sn_divblock
 
-sn_divblock places and routes our dividers among the kit's cells with OpenROAD-flow-scripts on its ihp-sg13g2 platform, so that signoff's routed check can judge sn_tspcdiv2_x1 and sn_tspcdiv2_x2 as a user would place them. CLK_IN drives a kit buffer into a chain of three sn_tspcdiv2_x1 (divide by 2, 4 and 8). Each divided clock leaves through its own kit buffer. An sn_tspcdiv2_x2 on the divide-by-2 clock drives DIV4_REMOTE on the top edge itself, over a route of about 100 um. A kit sg13g2_dfrbp_1 on the divide-by-8 clock holds one data bit, loading DATA_IN while DATA_EN is high and keeping its value otherwise, and its output leaves through an exclusive OR with INVERT and a kit buffer.
+sn_divblock places and routes our dividers among the kit's cells with OpenROAD-flow-scripts on its ihp-sg13g2 platform, so that signoff's routed check can judge sn_tspcdiv2_x1, sn_tspcdiv2_x2 and sn_presc23_x1 as a user would place them. CLK_IN drives a kit buffer into a chain of three sn_tspcdiv2_x1 (divide by 2, 4 and 8). Each divided clock leaves through its own kit buffer. An sn_tspcdiv2_x2 on the divide-by-2 clock drives DIV4_REMOTE on the top edge itself, over a route of about 100 um. A kit sg13g2_dfrbp_1 on the divide-by-8 clock holds one data bit, loading DATA_IN while DATA_EN is high and keeping its value otherwise, and its output leaves through an exclusive OR with INVERT and a kit buffer. An sn_presc23_x1 divides the buffered input clock in a dual-modulus loop: a kit sg13g2_dfrbp_1, clocked through a kit inverter by the prescaler's own Q, toggles MC on every fall of Q, so the prescaler divides by 3 and by 2 in turn (by 5 over two output periods). Its Q leaves on DIV23 through a kit buffer.
 
 | port | direction | function |
 |---|---|---|
 | CLK_IN | input | input clock, 2.0 GHz in the constraints |
-| RESET_N | input | asynchronous reset of the data register, low active |
+| RESET_N | input | asynchronous reset of the data register and the MC register, low active |
 | DATA_IN, DATA_EN | input | data and load enable, sampled on the rising divide-by-8 clock |
 | INVERT | input | inverts DATA_OUT |
 | DIV2, DIV4, DIV8 | output | CLK_IN divided by 2, 4 and 8 |
 | DIV4_REMOTE | output | CLK_IN divided by 4 by the x2, on the top edge |
+| DIV23 | output | CLK_IN divided by 3 and 2 in turn by the prescaler |
 | DATA_OUT | output | stored bit, inverted while INVERT is high |
 
 | instance | cell | role |
@@ -17,6 +18,9 @@ sn_divblock places and routes our dividers among the kit's cells with OpenROAD-f
 | clock_buffer | sg13g2_buf_4 | input clock buffer |
 | divider2, divider4, divider8 | sn_tspcdiv2_x1 | the divider chain |
 | remote_divider | sn_tspcdiv2_x2 | drives DIV4_REMOTE |
+| prescaler | sn_presc23_x1 | 2/3 prescaler on the input clock |
+| modulus_clock_inverter, modulus_register | sg13g2_inv_1, sg13g2_dfrbp_1 | MC, toggled on each fall of the prescaler's Q |
+| div23_buffer | sg13g2_buf_2 | prescaler output |
 | div2_buffer, div4_buffer, div8_buffer | sg13g2_buf_2 | divided clock outputs |
 | enable_inverter, load_gate, hold_gate, merge_gate | sg13g2_inv_1, sg13g2_nand2_1 | load or hold multiplexer |
 | data_register | sg13g2_dfrbp_1 | data bit |
@@ -24,7 +28,7 @@ sn_divblock places and routes our dividers among the kit's cells with OpenROAD-f
 
 ## Build
 
-`make block` runs the flow's own Makefile from build/block with block/config.mk, after `make` has built the views that the flow reads: lef/sn13_site.lef, the LEF and GDS of both cells under build/lef and build/gds, and the typical Liberty build/lib/sn13_dividers_tt.lib. Every path in the configuration is built from the project root, which is found from the configuration's own place, so the flow runs from any clone. `make` builds the block as part of `all`, and .ci/run times it as its own stage. Each run empties build/block first. The flow writes only below build/block (results, reports, logs and objects, each under ihp-sg13g2/sn_divblock/base), and its output goes to build/block/flow.log. The routed check reads results/ihp-sg13g2/sn_divblock/base/6_final.odb and 6_final.gds. The flow stops there, because its own `make lvs` does not work as installed, and signoff's routed check stands in for DRC and LVS.
+`make block` runs the flow's own Makefile from build/block with block/config.mk, after `make` has built the views that the flow reads: lef/sn13_site.lef, the LEF and GDS of the three cells under build/lef and build/gds, and the typical Liberty build/lib/sn13_dividers_tt.lib. Every path in the configuration is built from the project root, which is found from the configuration's own place, so the flow runs from any clone. `make` builds the block as part of `all`, and .ci/run times it as its own stage. Each run empties build/block first. The flow writes only below build/block (results, reports, logs and objects, each under ihp-sg13g2/sn_divblock/base), and its output goes to build/block/flow.log. The routed check reads results/ihp-sg13g2/sn_divblock/base/6_final.odb and 6_final.gds. The flow stops there, because its own `make lvs` does not work as installed, and signoff's routed check stands in for DRC and LVS.
 
 The points that differ from a plain ORFS design are these:
 
@@ -36,8 +40,9 @@ The points that differ from a plain ORFS design are these:
 - Only the input ports are buffered (BUFFER_PORTS_ARGS = -inputs). In a trial run with the flow's default, port buffering put a sg13g2_buf_1 beside the x2, and that buffer drove the long route in its place.
 - The netlist's kit buffers are dont_touch from global placement (block/keep.tcl) to CTS (block/release.tcl). Without the first, timing-driven global placement removed all five buffers in a trial run. With the dont_touch left on, CTS stopped with ODB-0370 on div2_buffer.
 - Detailed placement did not stop with DPL-0400, so ENABLE_DPO keeps its default.
+- The prescaler's MC pin was first a Metal1 bar 0.16 um high between two Metal1 nets 0.18 um away, and global routing stopped with DRT-0073 (no access point for prescaler/MC). The pin is now a 0.43 by 0.68 um Metal1 pad at the bar's left end (scripts/presc_layout.py), where a Via1 fits.
 
-Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, and before the x2's CLK. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def:
+Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, and before the x2's CLK. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def of the run before the prescaler was added (this table and the x2's route figures below were not read again):
 
 | divider | placed at (um) | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
 |---|---|---|---|---|---|---|
@@ -52,25 +57,25 @@ The x2's Q runs on Metal2 from its pin at y = 43.2 um straight up to the port at
 
 ## Timing
 
-block/sn_divblock.sdc clocks CLK_IN at 2.0 GHz and declares each divider's Q as a clock generated from its CLK pin by division by 2. Each generated clock names its master clock, because OpenSTA 3.1 did not return from its own search for the master when the source was a register's clock pin. The ports of the data path carry 0.8 ns of input or output delay on the divide-by-8 clock, and the three clock outputs are left without output delay. The dividers have no setup or hold check of their own, so the chain is timed through the clock latency it adds to the data register.
+block/sn_divblock.sdc clocks CLK_IN at 2.0 GHz and declares each divider's Q as a clock generated from its CLK pin by division by 2. Each generated clock names its master clock, because OpenSTA 3.1 did not return from its own search for the master when the source was a register's clock pin. The ports of the data path carry 0.8 ns of input or output delay on the divide-by-8 clock, and the three clock outputs are left without output delay. The dividers have no setup or hold check of their own, so the chain is timed through the clock latency it adds to the data register. The prescaler's Q is declared as a divide by 2 of CLK_IN, because it stays high for one input cycle in both modes. MC is launched on a fall of Q, which is the edge that samples MC, and sampled on the next fall, at least two input cycles later, so that path carries a multicycle of 2 for setup and 1 for hold. With the MC register on the rising edge of Q it had one input cycle, and a trial run missed it by 0.27 ns at 2 GHz: 0.18 ns from CLK to Q, 0.27 ns of clock buffers and 0.20 ns from the register's CLK to MC, against 0.13 ns of setup. RESET_N's path to the MC register is not timed, because its release only sets the mode in which the loop starts.
 
 scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final log (6_report.log) and 6_final.def, and `make block` prints its figures. The flow reads only the typical Liberty files, so every slack below is at tt, 1.20 V and 25 C.
 
 | figure | value |
 |---|---|
-| worst setup slack | 2.17 ns (INVERT to DATA_OUT) |
-| worst hold slack | 0.33 ns |
-| recovery and removal slack of RESET_N | 3.28 and 0.70 ns |
+| worst setup slack | 0.27 ns (modulus_register to the prescaler's MC); 2.12 ns for INVERT to DATA_OUT |
+| worst hold slack | 0.20 ns (modulus_register to itself) |
+| recovery and removal slack of RESET_N at the data register | 3.26 and 0.72 ns |
 | die | 141.12 by 148.68 um |
-| design area, utilisation | 519 um², 5 % |
-| cells | 36, of which 3 sn_tspcdiv2_x1, 1 sn_tspcdiv2_x2, 1 sg13g2_dfrbp_1, 5 netlist buffers, 17 clock buffers, 4 input buffers, 1 inverter and 4 two-input gates, and 736 fill cells |
-| routing | 135 pins accessed, 0 violations after the last detailed-routing iteration, empty 5_route_drc.rpt, no DRT-0073 warning |
-| flow time | 59.7 s wall, 49.7 s user and 18.9 s system CPU, on 2 threads |
+| design area, utilisation | 760 um², 7 % |
+| cells | 49, of which 3 sn_tspcdiv2_x1, 1 sn_tspcdiv2_x2, 1 sn_presc23_x1, 2 sg13g2_dfrbp_1, 6 netlist buffers, 26 clock buffers, 4 input buffers, 2 inverters and 4 two-input gates, and 722 fill cells |
+| routing | 191 pins accessed, empty 5_route_drc.rpt, no DRT-0073 |
+| flow time | 45.9 s wall, 42.6 s user and 13.1 s system CPU, on 2 threads |
 
-These figures are from one `make block` with the x2 in the block. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
+These figures are from one `make block` with the prescaler in the block. The prescaler is placed at (66.72, 37.80) um, orientation N, in 6_final.def. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 
 ## Routed check
 
-`signoff run signoff/dividers.toml --only routed -v` on the same block passes: the block uses sn_tspcdiv2_x1 and sn_tspcdiv2_x2 as now drawn, LVS matches 208 devices, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
+`signoff run signoff/dividers.toml --only routed,spec` on the same block passes the routed check, with the three cells as now drawn, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
 
 Before the redraw, the same flow placed divider4 under the same stripe, and the stripe's Metal2 pad covered the x1's Metal2 straps across its VDD rail. The routed check then failed LVS (VDD shorted to inner nets) and M2.b twice, while the flow reported no routing violation.

@@ -95,7 +95,7 @@ The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs 
 
 ## Prescaler sn_presc23_x1
 
-sn_presc23_x1 has no Liberty yet, so it is not in `[library] cells` and signoff runs no bench on it. Its figures below come from `tclsh benches/review/prescaler_corners.tcl BENCH`, which runs the same command benches on the netlists that `signoff extract` writes for the x1 and the prescaler, with the model lines of signoff's bench headers at each corner and temperature. That run, made under the stricter pass rule, gives the same x1, x2 and kit figures as signoff, and the same prescaler figures as a run before the stricter rule.
+sn_presc23_x1 is in `[library] cells`, so signoff's divider, retention and mode_change benches run it on the netlist that `signoff extract` writes. The figures below are from `signoff run signoff/dividers.toml`, and they equal those of the earlier run outside signoff (`tclsh benches/review/prescaler_corners.tcl BENCH`) before the MC pin was widened.
 
 The divider bench searches the prescaler in each mode with MC held at its level, over a window of whole output periods: 16 input cycles and 16 Q edges by 2, 18 input cycles and 12 Q edges by 3.
 
@@ -108,29 +108,44 @@ The divider bench searches the prescaler in each mode with MC held at its level,
 | ff, 1.32 V | -40 C | above 7.5 | above 7.5 | 7.352 | 5.136 |
 | ff, 1.32 V | 125 C | above 7.5 | above 7.5 | 7.065 | 4.838 |
 
-At ff both searches still divide at 7.5 GHz, the end of the bracket, so those figures are lower bounds. The rows presc_div2_fmax and presc_div3_fmax (at least 2.5 GHz) would hold at every point, the least being 3.684 GHz at ss and 125 C. The prescaler beats the x1 at tt and ff because its Q comes through a buffer, so the 10 fF load is off its flip-flop's QB node.
+At ff both searches still divide at 7.5 GHz, the end of the bracket, so those figures are lower bounds. The rows presc_div2_fmax and presc_div3_fmax (at least 2.5 GHz) hold at every point, the least being 3.684 GHz at ss and 125 C. The prescaler beats the x1 at tt and ff because its Q comes through a buffer, so the 10 fF load is off its flip-flop's QB node.
 
 ### Retention
 
-The retention bench (benches/retention.tcl) stops CLK in each phase in every state of both modes (10 and 01 by 2, 00, 10 and 01 by 3), ten cases, and judges the Q sequence over 16 or 18 input cycles after the restart. At tt and ss, 125 C, every case holds for the whole 1 us window. At ff and 125 C the least is 261.2 ns, by 2 with CLK stopped low in state 10, where the restarted cell gave 17 edges for 16. The cases with CLK stopped low in state 10 or 00 fail near 270 ns in both modes, the ones stopped high in state 01 near 680 ns. The row presc_hold (at least 25 ns) would hold. The x1 in the same run holds 391.5 ns at ff, as in signoff.
+The retention bench (benches/retention.tcl) stops CLK in each phase in every state of both modes (10 and 01 by 2, 00, 10 and 01 by 3), ten cases, and judges the Q sequence over 16 or 18 input cycles after the restart. At tt and ss, 125 C, every case holds for the whole 1 us window. At ff and 125 C the least is 261.2 ns, by 2 with CLK stopped low in state 10, where the restarted cell gave 17 edges for 16. The cases with CLK stopped low in state 10 or 00 fail near 270 ns in both modes, the ones stopped high in state 01 near 680 ns. The row presc_hold (at least 25 ns) holds. The x1 in the same run holds 391.5 ns at ff.
 
 ### Setup and hold of MC
 
-char/constraint.tcl measures the setup and hold of MC against the rising CLK edge that samples it, on the extracted prescaler, at CLK and MC slews of 10 and 150 ps (the 2 by 2 grid of the plan), with 10 fF on Q and a 1 GHz clock. A setup case moves MC to its new level before the sampling edge and asks that the next periods take the new mode, a hold case moves it after the edge and asks that the edge keep the old one. Each case is a bisection on the offset of MC's 50 % point from the edge's, in 9 steps over -400 to 600 ps, and each run is judged by benches/sequence.tcl. The table gives the least passing offset, so the true figure lies up to 2 ps below it. Figures from `tclsh char/constraint.tcl CORNER build/extracted/sn_presc23_x1.spice` at tt, ss and ff:
+char/char.tcl writes the setup and hold of MC against the rising CLK edge that samples it into the Liberty at tt, ss and ff, from char/constraint.tcl run on the extracted prescaler at CLK and MC slews of 10 and 150 ps (the 2 by 2 grid of the plan), with 10 fF on Q and a 1 GHz clock. A setup case moves MC to its new level before the sampling edge and asks that the next periods take the new mode, a hold case moves it after the edge and asks that the edge keep the old one. Each case is a bisection on the offset of MC's 50 % point from the edge's, in 7 steps over 400 ps (-5 to 395 ps for a setup, -395 to 5 ps for a hold), and each run is judged by benches/sequence.tcl. The Liberty holds the least passing offset, so the true figure lies up to 3.1 ps below it. Figures from the committed Liberty, written by `make WORKERS=6`:
 
 | corner | MC | setup, slews 10/10, 10/150, 150/10, 150/150 ps (ps) | hold, same slews (ps) |
 |---|---|---|---|
-| tt | rise | 111.7, 162.5, 160.5, 211.3 | -109.0, -159.8, -157.8, -210.5 |
-| tt | fall | 57.0, 109.8, 37.5, 90.2 | -54.3, -107.0, -34.8, -87.5 |
-| ss | rise | 180.1, 240.6, 232.8, 293.4 | -175.4, -237.9, -228.1, -290.6 |
-| ss | fall | 90.2, 150.8, 59.0, 121.5 | -87.5, -148.0, -56.3, -118.8 |
-| ff | rise | 70.7, 109.8, 109.8, 148.8 | -68.0, -107.0, -109.0, -146.1 |
-| ff | fall | 39.5, 78.5, 27.7, 66.8 | -36.7, -75.8, -25.0, -64.1 |
+| tt | rise | 113.8, 163.8, 163.8, 213.8 | -110.6, -160.6, -157.5, -210.6 |
+| tt | fall | 57.5, 110.6, 38.8, 91.9 | -54.4, -107.5, -35.6, -88.8 |
+| ss | rise | 179.4, 241.9, 232.5, 295.0 | -176.3, -238.8, -229.4, -291.9 |
+| ss | fall | 91.9, 154.4, 63.8, 123.1 | -88.8, -151.3, -57.5, -120.0 |
+| ff | rise | 73.1, 110.6, 110.6, 148.1 | -66.9, -107.5, -107.5, -145.0 |
+| ff | fall | 41.9, 79.4, 29.4, 66.9 | -35.6, -76.3, -26.3, -63.8 |
 
-The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies between about 25 and 295 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. The 170 ps that the earlier mode-change bench left at ss is below the 180 to 293 ps needed there, which is why it failed. These figures are not in a Liberty yet.
+The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies between about 25 and 295 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. An earlier run of the search in 9 steps over -400 to 600 ps, on the layout before the MC pin was widened for the router, gave figures within 5 ps of these. signoff's arcs check lists these constraints as not simulated, because no input sequence it allows shows them (unbuilt:presc_constraint_check in signoff/pending).
+
+### Liberty of the prescaler
+
+The prescaler's arcs, pulse widths and leakage come from the same characteriser as the x1's. Its tables start from state 10 with MC held low, so Q toggles on each rising edge as the x1's does, and the delays and slews are those of the second (Q falls) and third (Q rises) edge. Leakage is taken at the DC operating point of four states with MC low and four with MC high, sampled from a run from power-up 00. MC's capacitance and energy come from a run with CLK held low in state 00 and one 40 ps edge of MC each way. Flip-flop 1's next state is written as `!(IQ1 | (Q & MC))` and Q's function as IQ2, which OpenSTA reads with no warning (design review F4).
+
+`make WORKERS=6` characterised the three cells at three corners in 1167 runs, 1158 s of CPU and 288 s of wall time: 339 runs of arcs and leakage states, 396 of leakage and pulse widths, and 432 of setup and hold of MC (char/char.tcl prints each stage). That is over the budget of about 15 core-minutes. The x1 and x2 alone took 483 runs and 368 s of CPU, and their tables came out unchanged with the prescaler added.
+
+| figure, tt | sn_presc23_x1 |
+|---|---|
+| CLK to Q rise and fall, 40 ps, 10 fF | 171 and 158 ps |
+| setup and hold of MC, 40 ps edges | 135 and -62 ps |
+| CLK capacitance | 8.8 fF |
+| MC capacitance | 3.0 fF |
+
+The delays and constraints at 40 ps are the specify figures of verilog/sn_presc23_x1.v, interpolated from the typical Liberty by scripts/verilog.tcl.
 
 ### Mode changes
 
-benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The run above prints presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
+benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The bench is the signoff bench mode_change, and the row presc_mode_change (no wrong sequence) holds with presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
 
 An earlier version of the bench moved MC at the falling edge after each rise of Q, about 170 ps before the sampling edge at 50 %. At ss and 125 C the extracted cell then gave the fifth period, the first change from 2 back to 3, as 2 input cycles. MC reaches X1 through its inverter and a stack of three PMOS, so its setup at ss lies between those two placements (see the setup table above). A loop that drives MC from a register clocked by Q must meet that setup within one input period of Q's rise.
