@@ -133,7 +133,7 @@ The slews are given as CLK/MC. Each hold is close to the negative of its setup, 
 
 The prescaler's arcs, pulse widths and leakage come from the same characteriser as the x1's. Its tables start from state 10 with MC held low, so Q toggles on each rising edge as the x1's does, and the delays and slews are those of the second (Q falls) and third (Q rises) edge. Leakage is taken at the DC operating point of four states with MC low and four with MC high, sampled from a run from power-up 00. MC's capacitance and energy come from a run with CLK held low in state 00 and one 40 ps edge of MC each way. Flip-flop 1's next state is written as `!(IQ1 | (Q & MC))` and Q's function as IQ2, which OpenSTA reads with no warning (design review F4).
 
-`make WORKERS=6` characterised the three cells at three corners in 1167 runs, 1158 s of CPU and 288 s of wall time: 339 runs of arcs and leakage states, 396 of leakage and pulse widths, and 432 of setup and hold of MC (char/char.tcl prints each stage). That is over the budget of about 15 core-minutes. The x1 and x2 alone took 483 runs and 368 s of CPU, and their tables came out unchanged with the prescaler added.
+`make WORKERS=6` characterised the three cells at three corners in 1167 runs, 1158 s of CPU and 288 s of wall time: 339 runs of arcs and leakage states, 396 of leakage and pulse widths, and 432 of setup and hold of MC (char/char.tcl prints each stage). A second `make WORKERS=6` from the committed tree wrote the same Liberty files byte for byte in 973 s of CPU and 236 s of wall time, so the CPU time depends on the machine's load. Both are over the budget of about 15 core-minutes. The x1 and x2 alone took 483 runs and 368 s of CPU, and their tables came out unchanged with the prescaler added.
 
 | figure, tt | sn_presc23_x1 |
 |---|---|
