@@ -95,4 +95,59 @@ test constraint-3.1 {judge of a run that never ran} -body {
     constraint::judge $folder 1.2 setup rise
 } -returnCodes error -match glob -result {ngspice failed in *never, see *never/run.log*}
 
+# THE LIBERTY'S CONSTRAINTS AGAINST NGSPICE
+# signoff's arcs check simulates no setup or hold of MC, because MC acts only
+# in state 01. These runs stand in: at tt, with 10 ps slews on CLK and MC, the
+# cell must work at each stated constraint and fail 30 % short of it.
+source [file join $root char corners.tcl]
+
+proc stated {kind edge} {
+    set channel [open [file join $::root lib sn13_dividers_tt.lib] r]
+    set text [read $channel]
+    close $channel
+
+    # first value of the table, at 10 ps on both pins
+    set at [string first "timing_type : ${kind}_rising;" $text]
+    foreach mark [list ${edge}_constraint values \"] {
+        if {$at >= 0} {
+            set at [string first $mark $text $at]
+        }
+    }
+    set value [string range $text [expr {$at + 1}] [expr {[string first , $text $at] - 1}]]
+    if {$at < 0 || ![string is double -strict $value]} {
+        return -code error "lib/sn13_dividers_tt.lib has no $kind of MC $edge"
+    }
+    expr {$value * 1e-9}
+}
+
+proc works {kind edge offset} {
+    set netlist [file join $::root build extracted sn_presc23_x1.spice]
+    if {![file isfile $netlist]} {
+        return -code error "$netlist is missing, run make"
+    }
+    set corner [corners::find [corners::read [file join $::root signoff dividers.limits.toml]] tt]
+    set includes [list {*}[corners::models $corner $::env(PDK_ROOT)] ".include $netlist"]
+    set folder [file join $::root build tests constraint [format "%s_%s_%.1fps" $kind $edge [expr {$offset * 1e12}]]]
+    divider::prepare $folder [constraint::deck $includes 1.2 $kind $edge 10e-12 10e-12 $offset]
+    divider::run [list $folder] 1
+    constraint::judge $folder 1.2 $kind $edge
+}
+
+# 30 % short of a setup is 0.7 times it, and of a negative hold 1.3 times it.
+proc short {value} {
+    expr {$value - 0.3 * abs($value)}
+}
+
+set number 0
+foreach kind {setup hold} {
+    foreach edge {rise fall} {
+        test constraint-4.[incr number] "$kind of MC $edge works at its stated value" -body {
+            works $kind $edge [stated $kind $edge]
+        } -result 1
+        test constraint-4.[incr number] "$kind of MC $edge fails 30 % short of it" -body {
+            works $kind $edge [short [stated $kind $edge]]
+        } -result 0
+    }
+}
+
 cleanupTests
