@@ -43,30 +43,13 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
     }
 
     # CROSSINGS
-    # A sample exactly at VDD/2 takes no side, so the crossing is counted once,
-    # between the last sample off the middle and the next one on the other side.
     set middle [expr {$vdd / 2.0}]
     set crossings {}
-    set side 0
-    set previous -1
-    for {set i 0} {$i < [llength $values]} {incr i} {
-        set value [lindex $values $i]
-        if {$value == $middle} {
-            continue
+    foreach crossing [wave::crossings $times $values $middle] {
+        lassign $crossing direction time index
+        if {$time >= $start && $time <= $stop} {
+            lappend crossings [list $direction $index]
         }
-        set now [expr {$value > $middle ? 1 : -1}]
-
-        if {$side && $now != $side} {
-            set time0 [lindex $times $previous]
-            set value0 [lindex $values $previous]
-            set time [expr {$time0 + ($middle - $value0) * ([lindex $times $i] - $time0) / ($value - $value0)}]
-            if {$time >= $start && $time <= $stop} {
-                lappend crossings [list $now $i]
-            }
-        }
-
-        set side $now
-        set previous $i
     }
 
     # LEVELS

@@ -5,32 +5,6 @@ namespace eval sequence {
     variable slack 0.25
 }
 
-# CROSSINGS
-# Times and directions (1 up, -1 down) at which the column crosses half of
-# VDD, each interpolated between the last sample off the middle and the next
-# one on the other side
-proc sequence::crossings {times values middle} {
-    set crossings {}
-    set side 0
-    set previous -1
-    for {set i 0} {$i < [llength $values]} {incr i} {
-        set value [lindex $values $i]
-        if {$value == $middle} {
-            continue
-        }
-        set now [expr {$value > $middle ? 1 : -1}]
-        if {$side && $now != $side} {
-            set time0 [lindex $times $previous]
-            set value0 [lindex $values $previous]
-            lappend crossings [list $now \
-                [expr {$time0 + ($middle - $value0) * ([lindex $times $i] - $time0) / ($value - $value0)}] $i]
-        }
-        set side $now
-        set previous $i
-    }
-    return $crossings
-}
-
 # VERDICT
 # Q must rise once for each expected period and once more, fall once after
 # each rise, stay high for one input cycle, and rise again after as many input
@@ -58,7 +32,7 @@ proc sequence::judge {path vdd period expected {column 2}} {
     set rows [wave::rows $path [expr {$column + 1}] 2]
     set times [wave::column $rows 0]
     set values [wave::column $rows $column]
-    set crossings [crossings $times $values [expr {$vdd / 2.0}]]
+    set crossings [wave::crossings $times $values [expr {$vdd / 2.0}]]
 
     set measured {}
     set reason ""

@@ -213,3 +213,30 @@ proc wave::at {times values time} {
     }
     return [lindex $values end]
 }
+
+# CROSSINGS
+# Direction (1 up, -1 down), time and sample index of each crossing of
+# middle. A sample exactly at middle takes no side, so a crossing is counted
+# once, interpolated between the last sample off the middle and the next one
+# on the other side.
+proc wave::crossings {times values middle} {
+    set crossings {}
+    set side 0
+    set previous -1
+    for {set i 0} {$i < [llength $values]} {incr i} {
+        set value [lindex $values $i]
+        if {$value == $middle} {
+            continue
+        }
+        set now [expr {$value > $middle ? 1 : -1}]
+        if {$side && $now != $side} {
+            set time0 [lindex $times $previous]
+            set value0 [lindex $values $previous]
+            lappend crossings [list $now \
+                [expr {$time0 + ($middle - $value0) * ([lindex $times $i] - $time0) / ($value - $value0)}] $i]
+        }
+        set side $now
+        set previous $i
+    }
+    return $crossings
+}
