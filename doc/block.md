@@ -42,18 +42,19 @@ The points that differ from a plain ORFS design are these:
 - Detailed placement did not stop with DPL-0400, so ENABLE_DPO keeps its default.
 - The prescaler's MC pin was first a Metal1 bar 0.16 um high between two Metal1 nets 0.18 um away, and global routing stopped with DRT-0073 (no access point for prescaler/MC). The pin is now a 0.43 by 0.68 um Metal1 pad at the bar's left end (scripts/presc_layout.py), where a Via1 fits.
 
-Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, and before the x2's CLK. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The placement puts kit cells beside our cells in both rows, read from the placed components of 6_final.def of the run before the prescaler was added (this table and the x2's route figures below were not read again):
+Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, before the x2's CLK and after the prescaler's Q. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The table gives each of our cells with its neighbours in both rows that it spans, read from the placed components of 6_final.def and the cells' LEF sizes after one `make block` at commit 5dea37f. A cell is a neighbour where its edge meets ours in that row.
 
-| divider | placed at (um) | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
+| cell | placed at (um) | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
 |---|---|---|---|---|---|---|
-| divider2 | 69.60, 30.24 | FS | data_register | clkbuf_1_0__f_clock_div4_regs | clkbuf_0_clock_div2 | fill |
-| divider4 | 71.04, 22.68 | N | div4_buffer | clkbuf_0_clock_div4_regs | div2_buffer | data_polarity |
-| divider8 | 65.28, 22.68 | N | clkbuf_0_clock_div4 | div4_buffer | clkbuf_0_clock_div8_regs | div2_buffer |
-| remote_divider | 67.68, 37.80 | N | clkbuf_1_0__f_clock_div4 | clkbuf_0_clock_div2_regs | fill | clkbuf_regs_0_clock_div2 |
+| divider2 | 73.92, 30.24 | FS | divider4 | clkbuf_0_clock_div2_regs (sg13g2_buf_4) | divider4 | fill |
+| divider4 | 70.56, 30.24 | FS | modulus_register (sg13g2_dfrbp_1) | divider2 | clkbuf_0_clock_div23 (sg13g2_buf_4) | divider2 |
+| divider8 | 63.84, 22.68 | N | clkbuf_0_clock_div8 (sg13g2_buf_4) | modulus_clock_inverter_5 (sg13g2_inv_1) | data_register (sg13g2_dfrbp_1) | clkbuf_0_clock_div8_regs (sg13g2_buf_4) |
+| prescaler | 66.72, 37.80 | N | clkbuf_0_clock_div4 (sg13g2_buf_4) | fill | div23_buffer (sg13g2_buf_2) | fill |
+| remote_divider | 73.92, 37.80 | N | fill | clkbuf_0_clock_div2 (sg13g2_buf_4) | fill | fill |
 
-divider2 and divider4 lie under the VDD stripe of TopMetal1 at x = 71.56 um, whose via stack lands on the VDD rail in the middle of each, and the stack's 1.84 um pads reach 0.88 um into the x2 from its right edge. This is the case of the design review's block trial (P1), and the routed check below passes it because both cells keep Metal2 out of the rail keep-out.
+divider2 and divider4 abut each other in both rows, so two of our cells meet edge to edge in the routed block. The VDD stripe of TopMetal1 at x = 71.56 um has its via stack on the VDD rails at y = 26.46, 34.02 and 41.58 um among others, and its Metal1 and Metal2 pads are 1.84 um wide (70.64 to 72.48 um). The stack at y = 34.02 um lands in the middle of divider4, and the one at y = 41.58 um on the rail of the prescaler, whose right edge is at 72.48 um, so the pads cover its rightmost 1.84 um. This is the case of the design review's block trial (P1), and the routed check below passes it because every cell keeps Metal2 out of the rail keep-out.
 
-The x2's Q runs on Metal2 from its pin at y = 43.2 um straight up to the port at y = 148.32 um, 105.5 um of wire in 6_final.def, and 6_final.spef gives the net 9.67 fF. The nets from the kit buffers to DIV2, DIV4 and DIV8 have 3.6 to 4.9 fF. The flow reports no max slew or max capacitance violation.
+The x2's Q runs on Metal2 from its pin at y = 43.20 um up to the port at y = 148.32 um, 105.96 um of wire in 6_final.def, and 6_final.spef gives the net 10.13 fF. The nets from the kit buffers to DIV2, DIV4, DIV8 and DIV23 have 4.95, 7.60, 4.20 and 5.83 fF. The prescaler's Q net, which reaches two clock buffers, has 1.97 fF of wire, and MC from the modulus register 1.43 fF. The flow's final report gives a max slew slack of 0.068 ns against a limit of 0.150 ns and a max fanout slack of 6.
 
 ## Timing
 
@@ -70,12 +71,12 @@ scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final
 | design area, utilisation | 760 um², 7 % |
 | cells | 49, of which 3 sn_tspcdiv2_x1, 1 sn_tspcdiv2_x2, 1 sn_presc23_x1, 2 sg13g2_dfrbp_1, 6 netlist buffers, 26 clock buffers, 4 input buffers, 2 inverters and 4 two-input gates, and 722 fill cells |
 | routing | 191 pins accessed, empty 5_route_drc.rpt, no DRT-0073 |
-| flow time | 45.9 s wall, 42.6 s user and 13.1 s system CPU, on 2 threads |
+| flow time | 56.8 s wall, 52.4 s user and 14.8 s system CPU, on 2 threads |
 
-These figures are from one `make block` with the prescaler in the block. The prescaler is placed at (66.72, 37.80) um, orientation N, in 6_final.def. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
+These figures are from the same `make block` at commit 5dea37f as the neighbour table, run while two helpers' simulations shared the machine's 8 cores. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 
 ## Routed check
 
-`signoff run signoff/dividers.toml --only routed,spec` on the same block passes the routed check, with the three cells as now drawn, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
+`signoff run signoff/dividers.toml --only routed` on the same block passes the routed check (5 of 5 items), with the three cells as now drawn, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
 
 Before the redraw, the same flow placed divider4 under the same stripe, and the stripe's Metal2 pad covered the x1's Metal2 straps across its VDD rail. The routed check then failed LVS (VDD shorted to inner nets) and M2.b twice, while the flow reported no routing violation.
