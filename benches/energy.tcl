@@ -8,23 +8,11 @@ namespace eval energy {}
 proc energy::per_cycle {path vdd period settle count {column 1}} {
     # ARGUMENTS
     foreach name {vdd period} {
-        set value [wave::number [set $name]]
-        if {$value eq "" || $value <= 0} {
-            return -code error "$name must be a positive number, got \"[set $name]\""
-        }
-        set $name $value
+        set $name [wave::positive $name [set $name]]
     }
-    set value [wave::number $settle]
-    if {$value eq "" || $value < 0} {
-        return -code error "settle must be zero or a positive number, got \"$settle\""
-    }
-    set settle $value
-    if {![regexp {^[1-9]\d*$} $count]} {
-        return -code error "count must be a positive whole number, got \"$count\""
-    }
-    if {![regexp {^[1-9]\d*$} $column]} {
-        return -code error "column must be 1 or more, got \"$column\""
-    }
+    set settle [wave::not_negative settle $settle]
+    wave::whole count $count
+    wave::column_number $column
 
     # READ
     set rows [wave::rows $path [expr {$column + 1}] 2]

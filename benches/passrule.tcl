@@ -5,23 +5,11 @@ namespace eval passrule {}
 proc passrule::judge {path vdd period settle count expected {column 2}} {
     # ARGUMENTS
     foreach name {vdd period count} {
-        set value [wave::number [set $name]]
-        if {$value eq "" || $value <= 0} {
-            return -code error "$name must be a positive number, got \"[set $name]\""
-        }
-        set $name $value
+        set $name [wave::positive $name [set $name]]
     }
-    set value [wave::number $settle]
-    if {$value eq "" || $value < 0} {
-        return -code error "settle must be zero or a positive number, got \"$settle\""
-    }
-    set settle $value
-    if {![regexp {^[1-9]\d*$} $expected]} {
-        return -code error "expected must be a positive whole number, got \"$expected\""
-    }
-    if {![regexp {^[1-9]\d*$} $column]} {
-        return -code error "column must be 1 or more, got \"$column\""
-    }
+    set settle [wave::not_negative settle $settle]
+    wave::whole expected $expected
+    wave::column_number $column
 
     # READ
     set rows [wave::rows $path [expr {$column + 1}]]

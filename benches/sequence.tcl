@@ -14,11 +14,7 @@ proc sequence::judge {path vdd period expected {column 2}} {
     variable slack
 
     foreach name {vdd period} {
-        set value [wave::number [set $name]]
-        if {$value eq "" || $value <= 0} {
-            return -code error "$name must be a positive number, got \"[set $name]\""
-        }
-        set $name $value
+        set $name [wave::positive $name [set $name]]
     }
     if {![llength $expected]} {
         return -code error "expected must hold at least one period"

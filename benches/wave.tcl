@@ -9,6 +9,37 @@ proc wave::number {text} {
     return [scan $text %g]
 }
 
+# ARGUMENTS
+proc wave::positive {name text} {
+    set value [number $text]
+    if {$value eq "" || $value <= 0} {
+        return -code error "$name must be a positive number, got \"$text\""
+    }
+    return $value
+}
+
+proc wave::not_negative {name text} {
+    set value [number $text]
+    if {$value eq "" || $value < 0} {
+        return -code error "$name must be zero or a positive number, got \"$text\""
+    }
+    return $value
+}
+
+proc wave::whole {name text} {
+    if {![regexp {^[1-9]\d*$} $text]} {
+        return -code error "$name must be a positive whole number, got \"$text\""
+    }
+    return $text
+}
+
+proc wave::column_number {text} {
+    if {![regexp {^[1-9]\d*$} $text]} {
+        return -code error "column must be 1 or more, got \"$text\""
+    }
+    return $text
+}
+
 # READ
 # Rows of a wrdata file written with wr_singlescale (time, then one column per
 # vector) as lists of numbers. The first row must have at least columns
