@@ -20,18 +20,7 @@ proc energy::per_cycle {path vdd period settle count {column 1}} {
     set currents [wave::column $rows $column]
 
     # WINDOW
-    # Allow 1 ppm at either end, as the pass rule does, because wrdata prints
-    # time with nine digits.
-    set start [expr {$settle * $period}]
-    set stop [expr {($settle + $count) * $period}]
-    if {[lindex $times 0] > $start * (1 + 1e-6)} {
-        return -code error [format "%s begins at %.3f ns, after the window start at %.3f ns" \
-            $path [expr {[lindex $times 0] * 1e9}] [expr {$start * 1e9}]]
-    }
-    if {[lindex $times end] < $stop * (1 - 1e-6)} {
-        return -code error [format "%s ends at %.3f ns, before the window end at %.3f ns" \
-            $path [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
-    }
+    lassign [wave::window $path $times $settle $period $count] start stop
     set start [expr {max($start, [lindex $times 0])}]
     set stop [expr {min($stop, [lindex $times end])}]
 

@@ -17,18 +17,7 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
     set values [wave::column $rows $column]
 
     # WINDOW
-    # Allow 1 ppm at either end, because wrdata prints time with nine
-    # significant digits and settle*period rarely lands on the printed value.
-    set start [expr {$settle * $period}]
-    set stop [expr {($settle + $count) * $period}]
-    if {[lindex $times 0] > $start * (1 + 1e-6)} {
-        return -code error [format "%s begins at %.3f ns, after the window start at %.3f ns" \
-            $path [expr {[lindex $times 0] * 1e9}] [expr {$start * 1e9}]]
-    }
-    if {[lindex $times end] < $stop * (1 - 1e-6)} {
-        return -code error [format "%s ends at %.3f ns, before the window end at %.3f ns" \
-            $path [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
-    }
+    lassign [wave::window $path $times $settle $period $count] start stop
 
     # CROSSINGS
     set middle [expr {$vdd / 2.0}]

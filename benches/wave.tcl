@@ -40,6 +40,24 @@ proc wave::column_number {text} {
     return $text
 }
 
+# WINDOW
+# From settle to settle + count periods, which the waveform must span. Allow
+# 1 ppm at either end, because wrdata prints time with nine significant
+# digits and settle*period rarely lands on the printed value.
+proc wave::window {path times settle period count} {
+    set start [expr {$settle * $period}]
+    set stop [expr {($settle + $count) * $period}]
+    if {[lindex $times 0] > $start * (1 + 1e-6)} {
+        return -code error [format "%s begins at %.3f ns, after the window start at %.3f ns" \
+            $path [expr {[lindex $times 0] * 1e9}] [expr {$start * 1e9}]]
+    }
+    if {[lindex $times end] < $stop * (1 - 1e-6)} {
+        return -code error [format "%s ends at %.3f ns, before the window end at %.3f ns" \
+            $path [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    list $start $stop
+}
+
 # READ
 # Rows of a wrdata file written with wr_singlescale (time, then one column per
 # vector) as lists of numbers. The first row must have at least columns
