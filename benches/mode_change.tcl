@@ -1,9 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
-source [file join [file dirname [file normalize [info script]]] sequence.tcl]
 
-# Output periods in input cycles. The mode changes on consecutive periods,
-# both ways, as a swallow counter asks.
-set modes {3 3 2 2 3 2 3 3 2 2 2 3}
 set frequency 2.5e9
 set edge 40e-12
 set load 10e-15
@@ -26,24 +22,20 @@ if {![file isfile $netlist]} {
 
 # The header sets models and temperature, so the deck gives no .temp.
 set includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
-set period [expr {1.0 / $frequency}]
 set folder [file join [file normalize $env(SIGNOFF_DIR)] mode_change]
 
 if {[catch {
-    set pattern [prescaler::pattern $modes $vdd $period $edge]
-    set count [expr {[dict get $pattern cycles] - $divider::settle}]
-    set deck [divider::deck $includes $prescaler::cell $vdd $frequency $edge $load "" \
-        -start $prescaler::start -mc [dict get $pattern mc] -count $count]
+    set deck [prescaler::change_deck $includes $prescaler::periods $vdd $frequency $edge $load]
     divider::prepare $folder $deck
     divider::run [list $folder] 1
     divider::check $folder
-    set result [sequence::judge [file join $folder wave.dat] $vdd $period $modes]
+    set result [prescaler::change_judge $folder $prescaler::periods $vdd $frequency]
 } message]} {
     fail $message
 }
 
 # Signoff reads every "name = number" line, so the sequences are printed without one.
-puts "asked periods: $modes"
+puts "asked periods: $prescaler::periods"
 puts "Q periods: [dict get $result periods]"
 if {![dict get $result pass]} {
     puts "wrong sequence: [dict get $result reason]"

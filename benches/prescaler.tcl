@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
+source [file join [file dirname [file normalize [info script]]] sequence.tcl]
 
 namespace eval prescaler {
     variable cell sn_presc23_x1
@@ -8,6 +9,10 @@ namespace eval prescaler {
 
     # judged input cycles and Q edges of each mode, whole output periods
     variable modes {div2 {mc 0 count 16 edges 16} div3 {mc 1 count 18 edges 12}}
+
+    # Output periods in input cycles of the mode-change runs. The mode
+    # changes on consecutive periods, both ways, as a swallow counter asks.
+    variable periods {3 3 2 2 3 2 3 3 2 2 2 3}
 }
 
 proc prescaler::mode {name key} {
@@ -69,4 +74,19 @@ proc prescaler::pattern {modes vdd period edge} {
     }
     set mc "pwl([join [lmap value $points {format %.12g $value}]])"
     dict create mc $mc cycles [expr {$rise + 2}]
+}
+
+# Deck in which MC asks for the output periods in periods, with the window
+# up to the fall of Q after its last rise
+proc prescaler::change_deck {includes periods vdd frequency edge load} {
+    variable cell
+    variable start
+    set pattern [pattern $periods $vdd [expr {1.0 / $frequency}] $edge]
+    set count [expr {[dict get $pattern cycles] - $divider::settle}]
+    divider::deck $includes $cell $vdd $frequency $edge $load "" \
+        -start $start -mc [dict get $pattern mc] -count $count
+}
+
+proc prescaler::change_judge {folder periods vdd frequency} {
+    sequence::judge [file join $folder wave.dat] $vdd [expr {1.0 / $frequency}] $periods
 }
