@@ -1,0 +1,3 @@
+* tt, 25 C, for the light load bench tests
+.lib cornerMOSlv.lib mos_tt
+.temp 25
