@@ -33,9 +33,9 @@ proc light_load::folder {directory run} {
     file join $directory [string map {" " _} [dict get $run name]]
 }
 
-# Q is a stiff node at 1 fF. At the deck's step of a hundredth of a period,
-# trapezoidal integration rang on it by up to 6 % of VDD between edges, so
-# these decks integrate by Gear's method.
+# Q is a stiff node at 1 fF. Once the step grows to the deck's limit of a
+# hundredth of a period, trapezoidal integration rings on it by several
+# percent of VDD between edges, so these decks integrate by Gear's method.
 proc light_load::deck {run includes vdd} {
     variable edge
     variable load
