@@ -95,7 +95,7 @@ The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs 
 
 ## Prescaler sn_presc23_x1
 
-sn_presc23_x1 is in `[library] cells`, so signoff's divider, retention and mode_change benches run it on the netlist that `signoff extract` writes. The figures below are from `signoff run signoff/dividers.toml`, and they equal those of the earlier run outside signoff (`tclsh benches/review/prescaler_corners.tcl BENCH`) before the MC pin was widened.
+sn_presc23_x1 is in `[library] cells`, so signoff's divider, retention, mode_change and light_load benches run it on the netlist that `signoff extract` writes. The figures below are from `signoff run signoff/dividers.toml`, and they equal those of the earlier run outside signoff (`tclsh benches/review/prescaler_corners.tcl BENCH`) before the MC pin was widened.
 
 The divider bench searches the prescaler in each mode with MC held at its level, over a window of whole output periods: 16 input cycles and 16 Q edges by 2, 18 input cycles and 12 Q edges by 3.
 
@@ -149,3 +149,30 @@ The delays and constraints at 40 ps are the specify figures of verilog/sn_presc2
 benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The bench is the signoff bench mode_change, and the row presc_mode_change (no wrong sequence) holds with presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
 
 An earlier version of the bench moved MC at the falling edge after each rise of Q, about 170 ps before the sampling edge at 50 %. At ss and 125 C the extracted cell then gave the fifth period, the first change from 2 back to 3, as 2 input cycles. MC reaches X1 through its inverter and a stack of three PMOS, so its setup at ss lies between those two placements (see the setup table above). A loop that drives MC from a register clocked by Q must meet that setup within one input period of Q's rise.
+
+### Light load
+
+Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check and the same pass rule over the whole run, because the sequence check looks only at each interval's extreme. In `signoff run signoff/dividers.toml --only spec` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point. The bench took 12 to 18 s per corner and temperature in that run, one ngspice at a time.
+
+At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the same signoff run:
+
+| corner | temp | lowest settled high (of VDD) | in run | highest settled low (of VDD) | in run |
+|---|---|---|---|---|---|
+| tt, 1.20 V | -40 C | 0.9923 | by 2, 1 GHz | 0.0065 | mode change |
+| tt, 1.20 V | 125 C | 0.9933 | by 2, 2.5 GHz | 0.0061 | mode change |
+| ss, 1.08 V | -40 C | 0.9923 | by 2, 20 MHz | 0.0066 | by 3, 1 GHz |
+| ss, 1.08 V | 125 C | 0.9926 | by 2, 20 MHz | 0.0069 | by 2, 2.5 GHz |
+| ff, 1.32 V | -40 C | 0.9955 | mode change | 0.0060 | mode change |
+| ff, 1.32 V | 125 C | 0.9964 | by 2, 2.5 GHz | 0.0055 | mode change |
+
+Q holds within 0.8 % of its rail everywhere. The runs by 3, which pass the 00 to 10 edge of second reading S2 once in each output period, stay at or below 0.0066 of VDD while low (7.1 mV at ss and -40 C), no higher than the runs by 2.
+
+The bench's decks integrate by Gear's method. Q at 1 fF is a stiff node, and with ngspice's default trapezoidal method it rang between edges once the step had grown to the deck's limit of a hundredth of a period. `tclsh benches/review/light_load_method.tcl FOLDER RUN` reruns one run of the bench with Gear's method, with the trapezoidal method, and with the trapezoidal method at a fixed step of 5 ps. On the runs of `signoff sim signoff/dividers.toml light_load --corner ff` at 125 C it gave these settled high and low levels (of VDD):
+
+| run | Gear | trapezoidal | trapezoidal, 5 ps |
+|---|---|---|---|
+| by 2, 20 MHz | 0.9979 and 0.0038 | 0.9379 and 0.0489 | 0.9967 and 0.0053 |
+| by 3, 200 MHz | 0.9992 and 0.0042 | 0.9868 and 0.0663 | 0.9966 and 0.0053 |
+| by 2, 2.5 GHz | 0.9964 and 0.0054 | 0.9963 and 0.0057 | 0.9964 and 0.0053 |
+
+Gear's method agrees with the fine trapezoidal runs within 0.003 of VDD. The coarse trapezoidal runs at 20 and 200 MHz ring by up to 0.066 of VDD, only 0.034 short of the pass rule's 10 % line, and at 2.5 GHz, where the step is 4 ps anyway, all three agree.
