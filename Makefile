@@ -10,7 +10,7 @@ EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED = build/extracted/sg13g2_dfrbp_1.spice
 LIBS = $(CORNERS:%=build/lib/sn13_dividers_%.lib)
 WORKERS ?=
-CHAR = $(wildcard char/*.tcl) benches/divider.tcl benches/energy.tcl benches/passrule.tcl benches/search.tcl benches/wave.tcl signoff/dividers.limits.toml
+CHAR = $(wildcard char/*.tcl) benches/divider.tcl benches/energy.tcl benches/passrule.tcl benches/prescaler.tcl benches/search.tcl benches/sequence.tcl benches/wave.tcl signoff/dividers.limits.toml
 LIBERTY = build/lib/sn13_dividers_tt.lib
 VERILOG = $(CELLS:%=build/verilog/%.v)
 

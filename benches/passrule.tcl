@@ -57,31 +57,16 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
             set low_at $at
         }
 
-        # A spike is an excursion past the 10 % or 90 % line, after Q has
-        # settled beyond it, that comes back before the next crossing.
-        set line [expr {$direction > 0 ? 0.9 : 0.1}]
-        set settled 0
-        set excursion ""
-        for {set i $first} {$i <= $last} {incr i} {
-            set level [expr {[lindex $values $i] / $vdd}]
-            if {$direction * ($level - $line) > 0} {
-                if {$excursion ne ""} {
-                    lassign $excursion depth when
-                    if {$direction > 0 && ($worst_dip eq "" || $depth < $worst_dip)} {
-                        set worst_dip $depth
-                        set dip_at $when
-                    }
-                    if {$direction < 0 && ($worst_spike eq "" || $depth > $worst_spike)} {
-                        set worst_spike $depth
-                        set spike_at $when
-                    }
-                    set excursion ""
-                }
-                set settled 1
-            } elseif {$settled} {
-                if {$excursion eq "" || $direction * ($level - [lindex $excursion 0]) < 0} {
-                    set excursion [list $level [lindex $times $i]]
-                }
+        set excursion [wave::excursion $times $values $first $last $direction $vdd]
+        if {[llength $excursion]} {
+            lassign $excursion depth when
+            if {$direction > 0 && ($worst_dip eq "" || $depth < $worst_dip)} {
+                set worst_dip $depth
+                set dip_at $when
+            }
+            if {$direction < 0 && ($worst_spike eq "" || $depth > $worst_spike)} {
+                set worst_spike $depth
+                set spike_at $when
             }
         }
     }

@@ -9,7 +9,9 @@ namespace eval sequence {
 # Q must rise once for each expected period and once more, fall once after
 # each rise, stay high for one input cycle, and rise again after as many input
 # cycles as the period asks, each within the slack of a whole cycle. Every
-# high level must exceed 90 % of VDD and every low one stay under 10 %.
+# high level must exceed 90 % of VDD and every low one stay under 10 %, and
+# once there Q must not cross back over that line and return inside the
+# interval, as the pass rule asks.
 proc sequence::judge {path vdd period expected {column 2}} {
     variable slack
 
@@ -54,6 +56,12 @@ proc sequence::judge {path vdd period expected {column 2}} {
             set reason [format "high level %.3f of VDD at %.3f ns" [expr {$peak / $vdd}] [expr {$rise * 1e9}]]
             break
         }
+        set dip [wave::excursion $times $values $first [expr {$last - 1}] 1 $vdd]
+        if {[llength $dip]} {
+            set reason [format "dip to %.3f of VDD at %.3f ns inside a high interval" \
+                [lindex $dip 0] [expr {[lindex $dip 1] * 1e9}]]
+            break
+        }
 
         if {$k == $rises - 1} {
             break
@@ -62,6 +70,12 @@ proc sequence::judge {path vdd period expected {column 2}} {
         set trough [tcl::mathfunc::min {*}[lrange $values $last [expr {$after - 1}]]]
         if {!($trough < 0.1 * $vdd)} {
             set reason [format "low level %.3f of VDD at %.3f ns" [expr {$trough / $vdd}] [expr {$fall * 1e9}]]
+            break
+        }
+        set spike [wave::excursion $times $values $last [expr {$after - 1}] -1 $vdd]
+        if {[llength $spike]} {
+            set reason [format "spike to %.3f of VDD at %.3f ns inside a low interval" \
+                [lindex $spike 0] [expr {[lindex $spike 1] * 1e9}]]
             break
         }
 

@@ -58,6 +58,36 @@ proc wave::window {path times settle period count} {
     list $start $stop
 }
 
+# EXCURSION
+# A spike or dip is an excursion past the 10 % or 90 % line, after Q has
+# settled beyond it, that comes back before the interval ends. The interval
+# runs from sample first to sample last after a crossing in direction (1 up,
+# -1 down). The result is the deepest level as a fraction of vdd and its
+# time, or an empty list.
+proc wave::excursion {times values first last direction vdd} {
+    set line [expr {$direction > 0 ? 0.9 : 0.1}]
+    set settled 0
+    set excursion ""
+    set worst {}
+    for {set i $first} {$i <= $last} {incr i} {
+        set level [expr {[lindex $values $i] / $vdd}]
+        if {$direction * ($level - $line) > 0} {
+            if {$excursion ne ""} {
+                if {![llength $worst] || $direction * ([lindex $excursion 0] - [lindex $worst 0]) < 0} {
+                    set worst $excursion
+                }
+                set excursion ""
+            }
+            set settled 1
+        } elseif {$settled} {
+            if {$excursion eq "" || $direction * ($level - [lindex $excursion 0]) < 0} {
+                set excursion [list $level [lindex $times $i]]
+            }
+        }
+    }
+    return $worst
+}
+
 # READ
 # Rows of a wrdata file written with wr_singlescale (time, then one column per
 # vector) as lists of numbers. The first row must have at least columns

@@ -110,6 +110,30 @@ test sequence-2.10 {Q stays high for half a cycle} -body {
     verdict [wave half_high [edges {2 2}] 1.0 0.0 {{2.1 0.0} {2.5 0.0}}] {2 2}
 } -result {0 {Q is high for 0.50 input cycles at 1.610 ns}}
 
+test sequence-2.11 {spike to 11 % inside a low interval} -body {
+    verdict [wave spike_out [edges {3 2}] 1.0 0.0 {{3.0 0.11} {3.2 0.0}}] {3 2}
+} -result {0 {spike to 0.110 of VDD at 3.020 ns inside a low interval}}
+
+test sequence-2.12 {spike to 9 % inside a low interval} -body {
+    verdict [wave spike_in [edges {3 2}] 1.0 0.0 {{3.0 0.09} {3.2 0.0}}] {3 2}
+} -result {1 {}}
+
+test sequence-2.13 {dip to 89 % inside a high interval} -body {
+    verdict [wave dip_out [edges {3 2}] 1.0 0.0 {{1.9 0.89} {2.1 1.0}}] {3 2}
+} -result {0 {dip to 0.890 of VDD at 1.920 ns inside a high interval}}
+
+test sequence-2.14 {dip to 91 % inside a high interval} -body {
+    verdict [wave dip_in [edges {3 2}] 1.0 0.0 {{1.9 0.91} {2.1 1.0}}] {3 2}
+} -result {1 {}}
+
+test sequence-2.15 {two spikes, the higher first} -body {
+    verdict [wave spikes_down [edges {3 2}] 1.0 0.0 {{3.0 0.15} {3.2 0.0} {3.6 0.12} {3.8 0.0}}] {3 2}
+} -result {0 {spike to 0.150 of VDD at 3.020 ns inside a low interval}}
+
+test sequence-2.16 {two spikes, the higher second} -body {
+    verdict [wave spikes_up [edges {3 2}] 1.0 0.0 {{3.0 0.12} {3.2 0.0} {3.6 0.15} {3.8 0.0}}] {3 2}
+} -result {0 {spike to 0.150 of VDD at 3.620 ns inside a low interval}}
+
 # INPUTS
 test sequence-3.1 {missing waveform} -body {
     sequence::judge [file join $scratch none.dat] 1.0 1e-9 {3 2}
