@@ -49,9 +49,8 @@ proc light_load::deck {run includes vdd} {
 }
 
 # VERDICTS
-# The sequence check looks at each interval's extreme only, so the
-# mode-change run is also put through the pass rule over its whole run to
-# catch a spike or dip that comes back inside an interval.
+# The mode-change run goes through the pass rule over its whole run as well
+# as the sequence check, so that it prints its edges as the other runs do.
 proc light_load::judge {run folder vdd} {
     variable edge
     divider::check $folder

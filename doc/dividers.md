@@ -146,13 +146,13 @@ The delays and constraints at 40 ps are the specify figures of verilog/sn_presc2
 
 ### Mode changes
 
-benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD. The bench is the signoff bench mode_change, and the row presc_mode_change (no wrong sequence) holds with presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
+benches/mode_change.tcl clocks the prescaler at 2.5 GHz with 40 ps edges and 10 fF on Q and drives MC so that the 12 output periods ask for 3, 3, 2, 2, 3, 2, 3, 3, 2, 2, 2 and 3 input cycles. MC moves at the falling CLK edge before each rise of Q and is sampled by the rising edge on which Q falls, one and a half periods later. benches/sequence.tcl then requires exactly one rise and one fall of Q for each period and one more, Q high for one input cycle, each period the asked count of input cycles within a quarter cycle, every high above 90 % and every low below 10 % of VDD, with no spike or dip that crosses back over that line inside an interval (tests/sequence.test, sequence-2.11 to 2.16). The bench is the signoff bench mode_change, and the row presc_mode_change (no wrong sequence) holds with presc_mode_failures = 0 at tt, ss and ff, at -40 and 125 C.
 
 An earlier version of the bench moved MC at the falling edge after each rise of Q, about 170 ps before the sampling edge at 50 %. At ss and 125 C the extracted cell then gave the fifth period, the first change from 2 back to 3, as 2 input cycles. MC reaches X1 through its inverter and a stack of three PMOS, so its setup at ss lies between those two placements (see the setup table above). A loop that drives MC from a register clocked by Q must meet that setup within one input period of Q's rise.
 
 ### Light load
 
-Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check and the same pass rule over the whole run, because the sequence check looks only at each interval's extreme. In `signoff run signoff/dividers.toml --only spec` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point. The bench took 12 to 18 s per corner and temperature in that run, one ngspice at a time.
+Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check and the same pass rule over the whole run. In `signoff run signoff/dividers.toml --only spec` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point. The bench took 12 to 18 s per corner and temperature in that run, one ngspice at a time.
 
 At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the same signoff run:
 
