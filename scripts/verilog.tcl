@@ -233,14 +233,15 @@ proc liberty_reader::units {library} {
 }
 
 # TABLES
+# Plain decimals only, because Tcl would read 010 as octal and 0x10 as hex.
 proc liberty_reader::numbers {text what} {
     set numbers {}
     foreach field [split $text ,] {
         set field [string trim $field]
-        if {![string is double -strict $field] || [string tolower $field] in {inf -inf nan}} {
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]} {
             verilog::fail "$what has an entry \"$field\" that is not a number"
         }
-        lappend numbers [expr {double($field)}]
+        lappend numbers [scan $field %g]
     }
     return $numbers
 }

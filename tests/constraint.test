@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char constraint.tcl]
+source [file join $root benches constraint.tcl]
 
 # HELPERS
 # A cell that takes MC when it moves at least the boundary before the edge
@@ -95,59 +95,169 @@ test constraint-3.1 {judge of a run that never ran} -body {
     constraint::judge $folder 1.2 setup rise
 } -returnCodes error -match glob -result {ngspice failed in *never, see *never/run.log*}
 
-# THE LIBERTY'S CONSTRAINTS AGAINST NGSPICE
-# signoff's arcs check simulates no setup or hold of MC, because MC acts only
-# in state 01. These runs stand in: at tt, with 10 ps slews on CLK and MC, the
-# cell must work at each stated constraint and fail 30 % short of it.
-source [file join $root char corners.tcl]
 
-proc stated {kind edge} {
-    set channel [open [file join $::root lib sn13_dividers_tt.lib] r]
+# LIBERTY
+set cases [file join $root tests cases constraint]
+set scratch [file join $root build tests constraint]
+file mkdir $scratch
+
+# Entries with slews and constraints in ps
+proc entries {path} {
+    lmap entry [constraint_bench::stated $path sn_presc23_x1] {
+        lassign $entry kind edge clock_slew mc_slew value
+        list $kind $edge [format %.4g [expr {$clock_slew * 1e12}]] [format %.4g [expr {$mc_slew * 1e12}]] \
+            [format %.4g [expr {$value * 1e12}]]
+    }
+}
+
+# The case Liberty with one pattern replaced
+proc edited {name pattern replacement} {
+    set channel [open [file join $::cases presc.lib] r]
     set text [read $channel]
     close $channel
-
-    # first value of the table, at 10 ps on both pins
-    set at [string first "timing_type : ${kind}_rising;" $text]
-    foreach mark [list ${edge}_constraint values \"] {
-        if {$at >= 0} {
-            set at [string first $mark $text $at]
-        }
+    if {![regsub -- $pattern $text $replacement text]} {
+        error "pattern $pattern not found in the Liberty case"
     }
-    set value [string range $text [expr {$at + 1}] [expr {[string first , $text $at] - 1}]]
-    if {$at < 0 || ![string is double -strict $value]} {
-        return -code error "lib/sn13_dividers_tt.lib has no $kind of MC $edge"
-    }
-    expr {$value * 1e-9}
+    set path [file join $::scratch $name.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
-proc works {kind edge offset} {
-    set netlist [file join $::root build extracted sn_presc23_x1.spice]
-    if {![file isfile $netlist]} {
-        return -code error "$netlist is missing, run make"
+set grid {
+    {setup rise 10 20 101} {setup rise 10 120 102} {setup rise 150 20 103} {setup rise 150 120 104}
+    {setup fall 10 20 51} {setup fall 10 120 52} {setup fall 150 20 53} {setup fall 150 120 54}
+    {hold rise 10 20 -91} {hold rise 10 120 -92} {hold rise 150 20 -93} {hold rise 150 120 -94}
+    {hold fall 10 20 -41} {hold fall 10 120 -42} {hold fall 150 20 -43} {hold fall 150 120 -44}
+}
+set grid [lrange $grid 0 end]
+
+test constraint-4.1 {every grid value at its CLK and MC slew} -body {
+    entries [file join $cases presc.lib]
+} -result $grid
+
+test constraint-4.2 {template and tables with MC slew first give the same entries} -body {
+    entries [file join $cases presc_swapped.lib]
+} -result $grid
+
+test constraint-4.3 {missing table} -body {
+    entries [file join $cases presc_missing.lib]
+} -returnCodes error -match glob -result {Liberty *presc_missing.lib: the hold_rising arc of MC has no fall_constraint table}
+
+test constraint-4.4 {garbled number} -body {
+    entries [file join $cases presc_garbled.lib]
+} -returnCodes error -match glob -result {Liberty *presc_garbled.lib: values of fall_constraint of the setup_rising arc of MC has an entry "0.O54" that is not a number}
+
+test constraint-4.5 {hexadecimal entry is no number} -body {
+    entries [edited hex 0.104 0x10]
+} -returnCodes error -match glob -result {*has an entry "0x10" that is not a number}
+
+test constraint-4.6 {entry with a leading zero is decimal} -body {
+    lindex [entries [edited zero 0.104 0104]] 3
+} -result {setup rise 150 120 1.04e+05}
+
+test constraint-4.7 {time in ps} -body {
+    lindex [entries [edited ps {"1ns"} {"1ps"}]] 0
+} -result {setup rise 0.01 0.02 0.101}
+
+test constraint-4.8 {missing Liberty} -body {
+    entries [file join $cases nokit.lib]
+} -returnCodes error -match glob -result {Liberty *nokit.lib is missing}
+
+test constraint-4.9 {no hold arc} -body {
+    entries [edited nohold hold_rising hold_falling]
+} -returnCodes error -match glob -result {*pin MC of cell sn_presc23_x1 has 0 hold_rising arcs from CLK, not one}
+
+test constraint-4.10 {arc from another pin} -body {
+    entries [edited other {related_pin : "CLK";} {related_pin : "Q";}]
+} -returnCodes error -match glob -result {*has 0 setup_rising arcs from CLK, not one}
+
+test constraint-4.11 {no pin MC} -body {
+    entries [edited nomc {pin \(MC\)} {pin (M)}]
+} -returnCodes error -match glob -result {*cell sn_presc23_x1 has no pin MC}
+
+test constraint-4.12 {other cell} -body {
+    constraint_bench::stated [file join $cases presc.lib] sn_tspcdiv2_x1
+} -returnCodes error -match glob -result {*there is no cell sn_tspcdiv2_x1}
+
+test constraint-4.13 {a row one entry short} -body {
+    entries [edited short {"0.103, 0.104"} {"0.103"}]
+} -returnCodes error -match glob -result {*has a row of 1 entries for 2 in index_2}
+
+# CASES
+test constraint-5.1 {30 % short of a setup and of a negative hold} -body {
+    lmap value {100e-12 -100e-12 0} {format %.4g [constraint_bench::short $value]}
+} -result {7e-11 -1.3e-10 0}
+
+test constraint-5.2 {a stated and a short case for each entry} -body {
+    lmap case [constraint_bench::cases {{hold fall 1e-11 1.5e-10 -5e-11}}] {
+        lset case 5 [format %.4g [lindex $case 5]]
     }
-    set corner [corners::find [corners::read [file join $::root signoff dividers.limits.toml]] tt]
-    set includes [list {*}[corners::models $corner $::env(PDK_ROOT)] ".include $netlist"]
-    set folder [file join $::root build tests constraint [format "%s_%s_%.1fps" $kind $edge [expr {$offset * 1e12}]]]
-    divider::prepare $folder [constraint::deck $includes 1.2 $kind $edge 10e-12 10e-12 $offset]
-    divider::run [list $folder] 1
-    constraint::judge $folder 1.2 $kind $edge
+} -result {{hold fall 1e-11 1.5e-10 stated -5e-11 1} {hold fall 1e-11 1.5e-10 short -6.5e-11 0}}
+
+test constraint-5.3 {folder of a case} -body {
+    constraint_bench::folder {setup rise 1e-11 1.5e-10 short 7e-11 0}
+} -result setup_rise_10ps_150ps_short
+
+# REPORT
+set stated {setup rise 1e-11 1.5e-10 stated 1.6375e-10 1}
+set short {setup rise 1e-11 1.5e-10 short 1.14625e-10 0}
+
+test constraint-6.1 {every case as asked} -body {
+    constraint_bench::report [list $stated $short] {1 0}
+} -result 0 -output {setup of MC rise, CLK slew 10 ps, MC slew 150 ps, at the stated 163.750 ps: works, as it must
+setup of MC rise, CLK slew 10 ps, MC slew 150 ps, 30 % short at 114.625 ps: fails, as it must
 }
 
-# 30 % short of a setup is 0.7 times it, and of a negative hold 1.3 times it.
-proc short {value} {
-    expr {$value - 0.3 * abs($value)}
+test constraint-6.2 {fails at the stated value} -body {
+    constraint_bench::report [list $stated $short] {0 0}
+} -result 1 -match glob -output {*at the stated 163.750 ps: fails where it must work
+*short at 114.625 ps: fails, as it must
 }
 
-set number 0
-foreach kind {setup hold} {
-    foreach edge {rise fall} {
-        test constraint-4.[incr number] "$kind of MC $edge works at its stated value" -body {
-            works $kind $edge [stated $kind $edge]
-        } -result 1
-        test constraint-4.[incr number] "$kind of MC $edge fails 30 % short of it" -body {
-            works $kind $edge [short [stated $kind $edge]]
-        } -result 0
-    }
+test constraint-6.3 {works 30 % short} -body {
+    constraint_bench::report [list $stated $short] {1 1}
+} -result 1 -match glob -output {*stated 163.750 ps: works, as it must
+*short at 114.625 ps: works where it must fail
 }
+
+test constraint-6.4 {a failure before and after a pass} -body {
+    list [constraint_bench::report [list $short $stated $short] {1 1 0}] \
+        [constraint_bench::report [list $short $stated $short] {0 1 1}]
+} -result {1 1} -match glob -output *
+
+test constraint-6.5 {both kinds of failure} -body {
+    constraint_bench::report [list $stated $short $short $stated] {0 1 0 1}
+} -result 2 -match glob -output *
+
+test constraint-6.6 {a verdict for each case} -body {
+    constraint_bench::report [list $stated $short] {1}
+} -returnCodes error -result {2 cases but 1 verdicts}
+
+test constraint-6.7 {garbled verdict} -body {
+    constraint_bench::report [list $stated] {yes}
+} -returnCodes error -result {verdict "yes" is neither 0 nor 1}
+
+# BENCH
+proc bench {corner} {
+    set folder [file join $::scratch bench]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $::root tests cases divider_bench header.spice]
+    exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$header SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 \
+        SIGNOFF_CORNER=$corner tclsh [file join $::root benches constraint.tcl]
+}
+
+test constraint-7.1 {no Liberty for the corner} -body {
+    bench nokit
+} -returnCodes error -match glob -result {constraint bench: Liberty *lib/sn13_dividers_nokit.lib is missing}
+
+test constraint-7.2 {corner not set} -body {
+    set folder [file join $scratch bench]
+    file mkdir $folder
+    exec env -u SIGNOFF_CORNER SIGNOFF_HEADER=x SIGNOFF_NETLIST=x SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 \
+        tclsh [file join $root benches constraint.tcl]
+} -returnCodes error -result {constraint bench: SIGNOFF_CORNER is not set}
 
 cleanupTests
