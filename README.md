@@ -12,7 +12,7 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 |---|---|---|---|
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
 | sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax and x2_hold met |
-| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing (setup and hold of MC are not simulated by signoff, see signoff/pending) |
+| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing, rows presc_div2_fmax, presc_div3_fmax, presc_hold, presc_mode_change and presc_constraint met (signoff does not simulate setup and hold of MC, so presc_constraint runs the cell at each of them, see signoff/pending) |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 

@@ -129,6 +129,16 @@ char/char.tcl writes the setup and hold of MC against the rising CLK edge that s
 
 The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies between about 25 and 295 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. An earlier run of the search in 9 steps over -400 to 600 ps, on the layout before the MC pin was widened for the router, gave figures within 5 ps of these. signoff's arcs check lists these constraints as not simulated, because no input sequence it allows shows them (unbuilt:presc_constraint_check in signoff/pending).
 
+The row presc_constraint stands in for that check. Its bench, benches/constraint.tcl, reads the setup_rising and hold_rising tables of MC from the corner's committed Liberty and takes the CLK and MC slew of each entry from the table's axes, in the order that its template names them. It runs the extracted cell at every entry with the deck and verdict of char/constraint.tcl, once at the stated value and once 30 % short of it. A setup of 113.8 ps is then tried at 79.6 ps, and a hold of -110.6 ps at -143.8 ps. The cell must divide as asked at the stated value and must not do so 30 % short of it, and presc_constraint_failures counts the cases that do otherwise. signoff runs the bench at each corner's own temperature, which is the one its Liberty was characterised at. In `signoff run signoff/dividers.toml --only spec` every case came out as asked:
+
+| corner | temp | cases | failures | wall time, 2 ngspice runs at once |
+|---|---|---|---|---|
+| tt, 1.20 V | 25 C | 32 | 0 | 17 s |
+| ss, 1.08 V | 125 C | 32 | 0 | 16 s |
+| ff, 1.32 V | -40 C | 32 | 0 | 16 s |
+
+The bench shares its deck and verdict with the characteriser, and signoff's netlist and model lines equal the ones the characteriser used, so a case at a stated value repeats the passing run of the bisection that wrote it. It checks that the Liberty was written and read at the right slews and that each boundary lies within 30 % of its stated value. A flaw in the deck itself, such as its single sampling edge at a 1 GHz clock, is not checked by it.
+
 ### Liberty of the prescaler
 
 The prescaler's arcs, pulse widths and leakage come from the same characteriser as the x1's. Its tables start from state 10 with MC held low, so Q toggles on each rising edge as the x1's does, and the delays and slews are those of the second (Q falls) and third (Q rises) edge. Leakage is taken at the DC operating point of four states with MC low and four with MC high, sampled from a run from power-up 00. MC's capacitance and energy come from a run with CLK held low in state 00 and one 40 ps edge of MC each way. Flip-flop 1's next state is written as `!(IQ1 | (Q & MC))` and Q's function as IQ2, which OpenSTA reads with no warning (design review F4).
