@@ -27,7 +27,13 @@ The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D),
 | CLK to Q rise and fall, tt | 139 and 132 ps | 146 and 141 ps | 224 and 203 ps |
 | area | 25.40 um² | 29.03 um² | 52.62 um² |
 
-For the prescaler, CLK to Q at tt, 40 ps CLK edges and 10 fF on Q is 171 ps rising and 158 ps falling (the specify block of verilog/sn_presc23_x1.v), and the setup and hold of MC with 40 ps edges are 135 and -62 ps. Its highest input frequencies from `signoff run signoff/dividers.toml` are in doc/dividers.md.
+For the prescaler, CLK to Q at tt, 40 ps CLK edges and 10 fF on Q is 171 ps rising and 158 ps falling (the specify block of verilog/sn_presc23_x1.v), and the setup and hold of MC with 40 ps edges are 135 and -62 ps. Its highest input frequencies, from `signoff run signoff/dividers.toml` (bench divider, 10 fF on Q, 40 ps CLK edges), are these. At ff the search's high end of 7.5 GHz passes, so those figures are lower bounds. doc/dividers.md has the rest.
+
+| corner | by 2, -40 and 125 C | by 3, -40 and 125 C |
+|---|---|---|
+| tt | 5.64 and 5.56 GHz | 5.67 and 5.53 GHz |
+| ss | 3.71 and 3.71 GHz | 3.71 and 3.68 GHz |
+| ff | above 7.5 GHz | above 7.5 GHz |
 
 ## Routed block
 
