@@ -176,3 +176,35 @@ The bench's decks integrate by Gear's method. Q at 1 fF is a stiff node, and wit
 | by 2, 2.5 GHz | 0.9964 and 0.0054 | 0.9963 and 0.0057 | 0.9964 and 0.0053 |
 
 Gear's method agrees with the fine trapezoidal runs within 0.003 of VDD. The coarse trapezoidal runs at 20 and 200 MHz ring by up to 0.066 of VDD, only 0.034 short of the pass rule's 10 % line, and at 2.5 GHz, where the step is 4 ps anyway, all three agree.
+
+## Integration method
+
+Only the light_load bench integrates by Gear's method. Every other bench and the characteriser use ngspice's default trapezoidal method, with a largest step of a hundredth of a period in the divider decks, 1 ns in a stopped clock and 5 ps in the characteriser. `tclsh benches/review/method.tcl`, run after `make layout`, runs one case of each with the default method and with `.options method=gear`. The decks are those of the benches and the characteriser, on the netlists in build/extracted, with the model lines of char/corners.tcl. The fmax cases use the divider bench's bisection (0.25 to 7.5 GHz in 9 steps) and the hold case the retention bench's (1 ns to 1 us in 10 steps), each within 1 %. A case whose two methods differ by more than that resolution, by more than 2 % in a delay, slew or energy, or by more than 0.02 of VDD in a level, or whose verdict flips, is run again with each method at a largest step of a fifth of the deck's own and at most 5 ps. It made 104 ngspice runs, two at a time, in 312 s of wall time, and printed the table below, here without its last column (the method nearer the fine trapezoidal run).
+
+| case | figure | trapezoidal | Gear | Gear less trapezoidal | trapezoidal, fine step | Gear, fine step |
+|---|---|---|---|---|---|---|
+| x1 fmax, ss, 125 C, 10 fF | fmax (GHz) | 3.759 | 3.759 | 0 % | | |
+| prescaler by 3 fmax, ss, 125 C, 10 fF | fmax (GHz) | 3.684 | 3.684 | 0 % | | |
+| x1 at 20 MHz, 150 ps edges, ff, 125 C | pass rule | passes | fails, dip to 0.876 of VDD | flips | fails, dip to 0.882 of VDD | fails, dip to 0.885 of VDD |
+| x1 at 20 MHz, 150 ps edges, ff, 125 C | worst high (of VDD) | 1.0005 | 1.0111 | +0.0106 | 1.0000 | 1.0000 |
+| x1 at 20 MHz, 150 ps edges, ff, 125 C | worst low (of VDD) | -0.0014 | -0.0080 | -0.0066 | -0.0075 | -0.0074 |
+| x1 hold, CLK low with Q at 1, ff, 125 C | hold (ns) | 391.5 | 407.7 | +4.13 % | 383.7 | 386.3 |
+| x1 arc, tt, 10 ps, 1 fF | CLK to Q rise (ps) | 76.77 | 76.39 | -0.48 % | | |
+| x1 arc, tt, 10 ps, 1 fF | Q rise slew (ps) | 24.10 | 24.55 | +1.88 % | | |
+| x1 arc, tt, 10 ps, 1 fF | CLK to Q fall (ps) | 79.89 | 79.92 | +0.03 % | | |
+| x1 arc, tt, 10 ps, 1 fF | Q fall slew (ps) | 19.37 | 19.71 | +1.77 % | | |
+| prescaler arc, tt, 10 ps, 1 fF | CLK to Q rise (ps) | 113.81 | 113.86 | +0.04 % | 113.84 | 113.84 |
+| prescaler arc, tt, 10 ps, 1 fF | Q rise slew (ps) | 20.95 | 21.40 | +2.12 % | 20.59 | 20.61 |
+| prescaler arc, tt, 10 ps, 1 fF | CLK to Q fall (ps) | 103.00 | 102.67 | -0.33 % | 103.20 | 103.17 |
+| prescaler arc, tt, 10 ps, 1 fF | Q fall slew (ps) | 20.86 | 21.22 | +1.72 % | 20.44 | 20.45 |
+| x1 energy, tt, 1 GHz | energy per cycle (fJ) | 22.10 | 21.97 | -0.57 % | | |
+
+The trapezoidal column repeats the product figures: the fmax and energy figures of this note, x1_hold_ns at ff and 125 C, and the values of the typical Liberty at 10 ps and 1 fF. The two fine runs of each case agree within one search step, 0.2 % or 0.003 of VDD, so we take them as the true figures.
+
+The fmax searches land on the same step with both methods, and the energy moves by 0.6 %. The arcs of the characteriser, whose step is already 5 ps, move by less than 2 % except the prescaler's rise slew. There the fine runs give 20.6 ps, 1.7 % below the default method's 20.95 ps (the Liberty's value), and Gear's is 3.9 % above them.
+
+The slow-clock point is wrong under the default method. In the fine runs Q holds 0.913 of VDD through the CLK-low half of each high interval, falls to 0.882 during the first half of the rising CLK edge that ends the interval, is lifted to 0.964 by that edge and then falls. It is under the 90 % line for about 80 ps and comes back above it inside the interval, which the pass rule fails as a dip. At the deck's step of 500 ps the default method puts Q at 0.808 of VDD instead, and the edge lifts it only to between 0.855 and 0.879, so Q never comes back above the line. The pass rule judges the peak of each interval and a dip that comes back, so it passes this run. These levels were read from the waveforms of the four runs (build/review/method/x1_slow_clock). The row x1_slow_clock passes at ff and 125 C only through the integration error, and the true x1_slow_failures there is at least 1. The level of 0.81 of VDD given in "sn_tspcdiv2_x1 sizing and layout" (section Layout) is the default method's figure as well. The benches are unchanged, and signoff/pending holds the finding as tests:integration_method.
+
+The hold is 1.3 to 2.0 % long under the default method, more than the search's 1 %. The row x1_hold (at least 25 ns) still holds by a factor of 15. The check against a clocked run in "sn_tspcdiv2_x1 retention" used 391.5 ns, and its clocked search was not run again here.
+
+Not run: the other corners and temperatures, the 200 MHz, 1 GHz and 2 GHz points of the slow-clock bench, the x2, the kit divider, the prescaler by 2, the other three hold cases of the x1 and the holds of the x2 and the prescaler, the mode_change bench, other grid points of the Liberty, and the pulse widths, leakage, capacitances and setup and hold of MC.
