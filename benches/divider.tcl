@@ -7,6 +7,11 @@ namespace eval divider {
     # window in input cycles
     variable settle 4
     variable count 16
+
+    # Largest time step. A hundredth of a period was too coarse below 1 GHz:
+    # at 20 MHz, ff and 125 C, a 500 ps step held the x1's Q at 0.81 of VDD
+    # where 2 ps gives 0.914 (doc/dividers.md, "Integration method").
+    variable largest_step 10e-12
 }
 
 source [file join $divider::root benches passrule.tcl]
@@ -111,7 +116,7 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     # clock keeps a flat top of 1 fs.
     set width [expr {max(1e-15, $period / 2 - $ramp)}]
     set stop [expr {($settle + $cycles) * $period}]
-    set step [expr {$period / 100}]
+    set step [expr {min($period / 100, $divider::largest_step)}]
 
     set lines [list "* $cell divider, [format %g $frequency] Hz"]
     lappend lines {*}$includes ""

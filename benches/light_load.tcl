@@ -33,15 +33,11 @@ proc light_load::folder {directory run} {
     file join $directory [string map {" " _} [dict get $run name]]
 }
 
-# Q is a stiff node at 1 fF. Once the step grows to the deck's limit of a
-# hundredth of a period, trapezoidal integration rings on it by several
-# percent of VDD between edges, so these decks integrate by Gear's method.
 proc light_load::deck {run includes vdd} {
     variable edge
     variable load
     set mode [dict get $run mode]
     set frequency [dict get $run frequency]
-    lappend includes ".options method=gear"
     if {$mode eq "change"} {
         return [prescaler::change_deck $includes $prescaler::periods $vdd $frequency $edge $load]
     }

@@ -108,6 +108,15 @@ test divider-2.14 {judged cycles of one deck leave the next at 16} -body {
     line [divider::deck {} other 1.2 1e9 40e-12 10e-15 ""] .tran
 } -result {.tran 1e-11 2e-08 0 1e-11}
 
+test divider-2.15 {largest step of 10 ps below 1 GHz} -body {
+    list [line [divider::deck {} other 1.2 20e6 150e-12 10e-15 ""] .tran] \
+        [line [divider::deck {} other 1.2 0.9e9 40e-12 10e-15 ""] .tran]
+} -result {{.tran 1e-11 1e-06 0 1e-11} {.tran 1e-11 2.22222222222e-08 0 1e-11}}
+
+test divider-2.16 {a hundredth of a period above 1 GHz} -body {
+    line [divider::deck {} other 1.2 1.1e9 40e-12 10e-15 ""] .tran
+} -result {.tran 9.09090909091e-12 1.81818181818e-08 0 9.09090909091e-12}
+
 # RUNS
 test divider-3.1 {ngspice fails on a missing model} -body {
     set deck [string map {mos_tt mos_none} [x1 tt 1.2 1e9 40e-12 25]]

@@ -69,10 +69,10 @@ test light_load-1.2 {run names and folders} -body {
         [file tail [light_load::folder /tmp [run_named "div3 at 2.5 GHz"]]]
 } -result {{{div2 at 20 MHz} {div2 at 200 MHz} {div2 at 1 GHz} {div2 at 2.5 GHz} {div3 at 20 MHz} {div3 at 200 MHz} {div3 at 1 GHz} {div3 at 2.5 GHz} {mode change at 2.5 GHz}} div3_at_2.5_GHz}
 
-test light_load-1.3 {1 fF and Gear's method in a mode deck} -body {
+test light_load-1.3 {1 fF and a 10 ps step at 20 MHz in a mode deck} -body {
     list [deck_lines "div3 at 20 MHz" cload*] [deck_lines "div3 at 20 MHz" vmc*] \
-        [deck_lines "div3 at 20 MHz" .options*]
-} -result {{cload q 0 1e-15} {vmc mc 0 1.2} {.options method=gear}}
+        [deck_lines "div3 at 20 MHz" .tran*]
+} -result {{cload q 0 1e-15} {vmc mc 0 1.2} {.tran 1e-11 1.1e-06 0 1e-11}}
 
 test light_load-1.4 {1 fF and the MC pattern in the mode-change deck} -body {
     list [deck_lines "mode change at 2.5 GHz" cload*] \

@@ -218,3 +218,20 @@ The slow-clock point is wrong under the default method. In the fine runs Q holds
 The hold is 1.3 to 2.0 % long under the default method, more than the search's 1 %. The row x1_hold (at least 25 ns) still holds by a factor of 15. The check against a clocked run in "sn_tspcdiv2_x1 retention" used 391.5 ns, and its clocked search was not run again here.
 
 Not run: the other corners and temperatures, the 200 MHz, 1 GHz and 2 GHz points of the slow-clock bench, the x2, the kit divider, the prescaler by 2, the other three hold cases of the x1 and the holds of the x2 and the prescaler, the mode_change bench, other grid points of the Liberty, and the pulse widths, leakage, capacitances and setup and hold of MC.
+
+### Largest step
+
+The fine runs above showed that a step of a hundredth of a period is too coarse for the slow-clock runs, whatever the method. `tclsh benches/review/step.tcl`, run after `make layout`, runs the same slow-clock point (20 MHz, 150 ps edges, 10 fF, ff, 1.32 V, 125 C) with each method at several largest steps and prints Q 1 ns before the rising CLK edge that ends a high interval, with the pass rule's verdict. On the x1 as drawn up to commit 0d56a3e it gave:
+
+| method | largest step (ps) | Q 1 ns before the edge (of VDD) | pass rule |
+|---|---|---|---|
+| trapezoidal | 500 | 0.8098 | passes |
+| Gear | 500 | 0.8916 | fails, dip to 0.876 |
+| trapezoidal | 50 | 0.9407 | passes |
+| Gear | 50 | 0.9665 | passes |
+| trapezoidal | 10 | 0.9159 | fails, dip to 0.885 |
+| Gear | 10 | 0.9213 | fails, dip to 0.893 |
+| trapezoidal | 5 | 0.9140 | fails, dip to 0.882 |
+| trapezoidal | 2 | 0.9136 | fails, dip to 0.882 |
+
+The trapezoidal runs settle from 10 ps down, within 0.0023 of VDD of the 2 ps run, while Gear's method at 10 ps still reads 0.008 high. Coarser steps do not converge in either direction. The divider decks (benches/divider.tcl) therefore keep the default method and take a largest step of a hundredth of a period but at most 10 ps. This leaves every deck at 1 GHz and above as it was, so the fmax, energy and mode-change figures and the characteriser's setup and hold of MC do not move, and it changes the runs below 1 GHz of the slow_clock and light_load benches. The light_load bench dropped Gear's method at the same time, since at 10 ps the trapezoidal runs no longer ring on its 1 fF load. The retention bench's stopped clock keeps its 1 ns step, so the hold stays 1.3 to 2.0 % long as the table above shows.
