@@ -1,43 +1,90 @@
-source [file join [file dirname [file normalize [info script]]] divider.tcl]
+source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
 
-set cell sn_tspcdiv2_x1
 set edge 150e-12
-set load 10e-15
+set frequencies {20e6 200e6 1e9 2e9}
+
+proc fail {message} {
+    puts stderr "slow clock bench: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+if {![file isfile $netlist]} {
+    fail "netlist $netlist is missing"
+}
 
 # The header sets models and temperature, so the deck gives no .temp.
-set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-set vdd $env(SIGNOFF_VDD)
+set includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
+
+# CELLS
+# Figure, cell, load and mode of each run; the x2 is judged at its own 20 fF.
+set cells {
+    x1 sn_tspcdiv2_x1 10e-15 ""
+    x2 sn_tspcdiv2_x2 20e-15 ""
+    presc sn_presc23_x1 10e-15 div2
+    presc sn_presc23_x1 10e-15 div3
+}
+
+proc label {frequency} {
+    if {$frequency >= 1e9} {
+        return [format "%g GHz" [expr {$frequency / 1e9}]]
+    }
+    format "%g MHz" [expr {$frequency / 1e6}]
+}
 
 # RUNS
-set frequencies {20e6 200e6 1e9 2e9}
-set names {}
-set folders {}
-foreach frequency $frequencies {
-    if {$frequency >= 1e9} {
-        set name [format "%g GHz" [expr {$frequency / 1e9}]]
-    } else {
-        set name [format "%g MHz" [expr {$frequency / 1e6}]]
+set runs {}
+if {[catch {
+    foreach {figure cell load mode} $cells {
+        foreach frequency $frequencies {
+            set name [join [list $cell {*}$mode at [label $frequency]]]
+            set folder [file join [file normalize $env(SIGNOFF_DIR)] [string map {" " _} $name]]
+            if {$mode eq ""} {
+                set deck [divider::deck $includes $cell $vdd $frequency $edge $load]
+            } else {
+                set deck [prescaler::deck $includes $mode $vdd $frequency $edge $load]
+            }
+            divider::prepare $folder $deck
+            lappend runs [dict create figure $figure name $name mode $mode frequency $frequency folder $folder]
+        }
     }
-    set folder [file join $env(SIGNOFF_DIR) [string map {" " _} $name]]
-    lappend names $name
-    divider::prepare $folder [divider::deck $includes $cell $vdd $frequency $edge $load]
-    lappend folders $folder
+    # 3 corners at 2 temperatures
+    divider::run [lmap run $runs {dict get $run folder}] [divider::workers 6]
+} message]} {
+    fail $message
 }
-# 3 corners at 2 temperatures
-divider::run $folders [divider::workers 6]
 
 # VERDICTS
 # Signoff reads every "name = number" line, so the verdicts are printed without one.
-set failures 0
-foreach frequency $frequencies name $names folder $folders {
-    divider::check $folder
-    set result [divider::judge $folder $vdd $frequency]
+set failures [dict create x1 0 x2 0 presc 0]
+foreach run $runs {
+    set folder [dict get $run folder]
+    set frequency [dict get $run frequency]
+    if {[catch {
+        divider::check $folder
+        if {[dict get $run mode] eq ""} {
+            set result [divider::judge $folder $vdd $frequency]
+        } else {
+            set result [prescaler::judge $folder [dict get $run mode] $vdd $frequency]
+        }
+    } message]} {
+        fail $message
+    }
+    set name [dict get $run name]
     if {[dict get $result pass]} {
         puts [format "%s passes with %d edges, worst high %.3f and worst low %.3f of VDD" \
             $name [dict get $result edges] [dict get $result worst_high] [dict get $result worst_low]]
     } else {
         puts "$name fails: [dict get $result reason]"
-        incr failures
+        dict incr failures [dict get $run figure]
     }
 }
-puts "x1_slow_failures = $failures"
+dict for {figure count} $failures {
+    puts "${figure}_slow_failures = $count"
+}

@@ -3,8 +3,8 @@
 .SUBCKT sn_tspcdiv2_x1 CLK Q VDD VSS
 *.PININFO CLK:I Q:O VDD:B VSS:B
 * STAGE X, D IS QB
-MP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
-MP2 X QB PX VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1
+MP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP2 X QB PX VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN1 X QB VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 * STAGE Y
 MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1

@@ -88,8 +88,8 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
    * - S1
      - CLK edges of 150 ps, which the pin table allows, may make a divider lose its state. The extracted x1 passes the full rule with 150 ps edges at tt and ss, at -40 and 125 C, at 20 MHz, 200 MHz, 1 GHz and 2 GHz (row x1_slow_clock). At ff, 1.32 V and 125 C the schematic x1 fails at 200 MHz and below with 100 and 150 ps edges, with 32 to 36 edges for 16 (benches/review/fast_corner.tcl). The race is in stage X, not in stage QB: on a slow rising edge QB falls while the clocked PMOS of stage X still conducts, X rises, and leakage then carries it far enough to discharge Y before the falling edge. This reading comes from the node waveforms of one 200 MHz run, which is not kept. With 40 ps edges the same corner fails at 50 MHz and below, which is a retention failure of X.
      - high
-     - No circuit change was needed on the extracted cell. ff entered the dividers configuration in step 2, and the extracted x1 passes x1_slow_clock at ff at -40 and 125 C, because extraction adds the junction capacitance that holds X. The characteriser stops on a grid point whose Q sequence is wrong.
-     - *exists*: spec row x1_slow_clock on the extracted x1 at tt, ss and ff; the characteriser's rejection in tests/char.test (char-arcs-2.1, char-arcs-2.2 and char-liberty-2.2)
+     - ff entered the dividers configuration in step 2. The extracted x1 first passed x1_slow_clock at ff only while the divider decks stepped by a hundredth of a period. With the step limited to 10 ps it failed at 20 MHz, ff and 125 C, because X, floating low while CLK is high, leaks up and lets Y and then QB move. MP1 and MP2 of stage X were narrowed from 0.70 to 0.50 um ("sn_tspcdiv2_x1 sizing and layout", section "Stage X pull-up"). The characteriser stops on a grid point whose Q sequence is wrong.
+     - *exists*: spec rows x1_slow_clock, x2_slow_clock and presc_slow_clock (benches/slow_clock.tcl) on the extracted cells at tt, ss and ff, at -40 and 125 C; the characteriser's rejection in tests/char.test (char-arcs-2.1, char-arcs-2.2 and char-liberty-2.2)
    * - S2
      - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct.
      - low
@@ -139,7 +139,7 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
      - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
      - high
      - 2 by 2 constraint grid (10 and 150 ps) with a fixed bisection to about 3 ps.
-     - *exists*: char/char.tcl writes setup_rising and hold_rising of MC on the 2 by 2 grid at tt, ss and ff from char/constraint.tcl, which bisects each case in 7 steps over 400 ps, to within 3.1 ps, and stops where the bracket holds no boundary (tests/constraint.test). The three cells at three corners took 1167 runs and 1158 s of CPU in one run of `make WORKERS=6`, over the budget of about 15 core-minutes (doc/dividers.md). signoff's arcs check does not simulate these constraints (unbuilt:presc_constraint_check), so the row presc_constraint runs the cell at every entry of the tables and 30 % short of it at tt, ss and ff (benches/constraint.tcl, tests/constraint.test)
+     - *exists*: char/char.tcl writes setup_rising and hold_rising of MC on the 2 by 2 grid at tt, ss and ff from char/constraint.tcl, which bisects each case in 7 steps over 400 ps, to within 3.1 ps, and stops where the bracket holds no boundary (tests/constraint.test). The three cells at three corners took 1176 runs and 1197 s of CPU in one run of `make WORKERS=6`, over the budget of about 15 core-minutes (doc/dividers.md). signoff's arcs check does not simulate these constraints (unbuilt:presc_constraint_check), so the row presc_constraint runs the cell at every entry of the tables and 30 % short of it at tt, ss and ff (benches/constraint.tcl, tests/constraint.test)
    * - F4
      - Two ff groups whose next_state each name the other's variable make OpenSTA 3.1 warn, and the liberty check allows no warning.
      - medium

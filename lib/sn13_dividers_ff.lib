@@ -61,21 +61,21 @@ library (sn13_dividers_ff) {
   }
   cell (sn_tspcdiv2_x1) {
     area : 25.4016;
-    cell_leakage_power : 1.75402e+07;
+    cell_leakage_power : 1.68292e+07;
     leakage_power () {
-      value : 5.21671e+06;
+      value : 4.36595e+06;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 2.98636e+07;
+      value : 2.92923e+07;
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 5.21672e+06;
+      value : 4.36594e+06;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 2.98636e+07;
+      value : 2.92924e+07;
       when : "CLK&!Q";
     }
     ff (IQ,IQN) {
@@ -96,48 +96,48 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0528145, 0.0679937, 0.0841929, 0.114974, 0.175691, 0.236238", \
-            "0.0571424, 0.0723806, 0.0886033, 0.119427, 0.180163, 0.240708", \
-            "0.0648509, 0.0800606, 0.096295, 0.127161, 0.187924, 0.248477", \
-            "0.0757904, 0.0908881, 0.107114, 0.137987, 0.198787, 0.25936", \
-            "0.0876729, 0.103396, 0.119689, 0.150571, 0.21139, 0.27198", \
-            "0.0961908, 0.112511, 0.129304, 0.160375, 0.221179, 0.28177" \
+            "0.0523446, 0.0674776, 0.0836656, 0.114435, 0.175156, 0.2357", \
+            "0.0566704, 0.0718626, 0.0880723, 0.118876, 0.179617, 0.240164", \
+            "0.0643654, 0.0795354, 0.0957394, 0.126595, 0.187369, 0.247925", \
+            "0.0752496, 0.0903243, 0.106522, 0.137388, 0.198199, 0.258773", \
+            "0.0869982, 0.102695, 0.118966, 0.149845, 0.210671, 0.27126", \
+            "0.0953853, 0.111665, 0.128428, 0.159514, 0.22032, 0.280912" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0165335, 0.032481, 0.0533823, 0.0965292, 0.18427, 0.272367", \
-            "0.0166991, 0.032667, 0.0534467, 0.0965748, 0.184353, 0.272445", \
-            "0.0168867, 0.0327943, 0.0535243, 0.0966471, 0.184387, 0.272467", \
-            "0.0170772, 0.0328673, 0.0536228, 0.0966723, 0.18439, 0.272464", \
-            "0.018819, 0.0339953, 0.0540475, 0.096772, 0.184391, 0.272461", \
-            "0.0203603, 0.0354032, 0.0553347, 0.0974179, 0.184433, 0.272445" \
+            "0.0164316, 0.0324639, 0.0533713, 0.0965261, 0.184279, 0.272368", \
+            "0.0166365, 0.032564, 0.0534295, 0.0965583, 0.184354, 0.272452", \
+            "0.0167803, 0.0327349, 0.0534674, 0.09662, 0.184391, 0.272477", \
+            "0.0170356, 0.0328482, 0.0535617, 0.0966509, 0.184398, 0.272475", \
+            "0.0187183, 0.0339237, 0.054009, 0.0967572, 0.184398, 0.272472", \
+            "0.0203764, 0.0353606, 0.0552761, 0.0974254, 0.184451, 0.272453" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0538825, 0.0668503, 0.0809852, 0.107659, 0.160443, 0.213129", \
-            "0.0572766, 0.0702078, 0.084298, 0.110947, 0.163726, 0.216401", \
-            "0.0640998, 0.0770291, 0.0910816, 0.117699, 0.170463, 0.223138", \
-            "0.0725122, 0.0854594, 0.0995198, 0.126089, 0.178847, 0.231503", \
-            "0.0808699, 0.0937097, 0.107761, 0.134355, 0.187114, 0.239771", \
-            "0.0877195, 0.100657, 0.114598, 0.140996, 0.193759, 0.246424" \
+            "0.0538073, 0.0666561, 0.0806676, 0.107331, 0.160133, 0.21282", \
+            "0.0571766, 0.0699904, 0.0839647, 0.110603, 0.163398, 0.216079", \
+            "0.063962, 0.0767724, 0.0907112, 0.117322, 0.170101, 0.222775", \
+            "0.0723287, 0.0851619, 0.0991111, 0.125667, 0.178438, 0.231099", \
+            "0.0806296, 0.0933584, 0.107298, 0.133877, 0.186647, 0.239309", \
+            "0.0874188, 0.10025, 0.114082, 0.140468, 0.193236, 0.245912" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0131647, 0.0273896, 0.0447628, 0.0804884, 0.153578, 0.227192", \
-            "0.0131623, 0.0273719, 0.0447421, 0.0804752, 0.153642, 0.227236", \
-            "0.0131688, 0.02737, 0.0447133, 0.0804662, 0.153649, 0.227246", \
-            "0.0133877, 0.0273965, 0.0447884, 0.0804282, 0.153667, 0.227248", \
-            "0.0135123, 0.0271854, 0.0447125, 0.0804909, 0.153725, 0.227299", \
-            "0.0136427, 0.0272504, 0.0444121, 0.0802651, 0.153712, 0.227343" \
+            "0.0130328, 0.0270697, 0.0445414, 0.0803686, 0.153566, 0.227188", \
+            "0.0130367, 0.0270599, 0.0445321, 0.0803616, 0.153637, 0.227242", \
+            "0.0130506, 0.0270672, 0.044516, 0.0803582, 0.153639, 0.227237", \
+            "0.0132615, 0.0271679, 0.0445765, 0.0803511, 0.153662, 0.22724", \
+            "0.0133662, 0.0269569, 0.0444974, 0.0804154, 0.153722, 0.227296", \
+            "0.0135063, 0.0270026, 0.0441794, 0.0801805, 0.153695, 0.227336" \
           );
         }
       }
@@ -147,24 +147,24 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00245412, 0.00256073, 0.00268269, 0.0027746, 0.00282351, 0.00283738", \
-            "0.00209583, 0.00230497, 0.00243793, 0.00253735, 0.00259236, 0.00260814", \
-            "0.00205002, 0.00209605, 0.00219274, 0.00228909, 0.00235181, 0.00237068", \
-            "0.00178276, 0.00194076, 0.00205196, 0.00216096, 0.00223897, 0.00226407", \
-            "0.00179215, 0.0018214, 0.00189949, 0.00199841, 0.00208356, 0.00211353", \
-            "0.00171039, 0.00177161, 0.00184392, 0.00193972, 0.00202942, 0.00206213" \
+            "0.00272475, 0.00279102, 0.00290833, 0.00299836, 0.00304548, 0.00305885", \
+            "0.00243347, 0.00259414, 0.00272288, 0.00282065, 0.00287429, 0.00288951", \
+            "0.00227668, 0.00236844, 0.00246799, 0.00256504, 0.00262784, 0.00264662", \
+            "0.00204484, 0.00218994, 0.00229798, 0.00240651, 0.00248391, 0.00250863", \
+            "0.00205542, 0.00208145, 0.00215985, 0.00225894, 0.00234383, 0.00237356", \
+            "0.00196101, 0.00202325, 0.00209608, 0.00219225, 0.00228188, 0.00231441" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0128036, 0.0126568, 0.0126926, 0.0127482, 0.0128041, 0.0128326", \
-            "0.0115786, 0.0114543, 0.0114893, 0.0115411, 0.0115921, 0.0116179", \
-            "0.0114399, 0.0118199, 0.0119075, 0.0119663, 0.0120051, 0.0120199", \
-            "0.0109968, 0.0109165, 0.0109573, 0.011002, 0.0110407, 0.0110603", \
-            "0.0113171, 0.011454, 0.0114929, 0.0115189, 0.0115417, 0.0115555", \
-            "0.011317, 0.0114594, 0.0115196, 0.0115566, 0.011581, 0.0115947" \
+            "0.012017, 0.011915, 0.0119879, 0.0120725, 0.0121473, 0.0121812", \
+            "0.0109285, 0.0108836, 0.0109649, 0.0110499, 0.0111215, 0.0111547", \
+            "0.0117112, 0.0120081, 0.0120556, 0.0120909, 0.0121183, 0.0121299", \
+            "0.010941, 0.0110198, 0.0110959, 0.011159, 0.0112076, 0.0112307", \
+            "0.0111062, 0.0112581, 0.0113029, 0.0113348, 0.0113628, 0.0113791", \
+            "0.0111512, 0.0112979, 0.0113618, 0.0114035, 0.0114328, 0.0114489" \
           );
         }
       }
@@ -173,24 +173,24 @@ library (sn13_dividers_ff) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00552772;
-      rise_capacitance : 0.00552547;
-      rise_capacitance_range (0.00498059, 0.00600556);
-      fall_capacitance : 0.00552997;
-      fall_capacitance_range (0.00503382, 0.00602646);
+      capacitance : 0.00529309;
+      rise_capacitance : 0.00529117;
+      rise_capacitance_range (0.00475784, 0.00576171);
+      fall_capacitance : 0.00529501;
+      fall_capacitance_range (0.00475588, 0.00583153);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0360879, 0.10263" \
+            "0.0349848, 0.0994932" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.012559, 0.005" \
+            "0.0154468, 0.0198015" \
           );
         }
       }
@@ -201,7 +201,7 @@ library (sn13_dividers_ff) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.0108539, 0.0116229, 0.0112293, 0.0110518, 0.0109527, 0.0107518" \
+            "0.010432, 0.0113459, 0.010606, 0.0106314, 0.0105061, 0.0103046" \
           );
         }
       }

@@ -61,21 +61,21 @@ library (sn13_dividers_ss) {
   }
   cell (sn_tspcdiv2_x1) {
     area : 25.4016;
-    cell_leakage_power : 2.67811e+06;
+    cell_leakage_power : 2.63281e+06;
     leakage_power () {
-      value : 1054.6;
+      value : 903.986;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 5.35516e+06;
+      value : 5.26471e+06;
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 1054.6;
+      value : 903.986;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 5.35516e+06;
+      value : 5.26471e+06;
       when : "CLK&!Q";
     }
     ff (IQ,IQN) {
@@ -96,48 +96,48 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.123087, 0.158911, 0.198263, 0.274246, 0.424657, 0.574724", \
-            "0.128698, 0.164659, 0.204098, 0.280129, 0.430554, 0.580621", \
-            "0.1388, 0.174918, 0.21444, 0.290537, 0.440992, 0.591063", \
-            "0.152471, 0.188656, 0.228202, 0.304358, 0.454866, 0.604953", \
-            "0.169477, 0.205597, 0.245123, 0.32132, 0.471904, 0.622024", \
-            "0.186213, 0.222253, 0.261769, 0.337988, 0.48864, 0.638794" \
+            "0.121912, 0.157664, 0.196999, 0.272976, 0.423389, 0.573458", \
+            "0.127514, 0.1634, 0.202824, 0.278842, 0.429267, 0.579339", \
+            "0.137605, 0.173646, 0.213146, 0.289239, 0.439696, 0.589766", \
+            "0.151261, 0.187361, 0.226885, 0.303038, 0.453552, 0.603641", \
+            "0.168251, 0.204275, 0.243788, 0.319982, 0.47057, 0.620691", \
+            "0.184973, 0.220927, 0.260414, 0.336635, 0.487287, 0.637444" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0377208, 0.0770947, 0.128508, 0.23411, 0.447516, 0.661292", \
-            "0.0379517, 0.0773638, 0.128704, 0.23424, 0.447616, 0.661358", \
-            "0.0383527, 0.0776885, 0.128911, 0.234386, 0.447733, 0.661483", \
-            "0.038659, 0.0779274, 0.129115, 0.234497, 0.447817, 0.661571", \
-            "0.0387403, 0.0781447, 0.129267, 0.234568, 0.44786, 0.661617", \
-            "0.038927, 0.0782675, 0.129317, 0.2346, 0.447876, 0.661625" \
+            "0.037525, 0.0770454, 0.128495, 0.234127, 0.447528, 0.661308", \
+            "0.037811, 0.077269, 0.128642, 0.234244, 0.447643, 0.661381", \
+            "0.0382072, 0.0775517, 0.128876, 0.234377, 0.447751, 0.661505", \
+            "0.038401, 0.0778543, 0.129091, 0.2345, 0.447831, 0.661589", \
+            "0.0386158, 0.0780536, 0.129217, 0.234577, 0.44788, 0.661631", \
+            "0.0388378, 0.0781368, 0.12924, 0.234595, 0.447899, 0.661649" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.127545, 0.160106, 0.195813, 0.264055, 0.39953, 0.53471", \
-            "0.130917, 0.163411, 0.199058, 0.267275, 0.402742, 0.53792", \
-            "0.138185, 0.170581, 0.206144, 0.274321, 0.409776, 0.544952", \
-            "0.149838, 0.18218, 0.217663, 0.285784, 0.421222, 0.556394", \
-            "0.165376, 0.197714, 0.23314, 0.301213, 0.436618, 0.571779", \
-            "0.179292, 0.21166, 0.247059, 0.315096, 0.450469, 0.585622" \
+            "0.127426, 0.159705, 0.19512, 0.263365, 0.39887, 0.534061", \
+            "0.130769, 0.162985, 0.198352, 0.266573, 0.402068, 0.537257", \
+            "0.137989, 0.170112, 0.205405, 0.27359, 0.409071, 0.544258", \
+            "0.149582, 0.18165, 0.216878, 0.285008, 0.42047, 0.555654", \
+            "0.165069, 0.197135, 0.232317, 0.300392, 0.435824, 0.570999", \
+            "0.178955, 0.211046, 0.246208, 0.314247, 0.449647, 0.584812" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0314628, 0.0672998, 0.110943, 0.20008, 0.38241, 0.56533", \
-            "0.0314658, 0.0672724, 0.110913, 0.200076, 0.38243, 0.56533", \
-            "0.0314653, 0.0672194, 0.110866, 0.200066, 0.382441, 0.565348", \
-            "0.031381, 0.0672125, 0.110821, 0.200048, 0.382439, 0.565349", \
-            "0.0314993, 0.0671801, 0.110806, 0.200028, 0.382437, 0.565349", \
-            "0.0315496, 0.0671568, 0.110783, 0.200029, 0.38244, 0.565353" \
+            "0.0311513, 0.0666449, 0.11038, 0.199879, 0.382382, 0.565307", \
+            "0.0311579, 0.0666319, 0.110365, 0.19988, 0.382404, 0.565308", \
+            "0.0311682, 0.0666043, 0.110341, 0.199882, 0.382415, 0.565328", \
+            "0.0310956, 0.0665665, 0.110291, 0.199882, 0.382418, 0.565332", \
+            "0.0311915, 0.0665789, 0.110301, 0.199858, 0.38241, 0.565329", \
+            "0.0312546, 0.0665721, 0.110291, 0.19986, 0.382414, 0.565331" \
           );
         }
       }
@@ -147,24 +147,24 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00204469, 0.00218115, 0.00225435, 0.00230465, 0.00217919, -0.00168442", \
-            "0.00175957, 0.0018933, 0.00196846, 0.00202154, 0.00188451, -0.00218815", \
-            "0.00174303, 0.00187354, 0.00194939, 0.0020057, 0.00184347, -0.00265802", \
-            "0.00164558, 0.00176687, 0.00183995, 0.00189922, 0.00169418, -0.0034974", \
-            "0.00154668, 0.00165382, 0.00172244, 0.00178435, 0.00150731, -0.00473047", \
-            "0.00149465, 0.00159312, 0.00165913, 0.00172325, 0.001349, -0.00612831" \
+            "0.00214705, 0.00228373, 0.00235668, 0.00240672, 0.00228204, -0.00156377", \
+            "0.00191316, 0.00204798, 0.00212303, 0.0021759, 0.0020397, -0.00201408", \
+            "0.00188225, 0.00201307, 0.0020889, 0.00214494, 0.00198371, -0.00249671", \
+            "0.00179049, 0.00191188, 0.00198501, 0.00204419, 0.00184058, -0.00332643", \
+            "0.00169816, 0.00180565, 0.00187442, 0.00193643, 0.00166162, -0.00454633", \
+            "0.00164432, 0.00174324, 0.00180952, 0.00187369, 0.00150254, -0.00593882" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00835065, 0.00843509, 0.0084795, 0.00851998, 0.00855031, 0.00855141", \
-            "0.00800452, 0.00809221, 0.00813652, 0.00817658, 0.00820689, 0.00820707", \
-            "0.00784828, 0.00795128, 0.00798718, 0.00801903, 0.00804508, 0.0080421", \
-            "0.0076065, 0.00767013, 0.00769841, 0.00772775, 0.00775426, 0.00774929", \
-            "0.00739775, 0.00748957, 0.00752596, 0.00755589, 0.00758132, 0.00757136", \
-            "0.00732499, 0.00741255, 0.00744167, 0.00746384, 0.00748418, 0.007466" \
+            "0.00816188, 0.00826937, 0.00832214, 0.00836932, 0.00840448, 0.00840787", \
+            "0.00786648, 0.00797566, 0.00802702, 0.00807279, 0.0081073, 0.00810951", \
+            "0.00771301, 0.00780378, 0.00783917, 0.00787232, 0.00790015, 0.00789844", \
+            "0.00748603, 0.00757041, 0.00760634, 0.00764155, 0.00767238, 0.0076699", \
+            "0.00731311, 0.00740604, 0.00744273, 0.00747393, 0.0075011, 0.00749214", \
+            "0.00722536, 0.0073167, 0.00734869, 0.00737382, 0.00739692, 0.00738063" \
           );
         }
       }
@@ -173,24 +173,24 @@ library (sn13_dividers_ss) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00523378;
-      rise_capacitance : 0.00523203;
-      rise_capacitance_range (0.00471321, 0.00572315);
-      fall_capacitance : 0.00523553;
-      fall_capacitance_range (0.00470035, 0.00570062);
+      capacitance : 0.00502294;
+      rise_capacitance : 0.00502142;
+      rise_capacitance_range (0.0045117, 0.00550285);
+      fall_capacitance : 0.00502447;
+      fall_capacitance_range (0.00445053, 0.00552722);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0699827, 0.190954" \
+            "0.0671451, 0.187042" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.02701, 0.098469" \
+            "0.0357164, 0.121111" \
           );
         }
       }
@@ -201,7 +201,7 @@ library (sn13_dividers_ss) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00688753, 0.00730025, 0.00710001, 0.00712627, 0.00716294, 0.00710554" \
+            "0.00665139, 0.00701856, 0.00684018, 0.00687023, 0.00691555, 0.00685348" \
           );
         }
       }

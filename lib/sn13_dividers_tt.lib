@@ -61,21 +61,21 @@ library (sn13_dividers_tt) {
   }
   cell (sn_tspcdiv2_x1) {
     area : 25.4016;
-    cell_leakage_power : 6.34921e+06;
+    cell_leakage_power : 6.1996e+06;
     leakage_power () {
-      value : 5145.77;
+      value : 4242.14;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 1.26933e+07;
+      value : 1.2395e+07;
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 5145.77;
+      value : 4242.17;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 1.26933e+07;
+      value : 1.2395e+07;
       when : "CLK&!Q";
     }
     ff (IQ,IQN) {
@@ -96,48 +96,48 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0767654, 0.0996733, 0.124834, 0.173291, 0.269209, 0.364887", \
-            "0.0818012, 0.104793, 0.130004, 0.178502, 0.274432, 0.370114", \
-            "0.090772, 0.11383, 0.13906, 0.187602, 0.283569, 0.379254", \
-            "0.103121, 0.126089, 0.151305, 0.199889, 0.295907, 0.391622", \
-            "0.119092, 0.142008, 0.167191, 0.215787, 0.311866, 0.407611", \
-            "0.133675, 0.156806, 0.18199, 0.230591, 0.326696, 0.422463" \
+            "0.0760484, 0.0989256, 0.124071, 0.17252, 0.26844, 0.36412", \
+            "0.0810905, 0.104022, 0.129218, 0.177725, 0.273652, 0.369332", \
+            "0.0900477, 0.113056, 0.138272, 0.186809, 0.282776, 0.378462", \
+            "0.102388, 0.125301, 0.150499, 0.199084, 0.295105, 0.390817", \
+            "0.11831, 0.141176, 0.166345, 0.214937, 0.31102, 0.406767", \
+            "0.132765, 0.155868, 0.181041, 0.229629, 0.325741, 0.42151" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0240971, 0.0494005, 0.0825228, 0.150634, 0.288305, 0.426252", \
-            "0.0241375, 0.0496041, 0.082668, 0.150693, 0.288388, 0.426314", \
-            "0.0245615, 0.0496834, 0.0827686, 0.150799, 0.288453, 0.426379", \
-            "0.0244366, 0.0499223, 0.0828883, 0.150826, 0.288478, 0.42641", \
-            "0.0249262, 0.0499125, 0.0829134, 0.150863, 0.288489, 0.426415", \
-            "0.0261864, 0.0505114, 0.0831125, 0.150888, 0.288484, 0.42641" \
+            "0.0240716, 0.0492826, 0.0824985, 0.150639, 0.288329, 0.426258", \
+            "0.024072, 0.0495405, 0.0826368, 0.150706, 0.288405, 0.426332", \
+            "0.0244573, 0.0496458, 0.0827572, 0.150796, 0.288459, 0.426384", \
+            "0.0244119, 0.049841, 0.0828457, 0.150837, 0.288494, 0.426421", \
+            "0.0248325, 0.0499146, 0.0828981, 0.150856, 0.288493, 0.426418", \
+            "0.0262124, 0.0504023, 0.0830541, 0.15089, 0.288493, 0.426419" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.079894, 0.0996392, 0.121027, 0.16142, 0.241458, 0.321325", \
-            "0.0833367, 0.103023, 0.124357, 0.164727, 0.244758, 0.324623", \
-            "0.090754, 0.110382, 0.131656, 0.171987, 0.252002, 0.331866", \
-            "0.101739, 0.121359, 0.142588, 0.182878, 0.262871, 0.342729", \
-            "0.113782, 0.133462, 0.154664, 0.194922, 0.27489, 0.354742", \
-            "0.123458, 0.143075, 0.164326, 0.204592, 0.284553, 0.364402" \
+            "0.0797881, 0.0993536, 0.120536, 0.160917, 0.240975, 0.32085", \
+            "0.0832082, 0.102718, 0.123857, 0.164215, 0.244265, 0.324138", \
+            "0.0905846, 0.110041, 0.131125, 0.17145, 0.251484, 0.331355", \
+            "0.101524, 0.120968, 0.14202, 0.182305, 0.262315, 0.342181", \
+            "0.11353, 0.133033, 0.154057, 0.19431, 0.274297, 0.354157", \
+            "0.123181, 0.142609, 0.163687, 0.203946, 0.283923, 0.363781" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0193704, 0.0406376, 0.0664358, 0.119195, 0.227492, 0.336315", \
-            "0.0193537, 0.0406152, 0.0664088, 0.119182, 0.22749, 0.336292", \
-            "0.0192879, 0.0406203, 0.0663929, 0.11918, 0.227506, 0.336325", \
-            "0.0194522, 0.0406507, 0.0663818, 0.119177, 0.227513, 0.336333", \
-            "0.0194254, 0.0406014, 0.0663557, 0.119159, 0.227504, 0.336328", \
-            "0.0193191, 0.0406249, 0.0664566, 0.119244, 0.227563, 0.336378" \
+            "0.0191637, 0.0402229, 0.066035, 0.119025, 0.227478, 0.336311", \
+            "0.0191557, 0.0402102, 0.0660227, 0.119021, 0.227478, 0.336285", \
+            "0.0190986, 0.0401594, 0.06602, 0.11903, 0.227486, 0.336315", \
+            "0.0191925, 0.0402209, 0.0660284, 0.11904, 0.227494, 0.336319", \
+            "0.019248, 0.0401858, 0.0659933, 0.119016, 0.227493, 0.336326", \
+            "0.0190479, 0.0402041, 0.0661117, 0.119114, 0.227549, 0.336368" \
           );
         }
       }
@@ -147,24 +147,24 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00218754, 0.00239308, 0.0024948, 0.00256661, 0.00260266, 0.0024258", \
-            "0.00195509, 0.00213264, 0.00223257, 0.0023075, 0.00234592, 0.00215468", \
-            "0.00184866, 0.00203349, 0.00213381, 0.00221397, 0.00225661, 0.00203469", \
-            "0.00175426, 0.00187229, 0.00196023, 0.00204233, 0.00209285, 0.00182066", \
-            "0.00164182, 0.00175151, 0.00183401, 0.00192014, 0.00198037, 0.00162289", \
-            "0.0015741, 0.00167566, 0.00175376, 0.00184, 0.00190446, 0.00143442" \
+            "0.00233208, 0.00254188, 0.00264337, 0.00271474, 0.00275031, 0.00257383", \
+            "0.00215549, 0.00234562, 0.00244694, 0.00252187, 0.00255981, 0.00236913", \
+            "0.00204214, 0.0022208, 0.00232066, 0.00240035, 0.00244248, 0.00222131", \
+            "0.00196538, 0.00207616, 0.00216341, 0.00224543, 0.00229572, 0.00202465", \
+            "0.00184492, 0.00195661, 0.00203963, 0.00212601, 0.00218618, 0.00183029", \
+            "0.00177422, 0.00187646, 0.00195483, 0.00204133, 0.00210568, 0.00163805" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00986685, 0.0100308, 0.0101278, 0.0102066, 0.0102602, 0.0102806", \
-            "0.0094802, 0.00965655, 0.00975476, 0.0098334, 0.00988691, 0.00990698", \
-            "0.00977699, 0.00985322, 0.00985369, 0.00985966, 0.0098721, 0.00987936", \
-            "0.0090237, 0.00910664, 0.00916906, 0.00922774, 0.00927575, 0.00929728", \
-            "0.00921292, 0.00933888, 0.00937114, 0.00939349, 0.00941486, 0.00942632", \
-            "0.00902441, 0.00913976, 0.00917901, 0.00920363, 0.00922463, 0.0092362" \
+            "0.00957618, 0.00984473, 0.00997646, 0.010079, 0.010147, 0.0101727", \
+            "0.00928593, 0.0095599, 0.00968901, 0.00978836, 0.00985456, 0.00987927", \
+            "0.0096912, 0.00969009, 0.00966984, 0.00966447, 0.00967197, 0.00967787", \
+            "0.00878738, 0.00894995, 0.00904076, 0.00911921, 0.0091798, 0.00920622", \
+            "0.00904715, 0.00910906, 0.00913035, 0.00914904, 0.00917013, 0.00918209", \
+            "0.00889191, 0.00901149, 0.00905435, 0.00908302, 0.00910781, 0.00912128" \
           );
         }
       }
@@ -173,24 +173,24 @@ library (sn13_dividers_tt) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00538434;
-      rise_capacitance : 0.00538227;
-      rise_capacitance_range (0.00487727, 0.00585791);
-      fall_capacitance : 0.0053864;
-      fall_capacitance_range (0.00486016, 0.00585542);
+      capacitance : 0.00516263;
+      rise_capacitance : 0.00516085;
+      rise_capacitance_range (0.00466532, 0.00562688);
+      fall_capacitance : 0.00516442;
+      fall_capacitance_range (0.00459692, 0.00567344);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.046743, 0.142919" \
+            "0.0453142, 0.139992" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0184179, 0.0534739" \
+            "0.0233671, 0.0721894" \
           );
         }
       }
@@ -201,7 +201,7 @@ library (sn13_dividers_tt) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00860757, 0.00925272, 0.00895191, 0.00902331, 0.00893878, 0.00881371" \
+            "0.0083122, 0.00885353, 0.00865787, 0.00870483, 0.0086092, 0.00847666" \
           );
         }
       }

@@ -15,8 +15,8 @@ rect 548 96 574 180
 rect 160 856 186 984
 rect 270 856 296 1096
 rect 378 480 404 660
-rect 486 520 512 660
-rect 548 520 574 660
+rect 486 560 512 660
+rect 548 560 574 660
 << ndiff >>
 rect 92 1332 160 1416
 rect 186 1332 316 1416
@@ -35,9 +35,9 @@ rect 200 984 270 1096
 rect 296 856 364 1096
 rect 310 480 378 660
 rect 404 480 472 660
-rect 472 520 486 660
-rect 512 520 548 660
-rect 574 520 642 660
+rect 472 560 486 660
+rect 512 560 548 660
+rect 574 560 642 660
 << ndiffc >>
 rect 106 1346 138 1402
 rect 236 1310 268 1402
@@ -51,7 +51,7 @@ rect 216 870 248 1034
 rect 318 870 350 1082
 rect 324 494 356 646
 rect 426 504 458 646
-rect 596 534 628 646
+rect 596 574 628 646
 << psubdiff >>
 rect 0 1482 672 1542
 rect 0 -30 672 30
@@ -98,10 +98,10 @@ rect 440 60 466 96
 rect 548 60 574 96
 rect 378 276 404 480
 rect 378 660 404 674
-rect 486 484 512 520
+rect 486 524 512 560
 rect 486 660 512 674
 rect 378 674 512 712
-rect 548 180 574 520
+rect 548 180 574 560
 rect 548 660 574 1178
 rect 440 276 466 290
 rect 440 290 500 350

@@ -14,6 +14,6 @@ module sn_tspcdiv2_x1 (CLK, Q);
 
   // cell_rise and cell_fall at CLK slew 0.040 ns, Q load 0.010 pF
   specify
-    (posedge CLK => (Q +: 1'b0)) = (0.139, 0.132);
+    (posedge CLK => (Q +: 1'b0)) = (0.138, 0.131);
   endspecify
 endmodule

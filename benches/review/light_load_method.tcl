@@ -30,13 +30,14 @@ if {![regexp -line {^\.tran \S+ (\S+) } $deck -> stop]} {
 }
 
 # VARIANTS
-# The bench's deck with Gear's method, the same deck with the default
-# trapezoidal method, and trapezoidal with a fixed step of 5 ps.
-set trapezoidal [string map {".options method=gear\n" ""} $deck]
+# The bench's deck, which keeps the default trapezoidal method, the same deck
+# with Gear's method, and trapezoidal with a fixed step of 5 ps.
+set trapezoidal $deck
+set gear [join [linsert [split $deck \n] 1 ".options method=gear"] \n]
 set fine [regsub -line {^\.tran .*$} $trapezoidal [format ".tran 5e-12 %.12g 0 5e-12" $stop]]
 set work [file join $divider::root build review light_load_method [file tail [file normalize $folder]] $name]
 set folders {}
-foreach {method text} [list gear $deck trapezoidal $trapezoidal "trapezoidal 5 ps" $fine] {
+foreach {method text} [list trapezoidal $trapezoidal gear $gear "trapezoidal 5 ps" $fine] {
     set path [file join $work [string map {" " _} $method]]
     divider::prepare $path $text
     lappend folders $method $path

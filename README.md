@@ -11,20 +11,20 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 | cell | function | area | state |
 |---|---|---|---|
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
-| sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax and x2_hold met |
-| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing, rows presc_div2_fmax, presc_div3_fmax, presc_hold, presc_mode_change, presc_light_load (1 fF on Q) and presc_constraint met (signoff does not simulate setup and hold of MC, so presc_constraint runs the cell at each of them, see signoff/pending) |
+| sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax, x2_hold and x2_slow_clock met |
+| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing, rows presc_div2_fmax, presc_div3_fmax, presc_hold, presc_slow_clock, presc_mode_change, presc_light_load (1 fF on Q) and presc_constraint met (signoff does not simulate setup and hold of MC, so presc_constraint runs the cell at each of them, see signoff/pending) |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
-The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), all extracted, with 40 ps CLK edges and 10 fF on Q (20 fF on the x2). Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature.
+The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), all extracted, with 40 ps CLK edges and 10 fF on Q (20 fF on the x2). Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature. At ff the x1 still divides at 7.5 GHz, the top of the search.
 
 | figure | sn_tspcdiv2_x1 | sn_tspcdiv2_x2 at 20 fF | sg13g2_dfrbp_1 divider |
 |---|---|---|---|
-| highest input frequency, tt, -40 and 125 C | 5.49 and 5.31 GHz | 5.31 and 5.24 GHz | 3.23 and 3.25 GHz |
-| highest input frequency, ss, -40 and 125 C | 3.81 and 3.76 GHz | 3.91 and 3.86 GHz | 1.81 and 1.95 GHz |
-| highest input frequency, ff, -40 and 125 C | 7.35 and 7.07 GHz | 7.02 and 6.79 GHz | 5.14 and 4.84 GHz |
-| energy per input cycle at 1 GHz, tt and ss | 22.1 and 17.9 fJ | 32.4 and 26.2 fJ | 63.7 and 51.4 fJ |
-| CLK to Q rise and fall, tt | 139 and 132 ps | 146 and 141 ps | 224 and 203 ps |
+| highest input frequency, tt, -40 and 125 C | 5.71 and 5.83 GHz | 5.31 and 5.24 GHz | 3.23 and 3.25 GHz |
+| highest input frequency, ss, -40 and 125 C | 3.78 and 3.91 GHz | 3.91 and 3.86 GHz | 1.81 and 1.95 GHz |
+| highest input frequency, ff, -40 and 125 C | above 7.5 GHz | 7.02 and 6.79 GHz | 5.14 and 4.84 GHz |
+| energy per input cycle at 1 GHz, tt and ss | 21.8 and 17.7 fJ | 32.4 and 26.2 fJ | 63.7 and 51.4 fJ |
+| CLK to Q rise and fall, tt | 138 and 131 ps | 146 and 141 ps | 224 and 203 ps |
 | area | 25.40 um² | 29.03 um² | 52.62 um² |
 
 For the prescaler, CLK to Q at tt, 40 ps CLK edges and 10 fF on Q is 171 ps rising and 158 ps falling (the specify block of verilog/sn_presc23_x1.v), and the setup and hold of MC with 40 ps edges are 135 and -62 ps. Its highest input frequencies, from `signoff run signoff/dividers.toml` (bench divider, 10 fF on Q, 40 ps CLK edges), are these. At ff the search's high end of 7.5 GHz passes, so those figures are lower bounds. doc/dividers.md has the rest.
@@ -53,4 +53,4 @@ Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw no
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (1167 runs and 1158 s of CPU in one run of `make WORKERS=6`, of which 432 runs are the setup and hold of MC) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (1176 runs and 1197 s of CPU in one run of `make WORKERS=6` that shared the machine with a two-process review script for its first two minutes, of which 432 runs are the setup and hold of MC) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).

@@ -4,22 +4,22 @@ We compare sn_tspcdiv2_x1 and sn_tspcdiv2_x2 with the kit's sg13g2_dfrbp_1 wired
 
 ## Highest input frequency
 
-The divider bench (benches/divider_bench.tcl) searches the three cells one after the other by bisection in log frequency between 0.25 and 7.5 GHz in 9 steps, which leaves under 1 % between the last pass and the last fail. Both ends are run first. A failing low end stops the bench, and a passing high end would be printed as a lower bound. No search in this table reached 7.5 GHz.
+The divider bench (benches/divider_bench.tcl) searches the three cells one after the other by bisection in log frequency between 0.25 and 7.5 GHz in 9 steps, which leaves under 1 % between the last pass and the last fail. Both ends are run first. A failing low end stops the bench, and a passing high end is printed as a lower bound. The x1 at ff reached 7.5 GHz at both temperatures, so those two figures are lower bounds.
 
 Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 | corner | temp | x1 (GHz) | x2 at 20 fF (GHz) | kit divider (GHz) | x1 over kit |
 |---|---|---|---|---|---|
-| tt, 1.20 V | -40 C | 5.489 | 5.309 | 3.226 | 1.70 |
-| tt, 1.20 V | 125 C | 5.309 | 5.239 | 3.248 | 1.63 |
-| ss, 1.08 V | -40 C | 3.809 | 3.911 | 1.810 | 2.10 |
-| ss, 1.08 V | 125 C | 3.759 | 3.860 | 1.947 | 1.93 |
-| ff, 1.32 V | -40 C | 7.352 | 7.018 | 5.136 | 1.43 |
-| ff, 1.32 V | 125 C | 7.065 | 6.789 | 4.838 | 1.46 |
+| tt, 1.20 V | -40 C | 5.712 | 5.309 | 3.226 | 1.77 |
+| tt, 1.20 V | 125 C | 5.827 | 5.239 | 3.248 | 1.79 |
+| ss, 1.08 V | -40 C | 3.784 | 3.911 | 1.810 | 2.09 |
+| ss, 1.08 V | 125 C | 3.911 | 3.860 | 1.947 | 2.01 |
+| ff, 1.32 V | -40 C | above 7.5 | 7.018 | 5.136 | above 1.46 |
+| ff, 1.32 V | 125 C | above 7.5 | 6.789 | 4.838 | above 1.55 |
 
-The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.759 GHz at ss and 125 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, which come from different temperatures (ss at 125 C and ss at -40 C), and gives 2.077 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.63 to 1.70 and at ff 1.43 to 1.46.
+These x1 figures are for the cell with MP1 and MP2 at 0.50 um ("sn_tspcdiv2_x1 sizing and layout", section "Stage X pull-up"). The row x1_fmax (at least 3.0 GHz) holds at every point, with 3.784 GHz at ss and -40 C the least. The goal x1_fmax_over_kit divides the least x1 figure by the least kit figure, both at ss and -40 C here, and gives 2.090 against its bound of 1.8. At equal conditions the ratio reaches 1.8 only at ss. At tt it is 1.77 to 1.79, and at ff the x1 figures are lower bounds, so the ratio is at least 1.46 and 1.55.
 
-The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and 125 C the least. With twice the load and its wider stage QB pull-down (doc/sizing.md) the x2 is 3 % faster than the x1 at ss, and 1 to 5 % slower at tt and ff. Its first layout, with 0.70 fF between CLK and QB in place of 1.26 fF, reached 5.94 and 5.60 GHz at tt in the same bench.
+The row x2_fmax (at least 3.0 GHz at 20 fF) holds at every point, with 3.860 GHz at ss and 125 C the least. With twice the load and its wider stage QB pull-down (doc/sizing.md) the x2 is 3 % faster than the x1 at ss and -40 C and 1 % slower at ss and 125 C, and 7 to 10 % slower at tt. Its first layout, with 0.70 fF between CLK and QB in place of 1.26 fF, reached 5.94 and 5.60 GHz at tt in the same bench.
 
 The search is checked against plain fixed-frequency runs in tests/divider_bench.test (divider_bench-3.1 to 3.6). At tt and 25 C each cell passes 2 % below the frequency that the search found and fails 2 % above it.
 
@@ -31,10 +31,10 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 | corner | x1 (fJ) | x2 at 20 fF (fJ) | kit divider (fJ) | x1 over kit |
 |---|---|---|---|---|
-| tt, 1.20 V, 25 C | 22.10 | 32.38 | 63.68 | 0.347 |
-| ss, 1.08 V, 125 C | 17.91 | 26.21 | 51.35 | 0.349 |
+| tt, 1.20 V, 25 C | 21.81 | 32.38 | 63.68 | 0.343 |
+| ss, 1.08 V, 125 C | 17.67 | 26.21 | 51.35 | 0.344 |
 
-The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.347 against its bound of 0.4. At ff the bench prints 26.9 fJ (-40 C) and 27.2 fJ (125 C) for the x1, and 39.3 and 39.6 fJ for the x2. No row judges the x2's energy. Its 20 fF load alone takes C VDD² every two input cycles, 14.4 fJ per input cycle at tt.
+The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.343 against its bound of 0.4. At ff the bench prints 26.5 fJ (-40 C) and 26.8 fJ (125 C) for the x1, and 39.3 and 39.6 fJ for the x2. No row judges the x2's energy. Its 20 fF load alone takes C VDD² every two input cycles, 14.4 fJ per input cycle at tt.
 
 The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 22.03 fJ estimated against 22.10 fJ simulated.
 
@@ -91,7 +91,7 @@ verilog/sn_tspcdiv2_x1.v and verilog/sn_tspcdiv2_x2.v are written by scripts/ver
 
 ## Retention
 
-The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 556.1 ns at ff and 125 C (CLK stopped low with Q at 1), against 391.5 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.
+The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 556.1 ns at ff and 125 C (CLK stopped low with Q at 1), against 335.3 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.
 
 ## Prescaler sn_presc23_x1
 
@@ -101,14 +101,14 @@ The divider bench searches the prescaler in each mode with MC held at its level,
 
 | corner | temp | by 2 (GHz) | by 3 (GHz) | x1 (GHz) | kit divider (GHz) |
 |---|---|---|---|---|---|
-| tt, 1.20 V | -40 C | 5.637 | 5.674 | 5.489 | 3.226 |
-| tt, 1.20 V | 125 C | 5.562 | 5.525 | 5.309 | 3.248 |
-| ss, 1.08 V | -40 C | 3.709 | 3.709 | 3.809 | 1.810 |
-| ss, 1.08 V | 125 C | 3.709 | 3.684 | 3.759 | 1.947 |
-| ff, 1.32 V | -40 C | above 7.5 | above 7.5 | 7.352 | 5.136 |
-| ff, 1.32 V | 125 C | above 7.5 | above 7.5 | 7.065 | 4.838 |
+| tt, 1.20 V | -40 C | 5.637 | 5.674 | 5.712 | 3.226 |
+| tt, 1.20 V | 125 C | 5.562 | 5.525 | 5.827 | 3.248 |
+| ss, 1.08 V | -40 C | 3.709 | 3.709 | 3.784 | 1.810 |
+| ss, 1.08 V | 125 C | 3.709 | 3.684 | 3.911 | 1.947 |
+| ff, 1.32 V | -40 C | above 7.5 | above 7.5 | above 7.5 | 5.136 |
+| ff, 1.32 V | 125 C | above 7.5 | above 7.5 | above 7.5 | 4.838 |
 
-At ff both searches still divide at 7.5 GHz, the end of the bracket, so those figures are lower bounds. The rows presc_div2_fmax and presc_div3_fmax (at least 2.5 GHz) hold at every point, the least being 3.684 GHz at ss and 125 C. The prescaler beats the x1 at tt and ff because its Q comes through a buffer, so the 10 fF load is off its flip-flop's QB node.
+At ff both searches still divide at 7.5 GHz, the end of the bracket, so those figures are lower bounds. The rows presc_div2_fmax and presc_div3_fmax (at least 2.5 GHz) hold at every point, the least being 3.684 GHz at ss and 125 C. The x1 with its narrowed stage X pull-up is now faster than the prescaler at tt and ss.
 
 ### Retention
 
@@ -143,7 +143,7 @@ The bench shares its deck and verdict with the characteriser, and signoff's netl
 
 The prescaler's arcs, pulse widths and leakage come from the same characteriser as the x1's. Its tables start from state 10 with MC held low, so Q toggles on each rising edge as the x1's does, and the delays and slews are those of the second (Q falls) and third (Q rises) edge. Leakage is taken at the DC operating point of four states with MC low and four with MC high, sampled from a run from power-up 00. MC's capacitance and energy come from a run with CLK held low in state 00 and one 40 ps edge of MC each way. Flip-flop 1's next state is written as `!(IQ1 | (Q & MC))` and Q's function as IQ2, which OpenSTA reads with no warning (design review F4).
 
-`make WORKERS=6` characterised the three cells at three corners in 1167 runs, 1158 s of CPU and 288 s of wall time: 339 runs of arcs and leakage states, 396 of leakage and pulse widths, and 432 of setup and hold of MC (char/char.tcl prints each stage). A second `make WORKERS=6` from the committed tree wrote the same Liberty files byte for byte in 973 s of CPU and 236 s of wall time, so the CPU time depends on the machine's load. Both are over the budget of about 15 core-minutes. The x1 and x2 alone took 483 runs and 368 s of CPU, and their tables came out unchanged with the prescaler added.
+`make WORKERS=6` characterised the three cells at three corners, with the x1 as redrawn with MP1 and MP2 at 0.50 um, in 1176 runs, 1197 s of CPU and 310 s of wall time: 339 runs of arcs and leakage states, 405 of leakage and pulse widths, and 432 of setup and hold of MC (char/char.tcl prints each stage). A two-process review script shared the machine for the first two minutes of that run. Before the redraw, two runs of `make WORKERS=6` took 1158 and 973 s of CPU for the same work, so the CPU time depends on the machine's load. Both are over the budget of about 15 core-minutes. The x1 and x2 alone took 483 runs and 368 s of CPU, and their tables came out unchanged with the prescaler added.
 
 | figure, tt | sn_presc23_x1 |
 |---|---|

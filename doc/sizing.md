@@ -6,8 +6,8 @@ sn_tspcdiv2_x1 is a positive-edge TSPC flip-flop with QB fed back as D, followed
 
 | device | stage | gate | from, to | W (um) |
 |---|---|---|---|---|
-| MP1 | X | CLK | VDD, PX | 0.70 |
-| MP2 | X | QB | PX, X | 0.70 |
+| MP1 | X | CLK | VDD, PX | 0.50 |
+| MP2 | X | QB | PX, X | 0.50 |
 | MN1 | X | QB | X, VSS | 0.42 |
 | MP3 | Y | CLK | VDD, Y | 0.90 |
 | MN3 | Y | CLK | Y, NY | 0.90 |
@@ -34,7 +34,7 @@ The chosen point gives these results in the same run.
 | ss | 1.08 | -40 | pass, high 0.948, low -0.026 | pass, high 0.964, low 0.047 | fail, 11 edges |
 | tt | 1.20 | 25 | pass, high 1.015, low -0.025 | pass, high 1.009, low -0.025 | pass, high 0.999, low -0.024 |
 
-The candidate with 0.60 um stage X PMOS and a 1.00 um MP4 had more margin at 3.6 GHz (high 0.969 and 0.993). We kept 0.70 and 1.20 um because that point still passes at 4.0 GHz at both ss temperatures, and the layout was drawn for it. The specification asks for 3.0 GHz on the extracted cell, so the schematic margin at 3.6 to 4.0 GHz is what extraction may use up.
+The candidate with 0.60 um stage X PMOS and a 1.00 um MP4 had more margin at 3.6 GHz (high 0.969 and 0.993). We kept 0.70 and 1.20 um because that point still passes at 4.0 GHz at both ss temperatures, and the layout was drawn for it. The layout later narrowed MP1 and MP2 to 0.50 um for the slow clock at ff and 125 C (section "Stage X pull-up" below). The specification asks for 3.0 GHz on the extracted cell, so the schematic margin at 3.6 to 4.0 GHz is what extraction may use up.
 
 ## Layout
 
@@ -48,7 +48,26 @@ The cell is 7 sites wide (3.36 by 7.56 um, 25.40 um²), one site more than the 6
 
 Poly over Activ would make a transistor, so the well-tie strip is cut where the lines pass, from x = 1.28 to 2.09 um and from 2.67 to 2.94 um. Its three remaining pieces hold five contacts to VDD. The upper PMOS start 0.50 um above the rail's centre line, against 0.48 um below it for the lower PMOS, because Magic grows pSD 0.30 um around each PMOS gate and closes gaps under 0.37 um, and MP4 and MP3 stand nearly above each other. At 0.48 um Magic wrote a pSD sliver 0.19 um wide in the cut, which failed pSD.a in signoff's drc.
 
-In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It keeps the 20 MHz point of the slow-clock row at ff and 125 C. There the 25 ns CLK-high phase lets Y leak down to about 0.73 V, so QB stands near VDD/2 when CLK falls, and the falling edge pulls QB down through this coupling. Without the strap Q fell through VDD/2 in the CLK-low phase and signoff failed the row. We ran the bench's 20 MHz deck at ff and 125 C again with the inner nodes written out, on each extracted netlist. The lowest level of Q while high was 1.07 V (0.81 of VDD) with the strap, and 0.94 V (0.71 of VDD) in the previous layout with Metal2 straps, where QB stood at 0.62 and 0.64 V. The pass rule does not see such a sag, because it judges the peak of each interval, and its stricter form fails only an excursion that comes back inside the interval, while this sag lasts until Q falls.
+In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It was drawn to keep the 20 MHz point of the slow-clock row at ff and 125 C, where the falling CLK edge pulls QB down through it. The runs that showed that need were made with the divider decks' old step of a hundredth of a period, which the next section shows to be too coarse, so the strap's part in the margin was not measured again. We kept it.
+
+### Stage X pull-up
+
+With the divider decks' step limited to 10 ps ("sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Integration method"), the x1 with MP1 and MP2 at 0.70 um failed the slow-clock row at 20 MHz, ff and 125 C. Q held 0.914 of VDD through the CLK-low half of each high interval and dipped to 0.882 at the start of the rising CLK edge that ends it. The inner nodes of one such run (a hand-edited deck that we did not keep) showed the cause. While CLK is high and Q high, X floats low, because MP1 is off and MN1's gate QB is low. Leakage through MP1 and MP2 lifts X to about 0.17 V over the 25 ns phase, MN2 then draws Y down from 1.28 to 0.74 V, and MP4 lifts QB to 0.28 V. When CLK falls, MN4 turns off before MP3 has precharged Y, so QB jumps to 0.54 V and stays there, which holds Q at 0.914 of VDD.
+
+We ran variants of the extracted netlist at ff and 125 C with the same deck, at the 10 ps step (hand-edited decks, not kept).
+
+| change | Q before the edge (of VDD) | pass rule |
+|---|---|---|
+| none | 0.916 | fails, dip to 0.885 |
+| MN2 at 0.60 um | 0.924 | fails, dip to 0.895 |
+| MN2 longer, 0.16 um | 0.871 | fails, dip to 0.830 |
+| 1 fF more on Y | 0.919 | fails, dip to 0.889 |
+| MP4 at 0.80 um | 0.923 | fails, dip to 0.893 |
+| 1 fF more on X | 0.9998 | passes |
+| MP1 longer, 0.16 um | 0.979 | passes |
+| MP1 at 0.40 um | 0.9999 | passes |
+
+The longer MP1 would have raised fmax, but its gate end would come within 0.04 um of the VDD diffusion of MP3 (Gat.d), and a narrower MP1 alone leaves a step in the shared diffusion that breaks Act.c beside MP2. So MP1 and MP2 both became 0.50 um, with the diffusion, the X contact and the gate ends moved up to match. The schematic runs of the slow-clock bench on the extracted netlist with both at 0.40 and at 0.50 um passed at every corner and temperature, and the divider bench gave 3.78 and 3.89 GHz at ss, -40 and 125 C, for 0.50 um, against 3.49 and 3.64 GHz for 0.40 um (scripts in /tmp, not kept). `tclsh benches/review/step.tcl` on the redrawn cell gives Q at 0.9997 of VDD 1 ns before that edge at every step from 50 ps down to 2 ps, where the cell before gave 0.914. The cell's outline, pins and LEF are unchanged.
 
 The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the lower row (CLK) and 1.29 um long in the upper row (Q). A via on the platform's 0.42 um Metal2 grid lands on each bar at two tracks or more wherever the cell is placed, because the via positions span the bar less 0.29 um (the 0.19 um via and 0.05 um of Metal1 beyond each end), 0.95 and 1.00 um, more than the 0.84 um that two tracks need. The area stays under the 26 um² target and is 0.483 of the kit's sg13g2_dfrbp_1.
 
