@@ -36,7 +36,7 @@ Figures from `signoff run signoff/dividers.toml`, bench divider:
 
 The row x1_energy (at most 25 fJ) holds at tt and ss, and the goal x1_energy_over_kit is 0.343 against its bound of 0.4. At ff the bench prints 26.5 fJ (-40 C) and 26.8 fJ (125 C) for the x1, and 39.3 and 39.6 fJ for the x2. No row judges the x2's energy. Its 20 fF load alone takes C VDD² every two input cycles, 14.4 fJ per input cycle at tt.
 
-The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 22.03 fJ estimated against 22.10 fJ simulated.
+The x1 figure at tt is checked against a hand estimate in tests/divider_bench.test (divider_bench-2.2). It sums C VDD² over Q, QB, X, Y and the three stack nodes, with each node's wiring capacitance from the extracted netlist, gate and junction capacitance from the kit's model parameters, and the 10 fF load, at one full swing per two input cycles. The test prints both, 21.54 fJ estimated against 21.81 fJ simulated for the x1 as redrawn (22.03 against 22.10 fJ before).
 
 ## CLK to Q delay
 
@@ -162,34 +162,34 @@ An earlier version of the bench moved MC at the falling edge after each rise of 
 
 ### Light load
 
-Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check and the same pass rule over the whole run. In `signoff run signoff/dividers.toml --only spec` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point. The bench took 12 to 18 s per corner and temperature in that run, one ngspice at a time.
+Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check and the same pass rule over the whole run. In `signoff run signoff/dividers.toml` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point.
 
-At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the same signoff run:
+At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the same signoff run, after the divider decks' step was limited to 10 ps:
 
 | corner | temp | lowest settled high (of VDD) | in run | highest settled low (of VDD) | in run |
 |---|---|---|---|---|---|
-| tt, 1.20 V | -40 C | 0.9923 | by 2, 1 GHz | 0.0065 | mode change |
-| tt, 1.20 V | 125 C | 0.9933 | by 2, 2.5 GHz | 0.0061 | mode change |
-| ss, 1.08 V | -40 C | 0.9923 | by 2, 20 MHz | 0.0066 | by 3, 1 GHz |
-| ss, 1.08 V | 125 C | 0.9926 | by 2, 20 MHz | 0.0069 | by 2, 2.5 GHz |
-| ff, 1.32 V | -40 C | 0.9955 | mode change | 0.0060 | mode change |
-| ff, 1.32 V | 125 C | 0.9964 | by 2, 2.5 GHz | 0.0055 | mode change |
+| tt, 1.20 V | -40 C | 0.9922 | by 2, 20 MHz | 0.0066 | by 3, 20 MHz |
+| tt, 1.20 V | 125 C | 0.9933 | by 2, 2.5 GHz | 0.0062 | by 3, 200 MHz |
+| ss, 1.08 V | -40 C | 0.9924 | by 2, 20 MHz | 0.0066 | by 3, 1 GHz |
+| ss, 1.08 V | 125 C | 0.9926 | by 2, 20 MHz | 0.0073 | by 2, 2.5 GHz |
+| ff, 1.32 V | -40 C | 0.9955 | by 2, 2.5 GHz | 0.0062 | by 3, 2.5 GHz |
+| ff, 1.32 V | 125 C | 0.9963 | by 2, 2.5 GHz | 0.0058 | mode change |
 
-Q holds within 0.8 % of its rail everywhere. The runs by 3, which pass the 00 to 10 edge of second reading S2 once in each output period, stay at or below 0.0066 of VDD while low (7.1 mV at ss and -40 C), no higher than the runs by 2.
+Q holds within 0.8 % of its rail everywhere. The runs by 3, which pass the 00 to 10 edge of second reading S2 once in each output period, stay at or below 0.0066 of VDD while low (7.9 mV at tt and -40 C), no higher than the runs by 2.
 
-The bench's decks integrate by Gear's method. Q at 1 fF is a stiff node, and with ngspice's default trapezoidal method it rang between edges once the step had grown to the deck's limit of a hundredth of a period. `tclsh benches/review/light_load_method.tcl FOLDER RUN` reruns one run of the bench with Gear's method, with the trapezoidal method, and with the trapezoidal method at a fixed step of 5 ps. On the runs of `signoff sim signoff/dividers.toml light_load --corner ff` at 125 C it gave these settled high and low levels (of VDD):
+The bench first integrated by Gear's method, because with ngspice's default trapezoidal method Q at 1 fF rang between edges once the step had grown to a hundredth of a period. Since the divider decks' step is limited to 10 ps (section "Largest step" below) the bench keeps the default method. `tclsh benches/review/light_load_method.tcl FOLDER RUN` reruns one run of the bench as it is, with Gear's method, and with a fixed step of 5 ps. On the runs of the same signoff run at ff and 125 C it gave these settled high and low levels (of VDD):
 
-| run | Gear | trapezoidal | trapezoidal, 5 ps |
+| run | bench, trapezoidal at 10 ps | Gear at 10 ps | trapezoidal, 5 ps |
 |---|---|---|---|
-| by 2, 20 MHz | 0.9979 and 0.0038 | 0.9379 and 0.0489 | 0.9967 and 0.0053 |
-| by 3, 200 MHz | 0.9992 and 0.0042 | 0.9868 and 0.0663 | 0.9966 and 0.0053 |
-| by 2, 2.5 GHz | 0.9964 and 0.0054 | 0.9963 and 0.0057 | 0.9964 and 0.0053 |
+| by 2, 20 MHz | 0.9968 and 0.0050 | 0.9969 and 0.0047 | 0.9967 and 0.0053 |
+| by 3, 200 MHz | 0.9966 and 0.0050 | 0.9968 and 0.0047 | 0.9966 and 0.0053 |
+| by 2, 2.5 GHz | 0.9963 and 0.0057 | 0.9964 and 0.0054 | 0.9964 and 0.0053 |
 
-Gear's method agrees with the fine trapezoidal runs within 0.003 of VDD. The coarse trapezoidal runs at 20 and 200 MHz ring by up to 0.066 of VDD, only 0.034 short of the pass rule's 10 % line, and at 2.5 GHz, where the step is 4 ps anyway, all three agree.
+All three agree within 0.0006 of VDD. Before the step limit, the same script on a run of `signoff sim signoff/dividers.toml light_load --corner ff` gave 0.9379 and 0.0489 at 20 MHz and 0.9868 and 0.0663 at 200 MHz with the trapezoidal method, a ringing only 0.034 of VDD short of the pass rule's 10 % line.
 
 ## Integration method
 
-Only the light_load bench integrates by Gear's method. Every other bench and the characteriser use ngspice's default trapezoidal method, with a largest step of a hundredth of a period in the divider decks, 1 ns in a stopped clock and 5 ps in the characteriser. `tclsh benches/review/method.tcl`, run after `make layout`, runs one case of each with the default method and with `.options method=gear`. The decks are those of the benches and the characteriser, on the netlists in build/extracted, with the model lines of char/corners.tcl. The fmax cases use the divider bench's bisection (0.25 to 7.5 GHz in 9 steps) and the hold case the retention bench's (1 ns to 1 us in 10 steps), each within 1 %. A case whose two methods differ by more than that resolution, by more than 2 % in a delay, slew or energy, or by more than 0.02 of VDD in a level, or whose verdict flips, is run again with each method at a largest step of a fifth of the deck's own and at most 5 ps. It made 104 ngspice runs, two at a time, in 312 s of wall time, and printed the table below, here without its last column (the method nearer the fine trapezoidal run).
+This review was made on the x1 before its stage X was narrowed, while the light_load bench integrated by Gear's method and the divider decks stepped by a hundredth of a period. Every other bench and the characteriser use ngspice's default trapezoidal method, with a largest step of 1 ns in a stopped clock and 5 ps in the characteriser. `tclsh benches/review/method.tcl`, run after `make layout`, runs one case of each with the default method and with `.options method=gear`. The decks are those of the benches and the characteriser, on the netlists in build/extracted, with the model lines of char/corners.tcl. The fmax cases use the divider bench's bisection (0.25 to 7.5 GHz in 9 steps) and the hold case the retention bench's (1 ns to 1 us in 10 steps), each within 1 %. A case whose two methods differ by more than that resolution, by more than 2 % in a delay, slew or energy, or by more than 0.02 of VDD in a level, or whose verdict flips, is run again with each method at a largest step of a fifth of the deck's own and at most 5 ps. It made 104 ngspice runs, two at a time, in 312 s of wall time, and printed the table below, here without its last column (the method nearer the fine trapezoidal run).
 
 | case | figure | trapezoidal | Gear | Gear less trapezoidal | trapezoidal, fine step | Gear, fine step |
 |---|---|---|---|---|---|---|
