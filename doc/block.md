@@ -42,7 +42,7 @@ The points that differ from a plain ORFS design are these:
 - Detailed placement did not stop with DPL-0400, so ENABLE_DPO keeps its default.
 - The prescaler's MC pin was first a Metal1 bar 0.16 um high between two Metal1 nets 0.18 um away, and global routing stopped with DRT-0073 (no access point for prescaler/MC). The pin is now a 0.43 by 0.68 um Metal1 pad at the bar's left end (scripts/presc_layout.py), where a Via1 fits.
 
-Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, before the x2's CLK and after the prescaler's Q. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The table gives each of our cells with its neighbours in both rows that it spans, read from the placed components of 6_final.def and the cells' LEF sizes after one `make block` at commit 5dea37f. A cell is a neighbour where its edge meets ours in that row.
+Our dividers are instantiated in block/sn_divblock.v and marked keep for Yosys. CTS puts clock buffers between each divider's Q and the next divider's CLK (the data register's CLK after divider8), before each divided clock's output buffer, before the x2's CLK and after the prescaler's Q. It leaves the x2's Q alone, so the x2 drives DIV4_REMOTE with no cell between them. Port buffering adds a sg13g2_buf_1 on every input but CLK_IN. The table gives each of our cells with its neighbours in both rows that it spans, read from the placed components of 6_final.def and the cells' LEF sizes after one `make block` at commit 5dea37f. A second `make block` after the x1's stage X was narrowed (commit 3130648), whose LEF differs only in CLK's gate area and an obstruction, gave the same placement, the same net capacitances below and the same slack. A cell is a neighbour where its edge meets ours in that row.
 
 | cell | placed at (um) | orientation | left, lower row | right, lower row | left, upper row | right, upper row |
 |---|---|---|---|---|---|---|
@@ -71,9 +71,9 @@ scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final
 | design area, utilisation | 760 um², 7 % |
 | cells | 49, of which 3 sn_tspcdiv2_x1, 1 sn_tspcdiv2_x2, 1 sn_presc23_x1, 2 sg13g2_dfrbp_1, 6 netlist buffers, 26 clock buffers, 4 input buffers, 2 inverters and 4 two-input gates, and 722 fill cells |
 | routing | 191 pins accessed, empty 5_route_drc.rpt, no DRT-0073 |
-| flow time | 56.8 s wall, 52.4 s user and 14.8 s system CPU, on 2 threads |
+| flow time | 66.6 s wall, 62.0 s user and 18.2 s system CPU, on 2 threads |
 
-These figures are from the same `make block` at commit 5dea37f as the neighbour table, run while two helpers' simulations shared the machine's 8 cores. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
+These figures are from the second of those runs, while three review simulations shared the machine's 8 cores. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 
 ## Routed check
 
