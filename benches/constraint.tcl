@@ -120,8 +120,7 @@ proc constraint_bench::report {cases verdicts} {
 
 # MAIN
 proc constraint_bench::fail {message} {
-    puts stderr "constraint bench: $message"
-    exit 1
+    divider::stop constraint $message
 }
 
 proc constraint_bench::main {} {
@@ -129,21 +128,11 @@ proc constraint_bench::main {} {
     variable root
     variable cell
 
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists env($name)]} {
-            fail "$name is not set"
-        }
-    }
-    set vdd $env(SIGNOFF_VDD)
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    if {![file isfile $netlist]} {
-        fail "netlist $netlist is missing"
-    }
+    set inputs [divider::inputs constraint SIGNOFF_CORNER]
+    set vdd [dict get $inputs vdd]
+    set includes [dict get $inputs includes]
+    set directory [file join [dict get $inputs directory] constraint]
     set liberty [file join $root lib sn13_dividers_$env(SIGNOFF_CORNER).lib]
-
-    # The header sets models and temperature, so the decks give no .temp.
-    set includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
-    set directory [file join [file normalize $env(SIGNOFF_DIR)] constraint]
 
     if {[catch {
         set cases [cases [stated $liberty $cell]]

@@ -154,6 +154,30 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     return "[join $lines \n]\n"
 }
 
+# SIGNOFF INPUTS
+# The variables that signoff sets for a command bench, with the includes of
+# its decks. A missing variable or netlist stops the bench with its name.
+proc divider::inputs {bench {extra {}}} {
+    global env
+    foreach name [list SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD {*}$extra] {
+        if {![info exists env($name)]} {
+            stop $bench "$name is not set"
+        }
+    }
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    if {![file isfile $netlist]} {
+        stop $bench "netlist $netlist is missing"
+    }
+    # The header sets models and temperature, so the decks give no .temp.
+    dict create vdd $env(SIGNOFF_VDD) netlist $netlist directory [file normalize $env(SIGNOFF_DIR)] \
+        includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
+}
+
+proc divider::stop {bench message} {
+    puts stderr "$bench bench: $message"
+    exit 1
+}
+
 # RUNS
 proc divider::prepare {folder deck} {
     global env

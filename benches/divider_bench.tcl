@@ -9,21 +9,13 @@ set steps [search::steps $low $high 1.01]
 set energy_frequency 1e9
 
 proc fail {message} {
-    puts stderr "divider bench: $message"
-    exit 1
+    divider::stop divider $message
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set directory [file normalize $env(SIGNOFF_DIR)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-if {![file isfile $netlist]} {
-    fail "netlist $netlist is missing"
-}
+set inputs [divider::inputs divider]
+set vdd [dict get $inputs vdd]
+set directory [dict get $inputs directory]
+set netlist [dict get $inputs netlist]
 # Signoff starts up to 8 of these at once: 3 corners at 2 temperatures for
 # the fmax rows, and tt and ss at their own temperature for the energy rows.
 set workers [divider::workers 8]
@@ -39,8 +31,7 @@ proc holds {path cell} {
     regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text
 }
 
-# The header sets models and temperature, so the decks give no .temp.
-set header [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
+set header [dict get $inputs includes]
 set kit [list {*}$header]
 if {![holds $netlist sg13g2_dfrbp_1]} {
     set extracted [file join $divider::root build extracted sg13g2_dfrbp_1.spice]

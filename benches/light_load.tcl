@@ -184,26 +184,14 @@ proc light_load::line {name verdict} {
 
 # BENCH
 proc light_load::fail {message} {
-    puts stderr "light load bench: $message"
-    exit 1
+    divider::stop "light load" $message
 }
 
 proc light_load::main {} {
-    global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            fail "$name is not set"
-        }
-    }
-    set vdd $env(SIGNOFF_VDD)
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    if {![file isfile $netlist]} {
-        fail "netlist $netlist is missing"
-    }
-
-    # The header sets models and temperature, so the decks give no .temp.
-    set includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
-    set directory [file normalize $env(SIGNOFF_DIR)]
+    set inputs [divider::inputs "light load"]
+    set vdd [dict get $inputs vdd]
+    set includes [dict get $inputs includes]
+    set directory [dict get $inputs directory]
 
     if {[catch {
         set runs [runs]

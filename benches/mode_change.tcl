@@ -5,24 +5,13 @@ set edge 40e-12
 set load 10e-15
 
 proc fail {message} {
-    puts stderr "mode change bench: $message"
-    exit 1
+    divider::stop "mode change" $message
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-if {![file isfile $netlist]} {
-    fail "netlist $netlist is missing"
-}
-
-# The header sets models and temperature, so the deck gives no .temp.
-set includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
-set folder [file join [file normalize $env(SIGNOFF_DIR)] mode_change]
+set inputs [divider::inputs "mode change"]
+set vdd [dict get $inputs vdd]
+set includes [dict get $inputs includes]
+set folder [file join [dict get $inputs directory] mode_change]
 
 if {[catch {
     set deck [prescaler::change_deck $includes $prescaler::periods $vdd $frequency $edge $load]

@@ -4,23 +4,12 @@ set edge 150e-12
 set frequencies {20e6 200e6 1e9 2e9}
 
 proc fail {message} {
-    puts stderr "slow clock bench: $message"
-    exit 1
+    divider::stop "slow clock" $message
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-if {![file isfile $netlist]} {
-    fail "netlist $netlist is missing"
-}
-
-# The header sets models and temperature, so the deck gives no .temp.
-set includes [list ".include [file normalize $env(SIGNOFF_HEADER)]" ".include $netlist"]
+set inputs [divider::inputs "slow clock"]
+set vdd [dict get $inputs vdd]
+set includes [dict get $inputs includes]
 
 # CELLS
 # Figure, cell, load and mode of each run; the x2 is judged at its own 20 fF.
@@ -44,7 +33,7 @@ if {[catch {
     foreach {figure cell load mode} $cells {
         foreach frequency $frequencies {
             set name [join [list $cell {*}$mode at [label $frequency]]]
-            set folder [file join [file normalize $env(SIGNOFF_DIR)] [string map {" " _} $name]]
+            set folder [file join [dict get $inputs directory] [string map {" " _} $name]]
             if {$mode eq ""} {
                 set deck [divider::deck $includes $cell $vdd $frequency $edge $load]
             } else {
