@@ -10,9 +10,10 @@ namespace eval hold {
 
     # Largest steps. The clock's PWL carries a point every tick while it runs,
     # and ngspice stops at each, so the step there is at most a tick; a stop
-    # has no points and its step grows to coarse.
+    # has no points and its step grows to coarse. At 1 ns the x1's hold at ff
+    # and 125 C came out 1.4 % long against a 5 ps step, at 50 ps 0.7 %.
     variable tick 10e-12
-    variable coarse 1e-9
+    variable coarse 50e-12
 
     # stop search, in seconds of stopped clock
     variable shortest 1e-9

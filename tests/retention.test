@@ -160,7 +160,7 @@ test retention-2.1 {points every tick while clocked, none in the stop} -body {
     list [format %.6g [expr {[lindex $sorted 0] * 1e9}]] [expr {$long == [llength [dict get $schedule edges]] / 2 + 1}] \
         [lindex [regexp -inline -line {^\.tran.*$} $deck] 0] \
         [lindex [regexp -inline -line {^wrdata.*$} $deck] 0]
-} -result {199.933 1 {.tran 1e-11 2.21e-07 0 1e-09} {wrdata wave.dat v(clk) v(q) v(xdut.qb) v(xdut.ny)}}
+} -result {199.933 1 {.tran 1e-11 2.21e-07 0 5e-11} {wrdata wave.dat v(clk) v(q) v(xdut.qb) v(xdut.ny)}}
 
 test retention-2.2 {power-up state} -body {
     lindex [regexp -inline -line {^\.ic.*$} [hold::deck {} cell 1.08 [hold::schedule high 0 1e-8]]] 0

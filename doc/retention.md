@@ -26,7 +26,7 @@ The second condition is needed because a stop that flips the state still gives 1
 
 The stop is found by bisection in log of the stop time between 1 ns and 1 us with 10 steps, which leaves each bracket within 1 %. The four cases are searched side by side, and the runs of each step go to ngspice together, two at a time, because signoff starts the bench at three corners at once. A case that survives the whole 1 us window is printed as the window, and x1_hold_ns is then a lower bound. A case that fails at 1 ns stops the bench with an error.
 
-ngspice's largest step defaults to the print step, which makes a microsecond of stopped clock slow at a clocked step. The deck therefore sets a largest step of 1 ns and puts a point on the CLK PWL every 10 ps while the clock runs. ngspice lands on every PWL point, so the clocked parts step at 10 ps or less, and the stop, which has no points, steps up to 1 ns. Test retention-7.1 runs a 20 ns stop both this way and with a 10 ps largest step throughout, and finds the same verdict, edge count and levels (within 1 % of VDD), and every Q crossing within 5 ps.
+ngspice's largest step defaults to the print step, which makes a microsecond of stopped clock slow at a clocked step. The deck therefore sets a largest step of 50 ps and puts a point on the CLK PWL every 10 ps while the clock runs. ngspice lands on every PWL point, so the clocked parts step at 10 ps or less, and the stop, which has no points, steps up to 50 ps. The largest step was 1 ns until the integration review ("sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Integration method") found the x1's hold at ff and 125 C 1.4 % longer than with a 5 ps step (335.3 against 330.8 ns). We ran the bench by hand on the x1 at ff and 125 C with a largest step of 200 ps and of 50 ps (copies of benches/retention.tcl with the step set, not kept). 200 ps gave 335.3 ns, as 1 ns did, and 50 ps gave 333.0 ns, within one bisection step of the 5 ps runs, in 105 s of CPU against 72 s at 200 ps. Test retention-7.1 runs a 20 ns stop both this way and with a 10 ps largest step throughout, and finds the same verdict, edge count and levels (within 1 % of VDD), and every Q crossing within 5 ps.
 
 Results from `signoff run signoff/dividers.toml`:
 
@@ -38,7 +38,7 @@ Results from `signoff run signoff/dividers.toml`:
 
 The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 649.4 ns with 17 edges after the restart, and the stop with CLK low and Q at 1 fails at 337.5 ns with 15 edges after the restart. These figures are for the x1 with MP1 and MP2 at 0.50 um. Before that change the same bench gave 649.4 and 391.5 ns at ff.
 
-Cost, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time:
+Cost with the 1 ns step, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time, before the prescaler joined the bench:
 
 | corner | ngspice runs | wall | CPU |
 |---|---|---|---|
