@@ -145,7 +145,8 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     }
     lappend lines [format ".tran %.12g %.12g 0 %.12g" $step $stop $step]
 
-    lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat v(clk) v(q)"
+    # Nine digits of time repeat at fine steps past 1 us.
+    lappend lines "" .control "set wr_singlescale" "set numdgt=12" run "wrdata wave.dat v(clk) v(q)"
     if {$supply ne ""} {
         # ngspice counts a source's current negative while it delivers.
         lappend lines "wrdata $supply -i(vvdd)"

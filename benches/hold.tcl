@@ -147,7 +147,8 @@ proc hold::deck {includes cell vdd schedule {probes {}} {load ""} {mc ""} {initi
     foreach net $probes {
         lappend saved "v(xdut.$net)"
     }
-    lappend lines "" .control "set wr_singlescale" run "wrdata wave.dat [join $saved]" .endc .end
+    # Nine digits of time repeat at fine steps past 1 us.
+    lappend lines "" .control "set wr_singlescale" "set numdgt=12" run "wrdata wave.dat [join $saved]" .endc .end
     return "[join $lines \n]\n"
 }
 

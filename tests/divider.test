@@ -27,12 +27,12 @@ proc line {text start} {
 test divider-1.1 {M lines become X lines} -body {
     set text [divider::subcircuit $cdl sn_tspcdiv2_x1]
     list [regexp -line {^M} $text] [line $text XMP1] [line $text .ENDS]
-} -result {0 {XMP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1} .ENDS}
+} -result {0 {XMP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1} .ENDS}
 
 test divider-1.2 {width override} -body {
     set text [divider::subcircuit $cdl sn_tspcdiv2_x1 {MP1 0.8u MN4 0.5u}]
     list [line $text XMP1] [line $text XMP2] [line $text XMN4]
-} -result {{XMP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1} {XMP2 X QB PX VDD sg13_lv_pmos m=1 w=0.70u l=0.13u ng=1} {XMN4 QB CLK NQ VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1}}
+} -result {{XMP1 PX CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1} {XMP2 X QB PX VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1} {XMN4 QB CLK NQ VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1}}
 
 test divider-1.3 {override of a missing device} -body {
     divider::subcircuit $cdl sn_tspcdiv2_x1 {MP9 0.8u}
@@ -171,6 +171,6 @@ test divider-4.1 {slow_clock with a missing netlist} -body {
     close $channel
     exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file join $folder missing.spice] \
         SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches slow_clock.tcl]
-} -returnCodes error -match glob -result {ngspice failed in *missing.spice*}
+} -returnCodes error -match glob -result {slow clock bench: netlist *missing.spice is missing}
 
 cleanupTests
