@@ -234,4 +234,4 @@ The fine runs above showed that a step of a hundredth of a period is too coarse 
 | trapezoidal | 5 | 0.9140 | fails, dip to 0.882 |
 | trapezoidal | 2 | 0.9136 | fails, dip to 0.882 |
 
-The trapezoidal runs settle from 10 ps down, within 0.0023 of VDD of the 2 ps run, while Gear's method at 10 ps still reads 0.008 high. Coarser steps do not converge in either direction. The divider decks (benches/divider.tcl) therefore keep the default method and take a largest step of a hundredth of a period but at most 10 ps. This leaves every deck at 1 GHz and above as it was, so the fmax, energy and mode-change figures and the characteriser's setup and hold of MC do not move, and it changes the runs below 1 GHz of the slow_clock and light_load benches. The light_load bench dropped Gear's method at the same time, since at 10 ps the trapezoidal runs no longer ring on its 1 fF load. The retention bench's stopped clock keeps its 1 ns step, so the hold stays 1.3 to 2.0 % long as the table above shows.
+The trapezoidal runs settle from 10 ps down, within 0.0023 of VDD of the 2 ps run, while Gear's method at 10 ps still reads 0.008 high. Coarser steps do not converge in either direction. The divider decks (benches/divider.tcl) therefore keep the default method and take a largest step of a hundredth of a period but at most 10 ps. This leaves every deck at 1 GHz and above as it was, so the fmax, energy and mode-change figures and the characteriser's setup and hold of MC do not move, and it changes the runs below 1 GHz of the slow_clock and light_load benches. The light_load bench dropped Gear's method at the same time, since at 10 ps the trapezoidal runs no longer ring on its 1 fF load. The retention bench's stopped clock now steps by at most 50 ps, where it stepped by 1 ns ("sn_tspcdiv2_x1 retention", section "Hold").

@@ -38,15 +38,15 @@ Results from `signoff run signoff/dividers.toml`:
 
 The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 649.4 ns with 17 edges after the restart, and the stop with CLK low and Q at 1 fails at 337.5 ns with 15 edges after the restart. These figures are for the x1 with MP1 and MP2 at 0.50 um. Before that change the same bench gave 649.4 and 391.5 ns at ff.
 
-Cost with the 1 ns step, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time, before the prescaler joined the bench:
+Cost with the 50 ps step, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time, with the x1, the x2 and the prescaler's ten cases:
 
-| corner | ngspice runs | wall | CPU |
-|---|---|---|---|
-| tt | 8 | 15 s | 24 s |
-| ss | 8 | 16 s | 25 s |
-| ff | 28 | 46 s | 75 s |
+| corner | wall | CPU |
+|---|---|---|
+| tt | 148 s | 263 s |
+| ss | 134 s | 228 s |
+| ff | 539 s | 936 s |
 
-That is 2.7 to 3.1 s of CPU per run, with the models loaded each time.
+The ff run shared the machine with a characterisation run of `make WORKERS=5` and one review script.
 
 ## Check against a clocked run
 
