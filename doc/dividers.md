@@ -91,7 +91,7 @@ verilog/sn_tspcdiv2_x1.v and verilog/sn_tspcdiv2_x2.v are written by scripts/ver
 
 ## Retention
 
-The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 556.1 ns at ff and 125 C (CLK stopped low with Q at 1), against 335.3 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.
+The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 556.1 ns at ff and 125 C (CLK stopped low with Q at 1), against 333.0 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.
 
 ## Prescaler sn_presc23_x1
 

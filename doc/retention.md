@@ -34,9 +34,9 @@ Results from `signoff run signoff/dividers.toml`:
 |---|---|---|---|---|---|
 | tt, 1.20 V, 125 C | over 1000 ns | over 1000 ns | over 1000 ns | over 1000 ns | 1000, a lower bound |
 | ss, 1.08 V, 125 C | over 1000 ns | over 1000 ns | over 1000 ns | over 1000 ns | 1000, a lower bound |
-| ff, 1.32 V, 125 C | 645 ns | over 1000 ns | over 1000 ns | 335.3 ns | 335.3 |
+| ff, 1.32 V, 125 C | 645 ns | over 1000 ns | over 1000 ns | 333.0 ns | 333.0 |
 
-The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 649.4 ns with 17 edges after the restart, and the stop with CLK low and Q at 1 fails at 337.5 ns with 15 edges after the restart. These figures are for the x1 with MP1 and MP2 at 0.50 um. Before that change the same bench gave 649.4 and 391.5 ns at ff.
+The row x1_hold asks for at least 25 ns and holds at every corner. At ff the stop with CLK high and Q at 0 fails at 649.4 ns with 17 edges after the restart, and the stop with CLK low and Q at 1 fails at 335.3 ns with 15 edges after the restart. These figures are for the x1 with MP1 and MP2 at 0.50 um and the stop stepped by at most 50 ps. Before those changes the same bench gave 649.4 and 391.5 ns at ff.
 
 Cost with the 50 ps step, from `signoff sim signoff/dividers.toml retention --corner CORNER` under /usr/bin/time, one corner at a time, with the x1, the x2 and the prescaler's ten cases:
 
