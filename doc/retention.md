@@ -66,25 +66,25 @@ The script took 59 s of wall time and 87 s of CPU (under /usr/bin/time), more th
 
 ## Node drift
 
-benches/review/drift.tcl (`tclsh benches/review/drift.tcl` after `make`) stops CLK for the whole 1 us window in each phase and state at ff and 125 C, and reports how long each floating node stays within 10 % of VDD of its level at the stop. The level is taken half a period after the edge that stopped CLK, once the cell has answered it, and times are counted from that edge. The window ends one ramp before the restart.
+benches/review/drift.tcl (`tclsh benches/review/drift.tcl` after `make`) stops CLK for the whole 1 us window in each phase and state at ff and 125 C, and reports how long each floating node stays within 10 % of VDD of its level at the stop. The tables are from a run on the x1 with MP1 and MP2 at 0.50 um and the stop stepped by at most 50 ps, which took 21 s of wall time and 28 s of CPU. The level is taken half a period after the edge that stopped CLK, once the cell has answered it, and times are counted from that edge. The window ends one ramp before the restart.
 
 | CLK | Q | x | y | qb | px | ny | nq |
 |---|---|---|---|---|---|---|---|
-| high | 0 | driven | 53.9 ns | driven | 376 ns | 54.4 ns | 191 ns |
-| high | 1 | 35.9 ns | 23.7 ns | driven | over 1000 ns | 36.1 ns | driven |
-| low | 0 | driven | driven | over 1000 ns | driven | 25.2 ns | driven |
-| low | 1 | driven | driven | 48.3 ns | driven | driven | driven |
+| high | 0 | driven | 55.6 ns | driven | 374 ns | 55 ns | 188 ns |
+| high | 1 | 44.6 ns | 33.5 ns | driven | over 1000 ns | 49.9 ns | driven |
+| low | 0 | driven | driven | over 1000 ns | driven | 25.8 ns | driven |
+| low | 1 | driven | driven | 45.1 ns | driven | driven | driven |
 
 Levels in V at the stop and at the end of the window, from the same run:
 
 | CLK | Q | x | y | qb | px | ny | nq |
 |---|---|---|---|---|---|---|---|
-| high | 0 | 0.00 to 0.03 | -0.06 to 0.79 | 1.32 to 0.15 | 1.38 to 0.34 | -0.06 to 0.79 | 1.02 to 0.11 |
-| high | 1 | 0.01 to 0.03 | 1.21 to 0.79 | 0.00 to 0.15 | 0.30 to 0.34 | 1.02 to 0.79 | 0.00 to 0.11 |
+| high | 0 | 0.00 to 0.03 | -0.05 to 0.80 | 1.32 to 0.14 | 1.38 to 0.33 | -0.05 to 0.79 | 1.02 to 0.10 |
+| high | 1 | -0.01 to 0.03 | 1.21 to 0.79 | 0.00 to 0.14 | 0.29 to 0.33 | 1.02 to 0.79 | 0.00 to 0.10 |
 | low | 0 | 0.00 to 0.00 | 1.32 to 1.32 | 1.39 to 1.28 | 1.32 to 1.32 | -0.09 to 0.06 | 0.00 to 0.00 |
-| low | 1 | 1.32 to 0.00 | 1.32 to 1.32 | 0.05 to 1.17 | 1.32 to 1.32 | 0.00 to 0.06 | 0.00 to 0.00 |
+| low | 1 | 1.32 to 0.00 | 1.32 to 1.32 | 0.01 to 1.19 | 1.32 to 1.32 | 0.01 to 0.06 | 0.00 to 0.00 |
 
-These drifts are reported and never taken as the hold, as finding F2 of "Design review of the architecture, first round" (section "Review of steps 2 to 4") asks. With CLK low and Q at 0, ny, the stack node between MN3 and MN2, leaves its band after 25.2 ns while it recovers from its undershoot, and with CLK high and Q at 1, px has already shared its charge with x through MP2 (1.32 V down to 0.30 V within half a period). The bench holds both of these cases for the whole window. With CLK high, both states end the window in the same place (Y at 0.79 V, QB at 0.15 V), because the case with Q at 0 has flipped by then. The upset study can take the nodes that float in each case, and their times, from the first table.
+These drifts are reported and never taken as the hold, as finding F2 of "Design review of the architecture, first round" (section "Review of steps 2 to 4") asks. With CLK low and Q at 0, ny, the stack node between MN3 and MN2, leaves its band after 25.8 ns while it recovers from its undershoot, and with CLK high and Q at 1, px has already shared its charge with x through MP2 (1.32 V down to 0.29 V within half a period). The bench holds both of these cases for the whole window. With CLK high, both states end the window in the same place (Y at 0.79 to 0.80 V, QB at 0.14 V), because the case with Q at 0 has flipped by then. The upset study can take the nodes that float in each case, and their times, from the first table.
 
 ## Limits
 
