@@ -213,7 +213,7 @@ The trapezoidal column repeats the product figures: the fmax and energy figures 
 
 The fmax searches land on the same step with both methods, and the energy moves by 0.6 %. The arcs of the characteriser, whose step is already 5 ps, move by less than 2 % except the prescaler's rise slew. There the fine runs give 20.6 ps, 1.7 % below the default method's 20.95 ps (the Liberty's value), and Gear's is 3.9 % above them.
 
-The slow-clock point is wrong under the default method. In the fine runs Q holds 0.913 of VDD through the CLK-low half of each high interval, falls to 0.882 during the first half of the rising CLK edge that ends the interval, is lifted to 0.964 by that edge and then falls. It is under the 90 % line for about 80 ps and comes back above it inside the interval, which the pass rule fails as a dip. At the deck's step of 500 ps the default method puts Q at 0.808 of VDD instead, and the edge lifts it only to between 0.855 and 0.879, so Q never comes back above the line. The pass rule judges the peak of each interval and a dip that comes back, so it passes this run. These levels were read from the waveforms of the four runs (build/review/method/x1_slow_clock). The row x1_slow_clock passes at ff and 125 C only through the integration error, and the true x1_slow_failures there is at least 1. The level of 0.81 of VDD given in "sn_tspcdiv2_x1 sizing and layout" (section Layout) is the default method's figure as well. The benches are unchanged, and signoff/pending holds the finding as tests:integration_method.
+The slow-clock point is wrong under the default method. In the fine runs Q holds 0.913 of VDD through the CLK-low half of each high interval, falls to 0.882 during the first half of the rising CLK edge that ends the interval, is lifted to 0.964 by that edge and then falls. It is under the 90 % line for about 80 ps and comes back above it inside the interval, which the pass rule fails as a dip. At the deck's step of 500 ps the default method puts Q at 0.808 of VDD instead, and the edge lifts it only to between 0.855 and 0.879, so Q never comes back above the line. The pass rule judges the peak of each interval and a dip that comes back, so it passes this run. These levels were read from the waveforms of the four runs (build/review/method/x1_slow_clock). The row x1_slow_clock passes at ff and 125 C only through the integration error, and the true x1_slow_failures there is at least 1. The level of 0.81 of VDD given in "sn_tspcdiv2_x1 sizing and layout" (section Layout) is the default method's figure as well. signoff/pending held the finding as tests:integration_method until the changes in the sections below were made, and the x1 was redrawn for it ("sn_tspcdiv2_x1 sizing and layout", section "Stage X pull-up").
 
 The hold is 1.3 to 2.0 % long under the default method, more than the search's 1 %. The row x1_hold (at least 25 ns) still holds by a factor of 15. The check against a clocked run in "sn_tspcdiv2_x1 retention" used 391.5 ns, and its clocked search was not run again here.
 
@@ -235,3 +235,19 @@ The fine runs above showed that a step of a hundredth of a period is too coarse 
 | trapezoidal | 2 | 0.9136 | fails, dip to 0.882 |
 
 The trapezoidal runs settle from 10 ps down, within 0.0023 of VDD of the 2 ps run, while Gear's method at 10 ps still reads 0.008 high. Coarser steps do not converge in either direction. The divider decks (benches/divider.tcl) therefore keep the default method and take a largest step of a hundredth of a period but at most 10 ps. This leaves every deck at 1 GHz and above as it was, so the fmax, energy and mode-change figures and the characteriser's setup and hold of MC do not move, and it changes the runs below 1 GHz of the slow_clock and light_load benches. The light_load bench dropped Gear's method at the same time, since at 10 ps the trapezoidal runs no longer ring on its 1 fF load. The retention bench's stopped clock now steps by at most 50 ps, where it stepped by 1 ns ("sn_tspcdiv2_x1 retention", section "Hold").
+
+### After the redraw
+
+We ran `tclsh benches/review/method.tcl` again once the x1's stage X was narrowed, the divider decks' step limited to 10 ps and the stopped clock's step to 50 ps. It made 102 ngspice runs in 359 s of wall time. The rows that moved:
+
+| case | figure | trapezoidal | Gear | trapezoidal, fine step | Gear, fine step |
+|---|---|---|---|---|---|
+| x1 fmax, ss, 125 C, 10 fF | fmax (GHz) | 3.911 | 3.911 | | |
+| x1 at 20 MHz, 150 ps edges, ff, 125 C | pass rule | passes | passes | | |
+| x1 at 20 MHz, 150 ps edges, ff, 125 C | worst high and low (of VDD) | 1.0101 and -0.0073 | 1.0090 and -0.0070 | | |
+| x1 hold, CLK low with Q at 1, ff, 125 C | hold (ns) | 333.0 | 344.4 | 330.8 | 333.0 |
+| x1 arc, tt, 10 ps, 1 fF | CLK to Q rise and fall (ps) | 76.05 and 79.79 | 75.68 and 79.80 | | |
+| x1 arc, tt, 10 ps, 1 fF | Q rise and fall slew (ps) | 24.07 and 19.16 | 24.50 and 19.51 | | |
+| x1 energy, tt, 1 GHz | energy per cycle (fJ) | 21.81 | 21.70 | | |
+
+The prescaler's rows are as in the first table. Both methods now pass the slow-clock point, and the retention bench's hold lies within 0.7 % of the fine runs, inside the search's 1 %. Gear's method at the bench's own step reads the hold 3.4 % long, so the benches keep the trapezoidal method.
