@@ -134,7 +134,7 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
      - Hold taken as the time a floating node stays within 10 % of its level fails a good cell, because the stack node NY recovers from its undershoot and PX shares charge with X long before the cell fails.
      - high
      - Hold is the longest CLK stop, per phase and state, after which a restarted clock still divides from the stored state, found by bisection of the stop time (benches/retention.tcl). Node drift is only reported. At ff and 125 C NY leaves its 10 % band after 25.2 ns while the bench holds that case for the whole 1 us window (doc/retention.md).
-     - *exists*: row x1_hold at tt, ss and ff, tests/retention.test; the drift table of benches/review/drift.tcl. The clocked check of benches/review/hold_check.tcl fails (ratio 1.60, limit 1.5) and is listed as tests:hold_cross_check
+     - *exists*: row x1_hold at tt, ss and ff, tests/retention.test; the drift table of benches/review/drift.tcl. The clocked check of benches/review/hold_check.tcl fails (ratio 2.83, limit 1.5, on the x1 as redrawn; 1.60 before) and is listed as tests:hold_cross_check
    * - F3
      - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
      - high

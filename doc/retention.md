@@ -54,15 +54,17 @@ benches/review/hold_check.tcl (`tclsh benches/review/hold_check.tcl` from the pr
 
 | figure | value |
 |---|---|
-| x1_hold_ns from the bench | 391.5 ns (CLK low, Q at 1) |
-| slowest clock that divides | 2.038 MHz |
-| its half period | 245.4 ns (247.2 ns fails) |
-| ratio | 1.60 |
+| x1_hold_ns from the bench | 333.0 ns (CLK low, Q at 1) |
+| slowest clock that divides | 4.249 MHz |
+| its half period | 117.7 ns (118.5 ns fails) |
+| ratio | 2.83 |
 | allowed | 1.5 |
 
-The check fails. The clocked cell fails in the same way as the bench's weakest case: with CLK low and Q at 1, QB floats low and leaks up past the output inverter's threshold, so below 2.04 MHz Q falls within such low phases and rises again on the next edge (17 to 34 edges where 16 are expected). In the clocked run that low phase follows a high phase of the same length with Q at 1, in which Y floats down and QB rises against MN4 and MN5 (0.79 V and 0.15 V after 1 us in the drift run below). QB then starts the low phase already raised. In the bench, the low stop follows a normal high phase of 0.5 ns and QB starts from 0.05 V. A single stop therefore overstates the hold of a slowly clocked cell by a factor of 1.6 at ff and 125 C. The clocked figure is still 9.8 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open as tests:hold_cross_check.
+The check fails. These figures are for the x1 with MP1 and MP2 at 0.50 um, the divider decks stepped by at most 10 ps and the stop by at most 50 ps. The clocked cell now first fails the pass rule's level test, not its edge count. From a half period of 118.5 ns up, Q dips below 90 % of VDD inside a high interval and comes back (0.900 at 118.5 ns, 0.895 at 125.6 ns, 0.870 at 158.1 ns), and only at 1 us does it lose its state (32 edges where 16 are expected). The dip is the one of "sn_tspcdiv2_x1 sizing and layout", section "Stage X pull-up": while CLK is high with Q at 1, X floats low and leaks up, so Y and then QB move. The narrower MP1 and MP2 push that from 25 ns to about 118 ns of half period. The bench stops CLK once and judges the state and the edge count after the restart, so it measures how long the state survives, which is longer. The clocked figure is 4.7 times the 25 ns that the specification asks. signoff/pending keeps the disagreement open as tests:hold_cross_check.
 
-The script took 59 s of wall time and 87 s of CPU (under /usr/bin/time), more than a core-minute, so it is a committed run and not part of CI.
+On the x1 before the redraw, with the divider decks stepped by a hundredth of a period, the same script gave a hold of 391.5 ns against a half period of 245.4 ns (ratio 1.60), where the clocked cell lost its state in a long low phase with Q at 1.
+
+The script took about 35 minutes of wall time on one core, because the 10 ps step makes each clocked run of up to 40 us long. It is a committed run and not part of CI.
 
 ## Node drift
 
