@@ -67,7 +67,7 @@ We ran variants of the extracted netlist at ff and 125 C with the same deck, at 
 | MP1 longer, 0.16 um | 0.979 | passes |
 | MP1 at 0.40 um | 0.9999 | passes |
 
-The longer MP1 would have raised fmax, but its gate end would come within 0.04 um of the VDD diffusion of MP3 (Gat.d), and a narrower MP1 alone leaves a step in the shared diffusion that breaks Act.c beside MP2. So MP1 and MP2 both became 0.50 um, with the diffusion, the X contact and the gate ends moved up to match. The schematic runs of the slow-clock bench on the extracted netlist with both at 0.40 and at 0.50 um passed at every corner and temperature, and the divider bench gave 3.78 and 3.89 GHz at ss, -40 and 125 C, for 0.50 um, against 3.49 and 3.64 GHz for 0.40 um (scripts in /tmp, not kept). `tclsh benches/review/step.tcl` on the redrawn cell gives Q at 0.9997 of VDD 1 ns before that edge at every step from 50 ps down to 2 ps, where the cell before gave 0.914. The cell's outline, pins and LEF are unchanged.
+The longer MP1 would have raised fmax, but its gate end would come within 0.04 um of the VDD diffusion of MP3 (Gat.d), and a narrower MP1 alone leaves a step in the shared diffusion that breaks Act.c beside MP2. So MP1 and MP2 both became 0.50 um, with the diffusion, the X contact and the gate ends moved up to match. Runs of the slow-clock bench on the extracted netlist with both widths edited to 0.40 and to 0.50 um passed at every corner and temperature, and the divider bench on the same netlists gave 3.78 and 3.89 GHz at ss, -40 and 125 C, for 0.50 um, against 3.49 and 3.64 GHz for 0.40 um (shell loops over edited copies of the netlist, not kept). On the redrawn cell signoff gave 3.784 and 3.911 GHz. `tclsh benches/review/step.tcl` on the redrawn cell gives Q at 0.9997 of VDD 1 ns before that edge at every step from 50 ps down to 2 ps, where the cell before gave 0.914. The cell's outline, pins and LEF are unchanged.
 
 The CLK and Q pins are horizontal Metal1 bars on the left, 1.24 um long in the lower row (CLK) and 1.29 um long in the upper row (Q). A via on the platform's 0.42 um Metal2 grid lands on each bar at two tracks or more wherever the cell is placed, because the via positions span the bar less 0.29 um (the 0.19 um via and 0.05 um of Metal1 beyond each end), 0.95 and 1.00 um, more than the 0.84 um that two tracks need. The area stays under the 26 um² target and is 0.483 of the kit's sg13g2_dfrbp_1.
 
