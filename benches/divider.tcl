@@ -155,6 +155,14 @@ proc divider::deck {includes cell vdd frequency edge load {temp ""} args} {
     return "[join $lines \n]\n"
 }
 
+# Frequency in words, for run names
+proc divider::label {frequency} {
+    if {$frequency >= 1e9} {
+        return [format "%g GHz" [expr {$frequency / 1e9}]]
+    }
+    format "%g MHz" [expr {$frequency / 1e6}]
+}
+
 # SIGNOFF INPUTS
 # The variables that signoff sets for a command bench, with the includes of
 # its decks. A missing variable or netlist stops the bench with its name.

@@ -8,13 +8,6 @@ namespace eval light_load {
 }
 
 # RUNS
-proc light_load::label {frequency} {
-    if {$frequency >= 1e9} {
-        return [format "%g GHz" [expr {$frequency / 1e9}]]
-    }
-    format "%g MHz" [expr {$frequency / 1e6}]
-}
-
 # Each mode at each frequency, then the mode-change pattern
 proc light_load::runs {} {
     variable frequencies
@@ -22,10 +15,10 @@ proc light_load::runs {} {
     set runs {}
     foreach mode [dict keys $prescaler::modes] {
         foreach frequency $frequencies {
-            lappend runs [dict create name "$mode at [label $frequency]" mode $mode frequency $frequency]
+            lappend runs [dict create name "$mode at [divider::label $frequency]" mode $mode frequency $frequency]
         }
     }
-    lappend runs [dict create name "mode change at [label $change_frequency]" \
+    lappend runs [dict create name "mode change at [divider::label $change_frequency]" \
         mode change frequency $change_frequency]
 }
 
@@ -45,8 +38,9 @@ proc light_load::deck {run includes vdd} {
 }
 
 # VERDICTS
-# The mode-change run goes through the pass rule over its whole run as well
-# as the sequence check, so that it prints its edges as the other runs do.
+# The sequence check of the mode-change run holds the pass rule's level and
+# excursion tests, and passes only with one rise and one fall for each
+# period and one more.
 proc light_load::judge {run folder vdd} {
     variable edge
     divider::check $folder
@@ -59,11 +53,10 @@ proc light_load::judge {run folder vdd} {
         set periods $prescaler::periods
         set settle 0
         set count [dict get [prescaler::pattern $periods $vdd $period $edge] cycles]
-        set result [passrule::judge $path $vdd $period $settle $count [expr {2 * [llength $periods] + 2}]]
-        set sequence [prescaler::change_judge $folder $periods $vdd $frequency]
-        if {![dict get $sequence pass]} {
-            dict set result pass 0
-            dict set result reason "wrong sequence, [dict get $sequence reason]"
+        set result [prescaler::change_judge $folder $periods $vdd $frequency]
+        dict set result edges [expr {2 * [llength $periods] + 2}]
+        if {![dict get $result pass]} {
+            dict set result reason "wrong sequence, [dict get $result reason]"
         }
     } else {
         set settle $divider::settle

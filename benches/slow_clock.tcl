@@ -20,19 +20,12 @@ set cells {
     presc sn_presc23_x1 10e-15 div3
 }
 
-proc label {frequency} {
-    if {$frequency >= 1e9} {
-        return [format "%g GHz" [expr {$frequency / 1e9}]]
-    }
-    format "%g MHz" [expr {$frequency / 1e6}]
-}
-
 # RUNS
 set runs {}
 if {[catch {
     foreach {figure cell load mode} $cells {
         foreach frequency $frequencies {
-            set name [join [list $cell {*}$mode at [label $frequency]]]
+            set name [join [list $cell {*}$mode at [divider::label $frequency]]]
             set folder [file join [dict get $inputs directory] [string map {" " _} $name]]
             if {$mode eq ""} {
                 set deck [divider::deck $includes $cell $vdd $frequency $edge $load]

@@ -43,7 +43,8 @@ proc wave::column_number {text} {
 # WINDOW
 # From settle to settle + count periods, which the waveform must span. Allow
 # 1 ppm at either end, because wrdata prints time with nine significant
-# digits and settle*period rarely lands on the printed value.
+# digits unless a deck asks for more, and settle*period rarely lands on the
+# printed value.
 proc wave::window {path times settle period count} {
     set start [expr {$settle * $period}]
     set stop [expr {($settle + $count) * $period}]

@@ -94,7 +94,7 @@ These cases came from a second reading of the plan. Cases S1 to S4 were each run
      - In the prescaler, QB2 dips at the 00 to 10 edge while Y2 discharges. The schematic run (tt, 1 GHz, MC high) showed QB2 falling from 1.34 to 0.88 V, but the spike on Q stayed at 3.6 mV with 10 fF and 18.7 mV with 1 fF, far below the 10 % rule. Division by 3 was correct.
      - low
      - Taken into the prescaler's design: flip-flop 2 takes D2 = QB1 and Q comes from QB2 through a buffer, so the held level is low. In the same run this held Q within 1.1 mV of VSS.
-     - *exists* for the rule: benches/passrule.tcl fails a spike that passes the 10 % line inside a low interval and comes back, and a dip past the 90 % line inside a high interval, for every cell (tests/passrule.test, passrule-5.1 to 5.10). *exists* for the prescaler at 10 fF: it is in the dividers library, and the rows presc_div2_fmax, presc_div3_fmax, presc_hold and presc_mode_change judge its extracted cell under that rule at tt, ss and ff. *exists* at 1 fF: the row presc_light_load (benches/light_load.tcl) runs the extracted cell with 1 fF on Q and 40 ps CLK edges by 2 and by 3 at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz under that rule, and through the mode-change pattern of 12 periods at 2.5 GHz under the sequence check and the same rule. Every run passes at tt, ss and ff, at -40 and 125 C, and once settled Q stays within 0.0078 of VDD of the rail it holds ("sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Light load")
+     - *exists* for the rule: benches/passrule.tcl fails a spike that passes the 10 % line inside a low interval and comes back, and a dip past the 90 % line inside a high interval, for every cell (tests/passrule.test, passrule-5.1 to 5.10). *exists* for the prescaler at 10 fF: it is in the dividers library, and the rows presc_div2_fmax, presc_div3_fmax, presc_hold and presc_mode_change judge its extracted cell under that rule at tt, ss and ff. *exists* at 1 fF: the row presc_light_load (benches/light_load.tcl) runs the extracted cell with 1 fF on Q and 40 ps CLK edges by 2 and by 3 at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz under that rule, and through the mode-change pattern of 12 periods at 2.5 GHz under the sequence check, which applies the same rule. Every run passes at tt, ss and ff, at -40 and 125 C, and once settled Q stays within 0.0078 of VDD of the rail it holds ("sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Light load")
    * - S3
      - sn_ctoc's thick-oxide cascodes with their gates on VDD leave no headroom. An sg13_hv_nmos (10/0.45 um) at ss and -40 C has a threshold of 0.775 V. With its gate at 1.08 V its source sits at 0.114 V for 100 uA and cannot carry 300 uA at all.
      - high

@@ -33,17 +33,12 @@ set runs {
     trapezoidal 10e-12 gear 10e-12 trapezoidal 5e-12 trapezoidal 2e-12
 }
 
-# Fine steps print times that differ past the ninth digit.
+# Gear's method is one options line under the title.
 proc variant {deck method} {
-    set lines [split $deck \n]
-    if {$method eq "gear"} {
-        set lines [linsert $lines 1 ".options method=gear"]
+    if {$method ne "gear"} {
+        return $deck
     }
-    set at [lsearch -exact $lines "set wr_singlescale"]
-    if {$at < 0} {
-        return -code error "deck has no wrdata control block"
-    }
-    join [linsert $lines [expr {$at + 1}] "set numdgt=12"] \n
+    join [linsert [split $deck \n] 1 ".options method=gear"] \n
 }
 
 set folders {}

@@ -162,7 +162,7 @@ An earlier version of the bench moved MC at the falling edge after each rise of 
 
 ### Light load
 
-Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check and the same pass rule over the whole run. In `signoff run signoff/dividers.toml` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point.
+Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check, whose level and excursion tests are the pass rule's. In `signoff run signoff/dividers.toml` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point.
 
 At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the same signoff run, after the divider decks' step was limited to 10 ps:
 
