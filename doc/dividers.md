@@ -164,16 +164,16 @@ An earlier version of the bench moved MC at the falling edge after each rise of 
 
 Every other row judges the prescaler with 10 fF on Q. The signoff bench light_load (benches/light_load.tcl, row presc_light_load) runs the extracted cell with 1 fF on Q and 40 ps CLK edges. It runs each mode at 20 MHz, 200 MHz, 1 GHz and 2.5 GHz with MC held at its level, over the windows of the divider bench, under the stricter pass rule that also fails a spike or dip which comes back inside an interval. It also runs the mode-change pattern above at 2.5 GHz, which must pass the sequence check, whose level and excursion tests are the pass rule's. In `signoff run signoff/dividers.toml` all nine runs pass at tt, ss and ff, at -40 and 125 C, so presc_light_failures = 0 at every point.
 
-At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the same signoff run, after the divider decks' step was limited to 10 ps:
+At 1 fF, Q overshoots the rail at its own edges and is kicked past it ahead of the next edge, so the highest and lowest samples of an interval say little about the level that Q holds. The bench therefore prints the settled level of each run: the lowest Q inside a high interval and the highest inside a low one, taken from the first turn of Q after it passes the 90 or 10 % line to the last turn before it leaves it. The worst of the nine runs at each point, from the last `signoff run signoff/dividers.toml` in main (after commit 18e0c1c, with the 10 ps step and 12-digit times). Where two runs tie to four digits the table names the one the bench printed:
 
 | corner | temp | lowest settled high (of VDD) | in run | highest settled low (of VDD) | in run |
 |---|---|---|---|---|---|
 | tt, 1.20 V | -40 C | 0.9922 | by 2, 20 MHz | 0.0066 | by 3, 20 MHz |
-| tt, 1.20 V | 125 C | 0.9933 | by 2, 2.5 GHz | 0.0062 | by 3, 200 MHz |
+| tt, 1.20 V | 125 C | 0.9933 | mode change | 0.0062 | by 3, 200 MHz |
 | ss, 1.08 V | -40 C | 0.9924 | by 2, 20 MHz | 0.0066 | by 3, 1 GHz |
 | ss, 1.08 V | 125 C | 0.9926 | by 2, 20 MHz | 0.0073 | by 2, 2.5 GHz |
-| ff, 1.32 V | -40 C | 0.9955 | by 2, 2.5 GHz | 0.0062 | by 3, 2.5 GHz |
-| ff, 1.32 V | 125 C | 0.9963 | by 2, 2.5 GHz | 0.0058 | mode change |
+| ff, 1.32 V | -40 C | 0.9955 | by 2, 2.5 GHz | 0.0062 | mode change |
+| ff, 1.32 V | 125 C | 0.9963 | mode change | 0.0058 | mode change |
 
 Q holds within 0.8 % of its rail everywhere. The runs by 3, which pass the 00 to 10 edge of second reading S2 once in each output period, stay at or below 0.0066 of VDD while low (7.9 mV at tt and -40 C), no higher than the runs by 2.
 
