@@ -7,12 +7,22 @@ namespace eval runner {
 }
 
 # Exit code and output of tests/run.tcl over a copy that holds only the
-# given test files, a dict of name and text
+# given test files, a dict of name and text, and the given pending rows
 proc runner::run {files args} {
     variable root
     set folder [exec mktemp -d /tmp/runner.XXXXXX]
     file mkdir [file join $folder tests]
     file copy [file join $root tests run.tcl] [file join $folder tests]
+    if {![dict exists $files pending]} {
+        dict set files pending ""
+    }
+    if {[dict get $files pending] ne "missing"} {
+        file mkdir [file join $folder signoff]
+        set channel [open [file join $folder signoff pending] w]
+        puts -nonewline $channel [dict get $files pending]
+        close $channel
+    }
+    dict unset files pending
     dict for {name text} $files {
         set channel [open [file join $folder tests $name] w]
         puts $channel "package require tcltest\nnamespace import ::tcltest::*\n$text\ncleanupTests"
@@ -79,5 +89,38 @@ test runner-1.6 {a test file that fails to load fails the run} -body {
     set result [runner::run [dict create a.test $runner::passing d.test "error broken"]]
     list [lindex $result 0] [lsearch -inline [split [lindex $result 1] \n] {failed to load:*}]
 } -result {1 {failed to load: d.test}}
+
+# LISTED MISSES
+set runner::listed "dividers:spec:x1_area    tool: a row of signoff's own\ntests:c-1    the case fails on purpose\n"
+
+test runner-2.1 {a failing test listed in signoff/pending is a listed miss} -body {
+    set result [runner::run [dict create a.test $runner::passing c.test $runner::failing pending $runner::listed]]
+    list [lindex $result 0] [lsearch -inline [split [lindex $result 1] \n] listed*] [lindex [split [lindex $result 1] \n] end]
+} -result {0 {listed misses in signoff/pending, not counted as failed: c-1} {2 passed, 0 failed, 1 listed misses}}
+
+test runner-2.2 {a failing test not listed still fails} -body {
+    runner::last [runner::run [dict create c.test $runner::failing pending "tests:c-2    another case\n"]]
+} -result {1 {0 passed, 1 failed}}
+
+test runner-2.3 {a listed test that passes fails the run} -body {
+    set result [runner::run [dict create a.test $runner::passing pending "tests:a-2    no longer fails\n"]]
+    list [lindex $result 0] [lsearch -inline [split [lindex $result 1] \n] listed*] [lindex [split [lindex $result 1] \n] end]
+} -result {1 {listed in signoff/pending but passing, so counted as failed: a-2} {2 passed, 1 failed}}
+
+test runner-2.4 {a listed test that is skipped still fails} -body {
+    runner::last [runner::run [dict create b.test $runner::skipping pending "tests:b-1    needs nokit\n"]]
+} -result {1 {1 passed, 1 failed}}
+
+test runner-2.5 {a listed miss and an unlisted failure add up} -body {
+    set other {
+        test d-1 {fails too} -body {expr 1} -result 3
+    }
+    runner::last [runner::run [dict create c.test $runner::failing d.test $other pending $runner::listed]]
+} -result {1 {0 passed, 1 failed, 1 listed misses}}
+
+test runner-2.6 {a missing signoff/pending fails the run} -body {
+    set result [runner::run [dict create a.test $runner::passing pending missing]]
+    list [lindex $result 0] [string match "error: cannot read *signoff/pending*" [lindex $result 1]]
+} -result {1 1}
 
 cleanupTests
