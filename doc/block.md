@@ -75,6 +75,25 @@ scripts/slack.tcl reads the flow's final timing report (6_finish.rpt), its final
 
 These figures are from the second of those runs, while three review simulations shared the machine's 8 cores. The slack, size, area and cell figures are what `make block` printed, the recovery and removal slack are read from 6_finish.rpt, the routing figures from build/block/logs/ihp-sg13g2/sn_divblock/base/5_2_route.log, and the time is from build/block/time.txt.
 
+## Pulse widths
+
+scripts/block_pulse_width.tcl runs `report_check_types -min_pulse_width -digits 4 -max_count 1000` in OpenSTA 3.1 on the routed block from a `make` at commit 83350f6. It reads 6_final.v and 6_final.spef from build/block/results/ihp-sg13g2/sn_divblock/base, the typical Liberty of the kit (sg13g2_stdcell_typ_1p20V_25C.lib), build/lib/sn13_dividers_tt.lib and block/sn_divblock.sdc, and propagates every clock as the flow does from CTS on. The report lists the high and the low pulse of every clock pin, and the table below gives those of our instances. Beside each is the maximum slew at the CLK pin and the width that our Liberty table gives at that slew. OpenSTA reads the width of a high pulse at the falling slew of the pin and that of a low pulse at the rising slew, and at those slews the table gives the widths that OpenSTA requires of the prescaler to the last digit.
+
+| instance | cell | pulse | required ns | actual ns | slack ns | CLK slew ns | table ns |
+|---|---|---|---|---|---|---|---|
+| divider2 | sn_tspcdiv2_x1 | high | 0.0000 | 0.2164 | 0.2164 | 0.0253 | 0.0557 |
+| divider2 | sn_tspcdiv2_x1 | low | 0.0000 | 0.2835 | 0.2835 | 0.0311 | 0.0307 |
+| divider4 | sn_tspcdiv2_x1 | high | 0.0000 | 0.4452 | 0.4452 | 0.0238 | 0.0546 |
+| divider4 | sn_tspcdiv2_x1 | low | 0.0000 | 0.5546 | 0.5546 | 0.0290 | 0.0300 |
+| divider8 | sn_tspcdiv2_x1 | high | 0.0000 | 0.9470 | 0.9470 | 0.0206 | 0.0525 |
+| divider8 | sn_tspcdiv2_x1 | low | 0.0000 | 1.0528 | 1.0528 | 0.0247 | 0.0285 |
+| remote_divider | sn_tspcdiv2_x2 | high | 0.0000 | 0.4452 | 0.4452 | 0.0217 | 0.0642 |
+| remote_divider | sn_tspcdiv2_x2 | low | 0.0000 | 0.5538 | 0.5538 | 0.0269 | 0.0229 |
+| prescaler | sn_presc23_x1 | high | 0.0477 | 0.2159 | 0.1683 | 0.0254 | 0.0477 |
+| prescaler | sn_presc23_x1 | low | 0.0492 | 0.2828 | 0.2336 | 0.0318 | 0.0492 |
+
+OpenSTA requires a width of 0 of the x1 and the x2, so their slack is the whole pulse. In experiments on one-instance designs, OpenSTA 3.1 evaluated a cell's width arcs only when that clock pin was also the related pin of a check between two pins, such as setup or hold. The x1 and the x2 have no input but CLK, and no valid form of their Liberty that we tried made OpenSTA use their widths. The prescaler's setup and hold of MC make its widths count. Against the table's widths every pulse of the x1 and the x2 still has at least 0.16 ns of slack (divider2's high pulse, 0.2164 ns long against 0.0557 ns). scripts/pulse_width.tcl compares OpenSTA's width with the table at 40 ps for one instance of a cell, and tests/pulse_width.test runs it for each cell at tt, ss and ff. It passes for the prescaler and fails for the x1 and the x2, and those six cases are listed in signoff/pending as misses of ours.
+
 ## Routed check
 
 `signoff run signoff/dividers.toml --only routed` on the same block passes the routed check (5 of 5 items), with the three cells as now drawn, and the kit's KLayout deck finds no violation. signoff does not check the block's timing, antennas or density here.
