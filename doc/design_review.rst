@@ -139,7 +139,7 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
      - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
      - high
      - 2 by 2 constraint grid (10 and 150 ps) with a fixed bisection to about 3 ps.
-     - *exists*: char/char.tcl writes setup_rising and hold_rising of MC on the 2 by 2 grid at tt, ss and ff from char/constraint.tcl, which bisects each case in 7 steps over 400 ps, to within 3.1 ps, and stops where the bracket holds no boundary (tests/constraint.test). The three cells at three corners took 1176 runs and 1197 s of CPU in one run of `make WORKERS=6`, over the budget of about 15 core-minutes (doc/dividers.md). signoff's arcs check does not simulate these constraints (unbuilt:presc_constraint_check), so the row presc_constraint runs the cell at every entry of the tables and 30 % short of it at tt, ss and ff (benches/constraint.tcl, tests/constraint.test)
+     - *exists*: char/char.tcl writes setup_rising and hold_rising of MC on the 2 by 2 grid at tt, ss and ff from char/constraint.tcl, which bisects each case in 7 steps over 400 ps, to within 3.1 ps, and stops where the bracket holds no boundary (tests/constraint.test). The three cells at three corners took 1176 runs and 1197 s of CPU in one run of `make WORKERS=6`, over the budget of about 15 core-minutes (doc/dividers.md). signoff's arcs check does not simulate these constraints, and a power-up state of 01 does not change that (README, section "Setup and hold of MC"), so the row presc_constraint runs the cell at every entry of the tables and 30 % short of it at tt, ss and ff (benches/constraint.tcl, tests/constraint.test)
    * - F4
      - Two ff groups whose next_state each name the other's variable make OpenSTA 3.1 warn, and the liberty check allows no warning.
      - medium

@@ -12,7 +12,7 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 |---|---|---|---|
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
 | sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax, x2_hold and x2_slow_clock met |
-| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing, rows presc_div2_fmax, presc_div3_fmax, presc_hold, presc_slow_clock, presc_mode_change, presc_light_load (1 fF on Q) and presc_constraint met (signoff does not simulate setup and hold of MC, so presc_constraint runs the cell at each of them, see signoff/pending) |
+| sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing, rows presc_div2_fmax, presc_div3_fmax, presc_hold, presc_slow_clock, presc_mode_change, presc_light_load (1 fF on Q) and presc_constraint met |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
@@ -34,6 +34,24 @@ For the prescaler, CLK to Q at tt, 40 ps CLK edges and 10 fF on Q is 171 ps risi
 | tt | 5.64 and 5.56 GHz | 5.67 and 5.53 GHz |
 | ss | 3.71 and 3.71 GHz | 3.71 and 3.68 GHz |
 | ff | above 7.5 GHz | above 7.5 GHz |
+
+## Setup and hold of MC
+
+signoff's arcs check does not simulate the setup and hold of MC on sn_presc23_x1. It lists setup/CLK-MC and hold/CLK-MC, with MC rising and falling, as not simulated, because no input sequence that it allows shows them. MC decides the next state of flip-flop 1 only in state 01, and both next states (00 and 10) have Q at 0, so a change of MC reaches Q only one CLK edge later. We tried a power-up state of 01 (`start` with QB2 at VDD) on a copy of the project with `signoff run signoff/dividers.toml --only arcs` and `--only logic`. The arcs check still listed the four constraints as not simulated, and the logic check failed at tt, ss and ff, because Liberty and Verilog take the power-up state as 00. The configuration keeps the 00 start.
+
+The row presc_constraint is the check of these constraints. Its bench, benches/constraint.tcl, runs the extracted prescaler at every corner at each entry of the setup_rising and hold_rising tables of MC in that corner's Liberty (MC rising and falling, at the table's own CLK and MC slews). The cell must divide as MC asks at the stated value and must fail to 30 % short of it.
+
+## Pulse widths in OpenSTA
+
+Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1 and the x2, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1 and the x2 are short by 11 to 109 ps. These six cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
+
+The evidence that no valid form of our Liberty changes this comes from one-instance runs of OpenSTA 3.1:
+
+- `report_edges -from u0/CLK -to u0/CLK` lists the width arcs of the x1 with a delay of 0.00 for both pulses, and those of the prescaler with 0.06 and 0.05 ns. The arcs are read, but their delay is never calculated.
+- A reduced copy of the kit's sg13g2_dfrbp_1 kept its width of 0.16 ns only while pin D kept its setup arc. A scratch copy of the x1 with a made-up D pin and a setup arc from CLK got widths of 0.07 and 0.03 ns. So OpenSTA calculates a pin's width arcs only when the pin is also the clock of a check between two pins, as CLK is for MC on the prescaler. The x1 and the x2 have no input but CLK.
+- min_pulse_width_high and min_pulse_width_low as pin attributes also gave 0. A minimum_period group, pins in another order, and the x1 without sdf_edges, timing_sense, min_capacitance, leakage or internal power changed nothing. A pin-level min_pulse_width group removed the check.
+
+A user of the x1 or the x2 can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0656 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. doc/block.md, section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
 
 ## Routed block
 

@@ -127,7 +127,7 @@ char/char.tcl writes the setup and hold of MC against the rising CLK edge that s
 | ff | rise | 73.1, 110.6, 110.6, 148.1 | -66.9, -107.5, -107.5, -145.0 |
 | ff | fall | 41.9, 79.4, 29.4, 66.9 | -35.6, -76.3, -26.3, -63.8 |
 
-The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies between about 25 and 295 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. An earlier run of the search in 9 steps over -400 to 600 ps, on the layout before the MC pin was widened for the router, gave figures within 5 ps of these. signoff's arcs check lists these constraints as not simulated, because no input sequence it allows shows them (unbuilt:presc_constraint_check in signoff/pending).
+The slews are given as CLK/MC. Each hold is close to the negative of its setup, so the window in which MC must be steady is a few picoseconds wide and lies between about 25 and 295 ps before the edge. MC rising, which turns on the PMOS stack of X1, is the slow case. An earlier run of the search in 9 steps over -400 to 600 ps, on the layout before the MC pin was widened for the router, gave figures within 5 ps of these. signoff's arcs check lists these constraints as not simulated, because no input sequence it allows shows them, and the row presc_constraint checks them instead (README, section "Setup and hold of MC").
 
 The row presc_constraint stands in for that check. Its bench, benches/constraint.tcl, reads the setup_rising and hold_rising tables of MC from the corner's committed Liberty and takes the CLK and MC slew of each entry from the table's axes, in the order that its template names them. It runs the extracted cell at every entry with the deck and verdict of char/constraint.tcl, once at the stated value and once 30 % short of it. A setup of 113.8 ps is then tried at 79.6 ps, and a hold of -110.6 ps at -143.8 ps. The cell must divide as asked at the stated value and must not do so 30 % short of it, and presc_constraint_failures counts the cases that do otherwise. signoff runs the bench at each corner's own temperature, which is the one its Liberty was characterised at. In `signoff run signoff/dividers.toml --only spec` every case came out as asked:
 
