@@ -15,7 +15,7 @@ namespace eval hold {
     variable tick 10e-12
     variable coarse 50e-12
 
-    # stop search, in seconds of stopped clock
+    # search over a stop or a held phase, in seconds
     variable shortest 1e-9
     variable window 1e-6
     variable resolution 1.01
@@ -34,10 +34,64 @@ namespace eval hold {
 # stop is the length of the stopped phase, and the restart is the edge that
 # ends it; the pass rule then reads divider::count cycles from there. A
 # prescaler gives the rising edges that reach its state and the cycles that
-# its pass rule reads.
+# its pass rule reads. Q must stay at its state from half a period after the
+# stop began, once Q has answered its edge, up to the restart.
 proc hold::schedule {phase state stop {rises ""} {count ""}} {
     variable period
+    lassign [arguments $phase $state $stop $rises $count] rises count
 
+    set edges [reach $phase $rises]
+    set start [lindex $edges end-1]
+    set restart [expr {$start + $stop}]
+    lappend edges {*}[resume $restart [expr {$phase eq "low"}] $count]
+
+    set from [expr {min($start + $period / 2, $restart)}]
+    return [dict create phase $phase state $state stop $stop edges $edges count $count \
+        start $start restart $restart finish [expr {$restart + $count * $period}] \
+        stops [list $start] intervals [list [list $from $restart $state]] \
+        about [format "CLK stopped %s for %.12g s with Q at %d" $phase $stop $state]]
+}
+
+# A slowed cycle: from a running clock CLK is held in the first phase for
+# the hold time and then in the other phase for as long, and the clock runs
+# on. Q has the state from the rising edge that reaches it, and levels gives
+# Q after each rising edge from there on (by default Q toggles). Q is held
+# from half a period after each rising edge up to the next one, until half
+# a period after the restart.
+proc hold::slowed {first state hold {rises ""} {count ""} {levels ""}} {
+    variable period
+    lassign [arguments $first $state $hold $rises $count] rises count
+    if {$levels eq ""} {
+        set levels [list $state [expr {1 - $state}]]
+    }
+    if {[lindex $levels 0] ne $state || [llength $levels] < 2 ||
+            [llength [lmap level $levels {if {$level ni {0 1}} {set level} else continue}]]} {
+        return -code error "levels must begin with the state $state and give Q after the next edge, got \"$levels\""
+    }
+
+    set edges [reach $first $rises]
+    set start [lindex $edges end-1]
+    set middle [expr {$start + $hold}]
+    set restart [expr {$middle + $hold}]
+    lappend edges $middle [expr {$first eq "low"}]
+    lappend edges {*}[resume $restart [expr {$first eq "high"}] $count]
+
+    # held intervals, each from half a period after a rising edge
+    if {$first eq "high"} {
+        set intervals [list [list [expr {$start + $period / 2}] $restart $state]]
+    } else {
+        set intervals [list [list $start $middle $state] \
+            [list [expr {$middle + $period / 2}] [expr {$restart + $period / 2}] [lindex $levels 1]]]
+    }
+    set second [expr {$first eq "high" ? "low" : "high"}]
+    return [dict create phase $first state $state stop $hold edges $edges count $count \
+        start $start middle $middle restart $restart finish [expr {$restart + $count * $period}] \
+        stops [list $start $middle] intervals $intervals \
+        about [format "CLK held %s then %s for %.12g s each with Q at %d" $first $second $hold $state]]
+}
+
+proc hold::arguments {phase state stop rises count} {
+    variable period
     if {$phase ni {high low}} {
         return -code error "phase must be high or low, got \"$phase\""
     }
@@ -48,7 +102,6 @@ proc hold::schedule {phase state stop {rises ""} {count ""}} {
         return -code error [format "a stop must last at least half a period (%g s), got \"%s\"" \
             [expr {$period / 2}] $stop]
     }
-
     if {$rises eq ""} {
         set rises [expr {$divider::settle + $state}]
     } elseif {![string is integer -strict $rises] || $rises < 1} {
@@ -59,6 +112,13 @@ proc hold::schedule {phase state stop {rises ""} {count ""}} {
     } elseif {![string is integer -strict $count] || $count < 1} {
         return -code error "count must be a whole number of at least 1, got \"$count\""
     }
+    list $rises $count
+}
+
+# Edges of the running clock up to the one that begins a phase, the rising
+# edge that reaches the state or the falling edge after it
+proc hold::reach {phase rises} {
+    variable period
     set edges {}
     for {set k 0} {$k < $rises} {incr k} {
         lappend edges [expr {($k + 0.5) * $period}] 1
@@ -66,24 +126,26 @@ proc hold::schedule {phase state stop {rises ""} {count ""}} {
             lappend edges [expr {($k + 1) * $period}] 0
         }
     }
-    set start [lindex $edges end-1]
-    set restart [expr {$start + $stop}]
+    return $edges
+}
 
-    # after the restart
-    set offset [expr {$phase eq "low" ? 0.0 : 0.5}]
-    if {$phase eq "high"} {
+# Edges of the running clock from the restart, a rising or a falling edge,
+# over count cycles
+proc hold::resume {restart rising count} {
+    variable period
+    set edges {}
+    set offset [expr {$rising ? 0.0 : 0.5}]
+    if {!$rising} {
         lappend edges $restart 0
     }
     for {set k 0} {$k < $count} {incr k} {
         lappend edges [expr {$restart + ($k + $offset) * $period}] 1
         set fall [expr {$restart + ($k + $offset + 0.5) * $period}]
-        if {$k < $count - 1 || $phase eq "low"} {
+        if {$k < $count - 1 || $rising} {
             lappend edges $fall 0
         }
     }
-
-    return [dict create phase $phase state $state stop $stop edges $edges count $count \
-        start $start restart $restart finish [expr {$restart + $count * $period}]]
+    return $edges
 }
 
 # DECK
@@ -98,24 +160,24 @@ proc hold::deck {includes cell vdd schedule {probes {}} {load ""} {mc ""} {initi
     }
 
     set ramp [expr {$edge / 0.6}]
-    set start [dict get $schedule start]
+    set stops [dict get $schedule stops]
 
+    # a stopped phase has no points between its ramps
     set points [list 0 0]
     set level 0
     set flat 0.0
+    set runs 1
     foreach {time next} [dict get $schedule edges] {
         set begin [expr {$time - $ramp / 2}]
-        lappend points {*}[steady $flat $begin [expr {$level * $vdd}] [expr {$flat != $start}]]
+        lappend points {*}[steady $flat $begin [expr {$level * $vdd}] $runs]
         lappend points [format %.12g [expr {$time + $ramp / 2}]] [format %.12g [expr {$next * $vdd}]]
         set level $next
-
-        # the stopped phase starts after the ramp that follows its edge
-        set flat [expr {$time == $start ? $start : $time + $ramp / 2}]
+        set flat [expr {$time + $ramp / 2}]
+        set runs [expr {[llength [lmap stop $stops {if {$stop == $time} {set stop} else continue}]] == 0}]
     }
     lappend points {*}[steady $flat [dict get $schedule finish] [expr {$level * $vdd}] 1]
 
-    set title [format "* %s retention, CLK stopped %s for %.12g s with Q at %d" \
-        $cell [dict get $schedule phase] [dict get $schedule stop] [dict get $schedule state]]
+    set title [format "* %s retention, %s" $cell [dict get $schedule about]]
     set lines [list $title {*}$includes ""]
     if {$mc eq ""} {
         lappend lines "xdut clk q vdd 0 $cell"
@@ -191,35 +253,6 @@ proc hold::sample {rows column time} {
         [expr {[lindex $rows end 0] * 1e9}] [expr {$time * 1e9}]]
 }
 
-# SEQUENCE
-# Q must stay on the side of VDD/2 of the stored state from the given time to
-# the restart. A stop that flips Q fails here even where the edges after the
-# restart count right.
-proc hold::continues {path vdd from to stored {column 2}} {
-    set rows [wave::rows $path [expr {$column + 1}]]
-    set middle [expr {$vdd / 2.0}]
-    set sign [expr {$stored ? 1 : -1}]
-
-    set checks [list [list $from [sample $rows $column $from]]]
-    foreach row $rows {
-        set time [lindex $row 0]
-        if {$time > $from && $time < $to} {
-            lappend checks [list $time [lindex $row $column]]
-        }
-    }
-    lappend checks [list $to [sample $rows $column $to]]
-
-    foreach check $checks {
-        lassign $check time value
-        if {!($sign * ($value - $middle) > 0)} {
-            return [dict create pass 0 reason [format \
-                "Q left the stored %d at %.3f ns, before the restart at %.3f ns" \
-                $stored [expr {$time * 1e9}] [expr {$to * 1e9}]]]
-        }
-    }
-    return [dict create pass 1 reason ""]
-}
-
 # DRIFT
 # Time at which each column first leaves a band of a share of VDD about its
 # level at the reference time, or an empty string where it stays inside
@@ -263,14 +296,24 @@ proc hold::drift {path vdd reference until columns {band 0.1}} {
 }
 
 # VERDICT
-# Pass rule over the cycles after the restart, and the stored state kept
-# from half a period after the stop began, once Q has answered its edge. A
-# prescaler gives the Q edges that its cycles hold.
+# Q held at its level through each interval of the schedule, then the pass
+# rule over the cycles after the restart. A stop that flips Q fails the first
+# even where the edges after the restart count right. A prescaler gives the
+# Q edges that its cycles hold.
 proc hold::judge {folder vdd schedule {expected ""}} {
     variable period
     divider::check $folder
 
     set path [file join $folder wave.dat]
+    foreach interval [dict get $schedule intervals] {
+        lassign $interval from to level
+        set result [passrule::held $path $vdd $from $to $level]
+        if {![dict get $result pass]} {
+            return [dict create pass 0 reason [format "Q held at %d from %.3f to %.3f ns, %s" \
+                $level [expr {$from * 1e9}] [expr {$to * 1e9}] [dict get $result reason]]]
+        }
+    }
+
     set restart [dict get $schedule restart]
     set count [dict get $schedule count]
     if {$expected eq ""} {
@@ -281,8 +324,7 @@ proc hold::judge {folder vdd schedule {expected ""}} {
     if {![dict get $result pass]} {
         return [dict create pass 0 reason "after the restart, [dict get $result reason]"]
     }
-    set from [expr {min([dict get $schedule start] + $period / 2, $restart)}]
-    return [continues $path $vdd $from $restart [dict get $schedule state]]
+    return [dict create pass 1 reason ""]
 }
 
 # SEARCH
@@ -410,6 +452,7 @@ proc hold::lines {results figure} {
     return $lines
 }
 
-proc hold::name {phase state} {
-    return "CLK stopped $phase with Q at $state"
+proc hold::name {first state} {
+    set second [expr {$first eq "high" ? "low" : "high"}]
+    return "CLK held $first then $second with Q at $state"
 }

@@ -90,3 +90,62 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
         worst_high $worst_high worst_low $worst_low \
         worst_dip $worst_dip worst_spike $worst_spike reason $reason]
 }
+
+# HELD LEVEL
+# Q held at a level between two times at which no clock edge moves it, judged
+# with the level and excursion tests above. An excursion still open at the
+# end counts, because no edge of Q ends the interval.
+proc passrule::held {path vdd from to level {column 2}} {
+    # ARGUMENTS
+    set vdd [wave::positive vdd $vdd]
+    foreach name {from to} {
+        set $name [wave::not_negative $name [set $name]]
+    }
+    if {!($from < $to)} {
+        return -code error "the interval must end after it begins, got $from to $to"
+    }
+    if {$level ni {0 1}} {
+        return -code error "level must be 0 or 1, got \"$level\""
+    }
+    wave::column_number $column
+
+    # READ
+    set rows [wave::rows $path [expr {$column + 1}]]
+    set all_times [wave::column $rows 0]
+    set all_values [wave::column $rows $column]
+    set times [list $from]
+    set values [list [wave::at $all_times $all_values $from]]
+    foreach time $all_times value $all_values {
+        if {$time > $from && $time < $to} {
+            lappend times $time
+            lappend values $value
+        }
+    }
+    lappend times $to
+    lappend values [wave::at $all_times $all_values $to]
+
+    # LEVEL
+    set direction [expr {$level ? 1 : -1}]
+    set peak 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {$direction * ([lindex $values $i] - [lindex $values $peak]) > 0} {
+            set peak $i
+        }
+    }
+    set reached [expr {[lindex $values $peak] / $vdd}]
+    set excursion [wave::excursion $times $values 0 [expr {[llength $values] - 1}] $direction $vdd 1]
+
+    # VERDICT
+    set reason ""
+    set at [expr {[lindex $times $peak] * 1e9}]
+    if {$direction > 0 && !($reached > 0.9)} {
+        set reason [format "high level %.3f of VDD at %.2f ns" $reached $at]
+    } elseif {$direction < 0 && !($reached < 0.1)} {
+        set reason [format "low level %.3f of VDD at %.2f ns" $reached $at]
+    } elseif {[llength $excursion]} {
+        lassign $excursion depth when
+        set reason [format "%s to %.3f of VDD at %.2f ns" [expr {$direction > 0 ? "dip" : "spike"}] \
+            $depth [expr {$when * 1e9}]]
+    }
+    return [dict create pass [expr {$reason eq ""}] level $reached excursion $excursion reason $reason]
+}

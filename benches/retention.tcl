@@ -35,48 +35,53 @@ foreach cell $measured {
 set workers [divider::workers 3]
 
 # CASES
-# Each case holds the settings of its runs. A divider stops in each phase
-# with Q at each level. The prescaler stops in each phase in every state of
-# both modes: from 00 the states run 10, 01, 00 by 3 and 10, 01 by 2, so the
-# rising edges below reach each state after the settling cycles.
+# Each case holds the settings of its runs. A divider slows one cycle with
+# each phase first and Q at each level. The prescaler does so in every state
+# of both modes: from 00 the states run 10, 01, 00 by 3 and 10, 01 by 2, so
+# the rising edges below reach each state after the settling cycles, and Q
+# (Q2) follows the state after the next rising edge.
+set successors {div2 {10 01 01 10} div3 {00 10 10 01 01 00}}
 set cases {}
 foreach cell $measured {
     set load [dict get $known $cell load]
     if {$cell ne $prescaler::cell} {
-        foreach phase $hold::phases {
+        foreach first $hold::phases {
             foreach state $hold::states {
-                dict set cases "$cell, [hold::name $phase $state]" [dict create cell $cell load $load \
-                    phase $phase state $state folder [file join $cell ${phase}_q$state] \
-                    rises "" count "" expected "" mc "" start ""]
+                dict set cases "$cell, [hold::name $first $state]" [dict create cell $cell load $load \
+                    first $first state $state folder [file join $cell ${first}_first_q$state] \
+                    rises "" count "" expected "" mc "" start "" levels ""]
             }
         }
         continue
     }
     foreach {mode state rises} {div2 10 5 div2 01 4 div3 10 4 div3 01 5 div3 00 6} {
         set mc [expr {[prescaler::mode $mode mc] ? $vdd : 0}]
-        foreach phase $hold::phases {
-            dict set cases "$cell, $mode, CLK stopped $phase in state $state" [dict create cell $cell \
-                load $load phase $phase state [string index $state 1] \
-                folder [file join $cell ${mode}_${phase}_$state] rises $rises \
+        set next [dict get $successors $mode $state]
+        set levels [list [string index $state 1] [string index $next 1]]
+        foreach first $hold::phases {
+            set second [expr {$first eq "high" ? "low" : "high"}]
+            dict set cases "$cell, $mode, CLK held $first then $second from state $state" [dict create \
+                cell $cell load $load first $first state [string index $state 1] \
+                folder [file join $cell ${mode}_${first}_first_$state] rises $rises \
                 count [prescaler::mode $mode count] expected [prescaler::mode $mode edges] \
-                mc $mc start $prescaler::start]
+                mc $mc start $prescaler::start levels $levels]
         }
     }
 }
 
 # RUNS
-# The stops asked in a round are simulated together, each in its own folder.
+# The holds asked in a round are simulated together, each in its own folder.
 proc verdicts {asked} {
     global env cases includes vdd workers runs
     set folders {}
     set schedules {}
     foreach pair $asked {
-        lassign $pair name stop
+        lassign $pair name hold
         set case [dict get $cases $name]
         dict incr runs $name
         set folder [file join $env(SIGNOFF_DIR) [dict get $case folder] [format run%02d [dict get $runs $name]]]
-        set schedule [hold::schedule [dict get $case phase] [dict get $case state] $stop \
-            [dict get $case rises] [dict get $case count]]
+        set schedule [hold::slowed [dict get $case first] [dict get $case state] $hold \
+            [dict get $case rises] [dict get $case count] [dict get $case levels]]
         divider::prepare $folder [hold::deck $includes [dict get $case cell] $vdd $schedule {} \
             [dict get $case load] [dict get $case mc] [dict get $case start]]
         lappend folders $folder
@@ -90,7 +95,7 @@ proc verdicts {asked} {
 
 set runs {}
 set steps [search::steps $hold::shortest $hold::window $hold::resolution]
-puts [format "stops from %.4g to %.4g ns, %d steps of log bisection to within %.4g %%" \
+puts [format "phases held from %.4g to %.4g ns each, %d steps of log bisection to within %.4g %%" \
     [expr {$hold::shortest * 1e9}] [expr {$hold::window * 1e9}] $steps \
     [expr {($hold::resolution - 1) * 100}]]
 set results [hold::search [dict keys $cases] $hold::shortest $hold::window $steps ::verdicts]

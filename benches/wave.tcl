@@ -64,8 +64,9 @@ proc wave::window {path times settle period count} {
 # settled beyond it, that comes back before the interval ends. The interval
 # runs from sample first to sample last after a crossing in direction (1 up,
 # -1 down). The result is the deepest level as a fraction of vdd and its
-# time, or an empty list.
-proc wave::excursion {times values first last direction vdd} {
+# time, or an empty list. With open set, an excursion that has not come back
+# by sample last counts too, for an interval that ends before Q may move.
+proc wave::excursion {times values first last direction vdd {open 0}} {
     set line [expr {$direction > 0 ? 0.9 : 0.1}]
     set settled 0
     set excursion ""
@@ -74,9 +75,7 @@ proc wave::excursion {times values first last direction vdd} {
         set level [expr {[lindex $values $i] / $vdd}]
         if {$direction * ($level - $line) > 0} {
             if {$excursion ne ""} {
-                if {![llength $worst] || $direction * ([lindex $excursion 0] - [lindex $worst 0]) < 0} {
-                    set worst $excursion
-                }
+                set worst [deeper $worst $excursion $direction]
                 set excursion ""
             }
             set settled 1
@@ -85,6 +84,16 @@ proc wave::excursion {times values first last direction vdd} {
                 set excursion [list $level [lindex $times $i]]
             }
         }
+    }
+    if {$open && $excursion ne ""} {
+        set worst [deeper $worst $excursion $direction]
+    }
+    return $worst
+}
+
+proc wave::deeper {worst excursion direction} {
+    if {![llength $worst] || $direction * ([lindex $excursion 0] - [lindex $worst 0]) < 0} {
+        return $excursion
     }
     return $worst
 }

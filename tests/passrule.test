@@ -244,6 +244,49 @@ test passrule-5.10 {a dip and a spike, the high interval reported first} -body {
     strict [judge [wave [spiked {10.5e-9 0.3 10.6e-9 0.0 11.5e-9 0.7 11.6e-9 1.0}]]]
 } -result {0 0.700 0.300 {dip to 0.700 of VDD at 11.52 ns inside a high interval}}
 
+# HELD LEVEL
+proc held {path from to level} {
+    set result [passrule::held $path 1.2 $from $to $level]
+    list [dict get $result pass] [format %.3f [dict get $result level]] [dict get $result reason]
+}
+
+test passrule-6.1 {Q held high and held low} -body {
+    set path [wave [divider $edges]]
+    list [held $path 11.3e-9 12.05e-9 1] [held $path 12.3e-9 13.05e-9 0]
+} -result {{1 1.000 {}} {1 0.000 {}}}
+
+test passrule-6.2 {dip to 89 % fails, to 91 % passes} -body {
+    list [held [wave [spiked {11.5e-9 0.89 11.6e-9 1.0}]] 11.3e-9 12.05e-9 1] \
+        [held [wave [spiked {11.5e-9 0.91 11.6e-9 1.0}]] 11.3e-9 12.05e-9 1]
+} -result {{0 1.000 {dip to 0.890 of VDD at 11.52 ns}} {1 1.000 {}}}
+
+test passrule-6.3 {spike to 11 % fails, to 9 % passes} -body {
+    list [held [wave [spiked {10.5e-9 0.11 10.6e-9 0.0}]] 10.3e-9 11.05e-9 0] \
+        [held [wave [spiked {10.5e-9 0.09 10.6e-9 0.0}]] 10.3e-9 11.05e-9 0]
+} -result {{0 0.000 {spike to 0.110 of VDD at 10.52 ns}} {1 0.000 {}}}
+
+test passrule-6.4 {a sag still open at the end of the interval fails} -body {
+    # Q falls to 85 % and stays there until the edge after the interval.
+    held [wave [spiked {11.5e-9 0.85 12.05e-9 0.85}]] 11.3e-9 12.0e-9 1
+} -result {0 1.000 {dip to 0.850 of VDD at 11.52 ns}}
+
+test passrule-6.5 {a high level that never reaches 90 %} -body {
+    held [wave [divider $edges 0.89]] 11.3e-9 12.05e-9 1
+} -result {0 0.890 {high level 0.890 of VDD at 11.30 ns}}
+
+test passrule-6.6 {Q at the other level} -body {
+    held [wave [divider $edges]] 11.3e-9 12.05e-9 0
+} -result {0 1.000 {low level 1.000 of VDD at 11.30 ns}}
+
+test passrule-6.7 {garbled interval, level and file} -body {
+    set path [wave [divider $edges]]
+    lmap arguments [list [list $path 12e-9 11e-9 1] [list $path 11e-9 12e-9 high] \
+            [list $path 11e-9 25e-9 1] [list /nonexistent/passrule.dat 11e-9 12e-9 1]] {
+        catch {held {*}$arguments} message
+        set message
+    }
+} -result {{the interval must end after it begins, got 1.2e-8 to 1.1e-8} {level must be 0 or 1, got "high"} {time 25.0000 ns lies outside the waveform} {waveform /nonexistent/passrule.dat is missing or unreadable}}
+
 # BAD FILES
 test passrule-4.1 {missing file} -body {
     judge /nonexistent/passrule.dat

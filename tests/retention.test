@@ -26,8 +26,9 @@ proc pwl {points time} {
 }
 
 # Clock and Q of a cell that divides by 2 through a schedule, Q toggling
-# 50 ps after each rising CLK edge and at each time in flips
-proc divider_wave {path schedule vdd {flips {}}} {
+# 50 ps after each rising CLK edge and at each time in flips. Each shift
+# (from, to, share of VDD) adds to Q between its times, with 1 ns ramps.
+proc divider_wave {path schedule vdd {flips {}} {shifts {}}} {
     set ramp 20e-12
     set clock [list 0.0 0.0]
     set toggles $flips
@@ -45,12 +46,21 @@ proc divider_wave {path schedule vdd {flips {}}} {
         set level [expr {1 - $level}]
     }
 
+    set offset [list 0.0 0.0]
+    foreach shift $shifts {
+        lassign $shift from to share
+        lappend offset [expr {$from - 1e-9}] 0.0 $from [expr {$share * $vdd}] \
+            $to [expr {$share * $vdd}] [expr {$to + 1e-9}] 0.0
+    }
+
     set times [lsort -real -unique [concat [lmap {time value} $clock {set time}] \
-        [lmap {time value} $q {set time}] [dict get $schedule finish]]]
+        [lmap {time value} $q {set time}] [lmap {time value} $offset {set time}] \
+        [dict get $schedule finish]]]
     set channel [open $path w]
     foreach time $times {
         if {$time <= [dict get $schedule finish]} {
-            puts $channel [format "% .12e % .6e % .6e" $time [pwl $clock $time] [pwl $q $time]]
+            puts $channel [format "% .12e % .6e % .6e" $time [pwl $clock $time] \
+                [expr {[pwl $q $time] + [pwl $offset $time]}]]
         }
     }
     close $channel
@@ -144,6 +154,39 @@ test retention-1.6 {garbled rises and count} -body {
     list [catch {hold::schedule low 0 1e-8 0} one] $one [catch {hold::schedule low 0 1e-8 4 many} two] $two
 } -result {1 {rises must be a whole number of at least 1, got "0"} 1 {count must be a whole number of at least 1, got "many"}}
 
+test retention-1.7 {CLK held high then low with Q at 1} -body {
+    set schedule [hold::slowed high 1 100e-9]
+    set edges [dict get $schedule edges]
+    list {*}[lmap name {start middle restart finish} {format %.6g [dict get $schedule $name]}] \
+        [lmap value [lrange $edges 16 21] {format %.6g $value}] [expr {[llength $edges] / 2}] \
+        [lmap interval [dict get $schedule intervals] {lmap value $interval {format %.6g $value}}]
+} -result {4.5e-09 1.045e-07 2.045e-07 2.205e-07 {4.5e-09 1 1.045e-07 0 2.045e-07 1} 42 {{5e-09 2.045e-07 1}}}
+
+test retention-1.8 {CLK held low then high with Q at 0} -body {
+    set schedule [hold::slowed low 0 100e-9]
+    set edges [dict get $schedule edges]
+    list {*}[lmap name {start middle restart finish} {format %.6g [dict get $schedule $name]}] \
+        [lmap value [lrange $edges 14 21] {format %.6g $value}] [expr {[llength $edges] / 2}] \
+        [lmap interval [dict get $schedule intervals] {lmap value $interval {format %.6g $value}}]
+} -result {4e-09 1.04e-07 2.04e-07 2.2e-07 {4e-09 0 1.04e-07 1 2.04e-07 0 2.045e-07 1} 41 {{4e-09 1.04e-07 0} {1.045e-07 2.045e-07 1}}}
+
+test retention-1.9 {a prescaler's levels after the next edge} -body {
+    set schedule [hold::slowed low 1 50e-9 5 18 {1 1}]
+    list [lmap interval [dict get $schedule intervals] {lindex $interval 2}] \
+        [format %.6g [dict get $schedule finish]] [dict get $schedule about]
+} -result {{1 1} 1.23e-07 {CLK held low then high for 5e-08 s each with Q at 1}}
+
+test retention-1.10 {garbled levels} -body {
+    lmap levels {{0 1} 1 {1 2}} {
+        catch {hold::slowed low 1 50e-9 5 18 $levels} message
+        set message
+    }
+} -result {{levels must begin with the state 1 and give Q after the next edge, got "0 1"} {levels must begin with the state 1 and give Q after the next edge, got "1"} {levels must begin with the state 1 and give Q after the next edge, got "1 2"}}
+
+test retention-1.11 {held phase just short of half a period} -body {
+    hold::slowed high 0 0.4999e-9
+} -returnCodes error -result {a stop must last at least half a period (5e-10 s), got "0.4999e-9"}
+
 # DECK
 test retention-2.1 {points every tick while clocked, none in the stop} -body {
     # Gaps longer than a tick are the ramps, one to an edge, and the stop.
@@ -161,6 +204,21 @@ test retention-2.1 {points every tick while clocked, none in the stop} -body {
         [lindex [regexp -inline -line {^\.tran.*$} $deck] 0] \
         [lindex [regexp -inline -line {^wrdata.*$} $deck] 0]
 } -result {199.933 1 {.tran 1e-11 2.21e-07 0 5e-11} {wrdata wave.dat v(clk) v(q) v(xdut.qb) v(xdut.ny)}}
+
+test retention-2.5 {no points in either held phase of a slowed cycle} -body {
+    set schedule [hold::slowed low 1 200e-9]
+    set deck [hold::deck {} cell 1.2 $schedule]
+    regexp {pwl\(([^)]*)\)} [string map {"\n+" ""} $deck] -> text
+    set times [lmap {time value} $text {set time}]
+    set gaps {}
+    foreach time0 [lrange $times 0 end-1] time1 [lrange $times 1 end] {
+        lappend gaps [expr {$time1 - $time0}]
+    }
+    set sorted [lsort -real -decreasing $gaps]
+    set long [llength [lmap gap $gaps {if {$gap > 1.5e-11} {set gap} else continue}]]
+    list [lmap gap [lrange $sorted 0 2] {format %.6g [expr {$gap * 1e9}]}] \
+        [expr {$long == [llength [dict get $schedule edges]] / 2 + 2}] [lindex [split $deck \n] 0]
+} -result {{199.933 199.933 0.0666667} 1 {* cell retention, CLK held low then high for 2e-07 s each with Q at 1}}
 
 test retention-2.2 {power-up state} -body {
     lindex [regexp -inline -line {^\.ic.*$} [hold::deck {} cell 1.08 [hold::schedule high 0 1e-8]]] 0
@@ -335,7 +393,7 @@ test retention-6.1 {a flip in the stop passes the pass rule and fails here} -bod
     set rule [passrule::judge [file join $folder wave.dat] 1.2 1e-9 \
         [expr {[dict get $schedule restart] / 1e-9}] 16 16]
     list [dict get $rule pass] [dict get $rule edges] [hold::judge $folder 1.2 $schedule]
-} -result {1 16 {pass 0 reason {Q left the stored 1 at 30.020 ns, before the restart at 55.000 ns}}}
+} -result {1 16 {pass 0 reason {Q held at 1 from 5.500 to 55.000 ns, dip to 0.000 of VDD at 30.02 ns}}}
 
 test retention-6.2 {the same stop without the flip passes} -body {
     set schedule [hold::schedule low 1 50e-9]
@@ -358,7 +416,7 @@ test retention-6.4 {a flip and a flip back within the stop} -body {
     set folder [finished glitch]
     divider_wave [file join $folder wave.dat] $schedule 1.2 [list 20e-9 30e-9]
     hold::judge $folder 1.2 $schedule
-} -result {pass 0 reason {Q left the stored 0 at 20.020 ns, before the restart at 54.000 ns}}
+} -result {pass 0 reason {Q held at 0 from 4.500 to 54.000 ns, spike to 1.000 of VDD at 20.02 ns}}
 
 test retention-6.5 {wrong edge count after the restart} -body {
     set schedule [hold::schedule low 1 50e-9]
@@ -381,6 +439,46 @@ test retention-6.6 {ngspice failed} -body {
     close $channel
     hold::judge $folder 1.2 [hold::schedule low 1 50e-9]
 } -returnCodes error -match glob -result {ngspice failed in *crashed*}
+
+# SLOWED CYCLE
+# Q dips to 89 % and to 91 % of VDD while held high, in both orders of the
+# phases: with CLK high first, Q is 1 through the whole cycle and dips in
+# the low phase; with CLK low first from Q at 0, Q is 1 through the high
+# phase and dips there.
+proc dipped {first state share from to} {
+    set schedule [hold::slowed $first $state 50e-9]
+    set folder [finished [format %s_%d_%s [string map {. _ - minus} $share] $state $first]]
+    set start [dict get $schedule start]
+    divider_wave [file join $folder wave.dat] $schedule 1.2 {} \
+        [list [list [expr {$start + $from}] [expr {$start + $to}] $share]]
+    hold::judge $folder 1.2 $schedule
+}
+
+test retention-6.8 {dip to 89 % in the low phase after a high one fails, 91 % passes} -body {
+    list [dipped high 1 -0.11 70e-9 90e-9] [dipped high 1 -0.09 70e-9 90e-9]
+} -result {{pass 0 reason {Q held at 1 from 5.000 to 104.500 ns, dip to 0.890 of VDD at 74.50 ns}} {pass 1 reason {}}}
+
+test retention-6.9 {dip to 89 % in the high phase after a low one fails, 91 % passes} -body {
+    list [dipped low 0 -0.11 70e-9 90e-9] [dipped low 0 -0.09 70e-9 90e-9]
+} -result {{pass 0 reason {Q held at 1 from 54.500 to 104.500 ns, dip to 0.890 of VDD at 74.00 ns}} {pass 1 reason {}}}
+
+test retention-6.10 {a sag that lasts until the restart fails} -body {
+    list [dipped high 1 -0.11 70e-9 100e-9] [dipped high 1 -0.09 70e-9 100e-9]
+} -result {{pass 0 reason {Q held at 1 from 5.000 to 104.500 ns, dip to 0.890 of VDD at 74.50 ns}} {pass 1 reason {}}}
+
+test retention-6.11 {spike to 11 % while held low fails, 9 % passes, both orders} -body {
+    list [dict get [dipped high 0 0.11 70e-9 90e-9] pass] [dict get [dipped high 0 0.09 70e-9 90e-9] pass] \
+        [dict get [dipped low 1 0.11 70e-9 90e-9] pass] [dict get [dipped low 1 0.09 70e-9 90e-9] pass]
+} -result {0 1 0 1}
+
+test retention-6.12 {a flip in the first held phase, the edges after the restart right} -body {
+    set schedule [hold::slowed low 1 50e-9]
+    set folder [finished slowed_flip]
+    divider_wave [file join $folder wave.dat] $schedule 1.2 [list 30e-9 80e-9]
+    set rule [passrule::judge [file join $folder wave.dat] 1.2 1e-9 \
+        [expr {[dict get $schedule restart] / 1e-9}] 16 16]
+    list [dict get $rule pass] [hold::judge $folder 1.2 $schedule]
+} -result {1 {pass 0 reason {Q held at 1 from 5.000 to 55.000 ns, dip to 0.000 of VDD at 30.02 ns}}}
 
 # SIMULATION
 # The coarse step of a stop must leave the clocked parts as a fine step
@@ -452,7 +550,7 @@ test retention-8.2 {bench on a cell that never divides stops with an error} -bod
     close $channel
     exec env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
         SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches retention.tcl] sn_tspcdiv2_x1
-} -returnCodes error -match glob -result {*sn_tspcdiv2_x1, CLK stopped * the low end 1e-9 of the bracket fails (after the restart, 0 edges, expected 16)*}
+} -returnCodes error -match glob -result {*sn_tspcdiv2_x1, CLK held high then low with Q at 0: the low end 1e-9 of the bracket fails (after the restart, 0 edges, expected 16)*}
 
 # Both cells stuck, so the bench stops in its first round, after writing
 # a deck for each case of each cell.
@@ -474,7 +572,7 @@ test retention-8.4 {bench runs every cell by default, the x2 at 20 fF} -body {
         SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches retention.tcl]} message
     set loads {}
     foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_x2} {
-        set channel [open [file join $folder $cell high_q1 run01 deck.sp] r]
+        set channel [open [file join $folder $cell high_first_q1 run01 deck.sp] r]
         lappend loads [lindex [regexp -inline -line {^cload.*$} [read $channel]] 0]
         close $channel
     }
