@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review, of its second reading, of the review of steps 2 to 4 and of the block trial before step 3, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
+This table keeps the findings of the plan's design review, of its second reading, of the review of steps 2 to 4, of the block trial before step 3 and of the review of steps 4r to 7, with the project's own results. A cover marked *exists* is in the repository and runs in CI. A cover marked with a step is brought by that step of the plan and is listed in signoff/pending until then.
 
 First review
 ------------
@@ -133,8 +133,8 @@ These findings came from the review of steps 2 to 4 in "Design review of the arc
    * - F2
      - Hold taken as the time a floating node stays within 10 % of its level fails a good cell, because the stack node NY recovers from its undershoot and PX shares charge with X long before the cell fails.
      - high
-     - Hold is the longest CLK stop, per phase and state, after which a restarted clock still divides from the stored state, found by bisection of the stop time (benches/retention.tcl). Node drift is only reported. At ff and 125 C NY leaves its 10 % band after 25.2 ns while the bench holds that case for the whole 1 us window (doc/retention.md).
-     - *exists*: row x1_hold at tt, ss and ff, tests/retention.test; the drift table of benches/review/drift.tcl. The clocked check of benches/review/hold_check.tcl fails (ratio 2.83, limit 1.5, on the x1 as redrawn; 1.60 before) and is listed as tests:hold_cross_check
+     - Hold is the longest time for which a restarted clock still divides from the stored state, found by bisection (benches/retention.tcl). Node drift is only reported. At ff and 125 C NY leaves its 10 % band after 25.8 ns while a single stop of CLK low with Q at 0 holds for the whole 1 us window (doc/retention.md). Since step 4r the bench slows one clock cycle and judges Q's level too (U5 below).
+     - *exists*: row x1_hold at tt, ss and ff, tests/retention.test; the drift table of benches/review/drift.tcl; the clocked check of benches/review/hold_check.tcl (U5)
    * - F3
      - MC setup and hold on a 6 by 6 grid at three corners would be over 4,000 runs.
      - high
@@ -175,3 +175,43 @@ These findings came from a trial block placed and routed before step 3 ("Design 
      - low
      - Nothing above Metal2 in a row cell, and a flat Metal2 band of 0.385 um about every rail's centre line.
      - *exists*: tests/keepout.test, in which a Metal2 shape 0.01 um inside the band fails and one 0.01 um outside passes, for the middle and both outer rails, a 0.40 um wide line likewise, and any shape on Metal3 or above fails
+
+Review of steps 4r to 7
+-----------------------
+
+These findings came from the review of steps 4r to 7 in "Design review of the architecture, first round" (section "Review of steps 4r to 7"). U1 to U4 concern the upset study and the gr cell, which steps 5 and 6 bring. U5 concerns the retention bench, which step 4r changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - cover
+   * - U1
+     - The x1's least nets x and px, and y and ny, are the drain and source of one transistor, so their diffusions are one gate length apart in any layout and gr_spacing_over_x1 could never reach 2.
+     - high
+     - Spacing is measured between channel-connected nodes, supplies left out.
+     - the spacing reader, step 5 (unbuilt:spacing_reader), and the goal gr_spacing_over_x1, step 6
+   * - U2
+     - The built GDS carries text only on the pins, so a spacing reader cannot find the inner nets by their CDL names.
+     - high
+     - Each .mag labels its inner nets with their CDL names, or the reader names them through an LVS compare, and a struck net that is not found fails.
+     - the spacing reader and its tests, step 5 (unbuilt:spacing_reader)
+   * - U3
+     - The upset study costs about 42 to 44 core-minutes, not 18.
+     - high
+     - Bracket from the measured total capacitance, input pins left out, bisection over all cases at once, a budget of about 30 core-minutes.
+     - the upset study, step 5 (unbuilt:upset_study)
+   * - U4
+     - The extracted netlist's C entries hold only wiring, so a hand check of Qcrit from them fails a correct study and passes a halved one.
+     - medium
+     - The total capacitance is measured by a small-charge run, the independent sweep is the second simulation, and the strike source's charge is tested within 2 %.
+     - the upset study and the sweep, step 5 (unbuilt:upset_study, unbuilt:independent_sweep)
+   * - U5
+     - A single stop with the level test still disagrees with the clocked check at ff and 125 C, because after a long high phase QB starts the low phase near 0.33 V and Q dips there.
+     - medium
+     - Each retention case slows one cycle from a running clock, CLK held high for T and then low for T, or low and then high, and Q's level is judged through the whole slowed cycle with the pass rule's level and excursion tests as well as the sequence after the restart (benches/retention.tcl, benches/hold.tcl, passrule::held in benches/passrule.tcl).
+     - *exists*: row x1_hold at tt, ss and ff, tests/retention.test (retention-6.8 to 6.12), tests/passrule.test (passrule-6.1 to 6.7). At ff and 125 C the x1 now holds 137.6 ns, CLK held high then low with Q at 1, where Q stands at 0.899 of VDD when the clock restarts after 138.5 ns. The clocked check of benches/review/hold_check.tcl passes: the slowest clock that divides has a half period of 117.7 ns, a ratio of 1.169 where 1.5 is allowed (2.83 with the single stop), and tests:hold_cross_check is closed. The case fails on a slow sag of Q through 90 % of VDD, so the figure depends on the step of the held phases; with the held phases stepped by at most 1 ps instead of the bench's 50 ps it holds 119.6 ns ("sn_tspcdiv2_x1 retention", section "Step of the held phases")

@@ -51,7 +51,7 @@ The evidence that no valid form of our Liberty changes this comes from one-insta
 - A reduced copy of the kit's sg13g2_dfrbp_1 kept its width of 0.16 ns only while pin D kept its setup arc. A scratch copy of the x1 with a made-up D pin and a setup arc from CLK got widths of 0.07 and 0.03 ns. So OpenSTA calculates a pin's width arcs only when the pin is also the clock of a check between two pins, as CLK is for MC on the prescaler. The x1 and the x2 have no input but CLK.
 - min_pulse_width_high and min_pulse_width_low as pin attributes also gave 0. A minimum_period group, pins in another order, and the x1 without sdf_edges, timing_sense, min_capacitance, leakage or internal power changed nothing. A pin-level min_pulse_width group removed the check.
 
-A user of the x1 or the x2 can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0656 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. doc/block.md, section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
+A user of the x1 or the x2 can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0656 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. "Routed block sn_divblock", section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
 
 ## Routed block
 

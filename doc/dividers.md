@@ -91,7 +91,7 @@ verilog/sn_tspcdiv2_x1.v and verilog/sn_tspcdiv2_x2.v are written by scripts/ver
 
 ## Retention
 
-The x1's hold with CLK stopped is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 556.1 ns at ff and 125 C (CLK stopped low with Q at 1), against 333.0 ns for the x1, so the row x2_hold (at least 25 ns) holds. The kit flip-flop is static and has no such figure.
+The x1's hold is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q, slowing one clock cycle with each phase held first and Q at each level. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 259.5 ns at ff and 125 C (CLK held high then low with Q at 1, where Q stood at 0.899 of VDD at the restart after 261.2 ns), against 137.6 ns for the x1, so the row x2_hold (at least 25 ns) holds. Like the x1's, this case fails on a slow sag of Q through 90 % of VDD, which makes the ff figure depend on the held phases' step. For the x1 the bench's 50 ps step reads it 15 % long ("sn_tspcdiv2_x1 retention", section "Step of the held phases"), and we have not compared the x2 that way. The kit flip-flop is static and has no such figure.
 
 ## Prescaler sn_presc23_x1
 
@@ -112,7 +112,7 @@ At ff both searches still divide at 7.5 GHz, the end of the bracket, so those fi
 
 ### Retention
 
-The retention bench (benches/retention.tcl) stops CLK in each phase in every state of both modes (10 and 01 by 2, 00, 10 and 01 by 3), ten cases, and judges the Q sequence over 16 or 18 input cycles after the restart. At tt and ss, 125 C, every case holds for the whole 1 us window. At ff and 125 C the least is 261.2 ns, by 2 with CLK stopped low in state 10, where the restarted cell gave 17 edges for 16. The cases with CLK stopped low in state 10 or 00 fail near 270 ns in both modes, the ones stopped high in state 01 near 680 ns. The row presc_hold (at least 25 ns) holds. The x1 in the same run holds 391.5 ns at ff.
+The retention bench (benches/retention.tcl) slows one clock cycle, with CLK held high and then low for the same time or low and then high, in every state of both modes (10 and 01 by 2, 00, 10 and 01 by 3), ten cases. It judges Q's level through the slowed cycle and the Q sequence over 16 or 18 input cycles after the restart. At ss and 125 C every case holds for the whole 1 us window. At tt and 125 C the least is 993.3 ns, by 3 with CLK held high first in state 10, where the restarted cell gave 11 edges for 12 at 1 us. At ff and 125 C the least is 177.8 ns, in the same case, where the first high level after the restart reached only 0.842 of VDD at 179 ns. The other cases at ff hold between 199.4 and 676.2 ns, most of them failing with Q at 0 past 10 % of VDD at the end of a held phase, and two (by 2 and by 3, CLK held low first in state 01) hold for the whole window. The row presc_hold (at least 25 ns) holds. The x1 in the same run holds 137.6 ns at ff. We have not compared the prescaler's figures with a finer step of the held phases, as was done for the x1. The bench of steps 2 to 4, which stopped CLK once in one phase, gave 261.2 ns at ff.
 
 ### Setup and hold of MC
 
@@ -250,4 +250,4 @@ We ran `tclsh benches/review/method.tcl` again once the x1's stage X was narrowe
 | x1 arc, tt, 10 ps, 1 fF | Q rise and fall slew (ps) | 24.07 and 19.16 | 24.50 and 19.51 | | |
 | x1 energy, tt, 1 GHz | energy per cycle (fJ) | 21.81 | 21.70 | | |
 
-The prescaler's rows are as in the first table. Both methods now pass the slow-clock point, and the retention bench's hold lies within 0.7 % of the fine runs, inside the search's 1 %. Gear's method at the bench's own step reads the hold 3.4 % long, so the benches keep the trapezoidal method.
+The prescaler's rows are as in the first table. Both methods now pass the slow-clock point, and the retention bench's hold lies within 0.7 % of the fine runs, inside the search's 1 %. Gear's method at the bench's own step reads the hold 3.4 % long, so the benches keep the trapezoidal method. Both runs of the review were made while the retention bench stopped CLK once in one phase. benches/review/method.tcl still runs that single stop (hold::schedule), which hold::judge now also judges by Q's level, so a new run of its hold case would not repeat these figures. We have not run it again since the bench began to slow a whole cycle.
