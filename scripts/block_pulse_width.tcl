@@ -40,7 +40,6 @@ puts [list instance @INSTANCE@ [get_property [get_cells @INSTANCE@] ref_name] \
 # the instance's cell and CLK slews, from the sta output
 proc block_pulse_width::parse {output} {
     variable instances
-    set checks [dict create]
     set cells [dict create]
     foreach line [split $output \n] {
         if {[regexp {^instance } $line]} {
@@ -49,36 +48,12 @@ proc block_pulse_width::parse {output} {
                 fail "unparsed instance line: $line"
             }
             dict set cells $instance [list $cell $rise $fall]
-            continue
         }
-        if {![regexp {\((high|low)\)} $line]} {
-            continue
-        }
-        if {![regexp {^(\S+)/\S+ \((high|low)\)} $line - instance]} {
-            fail "unparsed report line: [string trim $line]"
-        }
-        if {$instance ni $instances} {
-            continue
-        }
-        if {![regexp {^\S+/CLK \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$} $line \
-                - pulse required actual slack]
-                || ![string is double -strict $required] || ![string is double -strict $actual]
-                || ![string is double -strict $slack]} {
-            fail "unparsed report line: [string trim $line]"
-        }
-        if {[dict exists $checks $instance $pulse]} {
-            fail "the report has two $pulse checks of $instance/CLK"
-        }
-        dict set checks $instance $pulse [list $required $actual $slack]
     }
+    set checks [pulse_width::checks $output $instances]
     foreach instance $instances {
         if {![dict exists $cells $instance]} {
             fail "no cell and slews of $instance"
-        }
-        foreach pulse {high low} {
-            if {![dict exists $checks $instance $pulse]} {
-                fail "the report has no $pulse check of $instance/CLK"
-            }
         }
     }
     list $checks $cells

@@ -6,10 +6,6 @@ namespace eval pulse_width {
     variable slew_ns 0.04
     variable tolerance_ns 0.001
 
-    # OpenSTA reports only the check of least slack. The high run's clock is
-    # high for 0.1 ns of its 1 ns and the low run's is low for 0.1 ns, so
-    # each run reports the pulse that it is named for.
-    variable waveforms {high {0 0.1} low {0 0.9}}
     variable constraints {high rise_constraint low fall_constraint}
 }
 
@@ -161,15 +157,15 @@ proc pulse_width::design {cell pins} {
     return [join $lines \n]\n
 }
 
-proc pulse_width::script {liberty design waveform} {
+proc pulse_width::script {liberty design} {
     variable slew_ns
     join [list \
         [list read_liberty $liberty] \
         [list read_verilog $design] \
         "link_design top" \
-        "create_clock -name clk -period 1 -waveform [list $waveform] \[get_ports CLK\]" \
+        "create_clock -name clk -period 1 \[get_ports CLK\]" \
         "set_input_transition $slew_ns \[get_ports CLK\]" \
-        "report_check_types -min_pulse_width -verbose -digits 4" \
+        "report_check_types -min_pulse_width -digits 4 -max_count 1000 -no_line_splits" \
     ] \n
 }
 
@@ -195,56 +191,55 @@ proc pulse_width::run_sta {script run} {
     return $output
 }
 
-# Pin, pulse, required and actual width and slack in ns of the one check
-# that report_check_types -min_pulse_width -verbose prints
-proc pulse_width::parse {report} {
-    set check [dict create]
-    foreach {key pattern label} {
-        pin {^Pin: (\S+)$} "Pin:"
-        kind {^Check: (\S+)$} "Check:"
-        required {^\s*(\S+)\s+required pulse width \((high|low)\)$} "required pulse width"
-        actual {^\s*(\S+)\s+actual pulse width$} "actual pulse width"
-        slack {^\s*(\S+)\s+slack \((MET|VIOLATED)\)$} "slack ("
-    } {
-        set lines {}
-        foreach line [split $report \n] {
-            if {[string first $label $line] >= 0} {
-                lappend lines $line
+# Required and actual width and slack in ns of the high and the low pulse
+# of each instance's CLK, from the table that report_check_types
+# -min_pulse_width prints without -verbose. Lines of other instances are
+# passed over.
+proc pulse_width::checks {report instances} {
+    set headers [lsearch -all -regexp [split $report \n] {^Pin\s+Width\s+Width\s+Slack$}]
+    if {[llength $headers] != 1} {
+        fail "the report has [llength $headers] pulse width tables, not one"
+    }
+    set checks [dict create]
+    foreach line [split $report \n] {
+        if {![regexp {\((high|low)\)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)/\S+ \((high|low)\)} $line - instance]} {
+            fail "unparsed report line: [string trim $line]"
+        }
+        if {$instance ni $instances} {
+            continue
+        }
+        if {![regexp {^\S+/CLK \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$} $line \
+                - pulse required actual slack]
+                || ![string is double -strict $required] || ![string is double -strict $actual]
+                || ![string is double -strict $slack]} {
+            fail "unparsed report line: [string trim $line]"
+        }
+        if {[dict exists $checks $instance $pulse]} {
+            fail "the report has two $pulse checks of $instance/CLK"
+        }
+        dict set checks $instance $pulse [list $required $actual $slack]
+    }
+    foreach instance $instances {
+        foreach pulse {high low} {
+            if {![dict exists $checks $instance $pulse]} {
+                fail "the report has no $pulse check of $instance/CLK"
             }
         }
-        if {[llength $lines] != 1} {
-            fail "the report has [llength $lines] lines with \"$label\", not one"
-        }
-        set line [lindex $lines 0]
-        if {![regexp $pattern $line - value extra]} {
-            fail "unparsed report line: [string trim $line]"
-        }
-        if {$key ni {pin kind} && ![string is double -strict $value]} {
-            fail "unparsed report line: [string trim $line]"
-        }
-        dict set check $key $value
-        if {$key eq "required"} {
-            dict set check pulse $extra
-        }
     }
-    if {[dict get $check kind] ne "sequential_clock_pulse_width"} {
-        fail "the report checks [dict get $check kind], not sequential_clock_pulse_width"
-    }
-    return $check
+    return $checks
 }
 
-# Width in ns that OpenSTA requires of the pulse at u0/CLK
-proc pulse_width::reported {liberty cell pins pulse folder} {
-    variable waveforms
+# Width in ns that OpenSTA requires of each pulse at u0/CLK
+proc pulse_width::reported {liberty cell pins folder} {
     set design [file join $folder top.v]
-    set script [file join $folder $pulse.tcl]
+    set script [file join $folder widths.tcl]
     write_text $design [design $cell $pins]
-    write_text $script [script [file normalize $liberty] $design [dict get $waveforms $pulse]]
-    set check [parse [run_sta $script "$pulse pulse"]]
-    if {[dict get $check pin] ne "u0/CLK" || [dict get $check pulse] ne $pulse} {
-        fail "sta reports the [dict get $check pulse] pulse of [dict get $check pin], not the $pulse pulse of u0/CLK"
-    }
-    dict get $check required
+    write_text $script [script [file normalize $liberty] $design]
+    set checks [checks [run_sta $script "one-instance"] u0]
+    dict map {pulse check} [dict get $checks u0] {lindex $check 0}
 }
 
 # COMPARISON
@@ -269,10 +264,7 @@ proc pulse_width::main {arguments} {
 
     set folder [exec mktemp -d -t pulse_width.XXXXXX]
     try {
-        set reports {}
-        foreach pulse {high low} {
-            dict set reports $pulse [reported $liberty $cell [dict get $widths pins] $pulse $folder]
-        }
+        set reports [reported $liberty $cell [dict get $widths pins] $folder]
     } finally {
         file delete -force $folder
     }

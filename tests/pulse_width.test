@@ -83,27 +83,12 @@ proc widths::lib {corner} {
     file join $root lib sn13_dividers_$corner.lib
 }
 
-# Report of the prescaler case's low pulse as OpenSTA 3.1 prints it
-set widths::report {Pin: u0/CLK
-Check: sequential_clock_pulse_width
-
-    Delay      Time   Description
--------------------------------------------------------------
-   0.9000    0.9000   clock clk (fall edge)
-   0.0000    0.9000   clock network delay (ideal)
-   0.0000    0.9000   u0/CLK
-             0.9000   open edge arrival time
-
-   1.0000    1.0000   clock clk (rise edge)
-   0.0000    1.0000   clock network delay (ideal)
-   0.0000    1.0000   u0/CLK
-   0.0000    1.0000   clock reconvergence pessimism
-             1.0000   close edge arrival time
--------------------------------------------------------------
-             0.0541   required pulse width (low)
-             0.1000   actual pulse width
--------------------------------------------------------------
-             0.0459   slack (MET)
+# Report of the prescaler case as OpenSTA 3.1 prints it
+set widths::report {                                      Required    Actual
+Pin                                      Width     Width     Slack
+------------------------------------------------------------------
+u0/CLK (high)                           0.0572    0.5000    0.4428 (MET)
+u0/CLK (low)                            0.0541    0.5000    0.4459 (MET)
 }
 
 # Prescaler case at CLK slew 0.04 ns, between index points 0.01 and 0.15
@@ -220,11 +205,11 @@ test pulse_width-4.7 {sta not on the path} -body {
 
 test pulse_width-4.8 {sta warns} -body {
     widths::run [widths::liberty {{timing_type : rising_edge;} {timing_type : risingedge;}}] sn_presc23_x1
-} -match glob -result {1 {} {error: sta in the high pulse run: Warning *unknown timing_type risingedge.}}
+} -match glob -result {1 {} {error: sta in the one-instance run: Warning *unknown timing_type risingedge.}}
 
 test pulse_width-4.9 {sta fails} -body {
     widths::run [widths::liberty {{function : "IQ2";} {function : "IQ2 +";}}] sn_presc23_x1
-} -match glob -result {1 {} {error: sta exits with status 1 in the high pulse run: Error*function syntax error.}}
+} -match glob -result {1 {} {error: sta exits with status 1 in the one-instance run: Error*function syntax error.}}
 
 # INTERPOLATION
 test pulse_width-5.1 {widths at 40 ps interpolated by hand} -body {
@@ -260,24 +245,28 @@ test pulse_width-5.5 {template over another variable} -body {
 
 # REPORT
 test pulse_width-6.1 {a report read in full} -body {
-    widths::call pulse_width::parse $widths::report
-} -result {pin u0/CLK kind sequential_clock_pulse_width required 0.0541 pulse low actual 0.1000 slack 0.0459}
+    widths::call pulse_width::checks $widths::report u0
+} -result {u0 {high {0.0572 0.5000 0.4428} low {0.0541 0.5000 0.4459}}}
 
 test pulse_width-6.2 {a report without the required width} -body {
-    widths::call pulse_width::parse [string map {"required pulse width (low)" ""} $widths::report]
-} -returnCodes error -result {the report has 0 lines with "required pulse width", not one}
+    widths::call pulse_width::checks [string map {"0.0541    0.5000" "0.5000"} $widths::report] u0
+} -returnCodes error -result {unparsed report line: u0/CLK (low)                            0.5000    0.4459 (MET)}
 
 test pulse_width-6.3 {a required width that is no number} -body {
-    widths::call pulse_width::parse [string map {"0.0541   required" "0.05x1   required"} $widths::report]
-} -returnCodes error -result {unparsed report line: 0.05x1   required pulse width (low)}
+    widths::call pulse_width::checks [string map {"0.0541    0.5000" "0.05x1    0.5000"} $widths::report] u0
+} -returnCodes error -result {unparsed report line: u0/CLK (low)                            0.05x1    0.5000    0.4459 (MET)}
 
 test pulse_width-6.4 {an empty report} -body {
-    widths::call pulse_width::parse ""
-} -returnCodes error -result {the report has 0 lines with "Pin:", not one}
+    widths::call pulse_width::checks "" u0
+} -returnCodes error -result {the report has 0 pulse width tables, not one}
 
 test pulse_width-6.5 {a report of another check} -body {
-    widths::call pulse_width::parse [string map {sequential_clock_pulse_width min_period} $widths::report]
-} -returnCodes error -result {the report checks min_period, not sequential_clock_pulse_width}
+    widths::call pulse_width::checks [string map {"Width     Width" "Period    Period"} $widths::report] u0
+} -returnCodes error -result {the report has 0 pulse width tables, not one}
+
+test pulse_width-6.6 {a report without the high pulse} -body {
+    widths::call pulse_width::checks [regsub -line {^u0/CLK \(high\).*$} $widths::report ""] u0
+} -returnCodes error -result {the report has no high check of u0/CLK}
 
 # DESIGN
 test pulse_width-7.1 {the design has MC only where the cell has it} -body {
