@@ -173,7 +173,7 @@ proc hold::deck {includes cell vdd schedule {probes {}} {load ""} {mc ""} {initi
         lappend points [format %.12g [expr {$time + $ramp / 2}]] [format %.12g [expr {$next * $vdd}]]
         set level $next
         set flat [expr {$time + $ramp / 2}]
-        set runs [expr {[llength [lmap stop $stops {if {$stop == $time} {set stop} else continue}]] == 0}]
+        set runs [expr {$time ni $stops}]
     }
     lappend points {*}[steady $flat [dict get $schedule finish] [expr {$level * $vdd}] 1]
 
@@ -305,9 +305,12 @@ proc hold::judge {folder vdd schedule {expected ""}} {
     divider::check $folder
 
     set path [file join $folder wave.dat]
+    set rows [wave::rows $path 3]
+    set times [wave::column $rows 0]
+    set values [wave::column $rows 2]
     foreach interval [dict get $schedule intervals] {
         lassign $interval from to level
-        set result [passrule::held $path $vdd $from $to $level]
+        set result [passrule::held $times $values $vdd $from $to $level]
         if {![dict get $result pass]} {
             return [dict create pass 0 reason [format "Q held at %d from %.3f to %.3f ns, %s" \
                 $level [expr {$from * 1e9}] [expr {$to * 1e9}] [dict get $result reason]]]

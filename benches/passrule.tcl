@@ -93,9 +93,10 @@ proc passrule::judge {path vdd period settle count expected {column 2}} {
 
 # HELD LEVEL
 # Q held at a level between two times at which no clock edge moves it, judged
-# with the level and excursion tests above. An excursion still open at the
-# end counts, because no edge of Q ends the interval.
-proc passrule::held {path vdd from to level {column 2}} {
+# with the level and excursion tests above, on the times and Q values of a
+# waveform. An excursion still open at the end counts, because no edge of Q
+# ends the interval.
+proc passrule::held {all_times all_values vdd from to level} {
     # ARGUMENTS
     set vdd [wave::positive vdd $vdd]
     foreach name {from to} {
@@ -107,12 +108,8 @@ proc passrule::held {path vdd from to level {column 2}} {
     if {$level ni {0 1}} {
         return -code error "level must be 0 or 1, got \"$level\""
     }
-    wave::column_number $column
 
-    # READ
-    set rows [wave::rows $path [expr {$column + 1}]]
-    set all_times [wave::column $rows 0]
-    set all_values [wave::column $rows $column]
+    # INTERVAL
     set times [list $from]
     set values [list [wave::at $all_times $all_values $from]]
     foreach time $all_times value $all_values {

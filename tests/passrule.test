@@ -246,7 +246,8 @@ test passrule-5.10 {a dip and a spike, the high interval reported first} -body {
 
 # HELD LEVEL
 proc held {path from to level} {
-    set result [passrule::held $path 1.2 $from $to $level]
+    set rows [wave::rows $path 3]
+    set result [passrule::held [wave::column $rows 0] [wave::column $rows 2] 1.2 $from $to $level]
     list [dict get $result pass] [format %.3f [dict get $result level]] [dict get $result reason]
 }
 
@@ -278,14 +279,14 @@ test passrule-6.6 {Q at the other level} -body {
     held [wave [divider $edges]] 11.3e-9 12.05e-9 0
 } -result {0 1.000 {low level 1.000 of VDD at 11.30 ns}}
 
-test passrule-6.7 {garbled interval, level and file} -body {
+test passrule-6.7 {garbled interval and level, an interval past the waveform} -body {
     set path [wave [divider $edges]]
     lmap arguments [list [list $path 12e-9 11e-9 1] [list $path 11e-9 12e-9 high] \
-            [list $path 11e-9 25e-9 1] [list /nonexistent/passrule.dat 11e-9 12e-9 1]] {
+            [list $path 11e-9 25e-9 1]] {
         catch {held {*}$arguments} message
         set message
     }
-} -result {{the interval must end after it begins, got 1.2e-8 to 1.1e-8} {level must be 0 or 1, got "high"} {time 25.0000 ns lies outside the waveform} {waveform /nonexistent/passrule.dat is missing or unreadable}}
+} -result {{the interval must end after it begins, got 1.2e-8 to 1.1e-8} {level must be 0 or 1, got "high"} {time 25.0000 ns lies outside the waveform}}
 
 # BAD FILES
 test passrule-4.1 {missing file} -body {

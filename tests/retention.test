@@ -480,6 +480,10 @@ test retention-6.12 {a flip in the first held phase, the edges after the restart
     list [dict get $rule pass] [hold::judge $folder 1.2 $schedule]
 } -result {1 {pass 0 reason {Q held at 1 from 5.000 to 55.000 ns, dip to 0.000 of VDD at 30.02 ns}}}
 
+test retention-6.13 {ngspice left no waveform} -body {
+    hold::judge [finished no_wave] 1.2 [hold::slowed low 1 50e-9]
+} -returnCodes error -match glob -result {ngspice wrote no wave.dat in *no_wave, see *no_wave/run.log*}
+
 # SIMULATION
 # The coarse step of a stop must leave the clocked parts as a fine step
 # everywhere would, on the schematic x1 at tt and 125 C: the same verdict,
