@@ -155,6 +155,13 @@ test upset-2.9 {a run that ends before the window fails the verdict} -body {
     upset::verdict [file join $scratch short.dat] {time 0 end 1e-9 edges {}} x 1.2 0
 } -returnCodes error -match glob -result {*before the judged window ends}
 
+test upset-2.10 {a strike that leaves its net where the unstruck run has it fails the verdict} -body {
+    write_file [file join $scratch still.dat] "0 0 0.5\n0.5e-9 0 0.5\n1e-9 0 0.5\n1.5e-9 0 0.5\n"
+    set reference [dict create time 0.2e-9 end 1.2e-9 edges {} \
+        wave [dict create time {0 2e-9} x {0.5 0.5}]]
+    upset::verdict [file join $scratch still.dat] $reference x 1.2 0
+} -returnCodes error -match glob -result {*the strike moved net x by 0 V only}
+
 # BISECTION
 test upset-3.1 {the least over the cases is found, the second case lower} -body {
     set result [search_one {3e-15 2e-15}]
@@ -176,7 +183,7 @@ test upset-3.3 {eight steps leave about 1 % between survived and upset} -body {
 test upset-3.4 {a case that upsets at a charge its lead survived joins the lead} -body {
     set result [search_one {2.5e-15 2.45e-15 3e-15}]
     list [dict get $result case] [dict get $result lead] [expr {[dict get $result charge] >= 2.45e-15}]
-} -result {1 {0 1} 1}
+} -result {1 {1 0} 1}
 
 test upset-3.5 {the bracket widens up to reach a Qcrit far above C VDD} -body {
     set result [search_one {150e-15}]
@@ -213,7 +220,12 @@ test upset-3.11 {a search over some of the cases names the cell's case} -body {
         two [dict create cell cell net net cases {0} capacitance 2e-15]]
     set results [upset::searches $searches 1.2 [list threshold_round {2e-15 3e-15 4e-15 2.5e-15}]]
     list [dict get $results one case] [dict get $results one lead] [dict get $results two case]
-} -result {3 {1 3} 0}
+} -result {3 {3 1} 0}
+
+test upset-3.12 {a case outside the lead is struck only at the charges that the lead survived last} -body {
+    search_one {2.5e-15 2.45e-15 3e-15}
+    list [dict get $struck 2] [expr {[dict get $struck 0] < 12}]
+} -result {2 1}
 
 # NETS
 test upset-4.1 {every net but the supplies and the inputs is struck} -body {
@@ -234,9 +246,10 @@ test upset-4.4 {a line that is no element fails} -body {
 } -returnCodes error -match glob -result {*unexpected line*}
 
 test upset-4.5 {the cases of a divider and of the prescaler} -body {
-    list [llength [upset::cases sn_tspcdiv2_x1]] [llength [upset::cases sn_presc23_x1]] \
-        [dict get [lindex [upset::cases sn_presc23_x1] end] name]
-} -result {4 10 {div3, state 00, 75 %}}
+    list [llength [upset::cases sn_tspcdiv2_x1 {0.25 0.75}]] [llength [upset::cases sn_presc23_x1 {0.25 0.75}]] \
+        [dict get [lindex [upset::cases sn_presc23_x1 {0.25 0.75}] end] name] \
+        [dict get [lindex [upset::cases sn_tspcdiv2_x1 {0.0625}] 0] name]
+} -result {4 10 {div3, state 00, 75 %} {Q at 1, 6.25 %}}
 
 test upset-4.6 {ngspice that fails fails the round} -constraints ngspice -body {
     upset::simulate [dict create [file join $scratch broken] "* broken\nr1 a\n.end\n"] 1
@@ -298,7 +311,7 @@ test upset-5.7 {a reader that fails fails the nodes} -body {
 
 # BENCH
 test upset-6.1 {the bench fails on a missing netlist} -body {
-    set environment [list SIGNOFF_HEADER=[file join $scratch header.spice] \
+    set environment [list SIGNOFF_HEADER=[file join $scratch header.spice] SIGNOFF_CORNER=tt \
         SIGNOFF_NETLIST=[file join $scratch none.spice] SIGNOFF_DIR=$scratch SIGNOFF_VDD=1.2]
     list [catch {exec env {*}$environment tclsh [file join $root upset bench.tcl]} message] $message
 } -result {1 {upset bench: netlist */none.spice is missing}} -match glob

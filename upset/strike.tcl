@@ -29,6 +29,14 @@ proc strike::element {name net direction amplitude time supply} {
     format "i%s %s %s exp(0 %s %s %.12g %s %.12g)" $name {*}$nodes $amplitude $time $rise $time $fall
 }
 
+# Values of the exp source for ngspice's alter command, which changes a
+# strike between runs of one deck without a reset
+proc strike::values {amplitude time} {
+    variable rise
+    variable fall
+    format "\[ 0 %.12g %.12g %.12g %.12g %.12g \]" $amplitude $time $rise $time $fall
+}
+
 # A net above half the supply is pulled down, any other up.
 proc strike::direction {level vdd} {
     expr {$level > $vdd / 2.0 ? "down" : "up"}

@@ -8,8 +8,10 @@ namespace eval upset {
     variable edge 40e-12
     variable first 0.25e-9
 
-    # strike instants as fractions of a period after a rising edge
-    variable instants {0.25 0.75}
+    # Strike instants as fractions of a period after a rising edge. The scan
+    # of upset/scan.tcl added 6.25 and 12.5 % to the middles of the two
+    # phases (doc/upset.md, "Strike-time scan").
+    variable instants {0.0625 0.125 0.25 0.75}
 
     # judged periods after a strike, and the largest move of a Q edge
     variable cycles 4
@@ -198,7 +200,8 @@ proc upset::reference_deck {includes cell mode vdd nets stop} {
 
 # Struck runs of the cell in a mode, one after another in one ngspice. Each
 # run is a dict of net, direction, charge, time and stop, and writes Q and
-# its net to run_N.dat.
+# its net to run_N.dat. Every tran starts again from the operating point, so
+# only the strike's source changes between runs.
 proc upset::batch_deck {includes cell mode vdd runs} {
     variable step
     set lines [bench_lines "$cell upsets, $mode" $includes $cell $mode $vdd]
@@ -211,27 +214,24 @@ proc upset::batch_deck {includes cell mode vdd runs} {
             dict set sources $key a[dict size $sources]
         }
     }
-    set parameters [list "ts=0"]
-    dict for {key parameter} $sources {
+    dict for {key name} $sources {
         lassign $key net direction
-        lappend lines [strike::element $parameter [node $net] $direction "{$parameter}" "{ts}" vdd]
-        lappend parameters "$parameter=0"
+        lappend lines [strike::element $name [node $net] $direction 0 0 vdd]
     }
-    lappend lines ".param [join $parameters]"
 
     lappend lines "" .control "set wr_singlescale" "set numdgt=12"
     set index 0
     foreach run $runs {
-        set parameter [dict get $sources [list [dict get $run net] [dict get $run direction]]]
-        lappend lines [format "alterparam ts=%.12g" [dict get $run time]]
-        lappend lines [format "alterparam %s=%.12g" $parameter [strike::amplitude [dict get $run charge]]]
-        lappend lines reset
+        set name [dict get $sources [list [dict get $run net] [dict get $run direction]]]
+        set time [dict get $run time]
+        lappend lines "alter @i$name\[exp\] = [strike::values [strike::amplitude [dict get $run charge]] $time]"
         lappend lines [format "tran %.12g %.12g 0 %.12g" $step [dict get $run stop] $step]
         set saved v(q)
         if {[dict get $run net] ne "q"} {
             lappend saved "v([node [dict get $run net]])"
         }
-        lappend lines "wrdata run_$index.dat [join $saved]" "alterparam $parameter=0" "destroy all"
+        lappend lines "wrdata run_$index.dat [join $saved]" "alter @i$name\[exp\] = [strike::values 0 $time]" \
+            "destroy all"
         incr index
     }
     lappend lines .endc .end
@@ -454,6 +454,12 @@ proc upset::verdict {path reference net vdd measure} {
         return -code error [format "%s ends at %.4f ns, before the judged window ends" $path \
             [expr {[lindex $times end] * 1e9}]]
     }
+
+    # A strike that never reached its net would pass for a survival.
+    set step [excursion $times [dict get $wave $net] [dict get $reference wave] $net $time [expr {$time + $settle}]]
+    if {!($step > 1e-4)} {
+        return -code error [format "%s: the strike moved net %s by %.3g V only" $path $net $step]
+    }
     set reason [difference [dict get $reference edges] \
         [edges $times [dict get $wave q] $vdd $time [dict get $reference end]]]
     dict create upset [expr {$reason ne ""}] reason $reason
@@ -564,12 +570,36 @@ proc upset::others {all lead} {
     lmap index $all {if {$index in $lead} continue; set index}
 }
 
+# The newest cases lead, because they upset below the charge that the
+# others survived.
 proc upset::join_cases {lead hit} {
-    lsort -integer -unique [concat $lead $hit]
+    set joined $hit
+    foreach index $lead {
+        if {$index ni $joined} {
+            lappend joined $index
+        }
+    }
+    return $joined
 }
 
+# Whether every lead case survives the charge. A lead case already known to
+# upset there decides at once, and the others are struck one at a time, in
+# order, up to the first that upsets.
 proc upset::survives {lead charge} {
-    expr {![llength [upsets $lead $charge]]}
+    variable memory
+    set name [info coroutine]
+    set key [format %.6e $charge]
+    foreach index $lead {
+        if {[dict exists $memory $name $index $key] && [dict get $memory $name $index $key]} {
+            return 0
+        }
+    }
+    foreach index $lead {
+        if {[llength [upsets [list $index] $charge]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Cases among those given that upset at the charge. Strikes not struck yet
@@ -780,4 +810,19 @@ proc upset::line {short net result cases vdd} {
     format "%s %s: Qcrit %.3f fC in case %s, C %.3f fF, C VDD/2 %.3f fC" $short $net \
         [expr {[dict get $result charge] * 1e15}] [dict get [lindex $cases [dict get $result case]] name] \
         $capacitance [expr {$capacitance * $vdd / 2}]
+}
+
+# CPU seconds of this process and of the runs it has waited for, from
+# /proc/self/stat, for the stage times that .ci/run prints
+proc upset::cpu {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    # fields after the command name, which may hold spaces
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    set ticks 0
+    foreach index {11 12 13 14} {
+        incr ticks [lindex $fields $index]
+    }
+    expr {$ticks / double([exec getconf CLK_TCK])}
 }
