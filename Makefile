@@ -17,7 +17,7 @@ VERILOG = $(CELLS:%=build/verilog/%.v)
 export PDK = ihp-sg13g2
 export PDK_ROOT
 
-.PHONY: all cells layout characterise views block check test signoff sizing clean
+.PHONY: all cells layout characterise views block check test signoff sizing upset scan clean
 .DELETE_ON_ERROR:
 
 all: cells block
@@ -99,6 +99,16 @@ signoff: all
 sizing:
 	tclsh benches/sizing.tcl
 	tclsh benches/sizing_x2.tcl
+
+# UPSET STUDY
+# doc/upset.md from the last full signoff run, and the review scripts that
+# run outside CI and write upset/scan.csv and upset/step.csv
+upset:
+	tclsh upset/report.tcl build/signoff/dividers/spec doc/upset.md
+
+scan: $(EXTRACTED)
+	tclsh upset/scan.tcl
+	tclsh upset/step.tcl
 
 clean:
 	rm -rf build

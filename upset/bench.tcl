@@ -5,7 +5,7 @@ proc fail {message} {
     divider::stop upset $message
 }
 
-set inputs [divider::inputs upset PYTHON_EXE]
+set inputs [divider::inputs upset {PYTHON_EXE SIGNOFF_CORNER}]
 set vdd [dict get $inputs vdd]
 set netlist [dict get $inputs netlist]
 set directory [dict get $inputs directory]
@@ -67,10 +67,11 @@ dict for {cell entry} $cells {
     puts [format "%s_qcrit_min_fc = %.4g" $short [expr {[dict get $results $cell $least charge] * 1e15}]]
     puts [format "%s_spacing_um = %.4f" $short [dict get $spacing distance]]
 }
-puts [format "upset study: %d strikes in %.1f s" [dict get $study strikes] $seconds]
+puts [format "upset study at %s: %d strikes and %d test charges, %.0f s wall, %.0f s CPU" \
+    $env(SIGNOFF_CORNER) [dict get $study strikes] [dict get $study tests] $seconds [upset::cpu]]
 
 # results for doc/upset.md
 set channel [open [file join $directory upset.dict] w]
 puts $channel [list vdd $vdd cells $cells results $results spacings $spacings \
-    strikes [dict get $study strikes] seconds $seconds step $upset::step]
+    strikes [dict get $study strikes] tests [dict get $study tests] seconds $seconds step $upset::step]
 close $channel

@@ -85,6 +85,7 @@ set netlist [dict get $inputs netlist]
 set directory [dict get $inputs directory]
 set includes [dict get $inputs includes]
 set workers [divider::workers 2]
+set start [clock milliseconds]
 
 # BISECTION
 set cells {}
@@ -224,6 +225,9 @@ dict for {key plan} $plans {
         charges $charges]
 }
 puts "offset_steps = $largest"
+puts [format "sweep at %s: %d bisection strikes, %d sweep runs, %.0f s wall, %.0f s CPU" $env(SIGNOFF_CORNER) \
+    [dict get $study strikes] [expr {[dict size $decks] + [dict size $plans]}] \
+    [expr {([clock milliseconds] - $start) / 1000.0}] [upset::cpu]]
 
 # results for doc/upset.md
 set channel [open [file join $directory sweep.dict] w]
