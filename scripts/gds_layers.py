@@ -36,8 +36,12 @@ KNOWN_FAULTS = {
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
+# word before each message, which a script that imports this one may change
+PREFIX = "error"
+
+
 def fail(message):
-    print(f"error: {message}", file=sys.stderr)
+    print(f"{PREFIX}: {message}", file=sys.stderr)
     sys.exit(1)
 
 

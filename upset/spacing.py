@@ -3,13 +3,13 @@ import itertools
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError as error:
-    sys.exit(f"spacing: {sys.executable} has no KLayout module ({error}), "
-             "run this script with the Python that PYTHON_EXE names")
+# The GDS reader of the build's layer check, with its messages in our name
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import gds_layers  # noqa: E402
+from gds_layers import db  # noqa: E402
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+gds_layers.PREFIX = "spacing"
+
 DEFAULT_SUPPLIES = ["VDD", "VSS"]
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -27,26 +27,7 @@ class Parser(argparse.ArgumentParser):
 
 # INPUTS
 def load_layout(path, cell_name):
-    if not os.path.isfile(path):
-        fail(f"{path} is missing")
-    if not os.access(path, os.R_OK):
-        fail(f"{path} is unreadable")
-
-    # KLayout picks its reader from the content, so a text file named .gds
-    # could still read as a layout.
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            fail(f"{path} is not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path} does not read as GDS: {error}")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        names = " ".join(sorted(other.name for other in layout.each_cell()))
-        fail(f"{path} has no cell {cell_name} (cells: {names or 'none'})")
+    layout, cell = gds_layers.load(path, cell_name)
     cell.flatten(True)
     return layout, cell
 

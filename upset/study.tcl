@@ -561,8 +561,20 @@ proc upset::bisector {count capacitance vdd {first 0}} {
         set lead [join_cases $lead $hit]
     }
 
+    # the first lead case that upset at the charge found
     set upset [dict get $result high]
-    set setting [lindex [upsets $lead $upset] 0]
+    set setting ""
+    set key [format %.6e $upset]
+    foreach index $lead {
+        if {[dict exists $upset::memory [info coroutine] $index $key] &&
+                [dict get $upset::memory [info coroutine] $index $key]} {
+            set setting $index
+            break
+        }
+    }
+    if {$setting eq ""} {
+        set setting [lindex [upsets $lead $upset] 0]
+    }
     dict create bound exact charge $upset survived $survived case $setting low $low high $high lead $lead
 }
 
