@@ -9,8 +9,8 @@ set cell sn_tspcdiv2_x1
 set net x
 set case_index 0
 set steps {1 2 5 10}
-set low 1.5e-15
-set high 2.5e-15
+set low 1.2e-15
+set high 2.0e-15
 set count 14
 
 set root $divider::root
