@@ -67,11 +67,12 @@ dict for {cell entry} $cells {
     puts [format "%s_qcrit_min_fc = %.4g" $short [expr {[dict get $results $cell $least charge] * 1e15}]]
     puts [format "%s_spacing_um = %.4f" $short [dict get $spacing distance]]
 }
+set cpu [upset::cpu]
 puts [format "upset study at %s: %d strikes and %d test charges, %.0f s wall, %.0f s CPU" \
-    $env(SIGNOFF_CORNER) [dict get $study strikes] [dict get $study tests] $seconds [upset::cpu]]
+    $env(SIGNOFF_CORNER) [dict get $study strikes] [dict get $study tests] $seconds $cpu]
 
 # results for doc/upset.md
 set channel [open [file join $directory upset.dict] w]
 puts $channel [list vdd $vdd cells $cells results $results spacings $spacings \
-    strikes [dict get $study strikes] tests [dict get $study tests] seconds $seconds step $upset::step]
+    strikes [dict get $study strikes] tests [dict get $study tests] seconds $seconds cpu $cpu step $upset::step]
 close $channel

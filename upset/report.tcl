@@ -72,6 +72,26 @@ proc csv {path} {
     return $rows
 }
 
+# Instants in words, as 6.25, 12.5, 25 and 75 %
+proc instants {list} {
+    set words [lmap instant $list {format %g [expr {$instant * 100}]}]
+    if {[llength $words] == 1} {
+        return "[lindex $words 0] %"
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end] %"
+}
+
+# first line of a generated table, which names its writer and run
+proc comment {path} {
+    set channel [open $path r]
+    set line [gets $channel]
+    close $channel
+    if {![string match "# written by *" $line]} {
+        fail "$path does not begin with the line that names its writer"
+    }
+    return $line
+}
+
 proc fc {charge} {
     format %.3f [expr {$charge * 1e15}]
 }
@@ -86,7 +106,7 @@ set vdd [dict get $study vdd]
 set lines {}
 lappend lines "# Upset study of the Release 1 cells" ""
 lappend lines "This file is written by \`tclsh upset/report.tcl\` from the folder of a run of \`signoff run signoff/dividers.toml\` (benches upset at tt and sweep at tt and ss), and from upset/scan.csv and upset/step.csv, which the review scripts upset/scan.tcl and upset/step.tcl write. Every figure below comes from those runs." ""
-lappend lines "Every net of each cell but the supplies and the input pins is struck on the extracted netlist at tt ([format %g $vdd] V, 25 C) with a double-exponential current (rise 5 ps, fall 50 ps). A net above VDD/2 at the strike is pulled down, any other up. CLK runs at 1 GHz with 40 ps edges, Q carries the divider bench's load, and each strike lands at [join [lmap instant $upset::instants {format "%g %%" [expr {$instant * 100}]}] { and }] of the period after a rising edge in every state of the cell. A strike upsets the cell when Q's edges over the next four periods differ from the unstruck run's, an edge moved by more than 100 ps included. Qcrit is the least charge that upsets a net in any case, found by a log bisection of 8 steps, and the table gives the lowest charge that upset with the case that set it. The bracket starts at 0.25 to 4 times C VDD, where C is the net's total capacitance, measured from the largest step that a 0.1 fC test charge gives in any case. C VDD/2 is given beside Qcrit as a first-order figure only. The largest time step is [format %g [expr {[dict get $study step] * 1e12}]] ps (\"Time step\" below)." ""
+lappend lines "Every net of each cell but the supplies and the input pins is struck on the extracted netlist at tt ([format %g $vdd] V, 25 C) with a double-exponential current (rise 5 ps, fall 50 ps). A net above VDD/2 at the strike is pulled down, any other up. CLK runs at 1 GHz with 40 ps edges, Q carries the divider bench's load, and each strike lands at [instants $upset::instants] of the period after a rising edge in every state of the cell. A strike upsets the cell when Q's edges over the next four periods differ from the unstruck run's, an edge moved by more than 100 ps included. Qcrit is the least charge that upsets a net in any case, found by a log bisection of 8 steps, and the table gives the lowest charge that upset with the case that set it. The bracket starts at 0.25 to 4 times C VDD, where C is the net's total capacitance, measured from the largest step that a 0.1 fC test charge gives in any case. A net that is driven in every case gives back part of the test charge before its step peaks, so its C reads high (Q most of all). C VDD/2 is given beside Qcrit as a first-order figure only. The largest time step is [format %g [expr {[dict get $study step] * 1e12}]] ps (\"Time step\" below)." ""
 
 set cells [dict get $study cells]
 set results [dict get $study results]
@@ -129,8 +149,12 @@ dict for {cell entry} $cells {
     lappend lines "" [format "The spacing of %s, the least distance between the source and drain diffusions of two sensitive nodes, is %s um, between %s (upset.%s_spacing_um)." \
         $cell [dict get $spacing distance] [join [dict get $spacing pair] { and }] $short] ""
 }
-lappend lines [format "The study ran %d strikes and %d test charges in %.0f s on the run's workers." \
-    [dict get $study strikes] [dict get $study tests] [dict get $study seconds]] ""
+set cost [format "The study ran %d strikes and %d test charges in %.0f s" \
+    [dict get $study strikes] [dict get $study tests] [dict get $study seconds]]
+if {[dict exists $study cpu]} {
+    append cost [format ", with %.0f s of CPU" [dict get $study cpu]]
+}
+lappend lines "$cost." ""
 
 # SWEEP
 lappend lines "## Independent sweep" ""
@@ -141,7 +165,11 @@ foreach path [found $folder sweep.dict] {
     dict for {cell entry} [dict get $sweep results] {
         dict for {net result} $entry {
             set first [dict get $result first]
-            set upset [expr {$first eq "" ? "none up to 1.5 Qcrit" : [fc [lindex [dict get $result charges] $first]]}]
+            if {$first eq ""} {
+                set upset "none up to 1.5 Qcrit"
+            } else {
+                set upset [fc [lindex [dict get $result charges] $first]]
+            }
             lappend lines "| [dict get $sweep corner] | $cell | $net | [fc [dict get $result charge]] | $upset | [dict get $result offset] |"
         }
     }
@@ -150,8 +178,9 @@ lappend lines ""
 
 # SCAN
 lappend lines "## Strike-time scan" ""
-lappend lines "upset/scan.tcl bisects each cell's least net at 16 instants over one period in each state, each case on its own, at tt. An instant whose Qcrit is more than 10 % below the figure at the two instants 25 % and 75 % joins the study's strike list, which now holds [join [lmap instant $upset::instants {format "%g %%" [expr {$instant * 100}]}] {, }]. \"above 200\" marks a case that survives 200 fC." ""
+lappend lines "upset/scan.tcl bisects each cell's least net at 16 instants over one period in each state, each case on its own, at tt. An instant whose Qcrit is more than 10 % below the figure at the two instants 25 % and 75 % joins the study's strike list, which now holds [instants $upset::instants]. \"above 200\" marks a case that survives 200 fC." ""
 set scan [csv [file join $root upset scan.csv]]
+lappend lines "The run: [string range [comment [file join $root upset scan.csv]] 2 end]." ""
 set scanned [lsort -unique [lmap row $scan {list [dict get $row cell] [dict get $row net]}]]
 foreach pair $scanned {
     lassign $pair cell net
@@ -210,6 +239,7 @@ lappend lines "## Time step" ""
 lappend lines "upset/step.tcl bisects the x1's least net in the case that set it with 14 steps on a fixed bracket, at several largest time steps. The study uses the largest step whose Qcrit lies within 1 % of the 1 ps run's." ""
 lappend lines "| largest step (ps) | survived (fC) | upset (fC) | against 1 ps | run time (s) |" "|---|---|---|---|---|"
 set steps [csv [file join $root upset step.csv]]
+lappend lines "The run: [string range [comment [file join $root upset step.csv]] 2 end]." ""
 set finest ""
 foreach row $steps {
     if {[dict get $row step_ps] == 1} {
