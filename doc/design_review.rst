@@ -194,22 +194,22 @@ These findings came from the review of steps 4r to 7 in "Design review of the ar
      - The x1's least nets x and px, and y and ny, are the drain and source of one transistor, so their diffusions are one gate length apart in any layout and gr_spacing_over_x1 could never reach 2.
      - high
      - Spacing is measured between channel-connected nodes, supplies left out.
-     - the spacing reader, step 5 (unbuilt:spacing_reader), and the goal gr_spacing_over_x1, step 6
+     - *exists*: upset/spacing.py groups nets joined through one transistor's channel into nodes, supplies left out, and the upset bench measures the spacing between sensitive nodes (upset/nodes.tcl). tests/spacing.test checks that the x1's nodes are exactly px+x, ny+y, nq+qb and q, and that a series pair joins through its uncontacted diffusion while a net across VSS stays apart. The goal gr_spacing_over_x1 waits on the gr cell (step 6)
    * - U2
      - The built GDS carries text only on the pins, so a spacing reader cannot find the inner nets by their CDL names.
      - high
      - Each .mag labels its inner nets with their CDL names, or the reader names them through an LVS compare, and a struck net that is not found fails.
-     - the spacing reader and its tests, step 5 (unbuilt:spacing_reader)
+     - *exists*: upset/spacing.py names the layout's nets through a KLayout compare against cdl/CELL.cdl and fails on a struck net that it cannot find. tests/spacing.test finds every struck net of the three cells and fails on a missing or renamed label, an unmatched device and a struck net that is not in the cell
    * - U3
      - The upset study costs about 42 to 44 core-minutes, not 18.
      - high
      - Bracket from the measured total capacitance, input pins left out, bisection over all cases at once, a budget of about 30 core-minutes.
-     - the upset study, step 5 (unbuilt:upset_study)
+     - *exists*: the bracket starts from the measured total capacitance, MC and CLK are not struck, each net's bisection runs on a set of lead cases that every other case is checked against at the end, strikes are batched several to an ngspice, and the largest step is 5 ps (upset/step.tcl). The cost is in "Upset study of the Release 1 cells" and in .ci/run's stage times
    * - U4
      - The extracted netlist's C entries hold only wiring, so a hand check of Qcrit from them fails a correct study and passes a halved one.
      - medium
      - The total capacitance is measured by a small-charge run, the independent sweep is the second simulation, and the strike source's charge is tested within 2 %.
-     - the upset study and the sweep, step 5 (unbuilt:upset_study, unbuilt:independent_sweep)
+     - *exists*: the total capacitance comes from a 0.1 fC test charge in every case of the net (x of the x1: 2.13 fF). tests/upset.test checks the strike source's delivered charge within 2 % in both directions and the capacitance method on a floating 2 fF net, and the sweep bench (row qcrit_sweep, at tt and ss) is the second simulation of each cell's least Qcrit
    * - U5
      - A single stop with the level test still disagrees with the clocked check at ff and 125 C, because after a long high phase QB starts the low phase near 0.33 V and Q dips there.
      - medium

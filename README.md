@@ -53,6 +53,18 @@ The evidence that no valid form of our Liberty changes this comes from one-insta
 
 A user of the x1 or the x2 can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0656 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. "Routed block sn_divblock", section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
 
+## Upset study
+
+The cells work in a radiation field, so upset/ strikes every net of each cell but the supplies and the input pins with a double-exponential charge pulse on the extracted netlist at tt, and finds each net's critical charge (Qcrit) by log bisection over every state of the cell and four strike instants. upset/spacing.py reads the layout, groups the nets joined through one transistor's channel into nodes, and measures the distance between the diffusions of the sensitive nodes. doc/upset.md gives every net, node and distance, the independent sweep, the strike-time scan and the time step, and names the runs behind them. These figures are from `signoff run signoff/dividers.toml` (bench upset at tt).
+
+| cell | least Qcrit | net and case that set it | spacing of sensitive nodes |
+|---|---|---|---|
+| sn_tspcdiv2_x1 | 1.570 fC | x, Q at 1, 6.25 % of the period after CLK rises | 0.67 um |
+| sn_tspcdiv2_x2 | 1.681 fC | x, Q at 1, 6.25 % | 0.67 um |
+| sn_presc23_x1 | 1.969 fC | x1, by 2 in state 10, 6.25 % | 0.21 um |
+
+The strike instants were first the middles of the two clock phases. The scan of upset/scan.tcl found each cell's least net 12 to 20 % easier to upset early in CLK's high phase, so 6.25 and 12.5 % of the period joined the list. The bench sweep strikes each cell's least net again with 21 charges from 0.5 to 1.5 times its Qcrit, with its own decks, at tt and ss (row qcrit_sweep). `make upset` writes doc/upset.md from the last full signoff run, and `make scan` reruns the two review scripts, which take a few minutes on 8 cores and are not part of CI.
+
 ## Routed block
 
 block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them, an sn_tspcdiv2_x2 that drives a port on the far edge of the block, and an sn_presc23_x1 whose MC comes from a kit sg13g2_dfrbp_1 clocked by its own output. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
