@@ -50,6 +50,10 @@ Poly over Activ would make a transistor, so the well-tie strip is cut where the 
 
 In the upper row a Metal1 strap on CLK runs beside the QB wiring for about 2 um, which gives 0.70 fF between CLK and QB in the netlist of `signoff extract`. It was drawn to keep the 20 MHz point of the slow-clock row at ff and 125 C, where the falling CLK edge pulls QB down through it. The runs that showed that need were made with the divider decks' old step of a hundredth of a period, which the next section shows to be too coarse, so the strap's part in the margin was not measured again. We kept it.
 
+### CLK to QB strap
+
+Stage X was narrowed after the strap was drawn, so we asked again whether the x1 needs it. benches/review/strap.tcl runs the slow-clock row's case at ff, 1.32 V and 125 C (150 ps CLK edges, 10 fF on Q) on the extracted x1 as built and on a copy of its netlist without the 0.70 fF between CLK and QB, the capacitance that the strap adds. At the 10 ps step the x1 as built passes at 20 and 50 MHz. Without the strap it passes at 50 MHz and fails at 20 MHz, where Q dips to 0.873 of VDD inside a high interval. The strap is still needed, and sn_tspcdiv2_gr keeps one of the same size.
+
 ### Stage X pull-up
 
 With the divider decks' step limited to 10 ps ("sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Integration method"), the x1 with MP1 and MP2 at 0.70 um failed the slow-clock row at 20 MHz, ff and 125 C. Q held 0.914 of VDD through the CLK-low half of each high interval and dipped to 0.882 at the start of the rising CLK edge that ends it. The inner nodes of one such run (a hand-edited deck that we did not keep) showed the cause. While CLK is high and Q high, X floats low, because MP1 is off and MN1's gate QB is low. Leakage through MP1 and MP2 lifts X to about 0.17 V over the 25 ns phase, MN2 then draws Y down from 1.28 to 0.74 V, and MP4 lifts QB to 0.28 V. When CLK falls, MN4 turns off before MP3 has precharged Y, so QB jumps to 0.54 V and stays there, which holds Q at 0.914 of VDD.
