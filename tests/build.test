@@ -209,4 +209,13 @@ test build-9.1 {the prescaler's .mag is what its script writes} -body {
     set same
 } -result 1
 
+test build-9.2 {the gr's .mag is what its script writes} -body {
+    set folder [exec mktemp -d /tmp/gr_layout.XXXXXX]
+    set path [file join $folder sn_tspcdiv2_gr.mag]
+    exec python3 [file join $build::root scripts gr_layout.py] $path
+    set same [expr {[build::read_text $path] eq [build::read_text [file join $build::root mag sn_tspcdiv2_gr.mag]]}]
+    file delete -force $folder
+    set same
+} -result 1
+
 cleanupTests
