@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = sn_tspcdiv2_x1 sn_tspcdiv2_x2 sn_presc23_x1
+CELLS = sn_tspcdiv2_x1 sn_tspcdiv2_x2 sn_presc23_x1 sn_tspcdiv2_gr
 CORNERS = tt ss ff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

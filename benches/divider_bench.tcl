@@ -50,6 +50,11 @@ set cells [dict create \
     x2 [dict create cell sn_tspcdiv2_x2 load 20e-15 includes $header start $divider::start] \
     kitdiv [dict create cell kit_divider load 10e-15 includes $kit start {}]]
 
+# The gr is searched while the netlist holds it.
+if {[holds $netlist sn_tspcdiv2_gr]} {
+    dict set cells gr [dict create cell sn_tspcdiv2_gr load 10e-15 includes $header start $divider::start]
+}
+
 # The prescaler is searched in each mode while the netlist holds it.
 if {[holds $netlist $prescaler::cell]} {
     foreach mode {div2 div3} {

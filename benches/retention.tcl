@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
 set known [dict create \
     sn_tspcdiv2_x1 {figure x1_hold_ns load 10e-15} \
     sn_tspcdiv2_x2 {figure x2_hold_ns load 20e-15} \
+    sn_tspcdiv2_gr {figure gr_hold_ns load 10e-15} \
     $prescaler::cell {figure presc_hold_ns load 10e-15}]
 
 # The header sets models and temperature, so the deck gives no .temp.
@@ -12,8 +13,8 @@ set includes [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIS
 set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
-# The prescaler is measured by default while the netlist holds it. A missing
-# netlist is left to ngspice, which fails on it.
+# The gr and the prescaler are measured by default while the netlist holds
+# them. A missing netlist is left to ngspice, which fails on it.
 set text ""
 if {[file isfile $netlist]} {
     set channel [open $netlist r]
@@ -21,8 +22,10 @@ if {[file isfile $netlist]} {
     close $channel
 }
 set measured [expr {[llength $argv] ? $argv : {sn_tspcdiv2_x1 sn_tspcdiv2_x2}}]
-if {![llength $argv] && [regexp -nocase -line "^\\s*\\.subckt\\s+$prescaler::cell\\s" $text]} {
-    lappend measured $prescaler::cell
+foreach cell [list sn_tspcdiv2_gr $prescaler::cell] {
+    if {![llength $argv] && [regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+        lappend measured $cell
+    }
 }
 foreach cell $measured {
     if {![dict exists $known $cell]} {

@@ -16,6 +16,7 @@ set includes [dict get $inputs includes]
 set cells {
     x1 sn_tspcdiv2_x1 10e-15 ""
     x2 sn_tspcdiv2_x2 20e-15 ""
+    gr sn_tspcdiv2_gr 10e-15 ""
     presc sn_presc23_x1 10e-15 div2
     presc sn_presc23_x1 10e-15 div3
 }
@@ -44,7 +45,7 @@ if {[catch {
 
 # VERDICTS
 # Signoff reads every "name = number" line, so the verdicts are printed without one.
-set failures [dict create x1 0 x2 0 presc 0]
+set failures [dict create x1 0 x2 0 presc 0 gr 0]
 foreach run $runs {
     set folder [dict get $run folder]
     set frequency [dict get $run frequency]

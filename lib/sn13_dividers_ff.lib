@@ -577,4 +577,152 @@ library (sn13_dividers_ff) {
       }
     }
   }
+  cell (sn_tspcdiv2_gr) {
+    area : 43.5456;
+    cell_leakage_power : 1.48832e+07;
+    leakage_power () {
+      value : 1.3815e+06;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 2.83849e+07;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 1.38151e+06;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 2.83849e+07;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0549153, 0.0709123, 0.0874342, 0.118322, 0.178993, 0.239513", \
+            "0.0591979, 0.0752598, 0.0918134, 0.12273, 0.183425, 0.243946", \
+            "0.0666068, 0.0826266, 0.0991732, 0.130125, 0.190844, 0.251377", \
+            "0.0770855, 0.0929682, 0.109467, 0.14042, 0.201179, 0.261728", \
+            "0.0888602, 0.105343, 0.121924, 0.15289, 0.213658, 0.274214", \
+            "0.0974914, 0.11462, 0.131692, 0.162845, 0.223622, 0.284181" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0171105, 0.0329158, 0.0534239, 0.0961091, 0.183547, 0.271564", \
+            "0.0172357, 0.0330461, 0.0535544, 0.0961787, 0.183596, 0.271628", \
+            "0.0172102, 0.0330854, 0.0535879, 0.0962026, 0.18361, 0.271655", \
+            "0.017221, 0.0330851, 0.0535622, 0.0961731, 0.183602, 0.271648", \
+            "0.0188816, 0.0340791, 0.0539873, 0.0962754, 0.18359, 0.27162", \
+            "0.0202594, 0.0354033, 0.0551428, 0.0968238, 0.183649, 0.271613" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0608323, 0.0741426, 0.0884812, 0.115228, 0.168084, 0.220781", \
+            "0.0642097, 0.0774937, 0.0917999, 0.118524, 0.171371, 0.224066", \
+            "0.0713043, 0.0845616, 0.0988384, 0.125531, 0.178365, 0.231063", \
+            "0.0809201, 0.0942335, 0.108502, 0.135174, 0.187985, 0.240673", \
+            "0.0904649, 0.103786, 0.118116, 0.144812, 0.197615, 0.250309", \
+            "0.0982959, 0.111571, 0.125758, 0.152464, 0.205314, 0.258015" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0133177, 0.0271898, 0.0444612, 0.0799916, 0.153047, 0.226609", \
+            "0.0133253, 0.0271807, 0.0444469, 0.0799835, 0.153055, 0.226613", \
+            "0.0133225, 0.0271744, 0.0444412, 0.0799641, 0.153055, 0.226628", \
+            "0.0134061, 0.0271788, 0.0444249, 0.0799683, 0.153056, 0.226621", \
+            "0.0132266, 0.0271767, 0.0445567, 0.08, 0.153091, 0.226661", \
+            "0.013459, 0.0269923, 0.0443815, 0.0800059, 0.153211, 0.226745" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.00286899, 0.00316204, 0.00327319, 0.00334458, 0.00337917, 0.00338753", \
+            "0.00258596, 0.00289299, 0.00299914, 0.00307364, 0.00311145, 0.00312083", \
+            "0.00268692, 0.00266652, 0.00274924, 0.00282629, 0.00287064, 0.00288121", \
+            "0.00225799, 0.00243244, 0.00251857, 0.00260179, 0.00265901, 0.00267501", \
+            "0.00224614, 0.00225582, 0.00231376, 0.00239032, 0.00245454, 0.00247449", \
+            "0.00212823, 0.00216045, 0.00221332, 0.00228713, 0.00235553, 0.00237778" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0130511, 0.0129187, 0.0130255, 0.013151, 0.0132535, 0.0132975", \
+            "0.0128225, 0.012718, 0.012829, 0.0129508, 0.0130486, 0.0130907", \
+            "0.0133733, 0.0137531, 0.0137559, 0.0137485, 0.0137522, 0.0137567", \
+            "0.0122254, 0.0120853, 0.0121889, 0.0122952, 0.0123791, 0.0124172", \
+            "0.0127575, 0.0126927, 0.0127183, 0.0127469, 0.0127767, 0.0127941", \
+            "0.0126776, 0.0128082, 0.0128716, 0.0129159, 0.0129477, 0.0129646" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00626955;
+      rise_capacitance : 0.00626761;
+      rise_capacitance_range (0.00580428, 0.00668871);
+      fall_capacitance : 0.00627148;
+      fall_capacitance_range (0.00576949, 0.00675106);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0372259, 0.103698" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0178549, 0.0308993" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.0118082, 0.0127647, 0.0123597, 0.0124014, 0.0124125, 0.0122034" \
+          );
+        }
+      }
+    }
+  }
 }

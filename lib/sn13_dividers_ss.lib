@@ -577,4 +577,152 @@ library (sn13_dividers_ss) {
       }
     }
   }
+  cell (sn_tspcdiv2_gr) {
+    area : 43.5456;
+    cell_leakage_power : 2.35475e+06;
+    leakage_power () {
+      value : 775.896;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 4.70873e+06;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 775.896;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 4.70873e+06;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.137115, 0.175675, 0.215986, 0.29225, 0.442623, 0.592662", \
+            "0.143026, 0.181842, 0.222284, 0.298636, 0.449028, 0.599071", \
+            "0.153504, 0.192617, 0.233219, 0.309695, 0.460129, 0.610178", \
+            "0.167265, 0.206529, 0.247222, 0.323788, 0.474278, 0.624341", \
+            "0.183995, 0.223192, 0.263858, 0.340471, 0.491029, 0.641117", \
+            "0.200236, 0.239288, 0.279912, 0.356525, 0.50713, 0.657245" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0404101, 0.0792277, 0.129312, 0.23346, 0.446072, 0.659753", \
+            "0.0407874, 0.0795393, 0.129589, 0.233642, 0.446204, 0.659851", \
+            "0.0413213, 0.0800832, 0.130002, 0.233879, 0.446357, 0.659998", \
+            "0.0416121, 0.0804746, 0.130306, 0.234064, 0.446457, 0.660099", \
+            "0.0416466, 0.0805877, 0.130385, 0.234133, 0.446496, 0.66013", \
+            "0.0416693, 0.0805494, 0.130369, 0.234092, 0.446484, 0.660123" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.147289, 0.180582, 0.216803, 0.285224, 0.420845, 0.556118", \
+            "0.150826, 0.184087, 0.220266, 0.288665, 0.42428, 0.559552", \
+            "0.158291, 0.191502, 0.227612, 0.295972, 0.431577, 0.566846", \
+            "0.170137, 0.203309, 0.239348, 0.307667, 0.443252, 0.578517", \
+            "0.186528, 0.219684, 0.255678, 0.323944, 0.459501, 0.594759", \
+            "0.202476, 0.235653, 0.271623, 0.339859, 0.475383, 0.61063" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0309324, 0.0667058, 0.110058, 0.198809, 0.380895, 0.563813", \
+            "0.0309438, 0.0666827, 0.110035, 0.198805, 0.380918, 0.563814", \
+            "0.0309583, 0.06665, 0.10999, 0.198791, 0.380925, 0.56383", \
+            "0.0308546, 0.0666573, 0.109991, 0.198765, 0.38092, 0.56383", \
+            "0.0309903, 0.0665918, 0.109939, 0.198768, 0.38093, 0.563838", \
+            "0.0309068, 0.0666253, 0.109946, 0.198742, 0.380923, 0.563834" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.00239026, 0.00249713, 0.00255616, 0.00259547, 0.00245032, -0.00164096", \
+            "0.00215748, 0.00226118, 0.00232238, 0.00236399, 0.00220534, -0.0021161", \
+            "0.00213787, 0.00224062, 0.00230309, 0.00234808, 0.00216079, -0.00262821", \
+            "0.00203783, 0.00213557, 0.00219634, 0.00224417, 0.00200862, -0.00352108", \
+            "0.00192885, 0.00201684, 0.00207377, 0.00212352, 0.00180803, -0.00482922", \
+            "0.00186556, 0.00194514, 0.00199919, 0.00205053, 0.00162942, -0.00630735" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.00920464, 0.00929493, 0.00933965, 0.00938325, 0.00941889, 0.00942367", \
+            "0.00891506, 0.00900844, 0.00905275, 0.00909563, 0.00913101, 0.00913482", \
+            "0.0087662, 0.00886078, 0.00890202, 0.00894124, 0.00897479, 0.00897675", \
+            "0.00853936, 0.00862178, 0.00865682, 0.00869155, 0.0087234, 0.00872256", \
+            "0.00832783, 0.00840537, 0.00843866, 0.00846992, 0.00849929, 0.00849316", \
+            "0.00821236, 0.00829897, 0.00833337, 0.00836177, 0.008388, 0.00837459" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00600046;
+      rise_capacitance : 0.00599855;
+      rise_capacitance_range (0.00553965, 0.00643957);
+      fall_capacitance : 0.00600236;
+      fall_capacitance_range (0.00548954, 0.00645597);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0792358, 0.203186" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.044386, 0.137124" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.00781507, 0.00818643, 0.00801359, 0.0080402, 0.00809192, 0.00804395" \
+          );
+        }
+      }
+    }
+  }
 }

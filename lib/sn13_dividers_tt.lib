@@ -577,4 +577,152 @@ library (sn13_dividers_tt) {
       }
     }
   }
+  cell (sn_tspcdiv2_gr) {
+    area : 43.5456;
+    cell_leakage_power : 5.64322e+06;
+    leakage_power () {
+      value : 957.348;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 1.12855e+07;
+      when : "CLK&Q";
+    }
+    leakage_power () {
+      value : 957.354;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 1.12855e+07;
+      when : "CLK&!Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "CLK";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.082427, 0.106691, 0.132283, 0.180811, 0.27668, 0.372332", \
+            "0.0875265, 0.111945, 0.137612, 0.18621, 0.282086, 0.377735", \
+            "0.0964235, 0.120911, 0.146642, 0.195298, 0.291211, 0.38687", \
+            "0.108388, 0.132822, 0.158525, 0.207216, 0.303172, 0.398846", \
+            "0.123917, 0.148188, 0.173836, 0.222544, 0.318552, 0.414253", \
+            "0.138705, 0.163077, 0.188716, 0.237407, 0.333448, 0.429172" \
+          );
+        }
+        rise_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0251013, 0.0501569, 0.0825812, 0.149899, 0.287221, 0.425116", \
+            "0.0253607, 0.0502855, 0.0827376, 0.150042, 0.287312, 0.425177", \
+            "0.0256434, 0.0505994, 0.0829336, 0.150125, 0.28737, 0.425249", \
+            "0.0254688, 0.0506384, 0.0829718, 0.150169, 0.287386, 0.425257", \
+            "0.025731, 0.0506065, 0.0829367, 0.150143, 0.287375, 0.425251", \
+            "0.0264807, 0.0509444, 0.0830407, 0.150115, 0.287342, 0.425227" \
+          );
+        }
+        cell_fall (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0912321, 0.111449, 0.133172, 0.173696, 0.253816, 0.33373", \
+            "0.0947548, 0.11494, 0.136621, 0.177124, 0.257237, 0.337149", \
+            "0.102249, 0.122401, 0.144024, 0.184493, 0.264594, 0.344504", \
+            "0.113845, 0.134003, 0.15558, 0.196013, 0.276098, 0.356003", \
+            "0.127997, 0.148191, 0.169757, 0.21016, 0.290216, 0.370114", \
+            "0.139512, 0.159808, 0.181394, 0.221789, 0.30183, 0.381726" \
+          );
+        }
+        fall_transition (TIMING_DELAY_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0189926, 0.0403794, 0.0659608, 0.118462, 0.226531, 0.335357", \
+            "0.0190138, 0.0403718, 0.0659448, 0.118452, 0.226584, 0.335393", \
+            "0.0191923, 0.0403687, 0.065922, 0.118432, 0.226585, 0.335394", \
+            "0.0192626, 0.0402999, 0.0658592, 0.118404, 0.226579, 0.335392", \
+            "0.0192209, 0.0402252, 0.0658343, 0.1184, 0.226573, 0.33539", \
+            "0.0194495, 0.0404673, 0.065947, 0.118445, 0.226609, 0.335418" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.00267671, 0.00279552, 0.00287289, 0.00292624, 0.00295026, 0.00276457", \
+            "0.00244008, 0.00256234, 0.0026429, 0.00270085, 0.00272677, 0.00252564", \
+            "0.00239189, 0.00250449, 0.00258185, 0.00264345, 0.00267245, 0.00243944", \
+            "0.00221187, 0.00233906, 0.00241279, 0.0024789, 0.00251531, 0.00223032", \
+            "0.00206461, 0.00215829, 0.00222717, 0.00229694, 0.0023417, 0.00196948", \
+            "0.00198014, 0.00205942, 0.00212263, 0.00219239, 0.00224111, 0.00175328" \
+          );
+        }
+        fall_power (POWER_6x6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ( \
+            "0.0114013, 0.0115797, 0.0116618, 0.0117369, 0.0117961, 0.0118214", \
+            "0.0110404, 0.0112188, 0.0112962, 0.0113669, 0.0114233, 0.0114477", \
+            "0.0107109, 0.0107821, 0.0108257, 0.0108664, 0.0109013, 0.0109168", \
+            "0.0104834, 0.0105942, 0.0106186, 0.0106455, 0.0106755, 0.0106915", \
+            "0.0100426, 0.0101693, 0.0102428, 0.0102993, 0.0103433, 0.0103639", \
+            "0.0101415, 0.0102562, 0.0103022, 0.0103347, 0.0103625, 0.0103775" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.15;
+      capacitance : 0.00613756;
+      rise_capacitance : 0.00613566;
+      rise_capacitance_range (0.00568576, 0.00655797);
+      fall_capacitance : 0.00613947;
+      fall_capacitance_range (0.00562228, 0.00659686);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0497373, 0.150509" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_2) {
+          index_1 ("0.01, 0.15");
+          values ( \
+            "0.0278617, 0.0860746" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (passive_POWER_6) {
+          index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
+          values ( \
+            "0.00976776, 0.0103464, 0.0100296, 0.0100527, 0.0101305, 0.0100065" \
+          );
+        }
+      }
+    }
+  }
 }

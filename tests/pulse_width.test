@@ -138,6 +138,18 @@ test pulse_width-1.9 {OpenSTA uses the prescaler's widths at ff} -body {
     widths::run [widths::lib ff] sn_presc23_x1
 } -result {0 {pulse widths agree} {}}
 
+test pulse_width-1.10 {OpenSTA uses the gr's widths at tt} -body {
+    widths::run [widths::lib tt] sn_tspcdiv2_gr
+} -result {0 {pulse widths agree} {}}
+
+test pulse_width-1.11 {OpenSTA uses the gr's widths at ss} -body {
+    widths::run [widths::lib ss] sn_tspcdiv2_gr
+} -result {0 {pulse widths agree} {}}
+
+test pulse_width-1.12 {OpenSTA uses the gr's widths at ff} -body {
+    widths::run [widths::lib ff] sn_tspcdiv2_gr
+} -result {0 {pulse widths agree} {}}
+
 # HIGH OR LOW THE LARGER
 test pulse_width-2.1 {high pulse the larger} -body {
     set path [widths::liberty]
@@ -302,18 +314,21 @@ remote_divider/CLK (low)                0.0000    0.5538    0.5538 (MET)
 divider4/CLK (low)                      0.0000    0.5546    0.5546 (MET)
 divider8/CLK (high)                     0.0000    0.9470    0.9470 (MET)
 divider8/CLK (low)                      0.0000    1.0528    1.0528 (MET)
+guarded_divider/CLK (high)              0.0000    0.9469    0.9469 (MET)
+guarded_divider/CLK (low)               0.0000    1.0529    1.0529 (MET)
 
 instance divider2 sn_tspcdiv2_x1 0.031107 0.025304
 instance divider4 sn_tspcdiv2_x1 0.029011 0.023786
 instance divider8 sn_tspcdiv2_x1 0.024703 0.020583
 instance remote_divider sn_tspcdiv2_x2 0.026946 0.021706
 instance prescaler sn_presc23_x1 0.031757 0.025414
+instance guarded_divider sn_tspcdiv2_gr 0.024810 0.020655
 }
 
 test pulse_width-8.1 {block report read for our instances only} -body {
     lassign [widths::call block_pulse_width::parse $widths::block] checks cells
     list [dict keys $checks] [dict get $checks prescaler] [dict get $cells remote_divider]
-} -result {{prescaler divider2 remote_divider divider4 divider8} {high {0.0477 0.2159 0.1683} low {0.0492 0.2828 0.2336}} {sn_tspcdiv2_x2 0.026946 0.021706}}
+} -result {{prescaler divider2 remote_divider divider4 divider8 guarded_divider} {high {0.0477 0.2159 0.1683} low {0.0492 0.2828 0.2336}} {sn_tspcdiv2_x2 0.026946 0.021706}}
 
 test pulse_width-8.2 {block report without one pulse of an instance} -body {
     widths::call block_pulse_width::parse [regsub -line {^divider8/CLK \(low\).*$} $widths::block ""]

@@ -71,6 +71,7 @@ test slow_clock-2.1 {every cell and mode at every frequency} -body {
     lsort [glob -tails -directory [file join $scratch nowave] -type d *]
 } -result [lsort {sn_tspcdiv2_x1_at_20_MHz sn_tspcdiv2_x1_at_200_MHz sn_tspcdiv2_x1_at_1_GHz sn_tspcdiv2_x1_at_2_GHz
     sn_tspcdiv2_x2_at_20_MHz sn_tspcdiv2_x2_at_200_MHz sn_tspcdiv2_x2_at_1_GHz sn_tspcdiv2_x2_at_2_GHz
+    sn_tspcdiv2_gr_at_20_MHz sn_tspcdiv2_gr_at_200_MHz sn_tspcdiv2_gr_at_1_GHz sn_tspcdiv2_gr_at_2_GHz
     sn_presc23_x1_div2_at_20_MHz sn_presc23_x1_div2_at_200_MHz sn_presc23_x1_div2_at_1_GHz sn_presc23_x1_div2_at_2_GHz
     sn_presc23_x1_div3_at_20_MHz sn_presc23_x1_div3_at_200_MHz sn_presc23_x1_div3_at_1_GHz sn_presc23_x1_div3_at_2_GHz}]
 

@@ -149,6 +149,37 @@ dict for {cell entry} $cells {
     lappend lines "" [format "The spacing of %s, the least distance between the source and drain diffusions of two sensitive nodes, is %s um, between %s (upset.%s_spacing_um)." \
         $cell [dict get $spacing distance] [join [dict get $spacing pair] { and }] $short] ""
 }
+# GR BESIDE X1
+if {[dict exists $cells sn_tspcdiv2_gr] && [dict exists $cells sn_tspcdiv2_x1]} {
+    lappend lines "## sn_tspcdiv2_gr beside sn_tspcdiv2_x1" ""
+    lappend lines "The two cells have the same circuit, so their nets and nodes pair up by name." ""
+    lappend lines "| net | node | x1 Qcrit (fC) | gr Qcrit (fC) | x1 C (fF) | gr C (fF) |" "|---|---|---|---|---|---|"
+    foreach net [dict get $cells sn_tspcdiv2_x1 nets] {
+        if {![dict exists $results sn_tspcdiv2_gr $net]} {
+            fail "sn_tspcdiv2_gr has no net $net of sn_tspcdiv2_x1"
+        }
+        set row [list $net [dict get $spacings sn_tspcdiv2_x1 nets $net node]]
+        foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_gr} {
+            set result [dict get $results $cell $net]
+            lappend row [expr {[dict get $result bound] eq "exact" ? [fc [dict get $result charge]] : "above 200"}]
+        }
+        foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_gr} {
+            lappend row [format %.3f [expr {[dict get $results $cell $net capacitance] * 1e15}]]
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines "" "| node | nodes apart | x1 distance (um) | gr distance (um) |" "|---|---|---|---|"
+    dict for {pair distance} [dict get $spacings sn_tspcdiv2_x1 distances] {
+        set other [expr {[dict exists $spacings sn_tspcdiv2_gr distances $pair] ?
+            [dict get $spacings sn_tspcdiv2_gr distances $pair] : "none"}]
+        lappend lines "| [lindex $pair 0] | [lindex $pair 1] | $distance | $other |"
+    }
+    set ratio [expr {[dict get $spacings sn_tspcdiv2_gr distance] / double([dict get $spacings sn_tspcdiv2_x1 distance])}]
+    lappend lines "" [format "The gr's sensitive nodes are %s, at least %s um apart, %.2f times the x1's %s um (goal gr_spacing_over_x1, at least 2)." \
+        [join [dict get $spacings sn_tspcdiv2_gr sensitive] {, }] [dict get $spacings sn_tspcdiv2_gr distance] $ratio \
+        [dict get $spacings sn_tspcdiv2_x1 distance]] ""
+}
+
 set cost [format "The study ran %d strikes and %d test charges in %.0f s" \
     [dict get $study strikes] [dict get $study tests] [dict get $study seconds]]
 if {[dict exists $study cpu]} {

@@ -35,7 +35,8 @@ namespace eval upset {
     variable cells [dict create \
         sn_tspcdiv2_x1 {name x1 load 10e-15} \
         sn_tspcdiv2_x2 {name x2 load 20e-15} \
-        sn_presc23_x1 {name presc load 10e-15}]
+        sn_presc23_x1 {name presc load 10e-15} \
+        sn_tspcdiv2_gr {name gr load 10e-15}]
     variable supplies {vdd vss}
     variable inputs {clk mc}
 

@@ -61,7 +61,7 @@ if {[file normalize [info script]] ne [file normalize $argv0]} {
 # net below and nothing else from the study: its decks, its runs and its
 # reading of Q are its own, and only the netlist and the strike source are
 # shared.
-set nodes {sn_tspcdiv2_x1 x sn_tspcdiv2_x2 x sn_presc23_x1 x1}
+set nodes {sn_tspcdiv2_x1 x sn_tspcdiv2_x2 x sn_presc23_x1 x1 sn_tspcdiv2_gr x}
 set points 21
 set lowest 0.5
 set highest 1.5
@@ -73,7 +73,7 @@ set edge 40e-12
 set step 5e-12
 set judged 4
 set moved 100e-12
-set loads {sn_tspcdiv2_x1 10e-15 sn_tspcdiv2_x2 20e-15 sn_presc23_x1 10e-15}
+set loads {sn_tspcdiv2_x1 10e-15 sn_tspcdiv2_x2 20e-15 sn_presc23_x1 10e-15 sn_tspcdiv2_gr 10e-15}
 
 proc fail {message} {
     divider::stop sweep $message
