@@ -11,10 +11,10 @@ export SDC_FILE = $(ROOT)/block/sn_divblock.sdc
 
 # OUR CELLS
 export ADDITIONAL_SITES = sn13_dh
-export ADDITIONAL_LEFS = $(ROOT)/lef/sn13_site.lef $(ROOT)/build/lef/sn_tspcdiv2_x1.lef $(ROOT)/build/lef/sn_tspcdiv2_x2.lef $(ROOT)/build/lef/sn_presc23_x1.lef
+export ADDITIONAL_LEFS = $(ROOT)/lef/sn13_site.lef $(ROOT)/build/lef/sn_tspcdiv2_x1.lef $(ROOT)/build/lef/sn_tspcdiv2_x2.lef $(ROOT)/build/lef/sn_presc23_x1.lef $(ROOT)/build/lef/sn_tspcdiv2_gr.lef
 export ADDITIONAL_TYP_LIBS = $(ROOT)/build/lib/sn13_dividers_tt.lib
 export ADDITIONAL_LIBS = $(ROOT)/build/lib/sn13_dividers_tt.lib
-export ADDITIONAL_GDS = $(ROOT)/build/gds/sn_tspcdiv2_x1.gds $(ROOT)/build/gds/sn_tspcdiv2_x2.gds $(ROOT)/build/gds/sn_presc23_x1.gds
+export ADDITIONAL_GDS = $(ROOT)/build/gds/sn_tspcdiv2_x1.gds $(ROOT)/build/gds/sn_tspcdiv2_x2.gds $(ROOT)/build/gds/sn_presc23_x1.gds $(ROOT)/build/gds/sn_tspcdiv2_gr.gds
 
 # FLOORPLAN
 # The platform's power ring needs 20 um between core and die.

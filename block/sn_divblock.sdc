@@ -9,6 +9,7 @@ create_clock -name clock_in -period 0.5 [get_ports CLK_IN]
 create_generated_clock -name clock_div2 -source [get_pins divider2/CLK] -master_clock clock_in -divide_by 2 [get_pins divider2/Q]
 create_generated_clock -name clock_div4 -source [get_pins divider4/CLK] -master_clock clock_div2 -divide_by 2 [get_pins divider4/Q]
 create_generated_clock -name clock_div8 -source [get_pins divider8/CLK] -master_clock clock_div4 -divide_by 2 [get_pins divider8/Q]
+create_generated_clock -name clock_guarded -source [get_pins guarded_divider/CLK] -master_clock clock_div4 -divide_by 2 [get_pins guarded_divider/Q]
 create_generated_clock -name clock_remote -source [get_pins remote_divider/CLK] -master_clock clock_div2 -divide_by 2 [get_pins remote_divider/Q]
 # The prescaler divides by 2 and 3 in turn. Its Q stays high for one input
 # cycle in both modes, which is all that the MC loop's timing needs, so it is

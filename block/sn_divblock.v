@@ -1,4 +1,4 @@
-// Three sn_tspcdiv2_x1 in a chain between kit buffers, an sn_tspcdiv2_x2 driving a port on the far edge, an sn_presc23_x1 in a dual-modulus loop, and a kit register with enable on the divide-by-8 clock.
+// Three sn_tspcdiv2_x1 in a chain between kit buffers, an sn_tspcdiv2_gr beside them, an sn_tspcdiv2_x2 driving a port on the far edge, an sn_presc23_x1 in a dual-modulus loop, and a kit register with enable on the divide-by-8 clock.
 module sn_divblock (
   input  CLK_IN,
   input  RESET_N,
@@ -8,12 +8,13 @@ module sn_divblock (
   output DIV2,
   output DIV4,
   output DIV8,
+  output DIV8_GUARDED,
   output DIV4_REMOTE,
   output DIV23,
   output DATA_OUT
 );
   wire clock;
-  wire clock_div2, clock_div4, clock_div8;
+  wire clock_div2, clock_div4, clock_div8, clock_guarded;
   wire clock_div23, clock_div23_n, modulus, modulus_n;
   wire enable_n, data_new_n, data_held_n, data_next, data_stored, data_flipped;
 
@@ -27,6 +28,10 @@ module sn_divblock (
   sg13g2_buf_2 div2_buffer (.A(clock_div2), .X(DIV2));
   sg13g2_buf_2 div4_buffer (.A(clock_div4), .X(DIV4));
   sg13g2_buf_2 div8_buffer (.A(clock_div8), .X(DIV8));
+
+  // The guard-ringed divider takes the same divided clock as the last x1.
+  (* keep *) sn_tspcdiv2_gr guarded_divider (.CLK(clock_div4), .Q(clock_guarded));
+  sg13g2_buf_2 guarded_buffer (.A(clock_guarded), .X(DIV8_GUARDED));
 
   // The x2 drives its port on the top edge itself, over the long route.
   (* keep *) sn_tspcdiv2_x2 remote_divider (.CLK(clock_div2), .Q(DIV4_REMOTE));

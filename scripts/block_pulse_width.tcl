@@ -2,7 +2,7 @@ namespace eval block_pulse_width {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable results [file join $root build block results ihp-sg13g2 sn_divblock base]
     variable liberty [file join $root build lib sn13_dividers_tt.lib]
-    variable instances {divider2 divider4 divider8 remote_divider prescaler}
+    variable instances {divider2 divider4 divider8 guarded_divider remote_divider prescaler}
 }
 
 source [file join $block_pulse_width::root scripts pulse_width.tcl]
