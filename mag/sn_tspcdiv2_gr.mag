@@ -3,98 +3,98 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -48 350 1200 1162
+rect -48 350 1296 1162
 << nmos >>
-rect 166 96 192 180
-rect 554 96 580 186
-rect 656 96 682 186
-rect 758 96 784 186
-rect 860 96 886 186
-rect 180 1332 206 1416
-rect 560 1356 586 1416
-rect 662 1356 688 1416
-rect 764 1356 790 1416
-rect 866 1356 892 1416
+rect 214 96 240 180
+rect 602 96 628 186
+rect 704 96 730 186
+rect 806 96 832 186
+rect 908 96 934 186
+rect 228 1332 254 1416
+rect 608 1356 634 1416
+rect 710 1356 736 1416
+rect 812 1356 838 1416
+rect 914 1356 940 1416
 << pmos >>
-rect 234 494 260 594
-rect 296 494 322 594
-rect 684 494 710 584
-rect 786 494 812 584
-rect 234 890 260 1018
-rect 494 898 520 1018
-rect 596 898 622 1018
+rect 282 494 308 594
+rect 344 494 370 594
+rect 732 494 758 584
+rect 834 494 860 584
+rect 282 890 308 1018
+rect 542 898 568 1018
+rect 644 898 670 1018
 << ndiff >>
-rect 98 96 166 180
-rect 192 96 260 180
-rect 486 96 554 186
-rect 580 96 656 186
-rect 682 96 758 186
-rect 784 96 860 186
-rect 886 96 954 186
-rect 112 1332 180 1416
-rect 206 1332 274 1416
-rect 492 1356 560 1416
-rect 586 1356 662 1416
-rect 688 1356 764 1416
-rect 790 1356 866 1416
-rect 892 1356 960 1416
+rect 146 96 214 180
+rect 240 96 308 180
+rect 534 96 602 186
+rect 628 96 704 186
+rect 730 96 806 186
+rect 832 96 908 186
+rect 934 96 1002 186
+rect 160 1332 228 1416
+rect 254 1332 322 1416
+rect 540 1356 608 1416
+rect 634 1356 710 1416
+rect 736 1356 812 1416
+rect 838 1356 914 1416
+rect 940 1356 1008 1416
 << pdiff >>
-rect 166 494 234 594
-rect 260 494 296 594
-rect 322 494 390 594
-rect 616 494 684 584
-rect 710 494 786 584
-rect 812 494 880 584
-rect 166 890 234 1018
-rect 260 890 328 1018
-rect 426 898 494 1018
-rect 520 898 596 1018
-rect 622 898 690 1018
+rect 214 494 282 594
+rect 308 494 344 594
+rect 370 494 438 594
+rect 664 494 732 584
+rect 758 494 834 584
+rect 860 494 928 584
+rect 214 890 282 1018
+rect 308 890 376 1018
+rect 474 898 542 1018
+rect 568 898 644 1018
+rect 670 898 738 1018
 << ndiffc >>
-rect 112 110 144 142
-rect 214 110 246 142
-rect 500 124 532 156
-rect 602 124 634 156
-rect 704 124 736 156
-rect 806 124 838 156
-rect 908 124 940 156
-rect 126 1370 158 1402
-rect 228 1370 260 1402
-rect 506 1370 538 1402
-rect 608 1370 640 1402
-rect 710 1370 742 1402
-rect 812 1370 844 1402
-rect 914 1370 946 1402
+rect 160 110 192 142
+rect 262 110 294 142
+rect 548 124 580 156
+rect 650 124 682 156
+rect 752 124 784 156
+rect 854 124 886 156
+rect 956 124 988 156
+rect 174 1370 206 1402
+rect 276 1370 308 1402
+rect 554 1370 586 1402
+rect 656 1370 688 1402
+rect 758 1370 790 1402
+rect 860 1370 892 1402
+rect 962 1370 994 1402
 << pdiffc >>
-rect 180 528 212 560
-rect 344 528 376 560
-rect 630 522 662 554
-rect 732 522 764 554
-rect 834 522 866 554
-rect 180 938 212 970
-rect 282 938 314 970
-rect 440 942 472 974
-rect 542 942 574 974
-rect 644 942 676 974
+rect 228 528 260 560
+rect 392 528 424 560
+rect 678 522 710 554
+rect 780 522 812 554
+rect 882 522 914 554
+rect 228 938 260 970
+rect 330 938 362 970
+rect 488 942 520 974
+rect 590 942 622 974
+rect 692 942 724 974
 << psubdiff >>
-rect 0 -30 1152 30
-rect 0 1482 1152 1542
-rect 24 30 54 272
-rect 1098 30 1128 272
-rect 24 272 1128 302
-rect 24 1210 1128 1240
-rect 24 1240 54 1482
-rect 1098 1240 1128 1482
+rect 0 -30 1248 30
+rect 0 1482 1248 1542
+rect 72 30 102 272
+rect 1146 30 1176 272
+rect 72 272 1176 302
+rect 72 1210 1176 1240
+rect 72 1240 102 1482
+rect 1146 1240 1176 1482
 << nsubdiff >>
-rect 0 726 220 786
-rect 274 726 848 786
-rect 996 726 1152 786
-rect 74 398 1078 428
-rect 74 428 104 726
-rect 1048 428 1078 726
-rect 74 786 104 1084
-rect 1048 786 1078 1084
-rect 74 1084 1078 1114
+rect 0 726 268 786
+rect 322 726 896 786
+rect 1044 726 1248 786
+rect 122 398 1126 428
+rect 122 428 152 726
+rect 1096 428 1126 726
+rect 122 786 152 1084
+rect 1096 786 1126 1084
+rect 122 1084 1126 1114
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 32 1496 64 1528
@@ -120,157 +120,159 @@ rect 992 -16 1024 16
 rect 992 1496 1024 1528
 rect 1088 -16 1120 16
 rect 1088 1496 1120 1528
+rect 1184 -16 1216 16
+rect 1184 1496 1216 1528
 << nsubdiffcont >>
-rect 32 740 64 772
-rect 100 740 132 772
-rect 306 740 338 772
-rect 402 740 434 772
-rect 498 740 530 772
-rect 594 740 626 772
-rect 690 740 722 772
-rect 774 740 806 772
-rect 1012 740 1044 772
-rect 1088 740 1120 772
+rect 80 740 112 772
+rect 148 740 180 772
+rect 354 740 386 772
+rect 450 740 482 772
+rect 546 740 578 772
+rect 642 740 674 772
+rect 738 740 770 772
+rect 822 740 854 772
+rect 1060 740 1092 772
+rect 1136 740 1168 772
 << poly >>
-rect 166 60 192 194
-rect 166 194 232 254
-rect 554 60 580 200
-rect 656 60 682 200
-rect 758 60 784 200
-rect 860 60 886 200
-rect 380 200 682 258
-rect 380 198 440 258
-rect 758 200 1028 258
-rect 968 198 1028 258
-rect 234 458 260 1054
-rect 200 608 260 668
-rect 296 442 322 630
-rect 684 442 710 620
-rect 786 442 812 620
-rect 296 442 1000 480
-rect 940 442 1000 502
-rect 956 502 982 830
-rect 848 598 908 658
-rect 862 658 888 830
-rect 260 830 352 876
-rect 352 830 412 890
-rect 494 800 520 1054
-rect 596 800 622 1054
-rect 494 800 888 884
-rect 726 830 786 890
-rect 940 830 1000 890
-rect 180 1254 206 1452
-rect 186 1254 246 1314
-rect 560 1254 586 1452
-rect 662 1254 688 1452
-rect 764 1254 790 1452
-rect 866 1254 892 1452
-rect 418 1254 688 1314
-rect 764 1254 1060 1314
+rect 214 60 240 194
+rect 214 194 280 254
+rect 602 60 628 200
+rect 704 60 730 200
+rect 806 60 832 200
+rect 908 60 934 200
+rect 428 200 730 258
+rect 428 198 488 258
+rect 806 200 1076 258
+rect 1016 198 1076 258
+rect 282 458 308 1054
+rect 248 608 308 668
+rect 344 442 370 630
+rect 732 442 758 620
+rect 834 442 860 620
+rect 344 442 1048 480
+rect 988 442 1048 502
+rect 1004 502 1030 830
+rect 896 598 956 658
+rect 910 658 936 830
+rect 308 830 400 876
+rect 400 830 460 890
+rect 542 800 568 1054
+rect 644 800 670 1054
+rect 542 800 936 884
+rect 774 830 834 890
+rect 988 830 1048 890
+rect 228 1254 254 1452
+rect 234 1254 294 1314
+rect 608 1254 634 1452
+rect 710 1254 736 1452
+rect 812 1254 838 1452
+rect 914 1254 940 1452
+rect 466 1254 736 1314
+rect 812 1254 1108 1314
 << polycont >>
-rect 186 208 218 240
-rect 394 212 426 244
-rect 982 212 1014 244
-rect 214 622 246 654
-rect 954 456 986 488
-rect 862 612 894 644
-rect 366 844 398 876
-rect 740 844 772 876
-rect 954 844 986 876
-rect 200 1268 232 1300
-rect 432 1268 464 1300
-rect 1014 1268 1046 1300
+rect 234 208 266 240
+rect 442 212 474 244
+rect 1030 212 1062 244
+rect 262 622 294 654
+rect 1002 456 1034 488
+rect 910 612 942 644
+rect 414 844 446 876
+rect 788 844 820 876
+rect 1002 844 1034 876
+rect 248 1268 280 1300
+rect 480 1268 512 1300
+rect 1062 1268 1094 1300
 << metal1 >>
-rect 0 -44 1152 44
-rect 0 712 1152 800
-rect 0 1468 1152 1556
-rect 214 44 246 152
-rect 602 44 634 166
-rect 112 100 144 460
-rect 112 420 212 460
-rect 180 420 212 570
-rect 112 316 436 348
-rect 384 212 436 348
-rect 181 195 247 253
-rect 209 609 275 667
-rect 495 98 537 184
-rect 699 98 741 184
-rect 903 98 945 184
-rect 806 114 838 426
-rect 630 394 866 426
-rect 630 394 662 564
-rect 834 394 866 564
-rect 834 532 894 564
-rect 862 532 894 654
-rect 972 212 1024 392
-rect 944 360 1024 392
-rect 944 360 996 488
-rect 344 518 376 712
-rect 732 512 764 712
-rect 282 800 314 980
-rect 542 800 574 984
-rect 180 928 212 1162
-rect 126 1102 158 1412
-rect 80 1102 344 1162
-rect 356 844 477 876
-rect 435 844 477 987
-rect 639 929 705 987
-rect 639 929 681 1066
-rect 195 1255 261 1313
-rect 603 1255 645 1412
-rect 432 1024 884 1066
-rect 727 839 820 881
-rect 1009 1255 1075 1313
-rect 944 844 996 1162
-rect 432 1102 996 1162
-rect 432 1102 464 1310
-rect 501 1344 543 1430
-rect 705 1344 747 1430
-rect 909 1344 951 1430
-rect 228 1360 260 1468
-rect 812 1360 844 1468
+rect 0 -44 1248 44
+rect 0 712 1248 800
+rect 0 1468 1248 1556
+rect 262 44 294 152
+rect 650 44 682 166
+rect 160 100 192 460
+rect 160 420 260 460
+rect 228 420 260 570
+rect 160 316 484 348
+rect 432 212 484 348
+rect 229 195 295 253
+rect 257 609 323 667
+rect 543 98 585 184
+rect 747 98 789 184
+rect 951 98 993 184
+rect 854 114 886 426
+rect 678 394 914 426
+rect 678 394 710 564
+rect 882 394 914 564
+rect 882 532 942 564
+rect 910 532 942 654
+rect 1020 212 1072 392
+rect 992 360 1072 392
+rect 992 360 1044 488
+rect 392 518 424 712
+rect 780 512 812 712
+rect 330 800 362 980
+rect 590 800 622 984
+rect 228 928 260 1162
+rect 174 1102 206 1412
+rect 128 1102 392 1162
+rect 404 844 525 876
+rect 483 844 525 987
+rect 687 929 753 987
+rect 687 929 729 1066
+rect 243 1255 309 1313
+rect 651 1255 693 1412
+rect 480 1024 932 1066
+rect 775 839 868 881
+rect 1057 1255 1123 1313
+rect 992 844 1044 1162
+rect 480 1102 1044 1162
+rect 480 1102 512 1310
+rect 549 1344 591 1430
+rect 753 1344 795 1430
+rect 957 1344 999 1430
+rect 276 1360 308 1468
+rect 860 1360 892 1468
 << via1 >>
-rect 182 204 222 244
-rect 210 618 250 658
-rect 496 120 536 160
-rect 700 120 740 160
-rect 904 120 944 160
-rect 436 938 476 978
-rect 640 938 680 978
-rect 196 1264 236 1304
-rect 604 1264 644 1304
-rect 736 840 776 880
-rect 1010 1264 1050 1304
-rect 502 1366 542 1406
-rect 706 1366 746 1406
-rect 910 1366 950 1406
+rect 230 204 270 244
+rect 258 618 298 658
+rect 544 120 584 160
+rect 748 120 788 160
+rect 952 120 992 160
+rect 484 938 524 978
+rect 688 938 728 978
+rect 244 1264 284 1304
+rect 652 1264 692 1304
+rect 784 840 824 880
+rect 1058 1264 1098 1304
+rect 550 1366 590 1406
+rect 754 1366 794 1406
+rect 958 1366 998 1406
 << metal2 >>
-rect 181 195 223 442
-rect 181 400 251 442
-rect 209 400 251 667
-rect 487 120 953 160
-rect 360 938 689 978
-rect 360 938 400 1304
-rect 187 1264 653 1304
-rect 727 840 1100 880
-rect 1060 840 1100 1304
-rect 1001 1264 1100 1304
-rect 493 1366 959 1406
+rect 229 195 271 442
+rect 229 400 299 442
+rect 257 400 299 667
+rect 535 120 1001 160
+rect 408 938 737 978
+rect 408 938 448 1304
+rect 235 1264 701 1304
+rect 775 840 1148 880
+rect 1108 840 1148 1304
+rect 1049 1264 1148 1304
+rect 541 1366 1007 1406
 << labels >>
-flabel metal1 432 1102 996 1162 0 FreeSans 160 0 0 0 CLK
+flabel metal1 480 1102 1044 1162 0 FreeSans 160 0 0 0 CLK
 port 1 nsew signal input
-flabel metal1 80 1102 344 1162 0 FreeSans 160 0 0 0 Q
+flabel metal1 128 1102 392 1162 0 FreeSans 160 0 0 0 Q
 port 2 nsew signal output
-flabel metal1 0 712 1152 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 1248 800 0 FreeSans 160 0 0 0 VDD
 port 3 nsew power bidirectional
-flabel metal1 0 -44 1152 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 1248 44 0 FreeSans 160 0 0 0 VSS
 port 4 nsew ground bidirectional
-flabel metal1 0 1468 1152 1556 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 1468 1248 1556 0 FreeSans 160 0 0 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1152 1512
+string FIXED_BBOX 0 0 1248 1512
 string LEFclass CORE
 string LEFsite sn13_dh
 string LEFsymmetry X Y
-string MASKHINTS_PSD -14 -36 1166 36 -14 1476 1166 1548 -14 352 68 720 1084 352 1166 720 -14 792 68 1160 1084 792 1166 1160 0 266 1152 352 0 0 62 352 1090 0 1152 352 0 1160 1152 1246 0 1160 62 1512 1090 1160 1152 1512
+string MASKHINTS_PSD -14 -36 1262 36 -14 1476 1262 1548 -14 352 68 720 1180 352 1262 720 -14 792 68 1160 1180 792 1262 1160 0 266 1248 352 48 0 110 352 1138 0 1200 352 0 1160 1248 1246 48 1160 110 1512 1138 1160 1200 1512
 << end >>

@@ -1,9 +1,15 @@
 import sys
 
 # all coordinates in um, written in Magic units of 0.005 um
-W = 5.76
+W = 6.24
 H = 7.56
 U = 200
+
+# The devices, rings and wiring are placed from x = INSET, so that the p+
+# rings' pSD keeps pSD.d's 0.18 um from an N+ Activ that a neighbour has
+# 0.075 um inside its edge.
+INSET = 0.24
+offset = 0.0
 
 layers = {}
 
@@ -16,6 +22,7 @@ def u(v):
 
 def paint(layer, x0, y0, x1, y1):
     assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+    x0, x1 = x0 + offset, x1 + offset
     layers.setdefault(layer, []).append((u(x0), u(y0), u(x1), u(y1)))
 
 
@@ -82,13 +89,16 @@ m1(0, 3.56, W, 4.00)
 m1(0, 7.34, W, 7.78)
 
 # VDD strip, cut where the QB, Y and CLK lines cross the middle rail
-for a, b in ((0, 1.10), (1.37, 4.24), (4.98, W)):
+for a, b in ((0, INSET + 1.10), (INSET + 1.37, INSET + 4.24), (INSET + 4.98, W)):
     paint('nsubdiff', a, 3.63, b, 3.93)
+
+offset = INSET
 for x in (0.16, 0.50, 1.53, 2.01, 2.49, 2.97, 3.45, 3.87, 5.06, 5.44):
     paint('nsubdiffcont', x, 3.70, x + 0.16, 3.86)
 
 # GUARD RINGS
-L, R = 0.12, W - 0.27
+INNER = W - 2 * INSET
+L, R = 0.12, INNER - 0.27
 # lower NMOS, p+ on VSS
 paint('psubdiff', L, 0.15, L + 0.15, 1.36)
 paint('psubdiff', R, 0.15, R + 0.15, 1.36)
@@ -98,7 +108,7 @@ paint('psubdiff', L, 6.05, R + 0.15, 6.20)
 paint('psubdiff', L, 6.20, L + 0.15, 7.41)
 paint('psubdiff', R, 6.20, R + 0.15, 7.41)
 # PMOS, n+ on VDD, closed by the VDD strip; kept clear of the pSD bands at the sides
-L, R = 0.37, W - 0.52
+L, R = 0.37, INNER - 0.52
 paint('nsubdiff', L, 1.99, R + 0.15, 2.14)
 paint('nsubdiff', L, 2.14, L + 0.15, 3.63)
 paint('nsubdiff', R, 2.14, R + 0.15, 3.63)
@@ -249,8 +259,9 @@ m1(1.14, 6.80, 1.30, 7.34)                # VSS
 m1(4.06, 6.80, 4.22, 7.34)
 
 # LABELS
-labels = [('CLK', 2.16, 5.51, 4.98, 5.81, 1, 'signal input'),
-          ('Q', 0.40, 5.51, 1.72, 5.81, 2, 'signal output'),
+offset = 0.0
+labels = [('CLK', INSET + 2.16, 5.51, INSET + 4.98, 5.81, 1, 'signal input'),
+          ('Q', INSET + 0.40, 5.51, INSET + 1.72, 5.81, 2, 'signal output'),
           ('VDD', 0, 3.56, W, 4.00, 3, 'power bidirectional'),
           ('VSS', 0, -0.22, W, 0.22, 4, 'ground bidirectional'),
           ('VSS', 0, 7.34, W, 7.78, 4, 'ground bidirectional')]
@@ -258,8 +269,9 @@ labels = [('CLK', 2.16, 5.51, 4.98, 5.81, 1, 'signal input'),
 hints = [(-0.07, -0.18, W + 0.07, 0.18), (-0.07, 7.38, W + 0.07, 7.74),
          (-0.07, 1.76, 0.34, 3.60), (W - 0.34, 1.76, W + 0.07, 3.60),
          (-0.07, 3.96, 0.34, 5.80), (W - 0.34, 3.96, W + 0.07, 5.80),
-         (0, 1.33, W, 1.76), (0, 0, 0.31, 1.76), (W - 0.31, 0, W, 1.76),
-         (0, 5.80, W, 6.23), (0, 5.80, 0.31, H), (W - 0.31, 5.80, W, H)]
+         (0, 1.33, W, 1.76), (INSET, 0, INSET + 0.31, 1.76),
+         (W - INSET - 0.31, 0, W - INSET, 1.76), (0, 5.80, W, 6.23),
+         (INSET, 5.80, INSET + 0.31, H), (W - INSET - 0.31, 5.80, W - INSET, H)]
 
 order = ['nwell', 'nmos', 'pmos', 'ndiff', 'pdiff', 'ndiffc', 'pdiffc', 'psubdiff', 'nsubdiff',
          'psubdiffcont', 'nsubdiffcont', 'poly', 'polycont', 'metal1', 'via1', 'metal2']
