@@ -578,10 +578,10 @@ library (sn13_dividers_ff) {
     }
   }
   cell (sn_tspcdiv2_gr) {
-    area : 43.5456;
+    area : 47.1744;
     cell_leakage_power : 1.48832e+07;
     leakage_power () {
-      value : 1.3815e+06;
+      value : 1.38148e+06;
       when : "!CLK&!Q";
     }
     leakage_power () {
@@ -589,7 +589,7 @@ library (sn13_dividers_ff) {
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 1.38151e+06;
+      value : 1.38148e+06;
       when : "!CLK&Q";
     }
     leakage_power () {
@@ -614,48 +614,48 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0549153, 0.0709123, 0.0874342, 0.118322, 0.178993, 0.239513", \
-            "0.0591979, 0.0752598, 0.0918134, 0.12273, 0.183425, 0.243946", \
-            "0.0666068, 0.0826266, 0.0991732, 0.130125, 0.190844, 0.251377", \
-            "0.0770855, 0.0929682, 0.109467, 0.14042, 0.201179, 0.261728", \
-            "0.0888602, 0.105343, 0.121924, 0.15289, 0.213658, 0.274214", \
-            "0.0974914, 0.11462, 0.131692, 0.162845, 0.223622, 0.284181" \
+            "0.0549177, 0.070915, 0.0874371, 0.118325, 0.178996, 0.239516", \
+            "0.0592003, 0.0752625, 0.0918163, 0.122733, 0.183428, 0.243949", \
+            "0.0666092, 0.0826294, 0.0991761, 0.130128, 0.190847, 0.25138", \
+            "0.0770879, 0.0929709, 0.10947, 0.140423, 0.201182, 0.261731", \
+            "0.0888632, 0.105346, 0.121927, 0.152893, 0.213661, 0.274218", \
+            "0.097495, 0.114624, 0.131696, 0.162849, 0.223626, 0.284185" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0171105, 0.0329158, 0.0534239, 0.0961091, 0.183547, 0.271564", \
-            "0.0172357, 0.0330461, 0.0535544, 0.0961787, 0.183596, 0.271628", \
-            "0.0172102, 0.0330854, 0.0535879, 0.0962026, 0.18361, 0.271655", \
-            "0.017221, 0.0330851, 0.0535622, 0.0961731, 0.183602, 0.271648", \
-            "0.0188816, 0.0340791, 0.0539873, 0.0962754, 0.18359, 0.27162", \
-            "0.0202594, 0.0354033, 0.0551428, 0.0968238, 0.183649, 0.271613" \
+            "0.0171111, 0.0329161, 0.0534244, 0.0961093, 0.183547, 0.271565", \
+            "0.0172362, 0.0330466, 0.0535549, 0.0961789, 0.183596, 0.271628", \
+            "0.0172104, 0.0330858, 0.0535883, 0.0962028, 0.18361, 0.271655", \
+            "0.0172211, 0.0330855, 0.0535625, 0.0961733, 0.183602, 0.271648", \
+            "0.0188817, 0.0340792, 0.0539876, 0.0962756, 0.18359, 0.27162", \
+            "0.020259, 0.0354044, 0.0551429, 0.0968238, 0.183649, 0.271613" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0608323, 0.0741426, 0.0884812, 0.115228, 0.168084, 0.220781", \
-            "0.0642097, 0.0774937, 0.0917999, 0.118524, 0.171371, 0.224066", \
-            "0.0713043, 0.0845616, 0.0988384, 0.125531, 0.178365, 0.231063", \
-            "0.0809201, 0.0942335, 0.108502, 0.135174, 0.187985, 0.240673", \
-            "0.0904649, 0.103786, 0.118116, 0.144812, 0.197615, 0.250309", \
-            "0.0982959, 0.111571, 0.125758, 0.152464, 0.205314, 0.258015" \
+            "0.0608336, 0.074144, 0.0884827, 0.115229, 0.168085, 0.220782", \
+            "0.064211, 0.0774951, 0.0918014, 0.118526, 0.171373, 0.224067", \
+            "0.0713056, 0.084563, 0.0988399, 0.125532, 0.178366, 0.231064", \
+            "0.0809215, 0.0942349, 0.108504, 0.135176, 0.187987, 0.240674", \
+            "0.0904663, 0.103788, 0.118118, 0.144814, 0.197617, 0.250311", \
+            "0.0982973, 0.111573, 0.125759, 0.152465, 0.205315, 0.258016" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0133177, 0.0271898, 0.0444612, 0.0799916, 0.153047, 0.226609", \
-            "0.0133253, 0.0271807, 0.0444469, 0.0799835, 0.153055, 0.226613", \
-            "0.0133225, 0.0271744, 0.0444412, 0.0799641, 0.153055, 0.226628", \
-            "0.0134061, 0.0271788, 0.0444249, 0.0799683, 0.153056, 0.226621", \
-            "0.0132266, 0.0271767, 0.0445567, 0.08, 0.153091, 0.226661", \
-            "0.013459, 0.0269923, 0.0443815, 0.0800059, 0.153211, 0.226745" \
+            "0.013318, 0.02719, 0.0444614, 0.0799916, 0.153047, 0.226609", \
+            "0.0133255, 0.027181, 0.0444471, 0.0799835, 0.153055, 0.226613", \
+            "0.0133227, 0.0271747, 0.0444414, 0.0799642, 0.153055, 0.226628", \
+            "0.0134063, 0.0271791, 0.0444251, 0.0799683, 0.153056, 0.226621", \
+            "0.0132268, 0.0271769, 0.0445568, 0.08, 0.153091, 0.226661", \
+            "0.013459, 0.0269926, 0.0443817, 0.0800059, 0.153211, 0.226745" \
           );
         }
       }
@@ -665,24 +665,24 @@ library (sn13_dividers_ff) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00286899, 0.00316204, 0.00327319, 0.00334458, 0.00337917, 0.00338753", \
-            "0.00258596, 0.00289299, 0.00299914, 0.00307364, 0.00311145, 0.00312083", \
-            "0.00268692, 0.00266652, 0.00274924, 0.00282629, 0.00287064, 0.00288121", \
-            "0.00225799, 0.00243244, 0.00251857, 0.00260179, 0.00265901, 0.00267501", \
-            "0.00224614, 0.00225582, 0.00231376, 0.00239032, 0.00245454, 0.00247449", \
-            "0.00212823, 0.00216045, 0.00221332, 0.00228713, 0.00235553, 0.00237778" \
+            "0.00285886, 0.00315269, 0.00326401, 0.00333548, 0.0033701, 0.00337847", \
+            "0.00257594, 0.00288405, 0.00299036, 0.00306492, 0.00310276, 0.00311215", \
+            "0.00267891, 0.00265749, 0.00274012, 0.00281715, 0.0028615, 0.00287207", \
+            "0.00224812, 0.00242301, 0.00250919, 0.00259242, 0.00264964, 0.00266564", \
+            "0.00223615, 0.00224592, 0.00230386, 0.00238042, 0.00244464, 0.00246459", \
+            "0.00211801, 0.00215023, 0.00220302, 0.0022769, 0.00234531, 0.00236756" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0130511, 0.0129187, 0.0130255, 0.013151, 0.0132535, 0.0132975", \
-            "0.0128225, 0.012718, 0.012829, 0.0129508, 0.0130486, 0.0130907", \
-            "0.0133733, 0.0137531, 0.0137559, 0.0137485, 0.0137522, 0.0137567", \
-            "0.0122254, 0.0120853, 0.0121889, 0.0122952, 0.0123791, 0.0124172", \
-            "0.0127575, 0.0126927, 0.0127183, 0.0127469, 0.0127767, 0.0127941", \
-            "0.0126776, 0.0128082, 0.0128716, 0.0129159, 0.0129477, 0.0129646" \
+            "0.0130359, 0.0129027, 0.0130096, 0.0131353, 0.0132379, 0.013282", \
+            "0.0128069, 0.0127015, 0.0128126, 0.0129347, 0.0130326, 0.0130747", \
+            "0.0133587, 0.0137397, 0.0137423, 0.0137348, 0.0137384, 0.0137428", \
+            "0.012211, 0.0120698, 0.0121734, 0.0122799, 0.0123639, 0.012402", \
+            "0.0127424, 0.0126772, 0.0127027, 0.0127312, 0.012761, 0.0127784", \
+            "0.0126623, 0.012793, 0.0128564, 0.0129007, 0.0129325, 0.0129494" \
           );
         }
       }
@@ -691,11 +691,11 @@ library (sn13_dividers_ff) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00626955;
-      rise_capacitance : 0.00626761;
-      rise_capacitance_range (0.00580428, 0.00668871);
-      fall_capacitance : 0.00627148;
-      fall_capacitance_range (0.00576949, 0.00675106);
+      capacitance : 0.00627028;
+      rise_capacitance : 0.00626835;
+      rise_capacitance_range (0.00580502, 0.00668945);
+      fall_capacitance : 0.00627222;
+      fall_capacitance_range (0.00577023, 0.0067518);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -719,7 +719,7 @@ library (sn13_dividers_ff) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.0118082, 0.0127647, 0.0123597, 0.0124014, 0.0124125, 0.0122034" \
+            "0.0118201, 0.0127778, 0.0123717, 0.0124138, 0.0124254, 0.0122165" \
           );
         }
       }

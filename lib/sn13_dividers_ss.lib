@@ -578,7 +578,7 @@ library (sn13_dividers_ss) {
     }
   }
   cell (sn_tspcdiv2_gr) {
-    area : 43.5456;
+    area : 47.1744;
     cell_leakage_power : 2.35475e+06;
     leakage_power () {
       value : 775.896;
@@ -614,48 +614,48 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.137115, 0.175675, 0.215986, 0.29225, 0.442623, 0.592662", \
-            "0.143026, 0.181842, 0.222284, 0.298636, 0.449028, 0.599071", \
-            "0.153504, 0.192617, 0.233219, 0.309695, 0.460129, 0.610178", \
-            "0.167265, 0.206529, 0.247222, 0.323788, 0.474278, 0.624341", \
-            "0.183995, 0.223192, 0.263858, 0.340471, 0.491029, 0.641117", \
-            "0.200236, 0.239288, 0.279912, 0.356525, 0.50713, 0.657245" \
+            "0.137121, 0.175682, 0.215993, 0.292257, 0.442631, 0.59267", \
+            "0.143033, 0.181849, 0.222291, 0.298644, 0.449036, 0.599079", \
+            "0.15351, 0.192624, 0.233227, 0.309703, 0.460138, 0.610186", \
+            "0.167272, 0.206536, 0.24723, 0.323796, 0.474287, 0.624349", \
+            "0.184002, 0.2232, 0.263866, 0.340479, 0.491038, 0.641125", \
+            "0.200242, 0.239296, 0.27992, 0.356533, 0.507138, 0.657253" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0404101, 0.0792277, 0.129312, 0.23346, 0.446072, 0.659753", \
-            "0.0407874, 0.0795393, 0.129589, 0.233642, 0.446204, 0.659851", \
-            "0.0413213, 0.0800832, 0.130002, 0.233879, 0.446357, 0.659998", \
-            "0.0416121, 0.0804746, 0.130306, 0.234064, 0.446457, 0.660099", \
-            "0.0416466, 0.0805877, 0.130385, 0.234133, 0.446496, 0.66013", \
-            "0.0416693, 0.0805494, 0.130369, 0.234092, 0.446484, 0.660123" \
+            "0.040412, 0.0792291, 0.129313, 0.233461, 0.446072, 0.659753", \
+            "0.0407884, 0.0795404, 0.12959, 0.233642, 0.446204, 0.659851", \
+            "0.0413226, 0.0800842, 0.130003, 0.23388, 0.446357, 0.659998", \
+            "0.041614, 0.0804759, 0.130307, 0.234065, 0.446458, 0.660099", \
+            "0.0416485, 0.0805893, 0.130386, 0.234134, 0.446497, 0.66013", \
+            "0.0416706, 0.0805504, 0.13037, 0.234093, 0.446484, 0.660123" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.147289, 0.180582, 0.216803, 0.285224, 0.420845, 0.556118", \
-            "0.150826, 0.184087, 0.220266, 0.288665, 0.42428, 0.559552", \
-            "0.158291, 0.191502, 0.227612, 0.295972, 0.431577, 0.566846", \
-            "0.170137, 0.203309, 0.239348, 0.307667, 0.443252, 0.578517", \
-            "0.186528, 0.219684, 0.255678, 0.323944, 0.459501, 0.594759", \
-            "0.202476, 0.235653, 0.271623, 0.339859, 0.475383, 0.61063" \
+            "0.147292, 0.180586, 0.216807, 0.285227, 0.420849, 0.556122", \
+            "0.150829, 0.184091, 0.22027, 0.288669, 0.424284, 0.559556", \
+            "0.158294, 0.191506, 0.227616, 0.295976, 0.431581, 0.56685", \
+            "0.17014, 0.203312, 0.239352, 0.307671, 0.443256, 0.578521", \
+            "0.186531, 0.219688, 0.255682, 0.323948, 0.459505, 0.594763", \
+            "0.202479, 0.235657, 0.271626, 0.339862, 0.475387, 0.610634" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0309324, 0.0667058, 0.110058, 0.198809, 0.380895, 0.563813", \
-            "0.0309438, 0.0666827, 0.110035, 0.198805, 0.380918, 0.563814", \
-            "0.0309583, 0.06665, 0.10999, 0.198791, 0.380925, 0.56383", \
-            "0.0308546, 0.0666573, 0.109991, 0.198765, 0.38092, 0.56383", \
-            "0.0309903, 0.0665918, 0.109939, 0.198768, 0.38093, 0.563838", \
-            "0.0309068, 0.0666253, 0.109946, 0.198742, 0.380923, 0.563834" \
+            "0.0309331, 0.0667062, 0.110058, 0.19881, 0.380895, 0.563813", \
+            "0.0309445, 0.066683, 0.110035, 0.198805, 0.380918, 0.563814", \
+            "0.0309588, 0.0666506, 0.10999, 0.198791, 0.380925, 0.56383", \
+            "0.0308548, 0.0666579, 0.109991, 0.198765, 0.38092, 0.56383", \
+            "0.0309908, 0.0665925, 0.109939, 0.198768, 0.380931, 0.563839", \
+            "0.0309076, 0.0666257, 0.109946, 0.198742, 0.380924, 0.563834" \
           );
         }
       }
@@ -665,24 +665,24 @@ library (sn13_dividers_ss) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00239026, 0.00249713, 0.00255616, 0.00259547, 0.00245032, -0.00164096", \
-            "0.00215748, 0.00226118, 0.00232238, 0.00236399, 0.00220534, -0.0021161", \
-            "0.00213787, 0.00224062, 0.00230309, 0.00234808, 0.00216079, -0.00262821", \
-            "0.00203783, 0.00213557, 0.00219634, 0.00224417, 0.00200862, -0.00352108", \
-            "0.00192885, 0.00201684, 0.00207377, 0.00212352, 0.00180803, -0.00482922", \
-            "0.00186556, 0.00194514, 0.00199919, 0.00205053, 0.00162942, -0.00630735" \
+            "0.00238394, 0.00249081, 0.00254984, 0.00258915, 0.00244401, -0.0016472", \
+            "0.00215145, 0.00225515, 0.00231635, 0.00235796, 0.00219931, -0.00212205", \
+            "0.00213192, 0.00223466, 0.00229713, 0.00234213, 0.00215484, -0.00263408", \
+            "0.00203189, 0.00212964, 0.00219041, 0.00223824, 0.00200269, -0.00352692", \
+            "0.00192282, 0.00201081, 0.00206774, 0.00211749, 0.00180202, -0.00483513", \
+            "0.00185942, 0.00193901, 0.00199305, 0.00204439, 0.00162329, -0.00631335" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00920464, 0.00929493, 0.00933965, 0.00938325, 0.00941889, 0.00942367", \
-            "0.00891506, 0.00900844, 0.00905275, 0.00909563, 0.00913101, 0.00913482", \
-            "0.0087662, 0.00886078, 0.00890202, 0.00894124, 0.00897479, 0.00897675", \
-            "0.00853936, 0.00862178, 0.00865682, 0.00869155, 0.0087234, 0.00872256", \
-            "0.00832783, 0.00840537, 0.00843866, 0.00846992, 0.00849929, 0.00849316", \
-            "0.00821236, 0.00829897, 0.00833337, 0.00836177, 0.008388, 0.00837459" \
+            "0.00919386, 0.00928413, 0.00932886, 0.00937245, 0.00940809, 0.00941285", \
+            "0.00890447, 0.00899788, 0.0090422, 0.00908508, 0.00912046, 0.00912424", \
+            "0.00875572, 0.00885028, 0.00889153, 0.00893074, 0.00896429, 0.00896622", \
+            "0.00852905, 0.00861149, 0.00864654, 0.00868127, 0.00871312, 0.00871224", \
+            "0.00831768, 0.00839523, 0.00842853, 0.00845978, 0.00848915, 0.00848297", \
+            "0.0082023, 0.00828891, 0.00832332, 0.00835172, 0.00837795, 0.00836447" \
           );
         }
       }
@@ -691,11 +691,11 @@ library (sn13_dividers_ss) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00600046;
-      rise_capacitance : 0.00599855;
-      rise_capacitance_range (0.00553965, 0.00643957);
-      fall_capacitance : 0.00600236;
-      fall_capacitance_range (0.00548954, 0.00645597);
+      capacitance : 0.00600119;
+      rise_capacitance : 0.00599929;
+      rise_capacitance_range (0.00554039, 0.0064403);
+      fall_capacitance : 0.0060031;
+      fall_capacitance_range (0.00549028, 0.00645671);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -719,7 +719,7 @@ library (sn13_dividers_ss) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00781507, 0.00818643, 0.00801359, 0.0080402, 0.00809192, 0.00804395" \
+            "0.00782359, 0.0081951, 0.00802198, 0.00804854, 0.00810029, 0.00805232" \
           );
         }
       }

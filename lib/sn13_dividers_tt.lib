@@ -578,10 +578,10 @@ library (sn13_dividers_tt) {
     }
   }
   cell (sn_tspcdiv2_gr) {
-    area : 43.5456;
+    area : 47.1744;
     cell_leakage_power : 5.64322e+06;
     leakage_power () {
-      value : 957.348;
+      value : 957.341;
       when : "!CLK&!Q";
     }
     leakage_power () {
@@ -589,7 +589,7 @@ library (sn13_dividers_tt) {
       when : "CLK&Q";
     }
     leakage_power () {
-      value : 957.354;
+      value : 957.336;
       when : "!CLK&Q";
     }
     leakage_power () {
@@ -614,48 +614,48 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.082427, 0.106691, 0.132283, 0.180811, 0.27668, 0.372332", \
-            "0.0875265, 0.111945, 0.137612, 0.18621, 0.282086, 0.377735", \
-            "0.0964235, 0.120911, 0.146642, 0.195298, 0.291211, 0.38687", \
-            "0.108388, 0.132822, 0.158525, 0.207216, 0.303172, 0.398846", \
-            "0.123917, 0.148188, 0.173836, 0.222544, 0.318552, 0.414253", \
-            "0.138705, 0.163077, 0.188716, 0.237407, 0.333448, 0.429172" \
+            "0.0824306, 0.106695, 0.132287, 0.180816, 0.276684, 0.372336", \
+            "0.0875302, 0.111949, 0.137616, 0.186215, 0.282091, 0.37774", \
+            "0.0964273, 0.120916, 0.146646, 0.195303, 0.291216, 0.386875", \
+            "0.108392, 0.132826, 0.158529, 0.207221, 0.303177, 0.398851", \
+            "0.123921, 0.148192, 0.17384, 0.222549, 0.318556, 0.414258", \
+            "0.138709, 0.163082, 0.188721, 0.237412, 0.333453, 0.429177" \
           );
         }
         rise_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0251013, 0.0501569, 0.0825812, 0.149899, 0.287221, 0.425116", \
-            "0.0253607, 0.0502855, 0.0827376, 0.150042, 0.287312, 0.425177", \
-            "0.0256434, 0.0505994, 0.0829336, 0.150125, 0.28737, 0.425249", \
-            "0.0254688, 0.0506384, 0.0829718, 0.150169, 0.287386, 0.425257", \
-            "0.025731, 0.0506065, 0.0829367, 0.150143, 0.287375, 0.425251", \
-            "0.0264807, 0.0509444, 0.0830407, 0.150115, 0.287342, 0.425227" \
+            "0.0251016, 0.0501576, 0.0825816, 0.1499, 0.287221, 0.425116", \
+            "0.0253621, 0.0502859, 0.0827381, 0.150042, 0.287312, 0.425177", \
+            "0.025644, 0.0506003, 0.0829342, 0.150125, 0.287371, 0.425249", \
+            "0.0254699, 0.050639, 0.0829723, 0.15017, 0.287386, 0.425257", \
+            "0.0257319, 0.0506076, 0.0829374, 0.150144, 0.287375, 0.425251", \
+            "0.0264809, 0.0509451, 0.0830412, 0.150115, 0.287342, 0.425227" \
           );
         }
         cell_fall (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0912321, 0.111449, 0.133172, 0.173696, 0.253816, 0.33373", \
-            "0.0947548, 0.11494, 0.136621, 0.177124, 0.257237, 0.337149", \
-            "0.102249, 0.122401, 0.144024, 0.184493, 0.264594, 0.344504", \
-            "0.113845, 0.134003, 0.15558, 0.196013, 0.276098, 0.356003", \
-            "0.127997, 0.148191, 0.169757, 0.21016, 0.290216, 0.370114", \
-            "0.139512, 0.159808, 0.181394, 0.221789, 0.30183, 0.381726" \
+            "0.0912342, 0.111452, 0.133174, 0.173699, 0.253819, 0.333732", \
+            "0.0947569, 0.114942, 0.136623, 0.177127, 0.257239, 0.337151", \
+            "0.102251, 0.122403, 0.144026, 0.184496, 0.264597, 0.344507", \
+            "0.113847, 0.134006, 0.155583, 0.196015, 0.2761, 0.356005", \
+            "0.127999, 0.148193, 0.16976, 0.210162, 0.290219, 0.370116", \
+            "0.139514, 0.159811, 0.181396, 0.221791, 0.301833, 0.381728" \
           );
         }
         fall_transition (TIMING_DELAY_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0189926, 0.0403794, 0.0659608, 0.118462, 0.226531, 0.335357", \
-            "0.0190138, 0.0403718, 0.0659448, 0.118452, 0.226584, 0.335393", \
-            "0.0191923, 0.0403687, 0.065922, 0.118432, 0.226585, 0.335394", \
-            "0.0192626, 0.0402999, 0.0658592, 0.118404, 0.226579, 0.335392", \
-            "0.0192209, 0.0402252, 0.0658343, 0.1184, 0.226573, 0.33539", \
-            "0.0194495, 0.0404673, 0.065947, 0.118445, 0.226609, 0.335418" \
+            "0.0189929, 0.0403798, 0.065961, 0.118462, 0.226531, 0.335357", \
+            "0.0190148, 0.0403722, 0.065945, 0.118452, 0.226584, 0.335393", \
+            "0.019193, 0.040369, 0.0659222, 0.118432, 0.226585, 0.335394", \
+            "0.0192629, 0.0403, 0.0658593, 0.118404, 0.226578, 0.335392", \
+            "0.0192209, 0.0402253, 0.0658346, 0.1184, 0.226573, 0.33539", \
+            "0.01945, 0.0404676, 0.0659472, 0.118445, 0.226609, 0.335418" \
           );
         }
       }
@@ -665,24 +665,24 @@ library (sn13_dividers_tt) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.00267671, 0.00279552, 0.00287289, 0.00292624, 0.00295026, 0.00276457", \
-            "0.00244008, 0.00256234, 0.0026429, 0.00270085, 0.00272677, 0.00252564", \
-            "0.00239189, 0.00250449, 0.00258185, 0.00264345, 0.00267245, 0.00243944", \
-            "0.00221187, 0.00233906, 0.00241279, 0.0024789, 0.00251531, 0.00223032", \
-            "0.00206461, 0.00215829, 0.00222717, 0.00229694, 0.0023417, 0.00196948", \
-            "0.00198014, 0.00205942, 0.00212263, 0.00219239, 0.00224111, 0.00175328" \
+            "0.0026693, 0.00278791, 0.00286528, 0.00291862, 0.00294265, 0.00275696", \
+            "0.00243279, 0.00255501, 0.00263558, 0.00269353, 0.00271946, 0.00251834", \
+            "0.0023847, 0.00249715, 0.00257449, 0.00263609, 0.00266509, 0.0024321", \
+            "0.00220427, 0.00233159, 0.00240533, 0.00247145, 0.00250786, 0.00222287", \
+            "0.00205681, 0.00215055, 0.00221944, 0.00228922, 0.00233398, 0.00196177", \
+            "0.0019722, 0.00205148, 0.00211469, 0.00218445, 0.00223317, 0.00174535" \
           );
         }
         fall_power (POWER_6x6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
           values ( \
-            "0.0114013, 0.0115797, 0.0116618, 0.0117369, 0.0117961, 0.0118214", \
-            "0.0110404, 0.0112188, 0.0112962, 0.0113669, 0.0114233, 0.0114477", \
-            "0.0107109, 0.0107821, 0.0108257, 0.0108664, 0.0109013, 0.0109168", \
-            "0.0104834, 0.0105942, 0.0106186, 0.0106455, 0.0106755, 0.0106915", \
-            "0.0100426, 0.0101693, 0.0102428, 0.0102993, 0.0103433, 0.0103639", \
-            "0.0101415, 0.0102562, 0.0103022, 0.0103347, 0.0103625, 0.0103775" \
+            "0.0113869, 0.0115653, 0.0116474, 0.0117225, 0.0117817, 0.0118071", \
+            "0.0110264, 0.0112048, 0.0112823, 0.0113529, 0.0114093, 0.0114338", \
+            "0.0106986, 0.0107698, 0.0108134, 0.0108542, 0.010889, 0.0109045", \
+            "0.0104709, 0.0105817, 0.0106061, 0.010633, 0.0106629, 0.0106789", \
+            "0.0100303, 0.010157, 0.0102305, 0.010287, 0.0103311, 0.0103517", \
+            "0.0101293, 0.010244, 0.01029, 0.0103225, 0.0103503, 0.0103653" \
           );
         }
       }
@@ -691,11 +691,11 @@ library (sn13_dividers_tt) {
       clock : true;
       direction : "input";
       max_transition : 0.15;
-      capacitance : 0.00613756;
-      rise_capacitance : 0.00613566;
-      rise_capacitance_range (0.00568576, 0.00655797);
-      fall_capacitance : 0.00613947;
-      fall_capacitance_range (0.00562228, 0.00659686);
+      capacitance : 0.0061383;
+      rise_capacitance : 0.00613639;
+      rise_capacitance_range (0.00568649, 0.00655871);
+      fall_capacitance : 0.00614021;
+      fall_capacitance_range (0.00562302, 0.00659759);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -719,7 +719,7 @@ library (sn13_dividers_tt) {
         fall_power (passive_POWER_6) {
           index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
           values ( \
-            "0.00976776, 0.0103464, 0.0100296, 0.0100527, 0.0101305, 0.0100065" \
+            "0.00977806, 0.010357, 0.0100399, 0.0100631, 0.010141, 0.010017" \
           );
         }
       }

@@ -9,14 +9,16 @@ set corners {
 }
 
 puts [format "CLK slew %.3f ns, Q load %.3f pF" $verilog::slew_ns $verilog::load_pf]
-puts "| corner | sn_tspcdiv2_x1 rise | fall | sg13g2_dfrbp_1 rise | fall |"
-puts "|---|---|---|---|---|"
+puts "| corner | sn_tspcdiv2_x1 rise | fall | sn_tspcdiv2_gr rise | fall | sg13g2_dfrbp_1 rise | fall |"
+puts "|---|---|---|---|---|---|---|"
 if {[catch {
     foreach {corner ours theirs} $corners {
         lassign [verilog::read_cell [file join lib $ours] sn_tspcdiv2_x1] rise fall
+        lassign [verilog::read_cell [file join lib $ours] sn_tspcdiv2_gr] gr_rise gr_fall
         lassign [verilog::read_cell [file join $kit $theirs] sg13g2_dfrbp_1 0] kit_rise kit_fall
-        puts [format "| %s | %.1f ps | %.1f ps | %.1f ps | %.1f ps |" $corner \
-            [expr {$rise * 1e3}] [expr {$fall * 1e3}] [expr {$kit_rise * 1e3}] [expr {$kit_fall * 1e3}]]
+        puts [format "| %s | %.1f ps | %.1f ps | %.1f ps | %.1f ps | %.1f ps | %.1f ps |" $corner \
+            [expr {$rise * 1e3}] [expr {$fall * 1e3}] [expr {$gr_rise * 1e3}] [expr {$gr_fall * 1e3}] \
+            [expr {$kit_rise * 1e3}] [expr {$kit_fall * 1e3}]]
     }
 
     # X2 AT ITS OWN LOAD

@@ -93,31 +93,31 @@ proc rings::lines {result} {
 test rings-1.1 {gr passes, with the n+ rings open only where GatPoly crosses the VDD rail} -constraints built -body {
     rings::run $rings::real sn_tspcdiv2_gr
 } -result {0 {ring nplus lower closed openings 2
-opening 1.100 1.370
-opening 4.240 4.980
+opening 1.340 1.610
+opening 4.480 5.220
 ring nplus upper closed openings 2
-opening 1.100 1.370
-opening 4.240 4.980
+opening 1.340 1.610
+opening 4.480 5.220
 ring pplus lower closed openings 0
 ring pplus upper closed openings 0} {}}
 
 test rings-1.2 {gr with a slot in the left side of the lower p+ ring fails} -constraints built -body {
-    set result [rings::run [rings::real --cut 1/0:0.0,0.6,0.4,0.9] sn_tspcdiv2_gr]
+    set result [rings::run [rings::real --cut 1/0:0.24,0.6,0.64,0.9] sn_tspcdiv2_gr]
     list [rings::failure $result] [rings::lines $result]
-} -result {{1 {rings: pplus lower ring is open, 5 NMOS gates in (0.830, 0.480; 4.430, 0.930) reach the outside}} {{ring nplus lower closed openings 2} {ring nplus upper closed openings 2} {ring pplus lower open openings 0} {ring pplus upper closed openings 0}}}
+} -result {{1 {rings: pplus lower ring is open, 5 NMOS gates in (1.070, 0.480; 4.670, 0.930) reach the outside}} {{ring nplus lower closed openings 2} {ring nplus upper closed openings 2} {ring pplus lower open openings 0} {ring pplus upper closed openings 0}}}
 
 test rings-1.3 {gr with a slot in the inner side of the upper p+ ring fails} -constraints built -body {
-    rings::failure [rings::run [rings::real --cut 1/0:2.0,5.98,2.3,6.3] sn_tspcdiv2_gr]
-} -result {1 {rings: pplus upper ring is open, 5 NMOS gates in (0.900, 6.660; 4.460, 7.080) reach the outside}}
+    rings::failure [rings::run [rings::real --cut 1/0:2.24,5.98,2.54,6.3] sn_tspcdiv2_gr]
+} -result {1 {rings: pplus upper ring is open, 5 NMOS gates in (1.140, 6.660; 4.700, 7.080) reach the outside}}
 
 test rings-1.4 {gr with a slot in the left side of the n+ ring fails} -constraints built -body {
-    rings::failure [rings::run [rings::real --cut 1/0:0.3,2.5,0.6,2.8] sn_tspcdiv2_gr]
-} -result {1 {rings: nplus lower ring is open, 4 PMOS gates in (1.170, 2.470; 4.060, 2.970) reach the outside}}
+    rings::failure [rings::run [rings::real --cut 1/0:0.54,2.5,0.84,2.8] sn_tspcdiv2_gr]
+} -result {1 {rings: nplus lower ring is open, 4 PMOS gates in (1.410, 2.470; 4.300, 2.970) reach the outside}}
 
 test rings-1.5 {gr with a slot in the VDD tie strip away from the crossings fails} -constraints built -body {
-    rings::failure [rings::run [rings::real --cut 1/0:2.5,3.6,2.8,3.96] sn_tspcdiv2_gr]
-} -result {1 {rings: nplus lower ring is open, 4 PMOS gates in (1.170, 2.470; 4.060, 2.970) reach the outside, and the tie is cut at the middle rail with no GatPoly crossing at x 2.500 to 2.800
-rings: nplus upper ring is open, 3 PMOS gates in (1.170, 4.450; 3.110, 5.090) reach the outside, and the tie is cut at the middle rail with no GatPoly crossing at x 2.500 to 2.800}}
+    rings::failure [rings::run [rings::real --cut 1/0:2.74,3.6,3.04,3.96] sn_tspcdiv2_gr]
+} -result {1 {rings: nplus lower ring is open, 4 PMOS gates in (1.410, 2.470; 4.300, 2.970) reach the outside, and the tie is cut at the middle rail with no GatPoly crossing at x 2.740 to 3.040
+rings: nplus upper ring is open, 3 PMOS gates in (1.410, 4.450; 3.350, 5.090) reach the outside, and the tie is cut at the middle rail with no GatPoly crossing at x 2.740 to 3.040}}
 
 # SMALL CELL
 test rings-2.1 {closed rings pass} -body {

@@ -12,10 +12,11 @@ namespace eval spacing {
     file mkdir [file join $root build tests]
     variable folder [exec mktemp -d [file join $root build tests spacing.XXXXXX]]
     variable count 0
-    variable cells {sn_tspcdiv2_x1 sn_tspcdiv2_x2 sn_presc23_x1}
+    variable cells {sn_tspcdiv2_x1 sn_tspcdiv2_x2 sn_presc23_x1 sn_tspcdiv2_gr}
     variable struck {
         sn_tspcdiv2_x1 {q qb x px y ny nq}
         sn_tspcdiv2_x2 {q qb x px y ny nq}
+        sn_tspcdiv2_gr {q qb x px y ny nq}
         sn_presc23_x1 {q qn qb1 qb2 x1 x2 y1 y2 px1 px2 pm1 nm1 ny1 ny2 nq1 nq2 mcn}
     }
 }

@@ -174,3 +174,33 @@ The cell is 12 sites wide (5.76 by 7.56 um, 43.55 um²), under the 45 um² targe
 Two nets run in Metal2 inside a row, where no Metal2 may cross a rail band: QB1 from the drains of MP6 and MN6 to its gate contact in the lower row, and QB2 from the drains of MP10 and MN11 to the gate of MP11 and MN13 in the upper row. The rest is Metal1. Where a wide and a narrow device share a diffusion, the wide one keeps its width for 0.23 um (Act.c), and the CLK contact beside MP9 lies above that wide part, 0.14 um from it (Cnt.e).
 
 The pins are horizontal Metal1 bars, as in the x1: MC in the lower row (0.57 to 1.80 um, 1.23 um long), CLK (3.495 to 5.15 um, 1.655 um long) and Q (1.76 to 2.91 um, 1.15 um long) in the upper row. The Q bar is the shortest, and its Via1 positions span 0.86 um, just over the 0.84 um that two tracks of the platform's 0.42 um Metal2 grid need. `make` finds no rail keep-out violation in the built GDS. signoff's drc, lvs, pex, lef, original and abutment checks pass on the cell in a copy of signoff/dividers.toml that adds it to `[library] cells` with its `[[cell]]` entry, run with `--only drc,lvs,pex,lef,original,abutment`; lvs gives sn_presc23_x1.area_um2 = 43.546. The cell is not yet in the configuration itself, because its Liberty is not written yet.
+
+## sn_tspcdiv2_gr
+
+The gr is the x1's circuit and sizes (cdl/sn_tspcdiv2_gr.cdl) with its NMOS inside p+ guard rings on VSS and its PMOS inside n+ guard rings on VDD, drawn so that the sensitive nodes of the upset study sit far apart ("Upset study of the Release 1 cells"). The x1's sensitive nodes are px+x and ny+y, 0.67 um apart, so the gr aims at 1.5 um or more between every pair of px+x, ny+y and nq+qb.
+
+### Layout
+
+The cell is 13 sites wide (6.24 by 7.56 um, 47.17 um²), under the 60 um² target. Its rectangles are placed by hand as coordinates in scripts/gr_layout.py, which writes mag/sn_tspcdiv2_gr.mag, and tests/build.test checks that the committed .mag is what the script writes. The rows split as in the x1: stages X and Y below, stage QB and the output inverter above. Inside the rings there is room for gates of 0.55 um (NMOS) and 0.83 um (PMOS), so MN2, MN3, MP3, MP4, MN4 and MN5 are drawn as two fingers each, whose merged widths are the schematic's.
+
+| ring | Activ | open |
+|---|---|---|
+| p+ on VSS, lower and upper row | the substrate-tie strip, two sides and an inner side (y = 1.36 to 1.51 and 6.05 to 6.20 um), in pSD | nowhere |
+| n+ on VDD, lower and upper row | the well-tie strip as their shared side, two sides and an outer side (y = 1.99 to 2.14 and 5.42 to 5.57 um), in NWell without pSD | where the QB line crosses the rail (x = 1.34 to 1.61 um) and where the Y and CLK lines cross (x = 4.48 to 5.22 um) |
+
+scripts/rings.py checks in the built GDS that every ring is closed apart from openings that a GatPoly line across the middle rail passes through, and tests/rings.test runs it on the gr and on copies with a ring cut elsewhere, which fail.
+
+The first layout was 12 sites wide with its p+ ring sides 0.12 um from the cell's edges. It passed drc, lvs and abutment in a configuration with the gr alone, and failed abutment in signoff/dividers.toml, where it meets our other cells: the p+ rings' pSD came within 0.15 um of the x1's N+ Activ, 0.075 um inside the x1's edge, against 0.18 um (pSD.d). The routed block failed the same rule once. The devices, rings and wiring now start 0.24 um in from each side (INSET in the script), and pSD stays 0.24 um inside the outline beside the NMOS. Across the full width, pSD keeps only the tie strips and the band below the NWell, as in the first layout, where no abutment violation appeared. The PMOS rows keep the template's pSD bands at both edges, because the n+ ring sides cannot lie under pSD and the kit's cells need those bands for pSD.a and pSD.b.
+
+The x1's Metal1 coupling of CLK to QB is still needed ("CLK to QB strap" above), so the gr keeps one: a Metal1 QB strap runs 0.18 um below the CLK pin bar. Metal2 carries parts of QB and Y, and the links between the finger pieces of NY and NQ, and keeps out of the rail bands. Both pins are Metal1 bars 0.30 um tall, CLK 2.82 um and Q 1.32 um long.
+
+Read with upset/spacing.py on the built GDS, the nodes lie these distances apart (um).
+
+| node | nodes apart | x1 | gr |
+|---|---|---|---|
+| px+x | ny+y | 0.67 | 1.60 |
+| nq+qb | ny+y | 0.98 | 1.57 |
+| nq+qb | px+x | 1.23 | 1.65 |
+| nq+qb | q | 0.68 | 0.96 |
+| ny+y | q | 1.23 | 2.45 |
+| px+x | q | 2.01 | 1.48 |
