@@ -607,7 +607,7 @@ test verilog-9.1 {kit flip-flop's CLK to Q rise at 40 ps and 10 fF} -body {
     set high [expr {0.227802 + $load * (0.286641 - 0.227802)}]
     set hand [expr {$low + $slew * ($high - $low)}]
     set table [exec tclsh [file join $model::root scripts clock_to_q.tcl]]
-    regexp -line {^\| tt \| [^|]+\| [^|]+\| ([0-9.]+) ps} $table -> rise
+    regexp -line {^\| tt \| [^|]+\| [^|]+\| [^|]+\| [^|]+\| ([0-9.]+) ps} $table -> rise
     format "%.1f %.1f" $rise [expr {$hand * 1e3}]
 } -result {223.9 223.9}
 
