@@ -274,5 +274,5 @@ string FIXED_BBOX 0 0 1248 1512
 string LEFclass CORE
 string LEFsite sn13_dh
 string LEFsymmetry X Y
-string MASKHINTS_PSD -14 -36 1262 36 -14 1476 1262 1548 -14 352 68 720 1180 352 1262 720 -14 792 68 1160 1180 792 1262 1160 0 266 1248 352 48 0 110 352 1138 0 1200 352 0 1160 1248 1246 48 1160 110 1512 1138 1160 1200 1512
+string MASKHINTS_PSD -14 -36 1262 36 -14 1476 1262 1548 -14 352 68 720 1180 352 1262 720 -14 792 68 1160 1180 792 1262 1160 -14 352 110 414 1138 352 1262 414 -14 1098 110 1160 1138 1098 1262 1160 48 266 1200 352 48 0 110 352 1138 0 1200 352 48 1160 1200 1246 48 1160 110 1512 1138 1160 1200 1512
 << end >>

@@ -269,8 +269,10 @@ labels = [('CLK', INSET + 2.16, 5.51, INSET + 4.98, 5.81, 1, 'signal input'),
 hints = [(-0.07, -0.18, W + 0.07, 0.18), (-0.07, 7.38, W + 0.07, 7.74),
          (-0.07, 1.76, 0.34, 3.60), (W - 0.34, 1.76, W + 0.07, 3.60),
          (-0.07, 3.96, 0.34, 5.80), (W - 0.34, 3.96, W + 0.07, 5.80),
-         (0, 1.33, W, 1.76), (INSET, 0, INSET + 0.31, 1.76),
-         (W - INSET - 0.31, 0, W - INSET, 1.76), (0, 5.80, W, 6.23),
+         (-0.07, 1.76, INSET + 0.31, 2.07), (W - INSET - 0.31, 1.76, W + 0.07, 2.07),
+         (-0.07, 5.49, INSET + 0.31, 5.80), (W - INSET - 0.31, 5.49, W + 0.07, 5.80),
+         (INSET, 1.33, W - INSET, 1.76), (INSET, 0, INSET + 0.31, 1.76),
+         (W - INSET - 0.31, 0, W - INSET, 1.76), (INSET, 5.80, W - INSET, 6.23),
          (INSET, 5.80, INSET + 0.31, H), (W - INSET - 0.31, 5.80, W - INSET, H)]
 
 order = ['nwell', 'nmos', 'pmos', 'ndiff', 'pdiff', 'ndiffc', 'pdiffc', 'psubdiff', 'nsubdiff',

@@ -190,7 +190,7 @@ The cell is 13 sites wide (6.24 by 7.56 um, 47.17 um²), under the 60 um² targe
 
 scripts/rings.py checks in the built GDS that every ring is closed apart from openings that a GatPoly line across the middle rail passes through, and tests/rings.test runs it on the gr and on copies with a ring cut elsewhere, which fail.
 
-The first layout was 12 sites wide with its p+ ring sides 0.12 um from the cell's edges. It passed drc, lvs and abutment in a configuration with the gr alone, and failed abutment in signoff/dividers.toml, where it meets our other cells: the p+ rings' pSD came within 0.15 um of the x1's N+ Activ, 0.075 um inside the x1's edge, against 0.18 um (pSD.d). The routed block failed the same rule once. The devices, rings and wiring now start 0.24 um in from each side (INSET in the script), and pSD stays 0.24 um inside the outline beside the NMOS. Across the full width, pSD keeps only the tie strips and the band below the NWell, as in the first layout, where no abutment violation appeared. The PMOS rows keep the template's pSD bands at both edges, because the n+ ring sides cannot lie under pSD and the kit's cells need those bands for pSD.a and pSD.b.
+The first layout was 12 sites wide with its p+ ring sides 0.12 um from the cell's edges. It passed drc, lvs and abutment in a configuration with the gr alone, and failed abutment in signoff/dividers.toml, where it meets our other cells: the p+ rings' pSD came within 0.15 um of the x1's N+ Activ, 0.075 um inside the x1's edge, against 0.18 um (pSD.d). The routed block failed the same rule. The devices, rings and wiring now start 0.24 um in from each side (INSET in the script). A second layout kept the pSD bands along the rings' inner sides at full width, and the routed block then failed pSD.d once more at the end of the upper band, beside a kit cell. So beside the NMOS every pSD but the tie strips' now stays 0.24 um inside the outline. The PMOS rows keep the template's pSD bands at both edges, because the n+ ring sides cannot lie under pSD and the kit's cells need those bands for pSD.a and pSD.b. Where such an edge band meets a ring band, a pSD square 0.31 um wide joins them, because the two overlapped by only 0.10 um and failed pSD.a.
 
 The x1's Metal1 coupling of CLK to QB is still needed ("CLK to QB strap" above), so the gr keeps one: a Metal1 QB strap runs 0.18 um below the CLK pin bar. Metal2 carries parts of QB and Y, and the links between the finger pieces of NY and NQ, and keeps out of the rail bands. Both pins are Metal1 bars 0.30 um tall, CLK 2.82 um and Q 1.32 um long.
 
