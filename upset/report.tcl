@@ -161,7 +161,11 @@ if {[dict exists $cells sn_tspcdiv2_gr] && [dict exists $cells sn_tspcdiv2_x1]} 
         set row [list $net [dict get $spacings sn_tspcdiv2_x1 nets $net node]]
         foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_gr} {
             set result [dict get $results $cell $net]
-            lappend row [expr {[dict get $result bound] eq "exact" ? [fc [dict get $result charge]] : "above 200"}]
+            if {[dict get $result bound] eq "exact"} {
+                lappend row [fc [dict get $result charge]]
+            } else {
+                lappend row "above 200"
+            }
         }
         foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_gr} {
             lappend row [format %.3f [expr {[dict get $results $cell $net capacitance] * 1e15}]]
@@ -170,8 +174,10 @@ if {[dict exists $cells sn_tspcdiv2_gr] && [dict exists $cells sn_tspcdiv2_x1]} 
     }
     lappend lines "" "| node | nodes apart | x1 distance (um) | gr distance (um) |" "|---|---|---|---|"
     dict for {pair distance} [dict get $spacings sn_tspcdiv2_x1 distances] {
-        set other [expr {[dict exists $spacings sn_tspcdiv2_gr distances $pair] ?
-            [dict get $spacings sn_tspcdiv2_gr distances $pair] : "none"}]
+        set other none
+        if {[dict exists $spacings sn_tspcdiv2_gr distances $pair]} {
+            set other [dict get $spacings sn_tspcdiv2_gr distances $pair]
+        }
         lappend lines "| [lindex $pair 0] | [lindex $pair 1] | $distance | $other |"
     }
     set ratio [expr {[dict get $spacings sn_tspcdiv2_gr distance] / double([dict get $spacings sn_tspcdiv2_x1 distance])}]

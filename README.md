@@ -13,19 +13,20 @@ Each layout is drawn by hand in Magic (mag/), each schematic is written as CDL (
 | sn_tspcdiv2_x1 | TSPC divide-by-2, 10 fF load, 7 sites | 25.40 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows x1_fmax, x1_hold, x1_energy and x1_slow_clock met |
 | sn_tspcdiv2_x2 | TSPC divide-by-2, 20 fF load, 8 sites | 29.03 um² | layout, LEF, Liberty at tt, ss and ff (loads to 120 fF), Verilog with specify; drawn, model and routed checks passing, rows x2_fmax, x2_hold and x2_slow_clock met |
 | sn_presc23_x1 | TSPC 2/3 prescaler, MC high divides by 3, 10 fF load, 12 sites | 43.55 um² | layout, LEF, Liberty at tt, ss and ff with setup and hold of MC, Verilog with specify; drawn, model and routed checks passing, rows presc_div2_fmax, presc_div3_fmax, presc_hold, presc_slow_clock, presc_mode_change, presc_light_load (1 fF on Q) and presc_constraint met |
+| sn_tspcdiv2_gr | the x1's circuit and sizes with its NMOS in p+ and its PMOS in n+ guard rings and its sensitive nodes 1.6 um apart, 10 fF load, 13 sites | 47.17 um² | layout, LEF, Liberty at tt, ss and ff, Verilog with specify; drawn, model and routed checks passing, rows gr_fmax, gr_hold and gr_area and the goal gr_spacing_over_x1 met; row gr_slow_clock fails at ss and -40 C at 2 GHz (signoff/pending) |
 
 Everything else in the plan is listed, with its reason, in signoff/pending.
 
-The x1 and the x2 beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), all extracted, with 40 ps CLK edges and 10 fF on Q (20 fF on the x2). Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature. At ff the x1 still divides at 7.5 GHz, the top of the search.
+The x1, the x2 and the gr beside the kit's sg13g2_dfrbp_1 wired as a divider (Q_N to D), all extracted, with 40 ps CLK edges and 10 fF on Q (20 fF on the x2). Frequencies and energies are from `signoff run signoff/dividers.toml` (bench divider), delays from `tclsh scripts/clock_to_q.tcl` on the Liberty files, areas from the cell outlines. doc/dividers.md has every corner and temperature. At ff the x1 still divides at 7.5 GHz, the top of the search.
 
-| figure | sn_tspcdiv2_x1 | sn_tspcdiv2_x2 at 20 fF | sg13g2_dfrbp_1 divider |
-|---|---|---|---|
-| highest input frequency, tt, -40 and 125 C | 5.71 and 5.83 GHz | 5.31 and 5.24 GHz | 3.23 and 3.25 GHz |
-| highest input frequency, ss, -40 and 125 C | 3.78 and 3.91 GHz | 3.91 and 3.86 GHz | 1.81 and 1.95 GHz |
-| highest input frequency, ff, -40 and 125 C | above 7.5 GHz | 7.02 and 6.79 GHz | 5.14 and 4.84 GHz |
-| energy per input cycle at 1 GHz, tt and ss | 21.8 and 17.7 fJ | 32.4 and 26.2 fJ | 63.7 and 51.4 fJ |
-| CLK to Q rise and fall, tt | 138 and 131 ps | 146 and 141 ps | 224 and 203 ps |
-| area | 25.40 um² | 29.03 um² | 52.62 um² |
+| figure | sn_tspcdiv2_x1 | sn_tspcdiv2_gr | sn_tspcdiv2_x2 at 20 fF | sg13g2_dfrbp_1 divider |
+|---|---|---|---|---|
+| highest input frequency, tt, -40 and 125 C | 5.71 and 5.83 GHz | 5.07 and 5.14 GHz | 5.31 and 5.24 GHz | 3.23 and 3.25 GHz |
+| highest input frequency, ss, -40 and 125 C | 3.78 and 3.91 GHz | 3.29 and 3.38 GHz | 3.91 and 3.86 GHz | 1.81 and 1.95 GHz |
+| highest input frequency, ff, -40 and 125 C | above 7.5 GHz | 7.16 and 7.16 GHz | 7.02 and 6.79 GHz | 5.14 and 4.84 GHz |
+| energy per input cycle at 1 GHz, tt and ss | 21.8 and 17.7 fJ | 24.0 and 19.4 fJ | 32.4 and 26.2 fJ | 63.7 and 51.4 fJ |
+| CLK to Q rise and fall, tt | 138 and 131 ps | 147 and 144 ps | 146 and 141 ps | 224 and 203 ps |
+| area | 25.40 um² | 47.17 um² | 29.03 um² | 52.62 um² |
 
 For the prescaler, CLK to Q at tt, 40 ps CLK edges and 10 fF on Q is 171 ps rising and 158 ps falling (the specify block of verilog/sn_presc23_x1.v), and the setup and hold of MC with 40 ps edges are 135 and -62 ps. Its highest input frequencies, from `signoff run signoff/dividers.toml` (bench divider, 10 fF on Q, 40 ps CLK edges), are these. At ff the search's high end of 7.5 GHz passes, so those figures are lower bounds. doc/dividers.md has the rest.
 
@@ -43,7 +44,7 @@ The row presc_constraint is the check of these constraints. Its bench, benches/c
 
 ## Pulse widths in OpenSTA
 
-Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1 and the x2, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1 and the x2 are short by 11 to 109 ps. These six cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
+Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 11 to 109 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
 
 The evidence that no valid form of our Liberty changes this comes from one-instance runs of OpenSTA 3.1 on edited copies of the typical Liberty (scratch files, not kept):
 
@@ -62,12 +63,13 @@ The cells work in a radiation field, so upset/ strikes every net of each cell bu
 | sn_tspcdiv2_x1 | 1.570 fC | x, Q at 1, 6.25 % of the period after CLK rises | 0.67 um |
 | sn_tspcdiv2_x2 | 1.681 fC | x, Q at 1, 6.25 % | 0.67 um |
 | sn_presc23_x1 | 1.969 fC | x1, by 2 in state 10, 6.25 % | 0.21 um |
+| sn_tspcdiv2_gr | 1.890 fC | x, Q at 1, 6.25 % | 1.60 um, 2.39 times the x1's |
 
 The strike instants were first the middles of the two clock phases. The scan of upset/scan.tcl found each cell's least net 12 to 20 % easier to upset early in CLK's high phase, so 6.25 and 12.5 % of the period joined the list. The bench sweep strikes each cell's least net again with 21 charges from 0.5 to 1.5 times its Qcrit, with its own decks, at tt and ss (row qcrit_sweep). `make upset` writes doc/upset.md from the last full signoff run, and `make scan` reruns the two review scripts, which take a few minutes on 8 cores and are not part of CI.
 
 ## Routed block
 
-block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them, an sn_tspcdiv2_x2 that drives a port on the far edge of the block, and an sn_presc23_x1 whose MC comes from a kit sg13g2_dfrbp_1 clocked by its own output. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
+block/ holds sn_divblock, an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that chains three sn_tspcdiv2_x1 between kit buffers, with a kit sg13g2_dfrbp_1 on the divide-by-8 clock and a few kit gates around them, an sn_tspcdiv2_x2 that drives a port on the far edge of the block, an sn_presc23_x1 whose MC comes from a kit sg13g2_dfrbp_1 clocked by its own output, and an sn_tspcdiv2_gr on the divide-by-4 clock that drives its own port through a kit buffer. `make block` (part of `make`) runs the flow from `$FLOW_HOME` into build/block, stops at the final GDS and prints the worst slack, size and cell counts. signoff's routed check judges the final GDS with the kit's DRC and LVS. doc/block.md gives its slack, size and run time.
 
 Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw nothing above Metal2, because the platform's power grid drops a via stack onto the rails under each TopMetal1 stripe before placement. scripts/gds_keepout.py checks this on every GDS that `make` writes (doc/sizing.md, "Rail keep-out").
 

@@ -93,6 +93,32 @@ verilog/sn_tspcdiv2_x1.v and verilog/sn_tspcdiv2_x2.v are written by scripts/ver
 
 The x1's hold is in doc/retention.md. The retention bench runs the x2 beside it with 20 fF on Q, slowing one clock cycle with each phase held first and Q at each level. In `signoff run signoff/dividers.toml` it held for the whole 1 us window at tt and ss at 125 C, and for 259.5 ns at ff and 125 C (CLK held high then low with Q at 1, where Q stood at 0.899 of VDD at the restart after 261.2 ns), against 137.6 ns for the x1, so the row x2_hold (at least 25 ns) holds. Like the x1's, this case fails on a slow sag of Q through 90 % of VDD, which makes the ff figure depend on the held phases' step. For the x1 the bench's 50 ps step reads it 15 % long ("sn_tspcdiv2_x1 retention", section "Step of the held phases"), and we have not compared the x2 that way. The kit flip-flop is static and has no such figure.
 
+## Guard-ringed divider sn_tspcdiv2_gr
+
+sn_tspcdiv2_gr has the x1's circuit and sizes inside guard rings, with its sensitive nodes 1.6 um apart ("sn_tspcdiv2_x1 sizing and layout", section "sn_tspcdiv2_gr"). The rings, the two-finger devices and the longer wiring cost it speed, energy and area against the x1. The figures are from `signoff run signoff/dividers.toml` (benches divider, slow_clock and retention), the delays from `tclsh scripts/clock_to_q.tcl` on the committed Liberty files, with the same edges, loads and pass rule as above.
+
+| corner | temp | x1 (GHz) | gr (GHz) | kit divider (GHz) | gr over kit |
+|---|---|---|---|---|---|
+| tt, 1.20 V | -40 C | 5.712 | 5.068 | 3.226 | 1.57 |
+| tt, 1.20 V | 125 C | 5.827 | 5.136 | 3.248 | 1.58 |
+| ss, 1.08 V | -40 C | 3.784 | 3.291 | 1.810 | 1.82 |
+| ss, 1.08 V | 125 C | 3.911 | 3.380 | 1.947 | 1.74 |
+| ff, 1.32 V | -40 C | above 7.5 | 7.159 | 5.136 | 1.39 |
+| ff, 1.32 V | 125 C | above 7.5 | 7.159 | 4.838 | 1.48 |
+
+| figure | x1 | gr | kit divider |
+|---|---|---|---|
+| energy per input cycle at 1 GHz, tt, 1.20 V, 25 C | 21.81 fJ | 24.01 fJ | 63.68 fJ |
+| energy per input cycle at 1 GHz, ss, 1.08 V, 125 C | 17.67 fJ | 19.41 fJ | 51.35 fJ |
+| CLK to Q rise and fall, tt | 138.3 and 131.1 ps | 146.6 and 144.0 ps | 223.9 and 203.3 ps |
+| CLK to Q rise and fall, ss | 213.1 and 205.4 ps | 233.2 and 227.6 ps | 342.4 and 315.9 ps |
+| CLK to Q rise and fall, ff | 95.7 and 90.7 ps | 99.2 and 98.8 ps | 150.6 and 140.6 ps |
+| size and area | 3.36 by 7.56 um, 25.40 um² | 6.24 by 7.56 um, 47.17 um² | 13.92 by 3.78 um, 52.62 um² |
+
+The row gr_fmax (at least 2.5 GHz at every corner and temperature) holds with 32 % to spare at ss and -40 C. The retention bench held the gr for the whole 1 us window at tt and ss at 125 C, where the x1 holds 903.8 ns at tt. At ff and 125 C the full run's retention bench did not finish within signoff's 30 minutes, so the figure there comes from `signoff sim signoff/dividers.toml retention --corner ff --at temp=125`: the gr holds 132.2 ns (CLK held high then low with Q at 1, Q at 0.900 of VDD at the restart), against 137.6 ns for the x1 in the same run, so the row gr_hold (at least 25 ns) holds. As for the x1, this figure rests on a slow sag of Q and on the bench's 50 ps step in the held phases.
+
+The slow-clock row fails once. At ss and -40 C the gr misses edges at 2 GHz with 150 ps CLK edges (11 Q edges of 16), where the x1 passes, while it passes at 20 MHz, 200 MHz and 1 GHz there and at every frequency at the other corners and temperatures. With edges this slow at 2 GHz the clock is a triangle, and the high phase is too short for the gr to pull QB down. Scratch runs of the bench's deck at that point (not kept) put the cause in the wiring: the gr's devices with the x1's wiring capacitances divide, the x1's devices with the gr's wiring fail, and the gr divides with its own wiring scaled to 70 %. In `signoff extract`'s netlists, Y carries 1.14 fF more wiring capacitance than in the x1, QB 0.94 fF, CLK 0.86 fF, NQ 0.70 fF and NY 0.54 fF. The row gr_slow_clock stays in signoff/pending until the wiring is shortened.
+
 ## Prescaler sn_presc23_x1
 
 sn_presc23_x1 is in `[library] cells`, so signoff's divider, retention, mode_change and light_load benches run it on the netlist that `signoff extract` writes. The figures below are from `signoff run signoff/dividers.toml`, and they equal those of the earlier run outside signoff (`tclsh benches/review/prescaler_corners.tcl BENCH`) before the MC pin was widened.

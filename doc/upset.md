@@ -88,7 +88,52 @@ The least Qcrit of sn_presc23_x1 is 1.969 fC, on net x1 (upset.presc_qcrit_min_f
 
 The spacing of sn_presc23_x1, the least distance between the source and drain diffusions of two sensitive nodes, is 0.2100 um, between nm1+pm1+px1+x1 and ny1+y1 (upset.presc_spacing_um).
 
-The study ran 1855 strikes and 452 test charges in 509 s.
+## sn_tspcdiv2_gr
+
+| net | node | C (fF) | C VDD/2 (fC) | Qcrit (fC) | case that set it |
+|---|---|---|---|---|---|
+| x | px+x | 2.456 | 1.473 | 1.890 | Q at 1, 6.25 % |
+| px | px+x | 0.556 | 0.334 | 2.016 | Q at 1, 12.5 % |
+| y | ny+y | 5.120 | 3.072 | 3.106 | Q at 1, 6.25 % |
+| ny | ny+y | 2.219 | 1.331 | 3.132 | Q at 1, 6.25 % |
+| qb | nq+qb | 6.217 | 3.730 | 4.112 | Q at 1, 75 % |
+| q | q | 17.048 | 10.229 | 17.579 | Q at 1, 25 % |
+| nq | nq+qb | 2.927 | 1.756 | 31.318 | Q at 0, 12.5 % |
+
+The least Qcrit of sn_tspcdiv2_gr is 1.890 fC, on net x (upset.gr_qcrit_min_fc). The sensitive nodes, those whose least net is below twice the cell's least, with the two least always counted, are px+x, ny+y.
+
+| node | nodes apart | distance (um) |
+|---|---|---|
+| ny+y | px+x | 1.6000 |
+
+The spacing of sn_tspcdiv2_gr, the least distance between the source and drain diffusions of two sensitive nodes, is 1.6000 um, between ny+y and px+x (upset.gr_spacing_um).
+
+## sn_tspcdiv2_gr beside sn_tspcdiv2_x1
+
+The two cells have the same circuit, so their nets and nodes pair up by name.
+
+| net | node | x1 Qcrit (fC) | gr Qcrit (fC) | x1 C (fF) | gr C (fF) |
+|---|---|---|---|---|---|
+| x | px+x | 1.570 | 1.890 | 2.130 | 2.456 |
+| qb | nq+qb | 3.695 | 4.112 | 5.350 | 6.217 |
+| ny | ny+y | 2.861 | 3.132 | 1.418 | 2.219 |
+| y | ny+y | 2.841 | 3.106 | 4.113 | 5.120 |
+| q | q | 17.818 | 17.579 | 18.045 | 17.048 |
+| px | px+x | 1.669 | 2.016 | 0.554 | 0.556 |
+| nq | nq+qb | 28.370 | 31.318 | 1.551 | 2.927 |
+
+| node | nodes apart | x1 distance (um) | gr distance (um) |
+|---|---|---|---|
+| nq+qb | ny+y | 0.9800 | 1.5700 |
+| nq+qb | px+x | 1.2280 | 1.6531 |
+| nq+qb | q | 0.6800 | 0.9600 |
+| ny+y | px+x | 0.6700 | 1.6000 |
+| ny+y | q | 1.2341 | 2.4472 |
+| px+x | q | 2.0144 | 1.4800 |
+
+The gr's sensitive nodes are px+x, ny+y, at least 1.6000 um apart, 2.39 times the x1's 0.6700 um (goal gr_spacing_over_x1, at least 2).
+
+The study ran 2126 strikes and 508 test charges in 766 s, with 2051 s of CPU.
 
 ## Independent sweep
 
@@ -98,9 +143,11 @@ upset/sweep.tcl takes the least net of each cell, has the study bisect it at the
 |---|---|---|---|---|---|
 | ss | sn_tspcdiv2_x1 | x | 1.670 | 1.670 | 0 |
 | ss | sn_tspcdiv2_x2 | x | 1.850 | 1.850 | 0 |
+| ss | sn_tspcdiv2_gr | x | 2.076 | 2.076 | 0 |
 | ss | sn_presc23_x1 | x1 | 2.036 | 2.036 | 0 |
 | tt | sn_tspcdiv2_x1 | x | 1.570 | 1.570 | 0 |
 | tt | sn_tspcdiv2_x2 | x | 1.681 | 1.681 | 0 |
+| tt | sn_tspcdiv2_gr | x | 1.890 | 1.890 | 0 |
 | tt | sn_presc23_x1 | x1 | 1.969 | 1.969 | 0 |
 
 ## Strike-time scan
