@@ -194,7 +194,7 @@ These findings came from the review of steps 4r to 7 in "Design review of the ar
      - The x1's least nets x and px, and y and ny, are the drain and source of one transistor, so their diffusions are one gate length apart in any layout and gr_spacing_over_x1 could never reach 2.
      - high
      - Spacing is measured between channel-connected nodes, supplies left out.
-     - *exists*: upset/spacing.py groups nets joined through one transistor's channel into nodes, supplies left out, and the upset bench measures the spacing between sensitive nodes (upset/nodes.tcl). tests/spacing.test checks that the x1's nodes are exactly px+x, ny+y, nq+qb and q, and that a series pair joins through its uncontacted diffusion while a net across VSS stays apart. The goal gr_spacing_over_x1 waits on the gr cell (step 6)
+     - *exists*: upset/spacing.py groups nets joined through one transistor's channel into nodes, supplies left out, and the upset bench measures the spacing between sensitive nodes (upset/nodes.tcl). tests/spacing.test checks that the x1's nodes are exactly px+x, ny+y, nq+qb and q, and that a series pair joins through its uncontacted diffusion while a net across VSS stays apart. sn_tspcdiv2_gr (step 6) keeps its sensitive nodes px+x and ny+y 1.60 um apart, 2.39 times the x1's 0.67 um, so the goal gr_spacing_over_x1 is met ("Upset study of the Release 1 cells")
    * - U2
      - The built GDS carries text only on the pins, so a spacing reader cannot find the inner nets by their CDL names.
      - high
