@@ -224,12 +224,18 @@ proc char::main {argv} {
             set folder [file join $base leakage]
             divider::prepare $folder [leakage::deck $models $netlist $cellname $vdd [dict get $states $name $cellname]]
             lappend jobs [list leakage $name $cellname] [list char::once $folder]
+
+            # Pulses start from power-up, as the benches do.
+            set start [expr {[dict get $cell prescaler] ? $prescaler::start : $divider::start}]
             foreach side {high low} {
                 set k 0
                 foreach slew $pulse::slews {
-                    lappend jobs [list pulse $name $cellname $side $k] \
-                        [list pulse::search [file join $base pulse_${side}_$k] $models $netlist $cellname $vdd \
-                            [dict get $cell start] $side $slew [dict get $cell mc]]
+                    foreach mode [pulse::modes [dict get $cell prescaler]] {
+                        set label [lindex $mode 0]
+                        lappend jobs [list pulse $name $cellname $side $k $label] \
+                            [list pulse::search [file join $base pulse_${side}_${k}_$label] $models $netlist \
+                                $cellname $vdd $start $side $slew $mode [dict get $cell prescaler]]
+                    }
                     incr k
                 }
             }
@@ -288,12 +294,16 @@ proc char::main {argv} {
                 set values {}
                 set k 0
                 foreach slew $pulse::slews {
-                    set found [dict get $results [list pulse $name $cellname $side $k]]
-                    if {[dict get $found bound] ne "exact"} {
-                        puts [format "note: %s at %s passes a %s pulse of %.4g ps at slew %g ps, the narrowest tried" \
-                            $cellname $name $side [expr {[dict get $found width] * 1e12}] [expr {$slew * 1e12}]]
+                    set widest 0.0
+                    foreach mode [pulse::modes [dict get $cell prescaler]] {
+                        set found [dict get $results [list pulse $name $cellname $side $k [lindex $mode 0]]]
+                        if {[dict get $found bound] ne "exact"} {
+                            puts [format "note: %s at %s passes a %s pulse of %.4g ps at slew %g ps, the narrowest tried" \
+                                $cellname $name $side [expr {[dict get $found width] * 1e12}] [expr {$slew * 1e12}]]
+                        }
+                        set widest [expr {max($widest, [dict get $found width])}]
                     }
-                    lappend values [dict get $found width]
+                    lappend values $widest
                     incr k
                 }
                 dict set widths $side $values

@@ -3,7 +3,7 @@ namespace eval presc {
 
     # State 10 with CLK low, which power-up 00 reaches on its first edge.
     # With MC low Q then toggles on every rising edge, as a divider's does,
-    # so arcs and pulse widths run as they do for the x1.
+    # so arcs run as they do for the x1. Pulse widths start from power-up.
     variable start {QB1 0 Y1 vdd X1 vdd QB2 0 Y2 vdd X2 vdd}
     variable mc 0
 

@@ -3,56 +3,181 @@ namespace eval pulse {
 
     # search range and resolution of the width, s
     variable narrow 5e-12
-    variable wide 1e-9
+    variable wide 500e-12
     variable resolution 1.02
 
-    # The other phase of each cycle, long enough for every net to settle
-    variable phase 2e-9
-    variable cycles 3
-    variable load 1e-15
+    # The running clock around each pulse, and the rising edges between a
+    # pulse's own edge and the next pulse or the end
+    variable period 1e-9
+    variable first 2
+    variable after 2
+
+    # the load that the specification states for each cell
+    variable load 10e-15
+    variable loads {sn_tspcdiv2_x2 20e-15}
+}
+
+# A width is the narrowest CLK pulse, inserted into a running clock, whose
+# own edge still toggles Q in the worse state of Q and after which Q divides
+# on: the rising edge that closes a low pulse, or the one that opens a high
+# pulse. One run of a mode puts one pulse in each state of Q, so a width
+# passes only if it passes in every state. OpenSTA reads a high width at the
+# slew of the falling edge that closes the pulse and a low width at that of
+# the rising edge, so each table's index is the slew of both edges here.
+
+# MODES
+# Each mode of a cell: its name, MC level (empty for a divider) and the
+# length of its cycle of states. The prescaler's widths are the worse of its
+# two modes.
+proc pulse::modes {prescaler} {
+    if {$prescaler} {
+        return {{by2 0 2} {by3 vdd 3}}
+    }
+    return {{by2 "" 2}}
+}
+
+proc pulse::load {cell} {
+    variable load
+    variable loads
+    if {[dict exists $loads $cell]} {
+        return [dict get $loads $cell]
+    }
+    return $load
+}
+
+# Edge numbers (from 0) of the pulses' own edges, one in each state of a
+# cycle of the given length. Each pair is after + 1 edges apart, or one more
+# where that is a whole number of cycles, so that the next pulse finds the
+# next state.
+proc pulse::indices {cycle} {
+    variable first
+    variable after
+    if {![string is integer -strict $cycle] || $cycle < 1} {
+        return -code error "cycle must be a whole number of at least 1, got \"$cycle\""
+    }
+    set spacing [expr {$after + 1}]
+    if {$spacing % $cycle == 0} {
+        incr spacing
+    }
+    set indices {}
+    for {set k 0} {$k < $cycle} {incr k} {
+        lappend indices [expr {$first + $k * $spacing}]
+    }
+    return $indices
 }
 
 # CLOCK
-# 50 % times of a clock whose high (side high) or low (side low) phases are
-# width wide, and the period. Q toggles on each of the rising edges, so a
-# high pulse is tested with Q rising and with Q falling, and so is a low
-# pulse before the edges after it.
-proc pulse::times {side width} {
-    variable phase
-    variable cycles
-    set period [expr {$phase + $width}]
-    set stop [expr {$cycles * $period}]
-    set times {}
-    for {set k 0} {$k < $cycles} {incr k} {
-        if {$side eq "high"} {
-            set rise [expr {0.5 * $phase + $k * $period}]
-            set fall [expr {$rise + $width}]
-        } elseif {$side eq "low"} {
-            set rise [expr {0.25 * $phase + $k * $period}]
-            set fall [expr {$rise + $phase}]
-        } else {
-            return -code error "pulse side must be high or low, got \"$side\""
-        }
-        lappend times $rise
-        if {$fall < $stop} {
-            lappend times $fall
-        }
+# 50 % times of a running clock that starts low, with a high (side high) or
+# low (side low) phase cut to width at each pulse, and the end of the run.
+# A low pulse is cut before its own rising edge, a high one after it.
+proc pulse::times {side width indices} {
+    variable period
+    variable after
+    if {$side ni {high low}} {
+        return -code error "pulse side must be high or low, got \"$side\""
     }
-    return [list $times $period $stop]
+    set half [expr {$period / 2}]
+    set last [expr {[lindex $indices end] + $after}]
+    set times {}
+    set rise $half
+    for {set k 0} {$k <= $last} {incr k} {
+        set pulse [expr {$k in $indices}]
+        if {$pulse && $side eq "low"} {
+            set rise [expr {[lindex $times end] + $width}]
+        }
+        set fall [expr {$rise + ($pulse && $side eq "high" ? $width : $half)}]
+        lappend times $rise $fall
+        set rise [expr {$fall + $half}]
+    }
+    list $times [expr {[lindex $times end-1] + $period}]
 }
 
-proc pulse::deck {models netlist cell vdd start side slew width {mc ""}} {
-    variable load
-    lassign [times $side $width] times period stop
+# Q after each rising edge of a run from power-up: a divider toggles, and
+# the prescaler steps Q1 and Q from 00 with MC high (by3) or low (by2).
+proc pulse::sequence {mode prescaler count} {
+    set q1 0
+    set q 0
+    set levels {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {$prescaler} {
+            set next [expr {!($q1 || ($q && $mode eq "by3"))}]
+            set q $q1
+            set q1 $next
+        } else {
+            set q [expr {!$q}]
+        }
+        lappend levels $q
+    }
+    return $levels
+}
+
+proc pulse::deck {models netlist cell vdd start side slew width mode prescaler} {
+    lassign $mode name mc cycle
+    lassign [times $side $width [indices $cycle]] times stop
     set clock [decks::clock $vdd [decks::ramp $slew] $times]
-    set title [format "%s %s pulse of %.4g ps, slew %g ps" $cell $side [expr {$width * 1e12}] [expr {$slew * 1e12}]]
-    decks::transient $title $models $netlist $cell $vdd $clock $load $start $stop {} "" $mc
+    if {$mc eq "vdd"} {
+        set mc $vdd
+    }
+    set title [format "%s %s pulse of %.4g ps, slew %g ps, %s" $cell $side [expr {$width * 1e12}] \
+        [expr {$slew * 1e12}] $name]
+    decks::transient $title $models $netlist $cell $vdd $clock [load $cell] $start $stop {} "" $mc
 }
 
-proc pulse::judge {folder vdd side width} {
-    variable cycles
-    lassign [times $side $width] times period
-    passrule::judge [file join $folder wave.dat] $vdd $period 0 $cycles $cycles
+# JUDGE
+# Q must cross half of vdd once in each interval between rising edges
+# where its level changes and never where it holds, and stand beyond 90 %
+# or 10 % of vdd at the end of each interval. Times are the clock's 50 %
+# times from a rising edge, levels Q after each rising edge.
+proc pulse::verdict {times values vdd rises stop levels} {
+    if {[llength $levels] != [llength $rises]} {
+        return -code error "[llength $levels] levels of Q for [llength $rises] rising edges"
+    }
+    if {[lindex $times end] < $stop - 1e-15} {
+        return -code error [format "the run ends at %.4f ns, before %.4f ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    set ends [list {*}[lrange $rises 1 end] $stop]
+    set counts [lrepeat [llength $rises] 0]
+    foreach crossing [wave::crossings $times $values [expr {$vdd / 2.0}]] {
+        set time [lindex $crossing 1]
+        if {$time < [lindex $rises 0]} {
+            return [dict create pass 0 reason [format "Q crosses half of VDD at %.3f ns, before the first edge" \
+                [expr {$time * 1e9}]]]
+        }
+        set k 0
+        while {$k + 1 < [llength $rises] && [lindex $rises $k+1] <= $time} {
+            incr k
+        }
+        lset counts $k [expr {[lindex $counts $k] + 1}]
+    }
+
+    set before 0
+    foreach rise $rises end $ends level $levels count $counts {
+        set at [format "%.3f ns" [expr {$rise * 1e9}]]
+        set change [expr {$level != $before}]
+        if {$count != $change} {
+            return [dict create pass 0 reason "Q crosses half of VDD $count times after the edge at $at, expected $change"]
+        }
+        set share [expr {[wave::at $times $values [expr {min($end, [lindex $times end])}]] / $vdd}]
+        if {($level && !($share > 0.9)) || (!$level && !($share < 0.1))} {
+            return [dict create pass 0 reason [format "Q at %.3f of VDD before the edge after %s, expected %d" \
+                $share $at $level]]
+        }
+        set before $level
+    }
+    dict create pass 1 reason ""
+}
+
+proc pulse::judge {folder vdd side width mode prescaler} {
+    lassign $mode name mc cycle
+    lassign [times $side $width [indices $cycle]] times stop
+    set rises {}
+    foreach {rise fall} $times {
+        lappend rises $rise
+    }
+    set rows [wave::rows [file join $folder wave.dat] 3 2]
+    verdict [wave::column $rows 0] [wave::column $rows 2] $vdd $rises $stop \
+        [sequence [lindex $mode 0] $prescaler [llength $rises]]
 }
 
 # SEARCH
@@ -81,20 +206,20 @@ proc pulse::shortness {test value} {
 
 # Run as a coroutine: every run is yielded as {run folder} and the caller
 # resumes it once ngspice has run; the end is {done result}.
-proc pulse::search {base models netlist cell vdd start side slew {mc ""}} {
+proc pulse::search {base models netlist cell vdd start side slew mode prescaler} {
     set ::pulse::tried($base) {}
-    set found [narrowest [list pulse::test $base $models $netlist $cell $vdd $start $side $slew $mc]]
+    set found [narrowest [list pulse::test $base $models $netlist $cell $vdd $start $side $slew $mode $prescaler]]
     dict set found tried $::pulse::tried($base)
     return [list done $found]
 }
 
-proc pulse::test {base models netlist cell vdd start side slew mc width} {
+proc pulse::test {base models netlist cell vdd start side slew mode prescaler width} {
     set folder [file join $base run[llength $::pulse::tried($base)]]
-    divider::prepare $folder [deck $models $netlist $cell $vdd $start $side $slew $width $mc]
+    divider::prepare $folder [deck $models $netlist $cell $vdd $start $side $slew $width $mode $prescaler]
     yield [list run $folder]
 
     divider::check $folder
-    set verdict [judge $folder $vdd $side $width]
+    set verdict [judge $folder $vdd $side $width $mode $prescaler]
     lappend ::pulse::tried($base) [list $width [dict get $verdict pass] [dict get $verdict reason]]
     return [dict get $verdict pass]
 }

@@ -184,13 +184,13 @@ library (sn13_dividers_ff) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0349848, 0.0994932" \
+            "0.0361697, 0.0990478" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0154468, 0.0198015" \
+            "0.0234879, 0.0654874" \
           );
         }
       }
@@ -332,13 +332,13 @@ library (sn13_dividers_ff) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0425862, 0.115004" \
+            "0.0402921, 0.11234" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.012559, 0.00566109" \
+            "0.0234879, 0.0666761" \
           );
         }
       }
@@ -500,13 +500,13 @@ library (sn13_dividers_ff) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.027291, 0.0714462" \
+            "0.0302148, 0.0857719" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.025384, 0.0707107" \
+            "0.0243484, 0.0756236" \
           );
         }
       }
@@ -702,13 +702,13 @@ library (sn13_dividers_ff) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0372259, 0.103698" \
+            "0.0388683, 0.102676" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0178549, 0.0308993" \
+            "0.0276158, 0.0842427" \
           );
         }
       }

@@ -184,13 +184,13 @@ library (sn13_dividers_ss) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0671451, 0.187042" \
+            "0.0857719, 0.207089" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0357164, 0.121111" \
+            "0.0491086, 0.160984" \
           );
         }
       }
@@ -332,13 +332,13 @@ library (sn13_dividers_ss) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0825844, 0.207435" \
+            "0.10454, 0.22254" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.02701, 0.139992" \
+            "0.05, 0.160984" \
           );
         }
       }
@@ -500,13 +500,13 @@ library (sn13_dividers_ss) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0593039, 0.137124" \
+            "0.0643198, 0.179332" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0534739, 0.161816" \
+            "0.0567097, 0.163906" \
           );
         }
       }
@@ -702,13 +702,13 @@ library (sn13_dividers_ss) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0792358, 0.203186" \
+            "0.10454, 0.226579" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.044386, 0.137124" \
+            "0.0620469, 0.185901" \
           );
         }
       }

@@ -184,13 +184,13 @@ library (sn13_dividers_tt) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0453142, 0.139992" \
+            "0.0509076, 0.147136" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0233671, 0.0721894" \
+            "0.0330585, 0.11234" \
           );
         }
       }
@@ -332,13 +332,13 @@ library (sn13_dividers_tt) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0557338, 0.156869" \
+            "0.0598543, 0.158114" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0184179, 0.05516" \
+            "0.0330585, 0.114379" \
           );
         }
       }
@@ -500,13 +500,13 @@ library (sn13_dividers_tt) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0376131, 0.128869" \
+            "0.0402921, 0.127415" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0364633, 0.11863" \
+            "0.0348915, 0.120721" \
           );
         }
       }
@@ -702,13 +702,13 @@ library (sn13_dividers_tt) {
         rise_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0497373, 0.150509" \
+            "0.0587872, 0.158114" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_2) {
           index_1 ("0.01, 0.15");
           values ( \
-            "0.0278617, 0.0860746" \
+            "0.0402921, 0.13448" \
           );
         }
       }

@@ -325,6 +325,37 @@ test char-arcs-3.1 {load grid of the x2, and of a cell without its own} -body {
         [expr {[arcs::grid sn_tspcdiv2_x1] eq $arcs::loads}]
 } -result {{1e-15 5e-15 20e-15 40e-15 80e-15 120e-15} 1 1}
 
+# Times and Q of a run in which Q moves to each level 100 ps after its
+# rising edge, with 20 ps ramps to top times vdd, except at edge skip
+proc pulse_wave {vdd rises stop levels {top 1.0} {skip -1}} {
+    set times {0.0}
+    set values {0.0}
+    set level 0
+    set k 0
+    foreach rise $rises want $levels {
+        if {$k != $skip && $want != $level} {
+            set from [expr {$level ? $top * $vdd : 0.0}]
+            set to [expr {$want ? $top * $vdd : 0.0}]
+            lappend times [expr {$rise + 100e-12}] [expr {$rise + 120e-12}]
+            lappend values $from $to
+            set level $want
+        }
+        incr k
+    }
+    lappend times $stop
+    lappend values [lindex $values end]
+    list $times $values
+}
+
+proc pulse_rises {side width cycle} {
+    lassign [pulse::times $side $width [pulse::indices $cycle]] times stop
+    set rises {}
+    foreach {rise fall} $times {
+        lappend rises $rise
+    }
+    list $rises $stop
+}
+
 test char-pulse-1.1 {narrowest passing width within the resolution} -body {
     set found [pulse::narrowest {wider 33.3e-12}]
     set width [dict get $found width]
@@ -333,32 +364,114 @@ test char-pulse-1.1 {narrowest passing width within the resolution} -body {
 } -result {1 1 exact 1}
 
 test char-pulse-1.2 {boundary just inside the widest pulse} -body {
-    set found [pulse::narrowest {wider 0.99e-9}]
-    list [expr {[dict get $found width] >= 0.99e-9}] [dict get $found bound]
+    set found [pulse::narrowest {wider 0.495e-9}]
+    list [expr {[dict get $found width] >= 0.495e-9}] [dict get $found bound]
 } -result {1 exact}
 
 test char-pulse-2.1 {boundary just past the widest pulse} -body {
-    pulse::narrowest {wider 1.01e-9}
-} -returnCodes error -result {fails at the widest pulse tried, 1000 ps}
+    pulse::narrowest {wider 0.505e-9}
+} -returnCodes error -result {fails at the widest pulse tried, 500 ps}
 
 test char-pulse-2.2 {boundary just past the narrowest pulse} -body {
     set found [pulse::narrowest {wider 4.9e-12}]
     list [near [dict get $found width] 5e-12] [dict get $found bound]
 } -result {1 lower}
 
-test char-pulse-3.1 {high pulses of the given width, Q toggling at each rising edge} -body {
-    lassign [pulse::times high 50e-12] times period stop
-    lmap value [list {*}$times $period $stop] {format %.4g [expr {$value * 1e9}]}
-} -result {1 1.05 3.05 3.1 5.1 5.15 2.05 6.15}
+test char-pulse-3.1 {high pulses cut after their own rising edge in a running clock} -body {
+    lassign [pulse::times high 50e-12 {2 5}] times stop
+    lmap value [list {*}$times $stop] {format %.4g [expr {$value * 1e9}]}
+} -result {0.5 1 1.5 2 2.5 2.55 3.05 3.55 4.05 4.55 5.05 5.1 5.6 6.1 6.6 7.1 7.6}
 
-test char-pulse-3.2 {low pulses of the given width, no edge after the window} -body {
-    lassign [pulse::times low 50e-12] times period stop
-    lmap value [list {*}$times $period $stop] {format %.4g [expr {$value * 1e9}]}
-} -result {0.5 2.5 2.55 4.55 4.6 2.05 6.15}
+test char-pulse-3.2 {a low pulse cut before its own rising edge} -body {
+    lassign [pulse::times low 50e-12 {2}] times stop
+    lmap value [list {*}$times $stop] {format %.4g [expr {$value * 1e9}]}
+} -result {0.5 1 1.5 2 2.05 2.55 3.05 3.55 4.05 4.55 5.05}
 
 test char-pulse-3.3 {a side that is neither} -body {
-    pulse::times middle 50e-12
+    pulse::times middle 50e-12 {2}
 } -returnCodes error -result {pulse side must be high or low, got "middle"}
+
+test char-pulse-3.4 {one pulse in each state of a cycle of 2 and of 3} -body {
+    list [pulse::indices 2] [pulse::indices 3]
+} -result {{2 5} {2 6 10}}
+
+test char-pulse-3.5 {a cycle of no states} -body {
+    pulse::indices 0
+} -returnCodes error -result {cycle must be a whole number of at least 1, got "0"}
+
+test char-pulse-3.6 {Q from power-up of a divider and of the prescaler in both modes} -body {
+    list [pulse::sequence by2 0 4] [pulse::sequence by3 1 6] [pulse::sequence by2 1 6]
+} -result {{1 0 1 0} {0 1 0 0 1 0} {0 1 0 1 0 1}}
+
+test char-pulse-3.7 {the prescaler's pulse in each state of its two modes} -body {
+    set states {}
+    foreach mode [pulse::modes 1] {
+        lassign $mode name mc cycle
+        set q1 {}
+        foreach index [pulse::indices $cycle] {
+            # Q1 before edge index is Q after edge index + 1
+            lassign [lrange [pulse::sequence $name 1 [expr {$index + 1}]] end-1 end] q next
+            lappend q1 $next$q
+        }
+        lappend states $name [lsort $q1]
+    }
+    set states
+} -result {by2 {01 10} by3 {00 01 10}}
+
+test char-pulse-3.8 {the stated load, the x2's own} -body {
+    list [pulse::load sn_tspcdiv2_x1] [pulse::load sn_tspcdiv2_x2] [pulse::load sn_presc23_x1]
+} -result {10e-15 20e-15 10e-15}
+
+test char-pulse-3.9 {a prescaler deck holds MC at vdd dividing by 3} -body {
+    set text [pulse::deck {} /nokit/netlist.spice sn_presc23_x1 1.2 {QB1 vdd} low 10e-12 30e-12 {by3 vdd 3} 1]
+    list [regexp -line {^vmc mc 0 1.2$} $text] [regexp -line {^cload q 0 1e-14$} $text]
+} -result {1 1}
+
+test char-pulse-4.1 {a divider that toggles at every edge passes} -body {
+    lassign [pulse_rises low 50e-12 2] rises stop
+    set levels [pulse::sequence by2 0 [llength $rises]]
+    lassign [pulse_wave 1.2 $rises $stop $levels] times values
+    pulse::verdict $times $values 1.2 $rises $stop $levels
+} -result {pass 1 reason {}}
+
+test char-pulse-4.2 {a pulse's own edge that Q ignores fails} -body {
+    lassign [pulse_rises low 50e-12 2] rises stop
+    set levels [pulse::sequence by2 0 [llength $rises]]
+    lassign [pulse_wave 1.2 $rises $stop $levels 1.0 5] times values
+    pulse::verdict $times $values 1.2 $rises $stop $levels
+} -result {pass 0 reason {Q crosses half of VDD 0 times after the edge at 4.600 ns, expected 1}}
+
+test char-pulse-4.3 {a level just short of 90 % of VDD fails, just past it passes} -body {
+    lassign [pulse_rises high 50e-12 2] rises stop
+    set levels [pulse::sequence by2 0 [llength $rises]]
+    lassign [pulse_wave 1.2 $rises $stop $levels 0.89] times values
+    set short [pulse::verdict $times $values 1.2 $rises $stop $levels]
+    lassign [pulse_wave 1.2 $rises $stop $levels 0.91] times values
+    list $short [pulse::verdict $times $values 1.2 $rises $stop $levels]
+} -result {{pass 0 reason {Q at 0.890 of VDD before the edge after 0.500 ns, expected 1}} {pass 1 reason {}}}
+
+test char-pulse-4.4 {Q that moves before the first edge fails} -body {
+    lassign [pulse_rises low 50e-12 2] rises stop
+    set levels [pulse::sequence by2 0 [llength $rises]]
+    lassign [pulse_wave 1.2 [list 0.2e-9 {*}[lrange $rises 1 end]] $stop $levels] times values
+    pulse::verdict $times $values 1.2 $rises $stop $levels
+} -result {pass 0 reason {Q crosses half of VDD at 0.310 ns, before the first edge}}
+
+test char-pulse-4.5 {a run that ends early} -body {
+    lassign [pulse_rises low 50e-12 2] rises stop
+    set levels [pulse::sequence by2 0 [llength $rises]]
+    lassign [pulse_wave 1.2 $rises [expr {$stop - 0.5e-9}] $levels] times values
+    pulse::verdict $times $values 1.2 $rises $stop $levels
+} -returnCodes error -result {the run ends at 7.1000 ns, before 7.6000 ns}
+
+test char-pulse-4.6 {levels that do not match the edges} -body {
+    lassign [pulse_rises low 50e-12 2] rises stop
+    pulse::verdict {0 1e-9} {0 0} 1.2 $rises $stop {1 0}
+} -returnCodes error -result {2 levels of Q for 8 rising edges}
+
+test char-pulse-4.7 {a run that wrote nothing} -body {
+    pulse::judge [temporary] 1.2 low 50e-12 {by2 "" 2} 0
+} -returnCodes error -match glob -result {waveform */wave.dat is missing or unreadable}
 
 # LEAKAGE
 test char-leakage-1.1 {power by state, and the states the operating point loses} -body {

@@ -44,15 +44,15 @@ The row presc_constraint is the check of these constraints. Its bench, benches/c
 
 ## Pulse widths in OpenSTA
 
-Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 11 to 109 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
+Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse that char/pulse.tcl finds inserted into a running 1 GHz clock whose own edge still toggles Q, and after which Q divides on, in the worse state of Q (every state of both modes for the prescaler), with the load that the specification states on Q. tests/pulse_cell.test runs each entry again with its own decks, 5 % or 2 ps above the table and as much below it. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 32 to 131 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
 
 The evidence that no valid form of our Liberty changes this comes from one-instance runs of OpenSTA 3.1 on edited copies of the typical Liberty (scratch files, not kept):
 
 - `report_edges -from u0/CLK -to u0/CLK` lists the width arcs of the x1 with a delay of 0.00 for both pulses, and those of the prescaler with 0.06 and 0.05 ns. The arcs are read, but their delay is never calculated.
-- A reduced copy of the kit's sg13g2_dfrbp_1 kept its width of 0.16 ns only while pin D kept its setup arc. A scratch copy of the x1 with a made-up D pin and a setup arc from CLK got widths of 0.07 and 0.03 ns. So OpenSTA calculates a pin's width arcs only when the pin is also the clock of a check between two pins, as CLK is for MC on the prescaler. The x1 and the x2 have no input but CLK.
+- A reduced copy of the kit's sg13g2_dfrbp_1 kept its width of 0.16 ns only while pin D kept its setup arc. A scratch copy of the x1 with a made-up D pin and a setup arc from CLK got the widths of the tables of that time, 0.07 and 0.03 ns. So OpenSTA calculates a pin's width arcs only when the pin is also the clock of a check between two pins, as CLK is for MC on the prescaler. The x1 and the x2 have no input but CLK.
 - min_pulse_width_high and min_pulse_width_low as pin attributes also gave 0. A minimum_period group, pins in another order, and the x1 without sdf_edges, timing_sense, min_capacitance, leakage or internal power changed nothing. A pin-level min_pulse_width group removed the check.
 
-A user of the x1 or the x2 can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0656 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. "Routed block sn_divblock", section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
+A user of the x1, the x2 or the gr can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0715 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. "Routed block sn_divblock", section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
 
 ## Upset study
 

@@ -70,20 +70,31 @@ The areas of our cells are signoff's lvs figures (sn_tspcdiv2_x1.area_um2 and sn
 
 ## Timing views
 
-char/ characterises the extracted x1 and x2 at tt, ss and ff into lib/sn13_dividers_CORNER.lib (`make`, 483 ngspice runs for both cells at the three corners, 128 s wall and 445 s CPU). Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. Pulse widths are found by bisection with the Q sequence judged by the pass rule, whose stricter form also fails a spike or dip that comes back inside an interval. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
+char/ characterises the extracted cells at tt, ss and ff into lib/sn13_dividers_CORNER.lib. Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
-Figures from the committed Liberty files:
+A pulse width is the narrowest CLK pulse, inserted into a running 1 GHz clock, whose own edge still toggles Q in the worse state of Q and after which Q divides on. The own edge is the rising edge that closes a low pulse or opens a high one. char/pulse.tcl runs a clock of 500 ps phases from power-up with one pulse in each state of Q and at least two plain rising edges after each, and Q loaded as the specification states (10 fF, 20 fF on the x2). A width passes where Q crosses half of VDD once after each rising edge at which its level should change and never after the others, and stands beyond 90 % or 10 % of VDD before the next rising edge. A log bisection from 5 to 500 ps gives the narrowest passing width to within 2 %, and the prescaler's width is the worse of its two modes. A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. tests/pulse_cell.test writes its own decks and judge, runs every entry of the three Liberty files in every state of Q (every state of both modes for the prescaler), and asks that a pulse 5 % or 2 ps above the table divides in every state and one as much below it fails in some state. In a run of `tclsh tests/run.tcl -match 'pulse_cell-*'` on the committed files it passed at all 48 entries.
+
+`make characterise` at tt, ss and ff for the four cells took 1494 ngspice runs, 522 s of wall time and 2531 s of CPU on this 8-core machine: 450 runs of arcs and leakage states, 612 of leakage and pulse widths, and 432 of setup and hold of MC. That is over the budget of about 15 core-minutes.
+
+Widths from the committed Liberty files, at 10 and 150 ps slew:
+
+| cell | pulse | tt | ss | ff |
+|---|---|---|---|---|
+| x1 | high | 50.9 and 147.1 ps | 85.8 and 207.1 ps | 36.2 and 99.0 ps |
+| x1 | low | 33.1 and 112.3 ps | 49.1 and 161.0 ps | 23.5 and 65.5 ps |
+| x2 | high | 59.9 and 158.1 ps | 104.5 and 222.5 ps | 40.3 and 112.3 ps |
+| x2 | low | 33.1 and 114.4 ps | 50.0 and 161.0 ps | 23.5 and 66.7 ps |
+| prescaler | high | 40.3 and 127.4 ps | 64.3 and 179.3 ps | 30.2 and 85.8 ps |
+| prescaler | low | 34.9 and 120.7 ps | 56.7 and 163.9 ps | 24.3 and 75.6 ps |
+| gr | high | 58.8 and 158.1 ps | 104.5 and 226.6 ps | 38.9 and 102.7 ps |
+| gr | low | 40.3 and 134.5 ps | 62.0 and 185.9 ps | 27.6 and 84.2 ps |
+
+CLK capacitance from the same files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | x1 CLK capacitance | 5.38 fF | 5.23 fF | 5.53 fF |
-| x1 shortest high pulse, 10 and 150 ps slew | 46.7 and 142.9 ps | 70.0 and 191.0 ps | 36.1 and 102.6 ps |
-| x1 shortest low pulse, 10 and 150 ps slew | 18.4 and 53.5 ps | 27.0 and 98.5 ps | 12.6 and 5.0 ps |
 | x2 CLK capacitance | 6.04 fF | 5.88 fF | 6.19 fF |
-| x2 shortest high pulse, 10 and 150 ps slew | 55.7 and 156.9 ps | 82.6 and 207.4 ps | 42.6 and 115.0 ps |
-| x2 shortest low pulse, 10 and 150 ps slew | 18.4 and 55.2 ps | 27.0 and 140.0 ps | 12.6 and 5.7 ps |
-
-A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. At ff with 150 ps slew the x1 still divides with a low pulse of 5 ps, the narrowest that the search tries, so the Liberty states 5 ps there and the true figure lies below it.
 
 Leakage is sampled at the DC operating point of each state, as signoff's arcs check samples it. With CLK low and Q high, and with CLK high and Q low, the operating point falls into another state, and the Liberty holds the value of the state it falls into. With CLK stopped high the cell draws a few nanowatts for the first microsecond and the DC value only after several microseconds, once Y has floated down. tests/char.test (char-leakage-3.1) holds CLK high for 20 us at ss and compares the end with the Liberty's CLK and Q state within 5 %, because signoff compared only the state with CLK and Q low.
 
@@ -167,9 +178,9 @@ The bench shares its deck and verdict with the characteriser, and signoff's netl
 
 ### Liberty of the prescaler
 
-The prescaler's arcs, pulse widths and leakage come from the same characteriser as the x1's. Its tables start from state 10 with MC held low, so Q toggles on each rising edge as the x1's does, and the delays and slews are those of the second (Q falls) and third (Q rises) edge. Leakage is taken at the DC operating point of four states with MC low and four with MC high, sampled from a run from power-up 00. MC's capacitance and energy come from a run with CLK held low in state 00 and one 40 ps edge of MC each way. Flip-flop 1's next state is written as `!(IQ1 | (Q & MC))` and Q's function as IQ2, which OpenSTA reads with no warning (design review F4).
+The prescaler's arcs, pulse widths and leakage come from the same characteriser as the x1's. Its delay tables start from state 10 with MC held low, so Q toggles on each rising edge as the x1's does, and the delays and slews are those of the second (Q falls) and third (Q rises) edge. Its pulse widths start from power-up 00 and put a pulse in each state of both modes, 10 and 01 with MC low and 00, 10 and 01 with MC high. Leakage is taken at the DC operating point of four states with MC low and four with MC high, sampled from a run from power-up 00. MC's capacitance and energy come from a run with CLK held low in state 00 and one 40 ps edge of MC each way. Flip-flop 1's next state is written as `!(IQ1 | (Q & MC))` and Q's function as IQ2, which OpenSTA reads with no warning (design review F4).
 
-`make WORKERS=6` characterised the three cells at three corners, with the x1 as redrawn with MP1 and MP2 at 0.50 um, in 1176 runs, 1197 s of CPU and 310 s of wall time: 339 runs of arcs and leakage states, 405 of leakage and pulse widths, and 432 of setup and hold of MC (char/char.tcl prints each stage). A two-process review script shared the machine for the first two minutes of that run. Before the redraw, two runs of `make WORKERS=6` took 1158 and 973 s of CPU for the same work, so the CPU time depends on the machine's load. Both are over the budget of about 15 core-minutes. The x1 and x2 alone took 483 runs and 368 s of CPU, and their tables came out unchanged with the prescaler added.
+The run count and time of the characteriser for all four cells are in "Timing views" above.
 
 | figure, tt | sn_presc23_x1 |
 |---|---|
