@@ -6,9 +6,9 @@ namespace eval pulse {
     variable wide 500e-12
     variable resolution 1.02
 
-    # The running clock around each pulse, and the rising edges between a
-    # pulse's own edge and the next pulse or the end
+    # period of the running clock, s
     variable period 1e-9
+    # rising edge (from 0) of the first pulse, and plain rising edges after each
     variable first 2
     variable after 2
 
@@ -126,8 +126,8 @@ proc pulse::deck {models netlist cell vdd start side slew width mode prescaler} 
 # JUDGE
 # Q must cross half of vdd once in each interval between rising edges
 # where its level changes and never where it holds, and stand beyond 90 %
-# or 10 % of vdd at the end of each interval. Times are the clock's 50 %
-# times from a rising edge, levels Q after each rising edge.
+# or 10 % of vdd at the end of each interval. Times and values are Q's
+# samples, rises the 50 % times of the rising edges and levels Q after each.
 proc pulse::verdict {times values vdd rises stop levels} {
     if {[llength $levels] != [llength $rises]} {
         return -code error "[llength $levels] levels of Q for [llength $rises] rising edges"

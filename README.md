@@ -44,7 +44,7 @@ The row presc_constraint is the check of these constraints. Its bench, benches/c
 
 ## Pulse widths in OpenSTA
 
-Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse that char/pulse.tcl finds inserted into a running 1 GHz clock whose own edge still toggles Q, and after which Q divides on, in the worse state of Q (every state of both modes for the prescaler), with the load that the specification states on Q. tests/pulse_cell.test runs each entry again with its own decks, 5 % or 2 ps above the table and as much below it. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 32 to 131 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
+Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse in a running 1 GHz clock whose own edge still toggles Q in the worse state of Q, as "sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Timing views", describes with the widths and their test. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 32 to 131 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
 
 The evidence that no valid form of our Liberty changes this comes from one-instance runs of OpenSTA 3.1 on edited copies of the typical Liberty (scratch files, not kept):
 
