@@ -6,12 +6,12 @@ namespace eval cellpulse {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable scratch [file join $root build tests pulse_cell]
 
-    # ports, Q load and power-up nets of each cell, as signoff/dividers.toml
+    # power-up nets of each cell, as signoff/dividers.toml
     variable cells {
-        sn_tspcdiv2_x1 {load 10e-15 start {qb 1 y 1 x 0}}
-        sn_tspcdiv2_x2 {load 20e-15 start {qb 1 y 1 x 0}}
-        sn_presc23_x1 {load 10e-15 start {qb1 1 y1 1 x1 0 qb2 0 y2 1 x2 0}}
-        sn_tspcdiv2_gr {load 10e-15 start {qb 1 y 1 x 0}}
+        sn_tspcdiv2_x1 {qb 1 y 1 x 0}
+        sn_tspcdiv2_x2 {qb 1 y 1 x 0}
+        sn_presc23_x1 {qb1 1 y1 1 x1 0 qb2 0 y2 1 x2 0}
+        sn_tspcdiv2_gr {qb 1 y 1 x 0}
     }
     variable corners {tt ss ff}
 
@@ -21,48 +21,23 @@ namespace eval cellpulse {
     variable after 3
     variable step 2e-12
 }
+source [file join $cellpulse::root scripts pulse_width.tcl]
 
 # LIBERTY
-# High and low widths of a cell's CLK, each a list of slew and width in s
+# High and low widths of a cell's CLK, each a list of slew and width in s,
+# read by the project's Liberty reader
 proc cellpulse::widths {path cell} {
-    if {![file isfile $path]} {
-        error "Liberty $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        set start [string first "cell ($cell)" $text]
-    }
-    if {$start < 0} {
-        error "$path has no cell $cell"
-    }
-    set end [string first "\n  cell (" $text [expr {$start + 1}]]
-    if {$end < 0} {
-        set end [string length $text]
-    }
-    set body [string range $text $start $end]
-    set found [regexp -inline -all {timing_type : min_pulse_width;\s+rise_constraint \([^)]*\) \{\s+index_1 \("([^"]*)"\);\s+values \( \\\s+"([^"]*)"\s*\\?\s*\);\s+\}\s+fall_constraint \([^)]*\) \{\s+index_1 \("([^"]*)"\);\s+values \( \\\s+"([^"]*)"} $body]
-    if {[llength $found] != 5} {
-        error "$path: cell $cell has not one min_pulse_width group with both tables"
-    }
-    lassign $found - high_slews high_values low_slews low_values
+    set tables [pulse_width::read_tables $path $cell]
+    set time [expr {[dict get $tables time] * 1e-9}]
     set result {}
     foreach side {high low} {
-        set slews [split [set ${side}_slews] ,]
-        set values [split [set ${side}_values] ,]
-        if {![llength $slews] || [llength $slews] != [llength $values]} {
-            error "$path: cell $cell has a $side width table of [llength $values] values for [llength $slews] slews"
-        }
+        lassign [dict get $tables $side] slews values
         set pairs {}
         foreach slew $slews value $values {
-            set slew [string trim $slew]
-            set value [string trim $value]
-            if {![string is double -strict $slew] || ![string is double -strict $value] || $value <= 0} {
-                error "$path: cell $cell has a $side width entry \"$slew\", \"$value\" that is not a positive number"
+            if {!($value > 0)} {
+                error "Liberty $path: cell $cell has a $side width of $value"
             }
-            lappend pairs [expr {$slew * 1e-9}] [expr {$value * 1e-9}]
+            lappend pairs [expr {$slew * $time}] [expr {$value * $time}]
         }
         dict set result $side $pairs
     }
@@ -72,11 +47,12 @@ proc cellpulse::widths {path cell} {
 # Supply and temperature that a Liberty states
 proc cellpulse::conditions {path} {
     set channel [open $path r]
-    set text [read $channel]
+    set library [liberty_reader::parse [read $channel]]
     close $channel
-    if {![regexp {nom_voltage : ([0-9.eE+-]+);} $text - vdd]
-        || ![regexp {nom_temperature : ([0-9.eE+-]+);} $text - temp]} {
-        error "$path states no nom_voltage or nom_temperature"
+    set vdd [liberty_reader::attribute $library nom_voltage]
+    set temp [liberty_reader::attribute $library nom_temperature]
+    if {![string is double -strict $vdd] || ![string is double -strict $temp]} {
+        error "Liberty $path states no nom_voltage or nom_temperature"
     }
     list $vdd $temp
 }
@@ -184,9 +160,9 @@ proc cellpulse::deck {cell corner vdd temp netlist side slew width state} {
     }
     lappend lines "vvdd vdd 0 $vdd" \
         "vclk clk 0 pwl([join [lmap value $points {format %.12g $value}]])" \
-        [format "cq q 0 %.12g" [dict get $cells $cell load]]
+        [format "cq q 0 %.12g" [expr {[verilog::load $cell] * 1e-12}]]
     set nodes {}
-    foreach {net level} [dict get $cells $cell start] {
+    foreach {net level} [dict get $cells $cell] {
         lappend nodes [format "v(xcell.%s)=%.12g" $net [expr {$level * $vdd}]]
     }
     lappend lines ".ic [join $nodes]" \
@@ -336,10 +312,15 @@ proc cellpulse::cases {cell corner sense} {
     dict for {key job} $jobs {
         lassign $job folder vdd times stop expected width
         set status [file join $folder status]
-        if {![file isfile $status] || [string trim [read [set channel [open $status r]]]] ne "0"} {
+        if {![file isfile $status]} {
+            error "ngspice wrote no status in $folder"
+        }
+        set channel [open $status r]
+        set code [string trim [read $channel]]
+        close $channel
+        if {$code ne "0"} {
             error "ngspice failed in $folder"
         }
-        close $channel
         dict set result $key [list $width [judge [rows [file join $folder wave.dat]] $vdd $times $stop $expected]]
     }
     return $result
@@ -462,7 +443,39 @@ test pulse_cell-0.10 {the prescaler by 3 and by 2 from power-up} -body {
 
 test pulse_cell-0.11 {a Liberty with no such cell} -body {
     cellpulse::widths [file join $cellpulse::root lib sn13_dividers_tt.lib] nokit_cell
-} -returnCodes error -match glob -result {*has no cell nokit_cell}
+} -returnCodes error -match glob -result {*there is no cell nokit_cell}
+
+test pulse_cell-0.12 {a width in the Liberty that is no number} -setup {
+    file mkdir $cellpulse::scratch
+    set channel [open [file join $cellpulse::root lib sn13_dividers_tt.lib] r]
+    set text [read $channel]
+    close $channel
+    regsub {(timing_type : min_pulse_width;\s+rise_constraint[^\n]*\n[^\n]*\n\s*values \( \\\n\s*")[^,]*} $text {\1x0.05} text
+    set path [file join $cellpulse::scratch garbled.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    cellpulse::widths $path sn_tspcdiv2_x1
+} -returnCodes error -match glob -result {*"x0.05" that is not a number}
+
+test pulse_cell-0.13 {a Liberty with no stated temperature} -setup {
+    file mkdir $cellpulse::scratch
+    set channel [open [file join $cellpulse::root lib sn13_dividers_tt.lib] r]
+    set text [read $channel]
+    close $channel
+    regsub {nom_temperature : [^;]*;} $text {} text
+    set path [file join $cellpulse::scratch untempered.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    cellpulse::conditions $path
+} -returnCodes error -match glob -result {*states no nom_voltage or nom_temperature}
+
+test pulse_cell-0.14 {a missing Liberty} -body {
+    cellpulse::widths [file join $cellpulse::scratch nokit.lib] sn_tspcdiv2_x1
+} -returnCodes error -match glob -result {Liberty * is missing}
 
 # CELLS
 # The Liberty's CLK pulse widths against the extracted cells. These decks
