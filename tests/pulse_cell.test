@@ -19,6 +19,9 @@ namespace eval cellpulse {
     variable period 1e-9
     # rising edges after the pulse's own edge
     variable after 3
+    # pulses in a train, and the other phase between them, s
+    variable pulses 9
+    variable gap 1e-9
     variable step 2e-12
 }
 source [file join $cellpulse::root scripts pulse_width.tcl]
@@ -55,6 +58,57 @@ proc cellpulse::conditions {path} {
         error "Liberty $path states no nom_voltage or nom_temperature"
     }
     list $vdd $temp
+}
+
+# Entries tried: each slew of a table (which table), or 40 ps and the
+# middle of each pair of neighbouring slews with the width that OpenSTA
+# interpolates there (which between). Each is side, slew, table width and
+# the width tried, table plus (sense 1) or less (sense -1) the tolerance,
+# 5 % or 2 ps whichever is larger.
+proc cellpulse::points {path cell which sense} {
+    if {$which ni {table between}} {
+        error "entries must be table or between, got \"$which\""
+    }
+    set result {}
+    dict for {side pairs} [widths $path $cell] {
+        set index {}
+        set values {}
+        foreach {slew value} $pairs {
+            lappend index $slew
+            lappend values $value
+        }
+        set slews $index
+        if {$which eq "between"} {
+            set slews [between $index]
+        }
+        foreach slew $slews {
+            set table [pulse_width::interpolate $index $values $slew 1e9 "CLK slew of the $side width"]
+            lappend result [list $side $slew $table [expr {$table + $sense * max(0.05 * $table, 2e-12)}]]
+        }
+    }
+    return $result
+}
+
+# 40 ps and the middle of each pair of neighbouring slews, s, leaving out
+# any that is a slew of the table
+proc cellpulse::between {index} {
+    set result {}
+    set candidates [list 40e-12]
+    foreach left [lrange $index 0 end-1] right [lrange $index 1 end] {
+        lappend candidates [expr {($left + $right) / 2}]
+    }
+    foreach slew [lsort -real $candidates] {
+        set near 0
+        foreach known [concat $index $result] {
+            if {abs($known - $slew) < 1e-15} {
+                set near 1
+            }
+        }
+        if {!$near && $slew > [lindex $index 0] && $slew < [lindex $index end]} {
+            lappend result $slew
+        }
+    }
+    return $result
 }
 
 # STATES
@@ -113,6 +167,30 @@ proc cellpulse::edges {side width index} {
     return $times
 }
 
+# 50 % times of a clock that starts low and whose every pulse of side is
+# width, with gap between them: count high pulses, or count low pulses
+# after the first rising edge
+proc cellpulse::train {side width count} {
+    variable period
+    variable gap
+    set half [expr {$period / 2}]
+    set times {}
+    if {$side eq "high"} {
+        set rise $half
+        for {set k 0} {$k < $count} {incr k} {
+            lappend times $rise [expr {$rise + $width}]
+            set rise [expr {$rise + $width + $gap}]
+        }
+    } else {
+        lappend times $half [expr {$half + $gap}]
+        for {set k 0} {$k < $count} {incr k} {
+            set rise [expr {[lindex $times end] + $width}]
+            lappend times $rise [expr {$rise + $gap}]
+        }
+    }
+    return $times
+}
+
 # Corners of a clock that starts low and crosses half of vdd at each time,
 # each edge a ramp of the full swing in ramp seconds. Where two crossings
 # come closer than a ramp, the edges meet halfway at a peak of the same
@@ -142,17 +220,15 @@ proc cellpulse::wave {vdd ramp times} {
 }
 
 # DECK
-proc cellpulse::deck {cell corner vdd temp netlist side slew width state} {
+# Text of a deck whose CLK crosses half of vdd at each of times, and its end
+proc cellpulse::deck {cell corner vdd temp netlist slew times mode title} {
     global env
     variable cells
     variable step
-    lassign $state index mode
-    set times [edges $side $width $index]
     set points [wave $vdd [expr {$slew / 0.6}] $times]
     set stop [expr {[lindex $times end-1] + 1e-9}]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set lines [list "* $cell $side pulse of [format %.4g [expr {$width * 1e12}]] ps at $corner" \
-        ".lib $models mos_$corner" ".include $netlist" ".temp $temp"]
+    set lines [list "* $cell $title at $corner" ".lib $models mos_$corner" ".include $netlist" ".temp $temp"]
     if {$cell eq "sn_presc23_x1"} {
         lappend lines "xcell clk mc q vdd 0 $cell" [format "vmc mc 0 %.12g" [expr {$mode eq "by3" ? $vdd : 0}]]
     } else {
@@ -168,7 +244,7 @@ proc cellpulse::deck {cell corner vdd temp netlist side slew width state} {
     lappend lines ".ic [join $nodes]" \
         [format ".tran %.12g %.12g 0 %.12g" [expr {$step / 10}] $stop $step] \
         .control "set wr_singlescale" run "wrdata wave.dat v(clk) v(q)" .endc .end
-    return [list "[join $lines \n]\n" $times $stop]
+    return [list "[join $lines \n]\n" $stop]
 }
 
 # JUDGE
@@ -265,13 +341,18 @@ proc cellpulse::rows {path} {
 }
 
 # RUNS
-# Every deck of one cell and corner at width table plus (sense 1) or less
-# (sense -1) the tolerance, 5 % or 2 ps whichever is larger. The result is
-# a dict from {side slew state} to the fault, empty where the cell divides.
-proc cellpulse::cases {cell corner sense} {
+# Decks of one cell and corner at each point (see points): in the cut
+# clock one deck for each state of Q, in the train one for each mode. The
+# result is a list of the point, the deck's name and the fault, empty where
+# the cell divides.
+proc cellpulse::outcomes {cell corner clock points} {
     global env
     variable root
     variable scratch
+    variable pulses
+    if {$clock ni {cut train}} {
+        error "clock must be cut or train, got \"$clock\""
+    }
     set liberty [file join $root lib sn13_dividers_$corner.lib]
     set netlist [file join $root build extracted $cell.spice]
     if {![file isfile $netlist]} {
@@ -283,34 +364,51 @@ proc cellpulse::cases {cell corner sense} {
     set spiceinit "[read $channel]\nset num_threads=1\n"
     close $channel
 
+    set runs {}
+    if {$clock eq "cut"} {
+        set runs [states $cell]
+    } else {
+        foreach state [states $cell] {
+            set mode [lindex $state 1]
+            if {[lsearch -exact -index 1 $runs $mode] < 0} {
+                lappend runs [list {} $mode train]
+            }
+        }
+    }
     set folders {}
     set jobs {}
-    dict for {side pairs} [widths $liberty $cell] {
-        foreach {slew table} $pairs {
-            set width [expr {$table + $sense * max(0.05 * $table, 2e-12)}]
-            foreach state [states $cell] {
-                lassign $state index mode name
-                set folder [file join $scratch $cell $corner $sense $side[expr {round($slew * 1e12)}]_${mode}_$name]
-                file delete -force $folder
-                file mkdir $folder
-                lassign [deck $cell $corner $vdd $temp $netlist $side $slew $width $state] text times stop
-                foreach {file content} [list deck.sp $text .spiceinit $spiceinit] {
-                    set channel [open [file join $folder $file] w]
-                    puts -nonewline $channel $content
-                    close $channel
-                }
-                lappend folders $folder
-                lappend jobs [list $side $slew $mode $name] [list $folder $vdd $times $stop \
-                    [sequence $cell $mode [expr {[llength $times] / 2}]] $width]
+    foreach point $points {
+        lassign $point side slew table width
+        foreach run $runs {
+            lassign $run index mode name
+            if {$clock eq "cut"} {
+                set times [edges $side $width $index]
+            } else {
+                set times [train $side $width $pulses]
             }
+            set title [format "%s %s pulse of %.4g ps, %s %s" $clock $side [expr {$width * 1e12}] $mode $name]
+            set label [format "%s_%s%g_%.4g_%s_%s" $clock $side [expr {round($slew * 1e13) / 10.0}] \
+                [expr {$width * 1e12}] $mode $name]
+            set folder [file join $scratch $cell $corner $label]
+            file delete -force $folder
+            file mkdir $folder
+            lassign [deck $cell $corner $vdd $temp $netlist $slew $times $mode $title] text stop
+            foreach {file content} [list deck.sp $text .spiceinit $spiceinit] {
+                set channel [open [file join $folder $file] w]
+                puts -nonewline $channel $content
+                close $channel
+            }
+            lappend folders $folder
+            lappend jobs [list $point "$mode $name" $folder $times $stop \
+                [sequence $cell $mode [expr {[llength $times] / 2}]]]
         }
     }
     set script {cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1; echo $? > status}
     exec xargs -0 -n 1 -P [exec env -u OMP_NUM_THREADS nproc] sh -c $script sh << [join $folders \0]
 
     set result {}
-    dict for {key job} $jobs {
-        lassign $job folder vdd times stop expected width
+    foreach job $jobs {
+        lassign $job point name folder times stop expected
         set status [file join $folder status]
         if {![file isfile $status]} {
             error "ngspice wrote no status in $folder"
@@ -321,29 +419,45 @@ proc cellpulse::cases {cell corner sense} {
         if {$code ne "0"} {
             error "ngspice failed in $folder"
         }
-        dict set result $key [list $width [judge [rows [file join $folder wave.dat]] $vdd $times $stop $expected]]
+        lappend result [list $point $name [judge [rows [file join $folder wave.dat]] $vdd $times $stop $expected]]
     }
     return $result
 }
 
-# Entries of side and slew where some state fails (sense 1) or every state
-# divides (sense -1), with the width tried
-proc cellpulse::misses {cell corner sense} {
-    set entries {}
-    dict for {key found} [cases $cell $corner $sense] {
-        lassign $key side slew
-        lassign $found width fault
-        set entry [format "%s %g ps at %.1f ps" $side [expr {$slew * 1e12}] [expr {$width * 1e12}]]
-        dict lappend entries $entry [expr {$fault eq ""}]
+# Points where some deck of a clock fails (sense 1), or where every deck of
+# every clock divides (sense -1). A later clock runs only the points that
+# every earlier one left dividing. The widths are the corner's committed
+# Liberty's unless another is given.
+proc cellpulse::misses {cell corner which sense clocks {liberty ""}} {
+    if {$liberty eq ""} {
+        set liberty [file join $cellpulse::root lib sn13_dividers_$corner.lib]
     }
-    set result {}
-    dict for {entry passes} $entries {
-        set all [expr {[lsearch -exact $passes 0] < 0}]
-        if {($sense > 0 && !$all) || ($sense < 0 && $all)} {
-            lappend result $entry
+    set points [points $liberty $cell $which $sense]
+    set faults {}
+    foreach clock $clocks {
+        foreach outcome [outcomes $cell $corner $clock $points] {
+            lassign $outcome point name fault
+            if {$fault ne ""} {
+                dict set faults $point $clock
+            }
+        }
+        if {$sense < 0} {
+            set points [lmap point $points {
+                if {[dict exists $faults $point]} continue
+                set point
+            }]
         }
     }
-    return $result
+    if {$sense > 0} {
+        set points [lmap point $points {
+            if {![dict exists $faults $point]} continue
+            set point
+        }]
+    }
+    lmap point $points {
+        lassign $point side slew table width
+        format "%s %g ps at %.1f ps" $side [expr {round($slew * 1e13) / 10.0}] [expr {$width * 1e12}]
+    }
 }
 
 # JUDGE TESTS
@@ -477,33 +591,135 @@ test pulse_cell-0.14 {a missing Liberty} -body {
     cellpulse::widths [file join $cellpulse::scratch nokit.lib] sn_tspcdiv2_x1
 } -returnCodes error -match glob -result {Liberty * is missing}
 
+test pulse_cell-0.15 {a train of high pulses with 1 ns between them} -body {
+    lmap time [cellpulse::train high 50e-12 3] {format %.3f [expr {$time * 1e9}]}
+} -result {0.500 0.550 1.550 1.600 2.600 2.650}
+
+test pulse_cell-0.16 {a train of low pulses after the power-up low phase} -body {
+    lmap time [cellpulse::train low 50e-12 2] {format %.3f [expr {$time * 1e9}]}
+} -result {0.500 1.500 1.550 2.550 2.600 3.600}
+
+test pulse_cell-0.17 {the judge fails a train whose third pulse Q ignores} -body {
+    set times [cellpulse::train high 50e-12 5]
+    set stop [expr {[lindex $times end-1] + 1e-9}]
+    list [cellpulse::judge [cellpulse::synthetic 1.2 $times $stop] 1.2 $times $stop \
+        [cellpulse::sequence sn_tspcdiv2_x1 by2 5]] \
+        [cellpulse::judge [cellpulse::synthetic 1.2 $times $stop 2] 1.2 $times $stop \
+        [cellpulse::sequence sn_tspcdiv2_x1 by2 5]]
+} -result {{} {Q crosses half of VDD 0 times after the edge at 2.600 ns, expected 1}}
+
+test pulse_cell-0.18 {40 ps and the middle of each pair of slews} -body {
+    list [lmap slew [cellpulse::between {10e-12 150e-12}] {expr {round($slew * 1e12)}}] \
+        [lmap slew [cellpulse::between {10e-12 20e-12 150e-12}] {expr {round($slew * 1e12)}}] \
+        [lmap slew [cellpulse::between {10e-12 40e-12 150e-12}] {expr {round($slew * 1e12)}}]
+} -result {{40 80} {15 40 85} {25 95}}
+
+# Widths of tests/cases/pulse_cell/three_slews.lib by hand: high 65 ps at
+# 25 ps (50 + 15/30 of 30) and 115 ps at 95 ps (80 + 55/110 of 70), low 40
+# and 80 ps. 5 % of 40 ps is 2 ps, of 30 ps less than 2 ps.
+test pulse_cell-0.19 {the widths between the slews are OpenSTA's interpolation plus 5 % or 2 ps} -body {
+    lmap point [cellpulse::points [file join $cellpulse::root tests cases pulse_cell three_slews.lib] \
+        sn_tspcdiv2_x1 between 1] {
+        lassign $point side slew table width
+        format "%s %g %.2f %.2f" $side [expr {round($slew * 1e12)}] [expr {$table * 1e12}] [expr {$width * 1e12}]
+    }
+} -result {{high 25 65.00 68.25} {high 95 115.00 120.75} {low 25 40.00 42.00} {low 95 80.00 84.00}}
+
+test pulse_cell-0.20 {the widths at the slews less 5 % or 2 ps} -body {
+    lmap point [cellpulse::points [file join $cellpulse::root tests cases pulse_cell three_slews.lib] \
+        sn_tspcdiv2_x1 table -1] {
+        lassign $point side slew table width
+        format "%s %g %.2f" $side [expr {round($slew * 1e12)}] [expr {$width * 1e12}]
+    }
+} -result {{high 10 47.50} {high 40 76.00} {high 150 142.50} {low 10 28.00} {low 40 47.50} {low 150 104.50}}
+
+test pulse_cell-0.21 {an unknown set of entries} -body {
+    cellpulse::points [file join $cellpulse::root tests cases pulse_cell three_slews.lib] sn_tspcdiv2_x1 middle 1
+} -returnCodes error -result {entries must be table or between, got "middle"}
+
+test pulse_cell-0.22 {an unknown clock} -body {
+    cellpulse::outcomes sn_tspcdiv2_x1 tt steady {}
+} -returnCodes error -result {clock must be cut or train, got "steady"}
+
+set cellpulse::case [file join $cellpulse::root tests cases pulse_cell three_slews.lib]
+
+# Outcomes stood in by a table of faults by clock and side, so that misses
+# is tried without ngspice
+proc cellpulse::canned {faults} {
+    rename ::cellpulse::outcomes ::cellpulse::outcomes_kept
+    proc ::cellpulse::outcomes {cell corner clock points} [format {
+        set result {}
+        foreach point $points {
+            lappend result [list $point run [dict get {%s} $clock [lindex $point 0]]]
+        }
+        return $result
+    } $faults]
+}
+
+proc cellpulse::restore {} {
+    rename ::cellpulse::outcomes {}
+    rename ::cellpulse::outcomes_kept ::cellpulse::outcomes
+}
+
+test pulse_cell-0.23 {a width below the table that fails in the cut clock alone or in the train alone is no miss} -setup {
+    cellpulse::canned {cut {high fails low {}} train {high {} low fails}}
+} -body {
+    cellpulse::misses sn_tspcdiv2_x1 tt table -1 {cut train} $cellpulse::case
+} -cleanup {
+    cellpulse::restore
+} -result {}
+
+test pulse_cell-0.24 {a width below the table that divides in both clocks is a miss} -setup {
+    cellpulse::canned {cut {high {} low fails} train {high {} low {}}}
+} -body {
+    cellpulse::misses sn_tspcdiv2_x1 tt table -1 {train cut} $cellpulse::case
+} -cleanup {
+    cellpulse::restore
+} -result {{high 10 ps at 47.5 ps} {high 40 ps at 76.0 ps} {high 150 ps at 142.5 ps}}
+
+test pulse_cell-0.25 {a width above the table that fails in some deck is a miss} -setup {
+    cellpulse::canned {cut {high {} low fails} train {high fails low {}}}
+} -body {
+    list [cellpulse::misses sn_tspcdiv2_x1 tt table 1 cut $cellpulse::case] \
+        [cellpulse::misses sn_tspcdiv2_x1 tt table 1 train $cellpulse::case]
+} -cleanup {
+    cellpulse::restore
+} -result {{{low 10 ps at 32.0 ps} {low 40 ps at 52.5 ps} {low 150 ps at 115.5 ps}} {{high 10 ps at 52.5 ps} {high 40 ps at 84.0 ps} {high 150 ps at 157.5 ps}}}
+
 # CELLS
 # The Liberty's CLK pulse widths against the extracted cells. These decks
 # and their judge are written apart from char/, so that a fault of the
-# characteriser's own pulse runs cannot hide here too. Each case runs every entry of the cell's two tables in every state of Q,
-# both modes for the prescaler. The 1 cases ask that a pulse 5 % or 2 ps
-# above the table divides in every state, the 2 cases that one as much
-# below it fails in some state.
+# characteriser's own pulse runs cannot hide here too. The cut clock puts
+# one pulse into a running clock in each state of Q, the train is a clock
+# whose every pulse of that side is the width, in each mode of the
+# prescaler. The 1 and 3 cases ask that a pulse 5 % or 2 ps above each
+# entry of the table divides in every state and in the train, the 4 and 5
+# cases the same at 40 ps and between each pair of neighbouring slews,
+# above the width that OpenSTA interpolates there. The 2 cases ask that a
+# pulse 5 % or 2 ps below each entry fails in some state or in the train.
+set kinds {
+    1 table 1 cut "divides at each entry plus 5 % or 2 ps in the cut clock"
+    2 table -1 {cut train} "fails at each entry less 5 % or 2 ps in the cut clock or the train"
+    3 table 1 train "divides at each entry plus 5 % or 2 ps in the train"
+    4 between 1 cut "divides between the slews, interpolated plus 5 % or 2 ps, in the cut clock"
+    5 between 1 train "divides between the slews, interpolated plus 5 % or 2 ps, in the train"
+}
 set number 0
+set runs {}
 foreach corner $cellpulse::corners {
     foreach cell {sn_tspcdiv2_x1 sn_tspcdiv2_x2 sn_presc23_x1} {
-        incr number
-        test pulse_cell-1.$number "$cell at $corner divides at each width above the table" -body {
-            cellpulse::misses $cell $corner 1
-        } -result {}
-        test pulse_cell-2.$number "$cell at $corner fails at each width below the table" -body {
-            cellpulse::misses $cell $corner -1
-        } -result {}
+        lappend runs [incr number] $cell $corner
     }
 }
 foreach corner $cellpulse::corners {
-    incr number
-    test pulse_cell-1.$number "sn_tspcdiv2_gr at $corner divides at each width above the table" -body {
-        cellpulse::misses sn_tspcdiv2_gr $corner 1
-    } -result {}
-    test pulse_cell-2.$number "sn_tspcdiv2_gr at $corner fails at each width below the table" -body {
-        cellpulse::misses sn_tspcdiv2_gr $corner -1
-    } -result {}
+    lappend runs [incr number] sn_tspcdiv2_gr $corner
+}
+foreach {kind which sense clocks about} $kinds {
+    foreach {number cell corner} $runs {
+        test pulse_cell-$kind.$number "$cell at $corner $about" -body {
+            cellpulse::misses $cell $corner $which $sense $clocks
+        } -result {}
+    }
 }
 
 cleanupTests
