@@ -1,5 +1,8 @@
 namespace eval pulse {
-    variable slews {10e-12 150e-12}
+    # CLK slews of the width tables, close enough that a straight line
+    # between two of them stays within 5 % or 2 ps of the width the cell
+    # needs
+    variable slews {10e-12 30e-12 55e-12 90e-12 150e-12}
 
     # search range and resolution of the width, s
     variable narrow 5e-12
@@ -10,20 +13,28 @@ namespace eval pulse {
     variable period 1e-9
     # rising edge (from 0) of the first pulse, and plain rising edges after each
     variable first 2
-    variable after 2
+    variable after 1
+    # pulses in each train, and the other phase between them and before
+    # the first, s
+    variable train 4
+    variable gap 1e-9
 
     # the load that the specification states for each cell
     variable load 10e-15
     variable loads {sn_tspcdiv2_x2 20e-15}
 }
 
-# A width is the narrowest CLK pulse, inserted into a running clock, whose
-# own edge still toggles Q in the worse state of Q and after which Q divides
-# on: the rising edge that closes a low pulse, or the one that opens a high
-# pulse. One run of a mode puts one pulse in each state of Q, so a width
-# passes only if it passes in every state. OpenSTA reads a high width at the
-# slew of the falling edge that closes the pulse and a low width at that of
-# the rising edge, so each table's index is the slew of both edges here.
+# A width is the narrowest CLK pulse whose own edge still toggles Q and
+# after which Q divides on, in the worse of two clocks: one pulse inserted
+# into a running clock, and a train of such pulses one after another, each
+# in every state of Q. The own edge is the rising edge that closes a low
+# pulse, or the one that opens a high pulse. One run of a mode holds both
+# clocks, so a width passes only if it passes in every state of both. The
+# prescaler by 3 needs a longer low phase after another short one, and the
+# first pulse of a train, after a long phase, needs more in some states.
+# OpenSTA reads a high width at the slew of the falling edge that closes
+# the pulse and a low width at that of the rising edge, so each table's
+# index is the slew of both edges here.
 
 # MODES
 # Each mode of a cell: its name, MC level (empty for a divider) and the
@@ -68,11 +79,15 @@ proc pulse::indices {cycle} {
 
 # CLOCK
 # 50 % times of a running clock that starts low, with a high (side high) or
-# low (side low) phase cut to width at each pulse, and the end of the run.
-# A low pulse is cut before its own rising edge, a high one after it.
+# low (side low) phase cut to width at each pulse, then trains of pulses of
+# that width one after another with gap between them and before the first,
+# and the end of the run. A low pulse is cut before its own rising edge, a
+# high one after it. Each part ends with after plain edges.
 proc pulse::times {side width indices} {
     variable period
     variable after
+    variable train
+    variable gap
     if {$side ni {high low}} {
         return -code error "pulse side must be high or low, got \"$side\""
     }
@@ -88,6 +103,33 @@ proc pulse::times {side width indices} {
         set fall [expr {$rise + ($pulse && $side eq "high" ? $width : $half)}]
         lappend times $rise $fall
         set rise [expr {$fall + $half}]
+    }
+
+    # TRAINS
+    # One train starts in each state, after a running clock. A train and its
+    # plain edges must not move the cycle on by a whole number of cycles,
+    # which one more plain edge mends. For cycles of 2 and 3 every other
+    # shift reaches each state.
+    set cycle [llength $indices]
+    set extra [expr {$cycle > 1 && ($train + $after) % $cycle == 0}]
+    for {set state 0} {$train > 0 && $state < $cycle} {incr state} {
+        if {$side eq "low"} {
+            lset times end [expr {[lindex $times end-1] + $gap}]
+        }
+        for {set k 0} {$k < $train} {incr k} {
+            if {$side eq "low"} {
+                set rise [expr {[lindex $times end] + $width}]
+                set fall [expr {$rise + $gap}]
+            } else {
+                set rise [expr {[lindex $times end] + $gap}]
+                set fall [expr {$rise + $width}]
+            }
+            lappend times $rise $fall
+        }
+        for {set k 0} {$k < $after + $extra} {incr k} {
+            set rise [expr {[lindex $times end] + $half}]
+            lappend times $rise [expr {$rise + $half}]
+        }
     }
     list $times [expr {[lindex $times end-1] + $period}]
 }

@@ -216,7 +216,7 @@ These findings came from the review of steps 4r to 7 in "Design review of the ar
      - Each retention case slows one cycle from a running clock, CLK held high for T and then low for T, or low and then high, and Q's level is judged through the whole slowed cycle with the pass rule's level and excursion tests as well as the sequence after the restart (benches/retention.tcl, benches/hold.tcl, passrule::held in benches/passrule.tcl).
      - *exists*: row x1_hold at tt, ss and ff, tests/retention.test (retention-6.8 to 6.12), tests/passrule.test (passrule-6.1 to 6.7). At ff and 125 C the x1 now holds 137.6 ns, CLK held high then low with Q at 1, where Q stands at 0.899 of VDD when the clock restarts after 138.5 ns. The clocked check of benches/review/hold_check.tcl passes: the slowest clock that divides has a half period of 117.7 ns, a ratio of 1.169 where 1.5 is allowed (2.83 with the single stop), and tests:hold_cross_check is closed. The case fails on a slow sag of Q through 90 % of VDD, so the figure depends on the step of the held phases; with the held phases stepped by at most 1 ps instead of the bench's 50 ps it holds 119.6 ns ("sn_tspcdiv2_x1 retention", section "Step of the held phases")
    * - P1
-     - The Liberty's pulse widths passed pulses that the cells ignore in a running clock.
+     - The Liberty's pulse widths passed pulses that the cells ignore in a running clock, between the tables' two slews, and in trains of short pulses.
      - high
-     - Each width from one pulse in a running clock, judged on its own edge in every state.
+     - Each width the worse of one pulse in a running clock and trains, judged on its own edge in every state, at five slews.
      - *exists*: char/pulse.tcl, tests/pulse_cell.test

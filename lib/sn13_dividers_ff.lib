@@ -45,9 +45,9 @@ library (sn13_dividers_ff) {
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
     index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
   }
-  lu_table_template (mpw_CONSTRAINT_2) {
+  lu_table_template (mpw_CONSTRAINT_5) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.01, 0.15");
+    index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
   }
   power_lut_template (passive_POWER_6) {
     variable_1 : input_transition_time;
@@ -181,16 +181,16 @@ library (sn13_dividers_ff) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0361697, 0.0990478" \
+            "0.0361697, 0.0527725, 0.0691186, 0.0842427, 0.0990478" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0234879, 0.0654874" \
+            "0.0239143, 0.0402921, 0.0527725, 0.0631731, 0.0666761" \
           );
         }
       }
@@ -329,16 +329,16 @@ library (sn13_dividers_ff) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0402921, 0.11234" \
+            "0.0402921, 0.0577391, 0.0756236, 0.0938442, 0.11234" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0234879, 0.0666761" \
+            "0.0234879, 0.0388683, 0.0518316, 0.0620469, 0.0666761" \
           );
         }
       }
@@ -497,16 +497,16 @@ library (sn13_dividers_ff) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0302148, 0.0857719" \
+            "0.0330585, 0.0491086, 0.0643198, 0.0783939, 0.0905279" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0243484, 0.0756236" \
+            "0.0296761, 0.0448844, 0.0567097, 0.0691186, 0.0769963" \
           );
         }
       }
@@ -699,16 +699,16 @@ library (sn13_dividers_ff) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0388683, 0.102676" \
+            "0.0388683, 0.0556987, 0.0716506, 0.0873288, 0.102676" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0276158, 0.0842427" \
+            "0.0286274, 0.0456991, 0.0609407, 0.0756236, 0.0857719" \
           );
         }
       }

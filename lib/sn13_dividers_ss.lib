@@ -45,9 +45,9 @@ library (sn13_dividers_ss) {
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
     index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
   }
-  lu_table_template (mpw_CONSTRAINT_2) {
+  lu_table_template (mpw_CONSTRAINT_5) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.01, 0.15");
+    index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
   }
   power_lut_template (passive_POWER_6) {
     variable_1 : input_transition_time;
@@ -181,16 +181,16 @@ library (sn13_dividers_ss) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0857719, 0.207089" \
+            "0.0857719, 0.106438, 0.129728, 0.160984, 0.207089" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0491086, 0.160984" \
+            "0.05, 0.0691186, 0.0921711, 0.120721, 0.160984" \
           );
         }
       }
@@ -329,16 +329,16 @@ library (sn13_dividers_ss) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.10454, 0.22254" \
+            "0.10454, 0.116455, 0.139406, 0.16991, 0.22254" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.05, 0.160984" \
+            "0.05, 0.0691186, 0.0938442, 0.122912, 0.160984" \
           );
         }
       }
@@ -497,16 +497,16 @@ library (sn13_dividers_ss) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0643198, 0.179332" \
+            "0.0678864, 0.0857719, 0.10837, 0.139406, 0.179332" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0567097, 0.163906" \
+            "0.0703732, 0.0873288, 0.106438, 0.136921, 0.172995" \
           );
         }
       }
@@ -699,16 +699,16 @@ library (sn13_dividers_ss) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.10454, 0.226579" \
+            "0.10454, 0.125143, 0.147136, 0.179332, 0.226579" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0620469, 0.185901" \
+            "0.0643198, 0.0842427, 0.106438, 0.139406, 0.185901" \
           );
         }
       }

@@ -45,9 +45,9 @@ library (sn13_dividers_tt) {
     index_1 ("0.01, 0.02, 0.04, 0.07, 0.11, 0.15");
     index_2 ("0.001, 0.005, 0.01, 0.02, 0.04, 0.06");
   }
-  lu_table_template (mpw_CONSTRAINT_2) {
+  lu_table_template (mpw_CONSTRAINT_5) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.01, 0.15");
+    index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
   }
   power_lut_template (passive_POWER_6) {
     variable_1 : input_transition_time;
@@ -181,16 +181,16 @@ library (sn13_dividers_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0509076, 0.147136" \
+            "0.0509076, 0.0691186, 0.0905279, 0.116455, 0.147136" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0330585, 0.11234" \
+            "0.0342695, 0.0527725, 0.0716506, 0.0921711, 0.114379" \
           );
         }
       }
@@ -329,16 +329,16 @@ library (sn13_dividers_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0598543, 0.158114" \
+            "0.0598543, 0.0756236, 0.097282, 0.125143, 0.158114" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0330585, 0.114379" \
+            "0.0330585, 0.0518316, 0.0716506, 0.0905279, 0.114379" \
           );
         }
       }
@@ -497,16 +497,16 @@ library (sn13_dividers_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0402921, 0.127415" \
+            "0.0440842, 0.0620469, 0.0827409, 0.10454, 0.132082" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0348915, 0.120721" \
+            "0.0456991, 0.0620469, 0.0812657, 0.100846, 0.125143" \
           );
         }
       }
@@ -699,16 +699,16 @@ library (sn13_dividers_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        rise_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0587872, 0.158114" \
+            "0.0587872, 0.0769963, 0.097282, 0.125143, 0.158114" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_2) {
-          index_1 ("0.01, 0.15");
+        fall_constraint (mpw_CONSTRAINT_5) {
+          index_1 ("0.01, 0.03, 0.055, 0.09, 0.15");
           values ( \
-            "0.0402921, 0.13448" \
+            "0.0417681, 0.0609407, 0.0827409, 0.106438, 0.136921" \
           );
         }
       }

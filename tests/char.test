@@ -108,7 +108,7 @@ proc library {} {
         leakage {{when !CLK&!Q power 5e-9} {when CLK&Q power 15e-9}} \
         clock_fall_power {9e-15 9e-15 9e-15 9e-15 9e-15 10e-15}]
     dict create name sn13_dividers_tt corner tt vdd 1.2 temp 25 \
-        slews $arcs::slews loads $arcs::loads pulse_slews $pulse::slews cells [list $cell]
+        slews $arcs::slews loads $arcs::loads pulse_slews {10e-12 150e-12} cells [list $cell]
 }
 
 proc setcell {library key value} {
@@ -377,15 +377,49 @@ test char-pulse-2.2 {boundary just past the narrowest pulse} -body {
     list [near [dict get $found width] 5e-12] [dict get $found bound]
 } -result {1 lower}
 
-test char-pulse-3.1 {high pulses cut after their own rising edge in a running clock} -body {
+test char-pulse-3.1 {high pulses cut after their own rising edge in a running clock, then a train} -body {
     lassign [pulse::times high 50e-12 {2 5}] times stop
     lmap value [list {*}$times $stop] {format %.4g [expr {$value * 1e9}]}
-} -result {0.5 1 1.5 2 2.5 2.55 3.05 3.55 4.05 4.55 5.05 5.1 5.6 6.1 6.6 7.1 7.6}
+} -result {0.5 1 1.5 2 2.5 2.55 3.05 3.55 4.05 4.55 5.05 5.1 5.6 6.1 7.1 7.15 8.15 8.2 9.2 9.25 10.25 10.3 10.8 11.3 12.3 12.35 13.35 13.4 14.4 14.45 15.45 15.5 16 16.5 17}
 
-test char-pulse-3.2 {a low pulse cut before its own rising edge} -body {
+test char-pulse-3.2 {a low pulse cut before its own rising edge, then a train of low pulses} -body {
     lassign [pulse::times low 50e-12 {2}] times stop
     lmap value [list {*}$times $stop] {format %.4g [expr {$value * 1e9}]}
-} -result {0.5 1 1.5 2 2.05 2.55 3.05 3.55 4.05 4.55 5.05}
+} -result {0.5 1 1.5 2 2.05 2.55 3.05 4.05 4.1 5.1 5.15 6.15 6.2 7.2 7.25 8.25 8.75 9.25 9.75}
+
+test char-pulse-3.11 {the trains start in every state of a cycle of 3, with one more plain edge where a train would not move it on} -setup {
+    set kept $pulse::train
+} -body {
+    set result {}
+    foreach train {2 3} {
+        set pulse::train $train
+        lassign [pulse::times high 50e-12 [pulse::indices 3]] times stop
+        # a train's first pulse follows a plain high phase and a low phase of the gap
+        set starts {}
+        for {set k 1} {$k < [llength $times] / 2} {incr k} {
+            set rise [expr {2 * $k}]
+            set low [expr {[lindex $times $rise] - [lindex $times $rise-1]}]
+            set high [expr {[lindex $times $rise-1] - [lindex $times $rise-2]}]
+            if {abs($low - $pulse::gap) < 1e-15 && abs($high - $pulse::period / 2) < 1e-15} {
+                lappend starts [expr {$k % 3}]
+            }
+        }
+        lappend result [lsort $starts]
+    }
+    set result
+} -cleanup {
+    set pulse::train $kept
+} -result {{0 1 2} {0 1 2}}
+
+test char-pulse-3.10 {no train} -setup {
+    set kept $pulse::train
+    set pulse::train 0
+} -body {
+    lassign [pulse::times low 50e-12 {2}] times stop
+    lmap value [list {*}$times $stop] {format %.4g [expr {$value * 1e9}]}
+} -cleanup {
+    set pulse::train $kept
+} -result {0.5 1 1.5 2 2.05 2.55 3.05 3.55 4.05}
 
 test char-pulse-3.3 {a side that is neither} -body {
     pulse::times middle 50e-12 {2}
@@ -393,7 +427,7 @@ test char-pulse-3.3 {a side that is neither} -body {
 
 test char-pulse-3.4 {one pulse in each state of a cycle of 2 and of 3} -body {
     list [pulse::indices 2] [pulse::indices 3]
-} -result {{2 5} {2 6 10}}
+} -result {{2 5} {2 4 6}}
 
 test char-pulse-3.5 {a cycle of no states} -body {
     pulse::indices 0
@@ -441,6 +475,13 @@ test char-pulse-4.2 {a pulse's own edge that Q ignores fails} -body {
     pulse::verdict $times $values 1.2 $rises $stop $levels
 } -result {pass 0 reason {Q crosses half of VDD 0 times after the edge at 4.600 ns, expected 1}}
 
+test char-pulse-4.8 {a train pulse's own edge that Q ignores fails} -body {
+    lassign [pulse_rises high 50e-12 2] rises stop
+    set levels [pulse::sequence by2 0 [llength $rises]]
+    lassign [pulse_wave 1.2 $rises $stop $levels 1.0 9] times values
+    pulse::verdict $times $values 1.2 $rises $stop $levels
+} -result {pass 0 reason {Q crosses half of VDD 0 times after the edge at 9.200 ns, expected 1}}
+
 test char-pulse-4.3 {a level just short of 90 % of VDD fails, just past it passes} -body {
     lassign [pulse_rises high 50e-12 2] rises stop
     set levels [pulse::sequence by2 0 [llength $rises]]
@@ -462,12 +503,12 @@ test char-pulse-4.5 {a run that ends early} -body {
     set levels [pulse::sequence by2 0 [llength $rises]]
     lassign [pulse_wave 1.2 $rises [expr {$stop - 0.5e-9}] $levels] times values
     pulse::verdict $times $values 1.2 $rises $stop $levels
-} -returnCodes error -result {the run ends at 7.1000 ns, before 7.6000 ns}
+} -returnCodes error -result {the run ends at 17.5000 ns, before 18.0000 ns}
 
 test char-pulse-4.6 {levels that do not match the edges} -body {
     lassign [pulse_rises low 50e-12 2] rises stop
     pulse::verdict {0 1e-9} {0 0} 1.2 $rises $stop {1 0}
-} -returnCodes error -result {2 levels of Q for 8 rising edges}
+} -returnCodes error -result {2 levels of Q for 17 rising edges}
 
 test char-pulse-4.7 {a run that wrote nothing} -body {
     pulse::judge [temporary] 1.2 low 50e-12 {by2 "" 2} 0

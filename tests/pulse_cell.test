@@ -19,8 +19,9 @@ namespace eval cellpulse {
     variable period 1e-9
     # rising edges after the pulse's own edge
     variable after 3
-    # pulses in a train, and the other phase between them, s
-    variable pulses 9
+    # pulses in a train, and the other phase between them and before the
+    # first, s
+    variable pulses 6
     variable gap 1e-9
     variable step 2e-12
 }
@@ -60,9 +61,9 @@ proc cellpulse::conditions {path} {
     list $vdd $temp
 }
 
-# Entries tried: each slew of a table (which table), or 40 ps and the
-# middle of each pair of neighbouring slews with the width that OpenSTA
-# interpolates there (which between). Each is side, slew, table width and
+# Entries tried: each slew of a table (which table), or one slew between
+# each pair of neighbouring slews with the width that OpenSTA interpolates
+# there (which between). Each is side, slew, table width and
 # the width tried, table plus (sense 1) or less (sense -1) the tolerance,
 # 5 % or 2 ps whichever is larger.
 proc cellpulse::points {path cell which sense} {
@@ -89,23 +90,16 @@ proc cellpulse::points {path cell which sense} {
     return $result
 }
 
-# 40 ps and the middle of each pair of neighbouring slews, s, leaving out
-# any that is a slew of the table
+# One slew between each pair of neighbouring slews, s: 40 ps in the pair
+# that holds it, else the middle. A slew read from a Liberty in ns is not
+# exactly 40e-12, hence the margins.
 proc cellpulse::between {index} {
     set result {}
-    set candidates [list 40e-12]
     foreach left [lrange $index 0 end-1] right [lrange $index 1 end] {
-        lappend candidates [expr {($left + $right) / 2}]
-    }
-    foreach slew [lsort -real $candidates] {
-        set near 0
-        foreach known [concat $index $result] {
-            if {abs($known - $slew) < 1e-15} {
-                set near 1
-            }
-        }
-        if {!$near && $slew > [lindex $index 0] && $slew < [lindex $index end]} {
-            lappend result $slew
+        if {$left < 39.999e-12 && 40.001e-12 < $right} {
+            lappend result 40e-12
+        } else {
+            lappend result [expr {($left + $right) / 2}]
         }
     }
     return $result
@@ -167,23 +161,31 @@ proc cellpulse::edges {side width index} {
     return $times
 }
 
-# 50 % times of a clock that starts low and whose every pulse of side is
-# width, with gap between them: count high pulses, or count low pulses
-# after the first rising edge
-proc cellpulse::train {side width count} {
+# 50 % times of a running clock for lead rising edges, then count pulses
+# of side, each width, with gap between them and before the first. The
+# first pulse's own edge is rising edge lead (from 0), so a train starts in
+# the state of Q that a cut pulse at that edge finds.
+proc cellpulse::train {side width count lead} {
     variable period
     variable gap
+    if {$side eq "low" && $lead < 1} {
+        error "a train of low pulses needs a rising edge before it"
+    }
     set half [expr {$period / 2}]
     set times {}
-    if {$side eq "high"} {
-        set rise $half
-        for {set k 0} {$k < $count} {incr k} {
+    set rise $half
+    for {set k 0} {$k < $lead} {incr k} {
+        lappend times $rise [expr {$rise + $half}]
+        set rise [expr {$rise + $period}]
+    }
+    if {$side eq "low"} {
+        lset times end [expr {[lindex $times end-1] + $gap}]
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        if {$side eq "high"} {
+            set rise [expr {[llength $times] ? [lindex $times end] + $gap : $half}]
             lappend times $rise [expr {$rise + $width}]
-            set rise [expr {$rise + $width + $gap}]
-        }
-    } else {
-        lappend times $half [expr {$half + $gap}]
-        for {set k 0} {$k < $count} {incr k} {
+        } else {
             set rise [expr {[lindex $times end] + $width}]
             lappend times $rise [expr {$rise + $gap}]
         }
@@ -341,8 +343,8 @@ proc cellpulse::rows {path} {
 }
 
 # RUNS
-# Decks of one cell and corner at each point (see points): in the cut
-# clock one deck for each state of Q, in the train one for each mode. The
+# Decks of one cell and corner at each point (see points), one for each
+# state of Q in which the cut pulse or the train's first pulse comes. The
 # result is a list of the point, the deck's name and the fault, empty where
 # the cell divides.
 proc cellpulse::outcomes {cell corner clock points} {
@@ -364,27 +366,16 @@ proc cellpulse::outcomes {cell corner clock points} {
     set spiceinit "[read $channel]\nset num_threads=1\n"
     close $channel
 
-    set runs {}
-    if {$clock eq "cut"} {
-        set runs [states $cell]
-    } else {
-        foreach state [states $cell] {
-            set mode [lindex $state 1]
-            if {[lsearch -exact -index 1 $runs $mode] < 0} {
-                lappend runs [list {} $mode train]
-            }
-        }
-    }
     set folders {}
     set jobs {}
     foreach point $points {
         lassign $point side slew table width
-        foreach run $runs {
-            lassign $run index mode name
+        foreach state [states $cell] {
+            lassign $state index mode name
             if {$clock eq "cut"} {
                 set times [edges $side $width $index]
             } else {
-                set times [train $side $width $pulses]
+                set times [train $side $width $pulses $index]
             }
             set title [format "%s %s pulse of %.4g ps, %s %s" $clock $side [expr {$width * 1e12}] $mode $name]
             set label [format "%s_%s%g_%.4g_%s_%s" $clock $side [expr {round($slew * 1e13) / 10.0}] \
@@ -403,8 +394,11 @@ proc cellpulse::outcomes {cell corner clock points} {
                 [sequence $cell $mode [expr {[llength $times] / 2}]]]
         }
     }
-    set script {cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1; echo $? > status}
-    exec xargs -0 -n 1 -P [exec env -u OMP_NUM_THREADS nproc] sh -c $script sh << [join $folders \0]
+    # xargs runs its command once even with no folders
+    if {[llength $folders]} {
+        set script {cd "$1" && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1; echo $? > status}
+        exec xargs -0 -n 1 -P [exec env -u OMP_NUM_THREADS nproc] sh -c $script sh << [join $folders \0]
+    }
 
     set result {}
     foreach job $jobs {
@@ -591,16 +585,32 @@ test pulse_cell-0.14 {a missing Liberty} -body {
     cellpulse::widths [file join $cellpulse::scratch nokit.lib] sn_tspcdiv2_x1
 } -returnCodes error -match glob -result {Liberty * is missing}
 
-test pulse_cell-0.15 {a train of high pulses with 1 ns between them} -body {
-    lmap time [cellpulse::train high 50e-12 3] {format %.3f [expr {$time * 1e9}]}
-} -result {0.500 0.550 1.550 1.600 2.600 2.650}
+test pulse_cell-0.15 {a train of high pulses with 1 ns between them, after one rising edge} -body {
+    lmap time [cellpulse::train high 50e-12 3 1] {format %.3f [expr {$time * 1e9}]}
+} -result {0.500 1.000 2.000 2.050 3.050 3.100 4.100 4.150}
 
-test pulse_cell-0.16 {a train of low pulses after the power-up low phase} -body {
-    lmap time [cellpulse::train low 50e-12 2] {format %.3f [expr {$time * 1e9}]}
-} -result {0.500 1.500 1.550 2.550 2.600 3.600}
+test pulse_cell-0.16 {a train of low pulses after two rising edges} -body {
+    lmap time [cellpulse::train low 50e-12 2 2] {format %.3f [expr {$time * 1e9}]}
+} -result {0.500 1.000 1.500 2.500 2.550 3.550 3.600 4.600}
+
+test pulse_cell-0.26 {a train of low pulses with no rising edge before it} -body {
+    cellpulse::train low 50e-12 2 0
+} -returnCodes error -result {a train of low pulses needs a rising edge before it}
+
+test pulse_cell-0.27 {no points run no deck and leave nothing behind} -setup {
+    set here [pwd]
+    set folder [file join $cellpulse::scratch empty]
+    file delete -force $folder
+    file mkdir $folder
+    cd $folder
+} -body {
+    list [cellpulse::outcomes sn_tspcdiv2_x1 tt cut {}] [glob -nocomplain -directory $folder *]
+} -cleanup {
+    cd $here
+} -result {{} {}}
 
 test pulse_cell-0.17 {the judge fails a train whose third pulse Q ignores} -body {
-    set times [cellpulse::train high 50e-12 5]
+    set times [cellpulse::train high 50e-12 5 0]
     set stop [expr {[lindex $times end-1] + 1e-9}]
     list [cellpulse::judge [cellpulse::synthetic 1.2 $times $stop] 1.2 $times $stop \
         [cellpulse::sequence sn_tspcdiv2_x1 by2 5]] \
@@ -608,11 +618,11 @@ test pulse_cell-0.17 {the judge fails a train whose third pulse Q ignores} -body
         [cellpulse::sequence sn_tspcdiv2_x1 by2 5]]
 } -result {{} {Q crosses half of VDD 0 times after the edge at 2.600 ns, expected 1}}
 
-test pulse_cell-0.18 {40 ps and the middle of each pair of slews} -body {
+test pulse_cell-0.18 {40 ps or the middle between each pair of slews} -body {
     list [lmap slew [cellpulse::between {10e-12 150e-12}] {expr {round($slew * 1e12)}}] \
         [lmap slew [cellpulse::between {10e-12 20e-12 150e-12}] {expr {round($slew * 1e12)}}] \
         [lmap slew [cellpulse::between {10e-12 40e-12 150e-12}] {expr {round($slew * 1e12)}}]
-} -result {{40 80} {15 40 85} {25 95}}
+} -result {40 {15 40} {25 95}}
 
 # Widths of tests/cases/pulse_cell/three_slews.lib by hand: high 65 ps at
 # 25 ps (50 + 15/30 of 30) and 115 ps at 95 ps (80 + 55/110 of 70), low 40
@@ -690,13 +700,14 @@ test pulse_cell-0.25 {a width above the table that fails in some deck is a miss}
 # The Liberty's CLK pulse widths against the extracted cells. These decks
 # and their judge are written apart from char/, so that a fault of the
 # characteriser's own pulse runs cannot hide here too. The cut clock puts
-# one pulse into a running clock in each state of Q, the train is a clock
-# whose every pulse of that side is the width, in each mode of the
-# prescaler. The 1 and 3 cases ask that a pulse 5 % or 2 ps above each
-# entry of the table divides in every state and in the train, the 4 and 5
-# cases the same at 40 ps and between each pair of neighbouring slews,
-# above the width that OpenSTA interpolates there. The 2 cases ask that a
-# pulse 5 % or 2 ps below each entry fails in some state or in the train.
+# one pulse into a running clock, the train runs the clock into a state and
+# then six pulses of that side with 1 ns between them, each in every state
+# of Q (every state of both modes for the prescaler). The 1 and 3 cases ask
+# that a pulse 5 % or 2 ps above each entry of the table divides in every
+# state, the 4 and 5 cases the same between each pair of neighbouring
+# slews (at 40 ps where it lies between them) above the width that OpenSTA
+# interpolates there. The 2 cases ask that a pulse 5 % or 2 ps below each
+# entry fails in some state of the cut clock or the train.
 set kinds {
     1 table 1 cut "divides at each entry plus 5 % or 2 ps in the cut clock"
     2 table -1 {cut train} "fails at each entry less 5 % or 2 ps in the cut clock or the train"

@@ -44,7 +44,7 @@ The row presc_constraint is the check of these constraints. Its bench, benches/c
 
 ## Pulse widths in OpenSTA
 
-Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse in a running 1 GHz clock whose own edge still toggles Q in the worse state of Q, as "sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Timing views", describes with the widths and their test. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 32 to 131 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
+Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse whose own edge still toggles Q in the worse state of Q, in the worse of a running 1 GHz clock with one such pulse and a train of such pulses with 1 ns between them. The tables have five CLK slews from 10 to 150 ps, so that OpenSTA's straight line between two of them stays within 5 % or 2 ps of what the cell needs. "sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Timing views", describes this with the widths and their test. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 44 to 134 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
 
 The evidence that no valid form of our Liberty changes this comes from one-instance runs of OpenSTA 3.1 on edited copies of the typical Liberty (scratch files, not kept):
 
@@ -52,7 +52,7 @@ The evidence that no valid form of our Liberty changes this comes from one-insta
 - A reduced copy of the kit's sg13g2_dfrbp_1 kept its width of 0.16 ns only while pin D kept its setup arc. A scratch copy of the x1 with a made-up D pin and a setup arc from CLK got the widths of the tables of that time, 0.07 and 0.03 ns. So OpenSTA calculates a pin's width arcs only when the pin is also the clock of a check between two pins, as CLK is for MC on the prescaler. The x1 and the x2 have no input but CLK.
 - min_pulse_width_high and min_pulse_width_low as pin attributes also gave 0. A minimum_period group, pins in another order, and the x1 without sdf_edges, timing_sense, min_capacitance, leakage or internal power changed nothing. A pin-level min_pulse_width group removed the check.
 
-A user of the x1, the x2 or the gr can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0715 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. "Routed block sn_divblock", section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
+A user of the x1, the x2 or the gr can give OpenSTA the width by hand, for example `set_min_pulse_width -high 0.0777 [get_pins u0/CLK]` for the x1's high pulse at tt and 40 ps, which OpenSTA then reports. "Routed block sn_divblock", section "Pulse widths", gives the table's widths at the routed block's own CLK slews.
 
 ## Upset study
 
@@ -85,4 +85,4 @@ Row cells keep Metal2 out of 0.385 um about every rail's centre line and draw no
     make          # builds every view from source
     make check    # runs the tests and signoff on every configuration
 
-`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (1176 runs and 1197 s of CPU in one run of `make WORKERS=6` that shared the machine with a two-process review script for its first two minutes, of which 432 runs are the setup and hold of MC) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).
+`make` extracts the cells and the kit divider, characterises the cells at tt, ss and ff into build/lib (2394 runs and 5400 s of CPU in one run of `make characterise` on 8 cores, of which 1512 runs are the leakage and the pulse widths and 432 the setup and hold of MC) and writes the Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change. `make sizing` reruns the schematic-level sizing sweeps of the x1 and the x2 (doc/sizing.md).

@@ -85,20 +85,20 @@ scripts/block_pulse_width.tcl runs `report_check_types -min_pulse_width -digits 
 
 | instance | cell | pulse | required ns | actual ns | slack ns | CLK slew ns | table ns |
 |---|---|---|---|---|---|---|---|
-| divider2 | sn_tspcdiv2_x1 | high | 0.0000 | 0.2168 | 0.2168 | 0.0239 | 0.0605 |
-| divider2 | sn_tspcdiv2_x1 | low | 0.0000 | 0.2831 | 0.2831 | 0.0293 | 0.0440 |
-| divider4 | sn_tspcdiv2_x1 | high | 0.0000 | 0.4452 | 0.4452 | 0.0240 | 0.0605 |
-| divider4 | sn_tspcdiv2_x1 | low | 0.0000 | 0.5546 | 0.5546 | 0.0293 | 0.0440 |
-| divider8 | sn_tspcdiv2_x1 | high | 0.0000 | 0.9433 | 0.9433 | 0.0230 | 0.0599 |
-| divider8 | sn_tspcdiv2_x1 | low | 0.0000 | 1.0566 | 1.0566 | 0.0280 | 0.0433 |
-| guarded_divider | sn_tspcdiv2_gr | high | 0.0000 | 0.9435 | 0.9435 | 0.0217 | 0.0671 |
-| guarded_divider | sn_tspcdiv2_gr | low | 0.0000 | 1.0563 | 1.0563 | 0.0262 | 0.0512 |
-| remote_divider | sn_tspcdiv2_x2 | high | 0.0000 | 0.4452 | 0.4452 | 0.0219 | 0.0682 |
-| remote_divider | sn_tspcdiv2_x2 | low | 0.0000 | 0.5538 | 0.5538 | 0.0271 | 0.0430 |
-| prescaler | sn_presc23_x1 | high | 0.0488 | 0.2165 | 0.1677 | 0.0236 | 0.0488 |
-| prescaler | sn_presc23_x1 | low | 0.0468 | 0.2823 | 0.2355 | 0.0294 | 0.0468 |
+| divider2 | sn_tspcdiv2_x1 | high | 0.0000 | 0.2168 | 0.2168 | 0.0239 | 0.0636 |
+| divider2 | sn_tspcdiv2_x1 | low | 0.0000 | 0.2831 | 0.2831 | 0.0293 | 0.0521 |
+| divider4 | sn_tspcdiv2_x1 | high | 0.0000 | 0.4452 | 0.4452 | 0.0240 | 0.0637 |
+| divider4 | sn_tspcdiv2_x1 | low | 0.0000 | 0.5546 | 0.5546 | 0.0293 | 0.0522 |
+| divider8 | sn_tspcdiv2_x1 | high | 0.0000 | 0.9433 | 0.9433 | 0.0230 | 0.0628 |
+| divider8 | sn_tspcdiv2_x1 | low | 0.0000 | 1.0566 | 1.0566 | 0.0280 | 0.0510 |
+| guarded_divider | sn_tspcdiv2_gr | high | 0.0000 | 0.9435 | 0.9435 | 0.0217 | 0.0694 |
+| guarded_divider | sn_tspcdiv2_gr | low | 0.0000 | 1.0563 | 1.0563 | 0.0262 | 0.0573 |
+| remote_divider | sn_tspcdiv2_x2 | high | 0.0000 | 0.4452 | 0.4452 | 0.0219 | 0.0692 |
+| remote_divider | sn_tspcdiv2_x2 | low | 0.0000 | 0.5538 | 0.5538 | 0.0271 | 0.0492 |
+| prescaler | sn_presc23_x1 | high | 0.0563 | 0.2165 | 0.1601 | 0.0236 | 0.0563 |
+| prescaler | sn_presc23_x1 | low | 0.0616 | 0.2823 | 0.2207 | 0.0294 | 0.0616 |
 
-OpenSTA requires a width of 0 of the x1, the x2 and the gr, so their slack is the whole pulse. In experiments on one-instance designs, OpenSTA 3.1 evaluated a cell's width arcs only when that clock pin was also the related pin of a check between two pins, such as setup or hold. The x1, the x2 and the gr have no input but CLK, and no valid form of their Liberty that we tried made OpenSTA use their widths. The prescaler's setup and hold of MC make its widths count. Against the table's widths every pulse of the x1, the x2 and the gr still has at least 0.15 ns of slack (divider2's high pulse, 0.2168 ns long against 0.0605 ns). scripts/pulse_width.tcl compares OpenSTA's width with the table at 40 ps for one instance of a cell, and tests/pulse_width.test runs it for each cell at tt, ss and ff. It passes for the prescaler and fails for the x1, the x2 and the gr, and those nine cases (pulse_width-1.1, 1.2, 1.4, 1.5, 1.7, 1.8 and 1.10 to 1.12) are listed in signoff/pending as misses of ours.
+OpenSTA requires a width of 0 of the x1, the x2 and the gr, so their slack is the whole pulse. In experiments on one-instance designs, OpenSTA 3.1 evaluated a cell's width arcs only when that clock pin was also the related pin of a check between two pins, such as setup or hold. The x1, the x2 and the gr have no input but CLK, and no valid form of their Liberty that we tried made OpenSTA use their widths. The prescaler's setup and hold of MC make its widths count. Against the table's widths every pulse of the x1, the x2 and the gr still has at least 0.15 ns of slack (divider2's high pulse, 0.2168 ns long against 0.0636 ns). scripts/pulse_width.tcl compares OpenSTA's width with the table at 40 ps for one instance of a cell, and tests/pulse_width.test runs it for each cell at tt, ss and ff. It passes for the prescaler and fails for the x1, the x2 and the gr, and those nine cases (pulse_width-1.1, 1.2, 1.4, 1.5, 1.7, 1.8 and 1.10 to 1.12) are listed in signoff/pending as misses of ours.
 
 ## Routed check
 

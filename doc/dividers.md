@@ -72,22 +72,50 @@ The areas of our cells are signoff's lvs figures (sn_tspcdiv2_x1.area_um2 and sn
 
 char/ characterises the extracted cells at tt, ss and ff into lib/sn13_dividers_CORNER.lib. Each delay, slew and power table is 6 by 6 over CLK slews of 10 to 150 ps and the loads of the cell's grid in char/arcs.tcl: 1, 5, 10, 20, 40 and 60 fF for the x1, and 1, 5, 20, 40, 80 and 120 fF for the x2. Each table of the x2 carries its own load index. A grid point whose Q sequence is wrong stops the run. signoff's arcs check reruns points of every table and passes at all three corners.
 
-A pulse width is the narrowest CLK pulse, inserted into a running 1 GHz clock, whose own edge still toggles Q in the worse state of Q and after which Q divides on. The own edge is the rising edge that closes a low pulse or opens a high one. char/pulse.tcl runs a clock of 500 ps phases from power-up with one pulse in each state of Q and at least two plain rising edges after each, and Q loaded as the specification states (10 fF, 20 fF on the x2). A width passes where Q crosses half of VDD once after each rising edge at which its level should change and never after the others, and stands beyond 90 % or 10 % of VDD before the next rising edge. A log bisection from 5 to 500 ps gives the narrowest passing width to within 2 %, and the prescaler's width is the worse of its two modes. A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %. tests/pulse_cell.test writes its own decks and judge, runs every entry of the three Liberty files in every state of Q (every state of both modes for the prescaler), and asks that a pulse 5 % or 2 ps above the table divides in every state and one as much below it fails in some state. In a run of `tclsh tests/run.tcl -match 'pulse_cell-*'` on the committed files it passed at all 48 entries.
+A pulse width is the narrowest CLK pulse whose own edge still toggles Q and after which Q divides on, in the worse of two clocks: a running 1 GHz clock with one such pulse inserted, and a train of such pulses one after another with 1 ns between them, each in every state of Q. The own edge is the rising edge that closes a low pulse or opens a high one. char/pulse.tcl runs both clocks in one run of each mode. A clock of 500 ps phases from power-up carries one pulse in each state of Q with a plain rising edge after each. Then comes one train of four pulses for each state of Q, each train after a plain edge and a 1 ns phase, so that every train starts in another state. Q is loaded as the specification states (10 fF, 20 fF on the x2). A width passes where Q crosses half of VDD once after each rising edge at which its level should change and never after the others, and stands beyond 90 % or 10 % of VDD before the next rising edge. A log bisection from 5 to 500 ps gives the narrowest passing width to within 2 %, and the prescaler's width is the worse of its two modes. A pulse narrower than its two ramps is a triangle with the same slopes, measured at 50 %.
 
-`make characterise` at tt, ss and ff for the four cells took 1494 ngspice runs, 522 s of wall time and 2531 s of CPU on this 8-core machine: 450 runs of arcs and leakage states, 612 of leakage and pulse widths, and 432 of setup and hold of MC. That is over the budget of about 15 core-minutes.
+The trains are there for two effects that scratch runs, not kept, showed in the prescaler. By 3 it needs a longer low phase after another short one than after a 500 ps one. And the first pulse of a train, after a 1 ns phase, needs more in one state than a pulse after 500 ps.
 
-Widths from the committed Liberty files, at 10 and 150 ps slew:
+Each table has five CLK slews, 10, 30, 55, 90 and 150 ps. The width rises steeply with the slew below about 100 ps and flattens towards 150 ps, and OpenSTA interpolates linearly between the index points. In the sweep below, a straight line from 10 to 150 ps lies up to 27 % under the width that the cell needs. A sweep of all four cells at 11 slews from 10 to 150 ps, with a scratch script that is not kept, placed the five so that the straight line between two neighbours stays within 5 % or 2 ps of the width that the cell needs. The sweep ran one train after the cut pulses, with two plain edges after each, so its figures differ from the tables by up to 7.5 %, most in the prescaler's low widths.
 
-| cell | pulse | tt | ss | ff |
-|---|---|---|---|---|
-| x1 | high | 50.9 and 147.1 ps | 85.8 and 207.1 ps | 36.2 and 99.0 ps |
-| x1 | low | 33.1 and 112.3 ps | 49.1 and 161.0 ps | 23.5 and 65.5 ps |
-| x2 | high | 59.9 and 158.1 ps | 104.5 and 222.5 ps | 40.3 and 112.3 ps |
-| x2 | low | 33.1 and 114.4 ps | 50.0 and 161.0 ps | 23.5 and 66.7 ps |
-| prescaler | high | 40.3 and 127.4 ps | 64.3 and 179.3 ps | 30.2 and 85.8 ps |
-| prescaler | low | 34.9 and 120.7 ps | 56.7 and 163.9 ps | 24.3 and 75.6 ps |
-| gr | high | 58.8 and 158.1 ps | 104.5 and 226.6 ps | 38.9 and 102.7 ps |
-| gr | low | 40.3 and 134.5 ps | 62.0 and 185.9 ps | 27.6 and 84.2 ps |
+tests/pulse_cell.test writes its own decks and judge. It runs each entry of the three Liberty files, and one slew between each pair of neighbouring entries (40 ps where it lies between them) at the width that OpenSTA interpolates there, in every state of Q (every state of both modes for the prescaler). Each slew runs in two clocks: one pulse cut into a running 1 GHz clock, and a train of six pulses with 1 ns between them after the running clock has brought Q into that state. A pulse 5 % or 2 ps above the table or the interpolated width must divide in every state of both clocks, and one as much below each entry must fail in some state of one of them. In a run of `tclsh tests/pulse_cell.test` on the committed files the 60 cases that run the cells all passed, at 120 entries and 96 slews between them, in 10.4 minutes of wall time and 63 minutes of CPU on 8 cores.
+
+`make characterise` at tt, ss and ff for the four cells took 2394 ngspice runs, 1018 s of wall time and 5400 s of CPU on this 8-core machine: 450 runs of arcs and leakage states, 1512 of leakage and pulse widths, and 432 of setup and hold of MC. That is six times the budget of about 15 core-minutes.
+
+Widths from the committed Liberty files, in ps at CLK slews of 10, 30, 55, 90 and 150 ps:
+
+| tt | pulse | 10 ps | 30 ps | 55 ps | 90 ps | 150 ps |
+|---|---|---|---|---|---|---|
+| x1 | high | 50.9 | 69.1 | 90.5 | 116.5 | 147.1 |
+| x1 | low | 34.3 | 52.8 | 71.7 | 92.2 | 114.4 |
+| x2 | high | 59.9 | 75.6 | 97.3 | 125.1 | 158.1 |
+| x2 | low | 33.1 | 51.8 | 71.7 | 90.5 | 114.4 |
+| prescaler | high | 44.1 | 62.0 | 82.7 | 104.5 | 132.1 |
+| prescaler | low | 45.7 | 62.0 | 81.3 | 100.8 | 125.1 |
+| gr | high | 58.8 | 77.0 | 97.3 | 125.1 | 158.1 |
+| gr | low | 41.8 | 60.9 | 82.7 | 106.4 | 136.9 |
+
+| ss | pulse | 10 ps | 30 ps | 55 ps | 90 ps | 150 ps |
+|---|---|---|---|---|---|---|
+| x1 | high | 85.8 | 106.4 | 129.7 | 161.0 | 207.1 |
+| x1 | low | 50.0 | 69.1 | 92.2 | 120.7 | 161.0 |
+| x2 | high | 104.5 | 116.5 | 139.4 | 169.9 | 222.5 |
+| x2 | low | 50.0 | 69.1 | 93.8 | 122.9 | 161.0 |
+| prescaler | high | 67.9 | 85.8 | 108.4 | 139.4 | 179.3 |
+| prescaler | low | 70.4 | 87.3 | 106.4 | 136.9 | 173.0 |
+| gr | high | 104.5 | 125.1 | 147.1 | 179.3 | 226.6 |
+| gr | low | 64.3 | 84.2 | 106.4 | 139.4 | 185.9 |
+
+| ff | pulse | 10 ps | 30 ps | 55 ps | 90 ps | 150 ps |
+|---|---|---|---|---|---|---|
+| x1 | high | 36.2 | 52.8 | 69.1 | 84.2 | 99.0 |
+| x1 | low | 23.9 | 40.3 | 52.8 | 63.2 | 66.7 |
+| x2 | high | 40.3 | 57.7 | 75.6 | 93.8 | 112.3 |
+| x2 | low | 23.5 | 38.9 | 51.8 | 62.0 | 66.7 |
+| prescaler | high | 33.1 | 49.1 | 64.3 | 78.4 | 90.5 |
+| prescaler | low | 29.7 | 44.9 | 56.7 | 69.1 | 77.0 |
+| gr | high | 38.9 | 55.7 | 71.7 | 87.3 | 102.7 |
+| gr | low | 28.6 | 45.7 | 60.9 | 75.6 | 85.8 |
 
 CLK capacitance from the same files:
 
