@@ -1,7 +1,7 @@
 namespace eval pulse {
-    # CLK slews of the width tables, close enough that a straight line
-    # between two of them stays within 5 % or 2 ps of the width the cell
-    # needs
+    # CLK slews of the width tables, placed by a sweep at 11 slews so that
+    # a straight line between two of them stayed within 5 % or 2 ps of the
+    # width the cell needs at the sweep's slews
     variable slews {10e-12 30e-12 55e-12 90e-12 150e-12}
 
     # search range and resolution of the width, s

@@ -44,7 +44,7 @@ The row presc_constraint is the check of these constraints. Its bench, benches/c
 
 ## Pulse widths in OpenSTA
 
-Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse whose own edge still toggles Q in the worse state of Q, in the worse of a running 1 GHz clock with one such pulse and a train of such pulses with 1 ns between them. The tables have five CLK slews from 10 to 150 ps, so that OpenSTA's straight line between two of them stays within 5 % or 2 ps of what the cell needs. "sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Timing views", describes this with the widths and their test. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 44 to 134 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
+Every cell's Liberty gives the least high and low pulse of CLK as a min_pulse_width table over the CLK slew. Each width is the narrowest pulse whose own edge still toggles Q in the worse state of Q, in the worse of a running 1 GHz clock with one such pulse and a train of such pulses with 1 ns between them. The tables have five CLK slews from 10 to 150 ps. OpenSTA's straight line between two of them stayed within 5 % or 2 ps of what the cell needs at the slews that a sweep and the tests tried, one slew between each pair in the tests. "sn_tspcdiv2_x1 and sn_tspcdiv2_x2 against the kit divider", section "Timing views", describes this with the widths and their test. OpenSTA 3.1 uses the prescaler's table but requires a width of 0 of the x1, the x2 and the gr, so it never flags a clock pulse that is too short for them. scripts/pulse_width.tcl puts one instance of a cell into OpenSTA with 40 ps CLK edges and compares the width that `report_check_types -min_pulse_width` requires with the table at 40 ps. At tt, ss and ff the prescaler agrees within 0.05 ps, and the x1, the x2 and the gr are short by 44 to 134 ps. These nine cases of tests/pulse_width.test fail and are listed in signoff/pending as misses of ours.
 
 The evidence that no valid form of our Liberty changes this comes from one-instance runs of OpenSTA 3.1 on edited copies of the typical Liberty (scratch files, not kept):
 

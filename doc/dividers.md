@@ -76,7 +76,7 @@ A pulse width is the narrowest CLK pulse whose own edge still toggles Q and afte
 
 The trains are there for two effects that scratch runs, not kept, showed in the prescaler. By 3 it needs a longer low phase after another short one than after a 500 ps one. And the first pulse of a train, after a 1 ns phase, needs more in one state than a pulse after 500 ps.
 
-Each table has five CLK slews, 10, 30, 55, 90 and 150 ps. The width rises steeply with the slew below about 100 ps and flattens towards 150 ps, and OpenSTA interpolates linearly between the index points. In the sweep below, a straight line from 10 to 150 ps lies up to 27 % under the width that the cell needs. A sweep of all four cells at 11 slews from 10 to 150 ps, with a scratch script that is not kept, placed the five so that the straight line between two neighbours stays within 5 % or 2 ps of the width that the cell needs. The sweep ran one train after the cut pulses, with two plain edges after each, so its figures differ from the tables by up to 7.5 %, most in the prescaler's low widths.
+Each table has five CLK slews, 10, 30, 55, 90 and 150 ps. The width rises steeply with the slew below about 100 ps and flattens towards 150 ps, and OpenSTA interpolates linearly between the index points. In the sweep below, a straight line from 10 to 150 ps lies up to 27 % under the width that the cell needs. A sweep of all four cells at 11 slews from 10 to 150 ps, with a scratch script that is not kept, placed the five so that the straight line between two neighbours stayed within 5 % or 2 ps of the width that the cell needs at the sweep's slews. The test below tries one slew between each pair, not every slew. The sweep ran one train after the cut pulses, with two plain edges after each, so its figures differ from the tables by up to 7.5 %, most in the prescaler's low widths.
 
 tests/pulse_cell.test writes its own decks and judge. It runs each entry of the three Liberty files, and one slew between each pair of neighbouring entries (40 ps where it lies between them) at the width that OpenSTA interpolates there, in every state of Q (every state of both modes for the prescaler). Each slew runs in two clocks: one pulse cut into a running 1 GHz clock, and a train of six pulses with 1 ns between them after the running clock has brought Q into that state. A pulse 5 % or 2 ps above the table or the interpolated width must divide in every state of both clocks, and one as much below each entry must fail in some state of one of them. In a run of `tclsh tests/pulse_cell.test` on the committed files the 60 cases that run the cells all passed, at 120 entries and 96 slews between them, in 10.4 minutes of wall time and 63 minutes of CPU on 8 cores.
 
